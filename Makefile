@@ -1,0 +1,47 @@
+SYSTEM_PYTHON ?= /usr/bin/python3
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+CONTROLLER := build/rtl/tusvel_ctrl.vvp
+CONFIGS := $(wildcard signoff/*.toml)
+CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
+
+.PHONY: setup build func test walk generate clean
+
+# SET-UP
+$(VENV)/ready: requirements.txt
+	$(SYSTEM_PYTHON) -m venv $(VENV)
+	$(VENV)/bin/pip install --quiet -r requirements.txt
+	touch $@
+
+setup: $(VENV)/ready
+	@for tool in ngspice iverilog vvp signoff; do command -v $$tool >/dev/null || { echo "missing tool: $$tool"; exit 1; }; done
+
+# BUILD
+$(CONTROLLER): rtl/tusvel_ctrl.sv
+	mkdir -p $(dir $@)
+	iverilog -g2012 -Wall -o $@ $<
+
+build: setup $(CONTROLLER)
+
+# Regenerates the typed-out netlist and benches; they are committed, and the tests compare them.
+generate: setup
+	$(PYTHON) scripts/gen_tusvel.py
+	$(PYTHON) scripts/gen_benches.py
+	$(PYTHON) scripts/gen_rowdec.py
+	$(PYTHON) scripts/gen_block_benches.py
+
+# MAIN JOB
+func: build
+	signoff sim signoff/tusvel.toml func --corner tt
+
+walk: build
+	signoff sim signoff/tusvel.toml walk --corner tt | tee doc/walk.log
+
+# TESTS
+test: build
+	$(PYTHON) -m pytest -q tests
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@echo "== signoff/pending"; cat signoff/pending
+
+clean:
+	rm -rf build

@@ -1,0 +1,206 @@
+Energy of one low-energy 16-bit read, every Q toggling, macro supplies only
+.include ../cells/tusvel.sp
+
+* SUPPLIES
+vctrl vdd_ctrl 0 pwl(0.0000n {vdd})
+vbench vdd_bench 0 pwl(0.0000n {vdd})
+
+* INPUT DRIVERS
+vsclk sclk 0 pwl(0.0000n 0 10.0000n 0 10.0500n {vdd} 15.0000n {vdd} 15.0500n 0 20.0000n 0 20.0500n {vdd} 25.0000n {vdd} 25.0500n 0 30.0000n 0 30.0500n {vdd} 35.0000n {vdd} 35.0500n 0 40.0000n 0 40.0500n {vdd} 45.0000n {vdd} 45.0500n 0 50.0000n 0 50.0500n {vdd} 55.0000n {vdd} 55.0500n 0 60.0000n 0 60.0500n {vdd} 65.0000n {vdd} 65.0500n 0 70.0000n 0 70.0500n {vdd} 75.0000n {vdd} 75.0500n 0 80.0000n 0 80.0500n {vdd} 85.0000n {vdd} 85.0500n 0 90.0000n 0 90.0500n {vdd} 95.0000n {vdd} 95.0500n 0 100.0000n 0 100.0500n {vdd} 105.0000n {vdd} 105.0500n 0)
+xdclk clk sclk vdd_bench 0 sg13g2_buf_2
+vsrst_n srst_n 0 pwl(0.0000n 0 27.0000n 0 27.0500n {vdd})
+xdrst_n rst_n srst_n vdd_bench 0 sg13g2_buf_2
+vsmode smode 0 pwl(0.0000n 0 2.5000n 0 2.5500n {vdd})
+xdmode mode smode vdd_bench 0 sg13g2_buf_2
+vsce sce 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd} 98.0000n {vdd} 98.0500n 0)
+xdce ce sce vdd_bench 0 sg13g2_buf_2
+vswe swe 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd} 58.0000n {vdd} 58.0500n 0)
+xdwe we swe vdd_bench 0 sg13g2_buf_2
+vsa0 sa0 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd} 48.0000n {vdd} 48.0500n 0 78.0000n 0 78.0500n {vdd})
+xda0 a0 sa0 vdd_bench 0 sg13g2_buf_2
+vsa1 sa1 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd} 78.0000n {vdd} 78.0500n 0)
+xda1 a1 sa1 vdd_bench 0 sg13g2_buf_2
+vsa2 sa2 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd} 48.0000n {vdd} 48.0500n 0 78.0000n 0 78.0500n {vdd})
+xda2 a2 sa2 vdd_bench 0 sg13g2_buf_2
+vsa3 sa3 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd} 78.0000n {vdd} 78.0500n 0)
+xda3 a3 sa3 vdd_bench 0 sg13g2_buf_2
+vsd0 sd0 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
+xdd0 d0 sd0 vdd_bench 0 sg13g2_buf_2
+vsd1 sd1 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
+xdd1 d1 sd1 vdd_bench 0 sg13g2_buf_2
+vsd2 sd2 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
+xdd2 d2 sd2 vdd_bench 0 sg13g2_buf_2
+vsd3 sd3 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
+xdd3 d3 sd3 vdd_bench 0 sg13g2_buf_2
+vsd4 sd4 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
+xdd4 d4 sd4 vdd_bench 0 sg13g2_buf_2
+vsd5 sd5 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
+xdd5 d5 sd5 vdd_bench 0 sg13g2_buf_2
+vsd6 sd6 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
+xdd6 d6 sd6 vdd_bench 0 sg13g2_buf_2
+vsd7 sd7 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
+xdd7 d7 sd7 vdd_bench 0 sg13g2_buf_2
+vsd8 sd8 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
+xdd8 d8 sd8 vdd_bench 0 sg13g2_buf_2
+vsd9 sd9 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
+xdd9 d9 sd9 vdd_bench 0 sg13g2_buf_2
+vsd10 sd10 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
+xdd10 d10 sd10 vdd_bench 0 sg13g2_buf_2
+vsd11 sd11 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
+xdd11 d11 sd11 vdd_bench 0 sg13g2_buf_2
+vsd12 sd12 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
+xdd12 d12 sd12 vdd_bench 0 sg13g2_buf_2
+vsd13 sd13 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
+xdd13 d13 sd13 vdd_bench 0 sg13g2_buf_2
+vsd14 sd14 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
+xdd14 d14 sd14 vdd_bench 0 sg13g2_buf_2
+vsd15 sd15 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
+xdd15 d15 sd15 vdd_bench 0 sg13g2_buf_2
+
+* CONTROLLER
+* The bridges switch at half the low-energy supply with 50 ps edges, and kit buffers restore the rail.
+.model ctrl_in adc_bridge(in_low={vdd_le/2} in_high={vdd_le/2} rise_delay=1p fall_delay=1p)
+.model ctrl_out dac_bridge(out_low=0 out_high={vdd_le} t_rise=50p t_fall=50p)
+.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tusvel_ctrl.vvp"]
+actrl_in [clk rst_n mode ce we] [dclk drst_n dmode dce dwe] ctrl_in
+actrl [dclk drst_n dmode dce dwe] [drwle drwlh dwwle dpche ddae dqle dwde] ctrl_rtl
+actrl_out [drwle drwlh dwwle dpche ddae dqle dwde] [crwle crwlh cwwle cpche cdae cqle cwde] ctrl_out
+xbrwle rwle crwle vdd_ctrl 0 sg13g2_buf_2
+xbrwlh rwlh crwlh vdd_ctrl 0 sg13g2_buf_2
+xbwwle wwle cwwle vdd_ctrl 0 sg13g2_buf_2
+xbpche pche cpche vdd_ctrl 0 sg13g2_buf_2
+xbdae dae cdae vdd_ctrl 0 sg13g2_buf_2
+xbqle qle cqle vdd_ctrl 0 sg13g2_buf_2
+xbwde wde cwde vdd_ctrl 0 sg13g2_buf_2
+
+* MACRO
+vvdd_array vdd_array 0 pwl(0.0000n {vdd})
+vvdd_row vdd_row 0 pwl(0.0000n {vdd})
+vvdd_write vdd_write 0 pwl(0.0000n {vdd})
+vvdd_out vdd_out 0 pwl(0.0000n {vdd})
+vvdd_line vdd_line 0 pwl(0.0000n {vdd})
+xmac clk ce we a0 a1 a2 a3
++ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
++ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
++ rwle rwlh wwle pche dae qle wde vdd_array vdd_row vdd_write vdd_out vdd_line 0 tusvel
+xql0 ql0 q0 vdd_bench 0 sg13g2_buf_1
+xcq0 q0 0 cparasitic c=10f
+xql1 ql1 q1 vdd_bench 0 sg13g2_buf_1
+xcq1 q1 0 cparasitic c=10f
+xql2 ql2 q2 vdd_bench 0 sg13g2_buf_1
+xcq2 q2 0 cparasitic c=10f
+xql3 ql3 q3 vdd_bench 0 sg13g2_buf_1
+xcq3 q3 0 cparasitic c=10f
+xql4 ql4 q4 vdd_bench 0 sg13g2_buf_1
+xcq4 q4 0 cparasitic c=10f
+xql5 ql5 q5 vdd_bench 0 sg13g2_buf_1
+xcq5 q5 0 cparasitic c=10f
+xql6 ql6 q6 vdd_bench 0 sg13g2_buf_1
+xcq6 q6 0 cparasitic c=10f
+xql7 ql7 q7 vdd_bench 0 sg13g2_buf_1
+xcq7 q7 0 cparasitic c=10f
+xql8 ql8 q8 vdd_bench 0 sg13g2_buf_1
+xcq8 q8 0 cparasitic c=10f
+xql9 ql9 q9 vdd_bench 0 sg13g2_buf_1
+xcq9 q9 0 cparasitic c=10f
+xql10 ql10 q10 vdd_bench 0 sg13g2_buf_1
+xcq10 q10 0 cparasitic c=10f
+xql11 ql11 q11 vdd_bench 0 sg13g2_buf_1
+xcq11 q11 0 cparasitic c=10f
+xql12 ql12 q12 vdd_bench 0 sg13g2_buf_1
+xcq12 q12 0 cparasitic c=10f
+xql13 ql13 q13 vdd_bench 0 sg13g2_buf_1
+xcq13 q13 0 cparasitic c=10f
+xql14 ql14 q14 vdd_bench 0 sg13g2_buf_1
+xcq14 q14 0 cparasitic c=10f
+xql15 ql15 q15 vdd_bench 0 sg13g2_buf_1
+xcq15 q15 0 cparasitic c=10f
+.ic v(xmac.xcol0.xcell0.q)={vdd} v(xmac.xcol0.xcell0.qb)=0 v(xmac.xcol0.xcell1.q)={vdd} v(xmac.xcol0.xcell1.qb)=0 v(xmac.xcol0.xcell2.q)={vdd} v(xmac.xcol0.xcell2.qb)=0 v(xmac.xcol0.xcell3.q)={vdd} v(xmac.xcol0.xcell3.qb)=0
+.ic v(xmac.xcol0.xcell4.q)={vdd} v(xmac.xcol0.xcell4.qb)=0 v(xmac.xcol0.xcell5.q)={vdd} v(xmac.xcol0.xcell5.qb)=0 v(xmac.xcol0.xcell6.q)={vdd} v(xmac.xcol0.xcell6.qb)=0 v(xmac.xcol0.xcell7.q)={vdd} v(xmac.xcol0.xcell7.qb)=0
+.ic v(xmac.xcol0.xcell8.q)={vdd} v(xmac.xcol0.xcell8.qb)=0 v(xmac.xcol0.xcell9.q)={vdd} v(xmac.xcol0.xcell9.qb)=0 v(xmac.xcol0.xcell10.q)={vdd} v(xmac.xcol0.xcell10.qb)=0 v(xmac.xcol0.xcell11.q)={vdd} v(xmac.xcol0.xcell11.qb)=0
+.ic v(xmac.xcol0.xcell12.q)={vdd} v(xmac.xcol0.xcell12.qb)=0 v(xmac.xcol0.xcell13.q)={vdd} v(xmac.xcol0.xcell13.qb)=0 v(xmac.xcol0.xcell14.q)={vdd} v(xmac.xcol0.xcell14.qb)=0 v(xmac.xcol0.xcell15.q)={vdd} v(xmac.xcol0.xcell15.qb)=0
+.ic v(xmac.xol0.mem)={vdd} v(xmac.xcol1.xcell0.q)={vdd} v(xmac.xcol1.xcell0.qb)=0 v(xmac.xcol1.xcell1.q)={vdd} v(xmac.xcol1.xcell1.qb)=0 v(xmac.xcol1.xcell2.q)={vdd} v(xmac.xcol1.xcell2.qb)=0 v(xmac.xcol1.xcell3.q)={vdd}
+.ic v(xmac.xcol1.xcell3.qb)=0 v(xmac.xcol1.xcell4.q)={vdd} v(xmac.xcol1.xcell4.qb)=0 v(xmac.xcol1.xcell5.q)={vdd} v(xmac.xcol1.xcell5.qb)=0 v(xmac.xcol1.xcell6.q)={vdd} v(xmac.xcol1.xcell6.qb)=0 v(xmac.xcol1.xcell7.q)={vdd}
+.ic v(xmac.xcol1.xcell7.qb)=0 v(xmac.xcol1.xcell8.q)={vdd} v(xmac.xcol1.xcell8.qb)=0 v(xmac.xcol1.xcell9.q)={vdd} v(xmac.xcol1.xcell9.qb)=0 v(xmac.xcol1.xcell10.q)={vdd} v(xmac.xcol1.xcell10.qb)=0 v(xmac.xcol1.xcell11.q)={vdd}
+.ic v(xmac.xcol1.xcell11.qb)=0 v(xmac.xcol1.xcell12.q)={vdd} v(xmac.xcol1.xcell12.qb)=0 v(xmac.xcol1.xcell13.q)={vdd} v(xmac.xcol1.xcell13.qb)=0 v(xmac.xcol1.xcell14.q)={vdd} v(xmac.xcol1.xcell14.qb)=0 v(xmac.xcol1.xcell15.q)={vdd}
+.ic v(xmac.xcol1.xcell15.qb)=0 v(xmac.xol1.mem)={vdd} v(xmac.xcol2.xcell0.q)={vdd} v(xmac.xcol2.xcell0.qb)=0 v(xmac.xcol2.xcell1.q)={vdd} v(xmac.xcol2.xcell1.qb)=0 v(xmac.xcol2.xcell2.q)={vdd} v(xmac.xcol2.xcell2.qb)=0
+.ic v(xmac.xcol2.xcell3.q)={vdd} v(xmac.xcol2.xcell3.qb)=0 v(xmac.xcol2.xcell4.q)={vdd} v(xmac.xcol2.xcell4.qb)=0 v(xmac.xcol2.xcell5.q)={vdd} v(xmac.xcol2.xcell5.qb)=0 v(xmac.xcol2.xcell6.q)={vdd} v(xmac.xcol2.xcell6.qb)=0
+.ic v(xmac.xcol2.xcell7.q)={vdd} v(xmac.xcol2.xcell7.qb)=0 v(xmac.xcol2.xcell8.q)={vdd} v(xmac.xcol2.xcell8.qb)=0 v(xmac.xcol2.xcell9.q)={vdd} v(xmac.xcol2.xcell9.qb)=0 v(xmac.xcol2.xcell10.q)={vdd} v(xmac.xcol2.xcell10.qb)=0
+.ic v(xmac.xcol2.xcell11.q)={vdd} v(xmac.xcol2.xcell11.qb)=0 v(xmac.xcol2.xcell12.q)={vdd} v(xmac.xcol2.xcell12.qb)=0 v(xmac.xcol2.xcell13.q)={vdd} v(xmac.xcol2.xcell13.qb)=0 v(xmac.xcol2.xcell14.q)={vdd} v(xmac.xcol2.xcell14.qb)=0
+.ic v(xmac.xcol2.xcell15.q)={vdd} v(xmac.xcol2.xcell15.qb)=0 v(xmac.xol2.mem)={vdd} v(xmac.xcol3.xcell0.q)={vdd} v(xmac.xcol3.xcell0.qb)=0 v(xmac.xcol3.xcell1.q)={vdd} v(xmac.xcol3.xcell1.qb)=0 v(xmac.xcol3.xcell2.q)={vdd}
+.ic v(xmac.xcol3.xcell2.qb)=0 v(xmac.xcol3.xcell3.q)={vdd} v(xmac.xcol3.xcell3.qb)=0 v(xmac.xcol3.xcell4.q)={vdd} v(xmac.xcol3.xcell4.qb)=0 v(xmac.xcol3.xcell5.q)={vdd} v(xmac.xcol3.xcell5.qb)=0 v(xmac.xcol3.xcell6.q)={vdd}
+.ic v(xmac.xcol3.xcell6.qb)=0 v(xmac.xcol3.xcell7.q)={vdd} v(xmac.xcol3.xcell7.qb)=0 v(xmac.xcol3.xcell8.q)={vdd} v(xmac.xcol3.xcell8.qb)=0 v(xmac.xcol3.xcell9.q)={vdd} v(xmac.xcol3.xcell9.qb)=0 v(xmac.xcol3.xcell10.q)={vdd}
+.ic v(xmac.xcol3.xcell10.qb)=0 v(xmac.xcol3.xcell11.q)={vdd} v(xmac.xcol3.xcell11.qb)=0 v(xmac.xcol3.xcell12.q)={vdd} v(xmac.xcol3.xcell12.qb)=0 v(xmac.xcol3.xcell13.q)={vdd} v(xmac.xcol3.xcell13.qb)=0 v(xmac.xcol3.xcell14.q)={vdd}
+.ic v(xmac.xcol3.xcell14.qb)=0 v(xmac.xcol3.xcell15.q)={vdd} v(xmac.xcol3.xcell15.qb)=0 v(xmac.xol3.mem)={vdd} v(xmac.xcol4.xcell0.q)={vdd} v(xmac.xcol4.xcell0.qb)=0 v(xmac.xcol4.xcell1.q)={vdd} v(xmac.xcol4.xcell1.qb)=0
+.ic v(xmac.xcol4.xcell2.q)={vdd} v(xmac.xcol4.xcell2.qb)=0 v(xmac.xcol4.xcell3.q)={vdd} v(xmac.xcol4.xcell3.qb)=0 v(xmac.xcol4.xcell4.q)={vdd} v(xmac.xcol4.xcell4.qb)=0 v(xmac.xcol4.xcell5.q)={vdd} v(xmac.xcol4.xcell5.qb)=0
+.ic v(xmac.xcol4.xcell6.q)={vdd} v(xmac.xcol4.xcell6.qb)=0 v(xmac.xcol4.xcell7.q)={vdd} v(xmac.xcol4.xcell7.qb)=0 v(xmac.xcol4.xcell8.q)={vdd} v(xmac.xcol4.xcell8.qb)=0 v(xmac.xcol4.xcell9.q)={vdd} v(xmac.xcol4.xcell9.qb)=0
+.ic v(xmac.xcol4.xcell10.q)={vdd} v(xmac.xcol4.xcell10.qb)=0 v(xmac.xcol4.xcell11.q)={vdd} v(xmac.xcol4.xcell11.qb)=0 v(xmac.xcol4.xcell12.q)={vdd} v(xmac.xcol4.xcell12.qb)=0 v(xmac.xcol4.xcell13.q)={vdd} v(xmac.xcol4.xcell13.qb)=0
+.ic v(xmac.xcol4.xcell14.q)={vdd} v(xmac.xcol4.xcell14.qb)=0 v(xmac.xcol4.xcell15.q)={vdd} v(xmac.xcol4.xcell15.qb)=0 v(xmac.xol4.mem)={vdd} v(xmac.xcol5.xcell0.q)={vdd} v(xmac.xcol5.xcell0.qb)=0 v(xmac.xcol5.xcell1.q)={vdd}
+.ic v(xmac.xcol5.xcell1.qb)=0 v(xmac.xcol5.xcell2.q)={vdd} v(xmac.xcol5.xcell2.qb)=0 v(xmac.xcol5.xcell3.q)={vdd} v(xmac.xcol5.xcell3.qb)=0 v(xmac.xcol5.xcell4.q)={vdd} v(xmac.xcol5.xcell4.qb)=0 v(xmac.xcol5.xcell5.q)={vdd}
+.ic v(xmac.xcol5.xcell5.qb)=0 v(xmac.xcol5.xcell6.q)={vdd} v(xmac.xcol5.xcell6.qb)=0 v(xmac.xcol5.xcell7.q)={vdd} v(xmac.xcol5.xcell7.qb)=0 v(xmac.xcol5.xcell8.q)={vdd} v(xmac.xcol5.xcell8.qb)=0 v(xmac.xcol5.xcell9.q)={vdd}
+.ic v(xmac.xcol5.xcell9.qb)=0 v(xmac.xcol5.xcell10.q)={vdd} v(xmac.xcol5.xcell10.qb)=0 v(xmac.xcol5.xcell11.q)={vdd} v(xmac.xcol5.xcell11.qb)=0 v(xmac.xcol5.xcell12.q)={vdd} v(xmac.xcol5.xcell12.qb)=0 v(xmac.xcol5.xcell13.q)={vdd}
+.ic v(xmac.xcol5.xcell13.qb)=0 v(xmac.xcol5.xcell14.q)={vdd} v(xmac.xcol5.xcell14.qb)=0 v(xmac.xcol5.xcell15.q)={vdd} v(xmac.xcol5.xcell15.qb)=0 v(xmac.xol5.mem)={vdd} v(xmac.xcol6.xcell0.q)={vdd} v(xmac.xcol6.xcell0.qb)=0
+.ic v(xmac.xcol6.xcell1.q)={vdd} v(xmac.xcol6.xcell1.qb)=0 v(xmac.xcol6.xcell2.q)={vdd} v(xmac.xcol6.xcell2.qb)=0 v(xmac.xcol6.xcell3.q)={vdd} v(xmac.xcol6.xcell3.qb)=0 v(xmac.xcol6.xcell4.q)={vdd} v(xmac.xcol6.xcell4.qb)=0
+.ic v(xmac.xcol6.xcell5.q)={vdd} v(xmac.xcol6.xcell5.qb)=0 v(xmac.xcol6.xcell6.q)={vdd} v(xmac.xcol6.xcell6.qb)=0 v(xmac.xcol6.xcell7.q)={vdd} v(xmac.xcol6.xcell7.qb)=0 v(xmac.xcol6.xcell8.q)={vdd} v(xmac.xcol6.xcell8.qb)=0
+.ic v(xmac.xcol6.xcell9.q)={vdd} v(xmac.xcol6.xcell9.qb)=0 v(xmac.xcol6.xcell10.q)={vdd} v(xmac.xcol6.xcell10.qb)=0 v(xmac.xcol6.xcell11.q)={vdd} v(xmac.xcol6.xcell11.qb)=0 v(xmac.xcol6.xcell12.q)={vdd} v(xmac.xcol6.xcell12.qb)=0
+.ic v(xmac.xcol6.xcell13.q)={vdd} v(xmac.xcol6.xcell13.qb)=0 v(xmac.xcol6.xcell14.q)={vdd} v(xmac.xcol6.xcell14.qb)=0 v(xmac.xcol6.xcell15.q)={vdd} v(xmac.xcol6.xcell15.qb)=0 v(xmac.xol6.mem)={vdd} v(xmac.xcol7.xcell0.q)={vdd}
+.ic v(xmac.xcol7.xcell0.qb)=0 v(xmac.xcol7.xcell1.q)={vdd} v(xmac.xcol7.xcell1.qb)=0 v(xmac.xcol7.xcell2.q)={vdd} v(xmac.xcol7.xcell2.qb)=0 v(xmac.xcol7.xcell3.q)={vdd} v(xmac.xcol7.xcell3.qb)=0 v(xmac.xcol7.xcell4.q)={vdd}
+.ic v(xmac.xcol7.xcell4.qb)=0 v(xmac.xcol7.xcell5.q)={vdd} v(xmac.xcol7.xcell5.qb)=0 v(xmac.xcol7.xcell6.q)={vdd} v(xmac.xcol7.xcell6.qb)=0 v(xmac.xcol7.xcell7.q)={vdd} v(xmac.xcol7.xcell7.qb)=0 v(xmac.xcol7.xcell8.q)={vdd}
+.ic v(xmac.xcol7.xcell8.qb)=0 v(xmac.xcol7.xcell9.q)={vdd} v(xmac.xcol7.xcell9.qb)=0 v(xmac.xcol7.xcell10.q)={vdd} v(xmac.xcol7.xcell10.qb)=0 v(xmac.xcol7.xcell11.q)={vdd} v(xmac.xcol7.xcell11.qb)=0 v(xmac.xcol7.xcell12.q)={vdd}
+.ic v(xmac.xcol7.xcell12.qb)=0 v(xmac.xcol7.xcell13.q)={vdd} v(xmac.xcol7.xcell13.qb)=0 v(xmac.xcol7.xcell14.q)={vdd} v(xmac.xcol7.xcell14.qb)=0 v(xmac.xcol7.xcell15.q)={vdd} v(xmac.xcol7.xcell15.qb)=0 v(xmac.xol7.mem)={vdd}
+.ic v(xmac.xcol8.xcell0.q)={vdd} v(xmac.xcol8.xcell0.qb)=0 v(xmac.xcol8.xcell1.q)={vdd} v(xmac.xcol8.xcell1.qb)=0 v(xmac.xcol8.xcell2.q)={vdd} v(xmac.xcol8.xcell2.qb)=0 v(xmac.xcol8.xcell3.q)={vdd} v(xmac.xcol8.xcell3.qb)=0
+.ic v(xmac.xcol8.xcell4.q)={vdd} v(xmac.xcol8.xcell4.qb)=0 v(xmac.xcol8.xcell5.q)={vdd} v(xmac.xcol8.xcell5.qb)=0 v(xmac.xcol8.xcell6.q)={vdd} v(xmac.xcol8.xcell6.qb)=0 v(xmac.xcol8.xcell7.q)={vdd} v(xmac.xcol8.xcell7.qb)=0
+.ic v(xmac.xcol8.xcell8.q)={vdd} v(xmac.xcol8.xcell8.qb)=0 v(xmac.xcol8.xcell9.q)={vdd} v(xmac.xcol8.xcell9.qb)=0 v(xmac.xcol8.xcell10.q)={vdd} v(xmac.xcol8.xcell10.qb)=0 v(xmac.xcol8.xcell11.q)={vdd} v(xmac.xcol8.xcell11.qb)=0
+.ic v(xmac.xcol8.xcell12.q)={vdd} v(xmac.xcol8.xcell12.qb)=0 v(xmac.xcol8.xcell13.q)={vdd} v(xmac.xcol8.xcell13.qb)=0 v(xmac.xcol8.xcell14.q)={vdd} v(xmac.xcol8.xcell14.qb)=0 v(xmac.xcol8.xcell15.q)={vdd} v(xmac.xcol8.xcell15.qb)=0
+.ic v(xmac.xol8.mem)={vdd} v(xmac.xcol9.xcell0.q)={vdd} v(xmac.xcol9.xcell0.qb)=0 v(xmac.xcol9.xcell1.q)={vdd} v(xmac.xcol9.xcell1.qb)=0 v(xmac.xcol9.xcell2.q)={vdd} v(xmac.xcol9.xcell2.qb)=0 v(xmac.xcol9.xcell3.q)={vdd}
+.ic v(xmac.xcol9.xcell3.qb)=0 v(xmac.xcol9.xcell4.q)={vdd} v(xmac.xcol9.xcell4.qb)=0 v(xmac.xcol9.xcell5.q)={vdd} v(xmac.xcol9.xcell5.qb)=0 v(xmac.xcol9.xcell6.q)={vdd} v(xmac.xcol9.xcell6.qb)=0 v(xmac.xcol9.xcell7.q)={vdd}
+.ic v(xmac.xcol9.xcell7.qb)=0 v(xmac.xcol9.xcell8.q)={vdd} v(xmac.xcol9.xcell8.qb)=0 v(xmac.xcol9.xcell9.q)={vdd} v(xmac.xcol9.xcell9.qb)=0 v(xmac.xcol9.xcell10.q)={vdd} v(xmac.xcol9.xcell10.qb)=0 v(xmac.xcol9.xcell11.q)={vdd}
+.ic v(xmac.xcol9.xcell11.qb)=0 v(xmac.xcol9.xcell12.q)={vdd} v(xmac.xcol9.xcell12.qb)=0 v(xmac.xcol9.xcell13.q)={vdd} v(xmac.xcol9.xcell13.qb)=0 v(xmac.xcol9.xcell14.q)={vdd} v(xmac.xcol9.xcell14.qb)=0 v(xmac.xcol9.xcell15.q)={vdd}
+.ic v(xmac.xcol9.xcell15.qb)=0 v(xmac.xol9.mem)={vdd} v(xmac.xcol10.xcell0.q)={vdd} v(xmac.xcol10.xcell0.qb)=0 v(xmac.xcol10.xcell1.q)={vdd} v(xmac.xcol10.xcell1.qb)=0 v(xmac.xcol10.xcell2.q)={vdd} v(xmac.xcol10.xcell2.qb)=0
+.ic v(xmac.xcol10.xcell3.q)={vdd} v(xmac.xcol10.xcell3.qb)=0 v(xmac.xcol10.xcell4.q)={vdd} v(xmac.xcol10.xcell4.qb)=0 v(xmac.xcol10.xcell5.q)={vdd} v(xmac.xcol10.xcell5.qb)=0 v(xmac.xcol10.xcell6.q)={vdd} v(xmac.xcol10.xcell6.qb)=0
+.ic v(xmac.xcol10.xcell7.q)={vdd} v(xmac.xcol10.xcell7.qb)=0 v(xmac.xcol10.xcell8.q)={vdd} v(xmac.xcol10.xcell8.qb)=0 v(xmac.xcol10.xcell9.q)={vdd} v(xmac.xcol10.xcell9.qb)=0 v(xmac.xcol10.xcell10.q)={vdd} v(xmac.xcol10.xcell10.qb)=0
+.ic v(xmac.xcol10.xcell11.q)={vdd} v(xmac.xcol10.xcell11.qb)=0 v(xmac.xcol10.xcell12.q)={vdd} v(xmac.xcol10.xcell12.qb)=0 v(xmac.xcol10.xcell13.q)={vdd} v(xmac.xcol10.xcell13.qb)=0 v(xmac.xcol10.xcell14.q)={vdd} v(xmac.xcol10.xcell14.qb)=0
+.ic v(xmac.xcol10.xcell15.q)={vdd} v(xmac.xcol10.xcell15.qb)=0 v(xmac.xol10.mem)={vdd} v(xmac.xcol11.xcell0.q)={vdd} v(xmac.xcol11.xcell0.qb)=0 v(xmac.xcol11.xcell1.q)={vdd} v(xmac.xcol11.xcell1.qb)=0 v(xmac.xcol11.xcell2.q)={vdd}
+.ic v(xmac.xcol11.xcell2.qb)=0 v(xmac.xcol11.xcell3.q)={vdd} v(xmac.xcol11.xcell3.qb)=0 v(xmac.xcol11.xcell4.q)={vdd} v(xmac.xcol11.xcell4.qb)=0 v(xmac.xcol11.xcell5.q)={vdd} v(xmac.xcol11.xcell5.qb)=0 v(xmac.xcol11.xcell6.q)={vdd}
+.ic v(xmac.xcol11.xcell6.qb)=0 v(xmac.xcol11.xcell7.q)={vdd} v(xmac.xcol11.xcell7.qb)=0 v(xmac.xcol11.xcell8.q)={vdd} v(xmac.xcol11.xcell8.qb)=0 v(xmac.xcol11.xcell9.q)={vdd} v(xmac.xcol11.xcell9.qb)=0 v(xmac.xcol11.xcell10.q)={vdd}
+.ic v(xmac.xcol11.xcell10.qb)=0 v(xmac.xcol11.xcell11.q)={vdd} v(xmac.xcol11.xcell11.qb)=0 v(xmac.xcol11.xcell12.q)={vdd} v(xmac.xcol11.xcell12.qb)=0 v(xmac.xcol11.xcell13.q)={vdd} v(xmac.xcol11.xcell13.qb)=0 v(xmac.xcol11.xcell14.q)={vdd}
+.ic v(xmac.xcol11.xcell14.qb)=0 v(xmac.xcol11.xcell15.q)={vdd} v(xmac.xcol11.xcell15.qb)=0 v(xmac.xol11.mem)={vdd} v(xmac.xcol12.xcell0.q)={vdd} v(xmac.xcol12.xcell0.qb)=0 v(xmac.xcol12.xcell1.q)={vdd} v(xmac.xcol12.xcell1.qb)=0
+.ic v(xmac.xcol12.xcell2.q)={vdd} v(xmac.xcol12.xcell2.qb)=0 v(xmac.xcol12.xcell3.q)={vdd} v(xmac.xcol12.xcell3.qb)=0 v(xmac.xcol12.xcell4.q)={vdd} v(xmac.xcol12.xcell4.qb)=0 v(xmac.xcol12.xcell5.q)={vdd} v(xmac.xcol12.xcell5.qb)=0
+.ic v(xmac.xcol12.xcell6.q)={vdd} v(xmac.xcol12.xcell6.qb)=0 v(xmac.xcol12.xcell7.q)={vdd} v(xmac.xcol12.xcell7.qb)=0 v(xmac.xcol12.xcell8.q)={vdd} v(xmac.xcol12.xcell8.qb)=0 v(xmac.xcol12.xcell9.q)={vdd} v(xmac.xcol12.xcell9.qb)=0
+.ic v(xmac.xcol12.xcell10.q)={vdd} v(xmac.xcol12.xcell10.qb)=0 v(xmac.xcol12.xcell11.q)={vdd} v(xmac.xcol12.xcell11.qb)=0 v(xmac.xcol12.xcell12.q)={vdd} v(xmac.xcol12.xcell12.qb)=0 v(xmac.xcol12.xcell13.q)={vdd} v(xmac.xcol12.xcell13.qb)=0
+.ic v(xmac.xcol12.xcell14.q)={vdd} v(xmac.xcol12.xcell14.qb)=0 v(xmac.xcol12.xcell15.q)={vdd} v(xmac.xcol12.xcell15.qb)=0 v(xmac.xol12.mem)={vdd} v(xmac.xcol13.xcell0.q)={vdd} v(xmac.xcol13.xcell0.qb)=0 v(xmac.xcol13.xcell1.q)={vdd}
+.ic v(xmac.xcol13.xcell1.qb)=0 v(xmac.xcol13.xcell2.q)={vdd} v(xmac.xcol13.xcell2.qb)=0 v(xmac.xcol13.xcell3.q)={vdd} v(xmac.xcol13.xcell3.qb)=0 v(xmac.xcol13.xcell4.q)={vdd} v(xmac.xcol13.xcell4.qb)=0 v(xmac.xcol13.xcell5.q)={vdd}
+.ic v(xmac.xcol13.xcell5.qb)=0 v(xmac.xcol13.xcell6.q)={vdd} v(xmac.xcol13.xcell6.qb)=0 v(xmac.xcol13.xcell7.q)={vdd} v(xmac.xcol13.xcell7.qb)=0 v(xmac.xcol13.xcell8.q)={vdd} v(xmac.xcol13.xcell8.qb)=0 v(xmac.xcol13.xcell9.q)={vdd}
+.ic v(xmac.xcol13.xcell9.qb)=0 v(xmac.xcol13.xcell10.q)={vdd} v(xmac.xcol13.xcell10.qb)=0 v(xmac.xcol13.xcell11.q)={vdd} v(xmac.xcol13.xcell11.qb)=0 v(xmac.xcol13.xcell12.q)={vdd} v(xmac.xcol13.xcell12.qb)=0 v(xmac.xcol13.xcell13.q)={vdd}
+.ic v(xmac.xcol13.xcell13.qb)=0 v(xmac.xcol13.xcell14.q)={vdd} v(xmac.xcol13.xcell14.qb)=0 v(xmac.xcol13.xcell15.q)={vdd} v(xmac.xcol13.xcell15.qb)=0 v(xmac.xol13.mem)={vdd} v(xmac.xcol14.xcell0.q)={vdd} v(xmac.xcol14.xcell0.qb)=0
+.ic v(xmac.xcol14.xcell1.q)={vdd} v(xmac.xcol14.xcell1.qb)=0 v(xmac.xcol14.xcell2.q)={vdd} v(xmac.xcol14.xcell2.qb)=0 v(xmac.xcol14.xcell3.q)={vdd} v(xmac.xcol14.xcell3.qb)=0 v(xmac.xcol14.xcell4.q)={vdd} v(xmac.xcol14.xcell4.qb)=0
+.ic v(xmac.xcol14.xcell5.q)={vdd} v(xmac.xcol14.xcell5.qb)=0 v(xmac.xcol14.xcell6.q)={vdd} v(xmac.xcol14.xcell6.qb)=0 v(xmac.xcol14.xcell7.q)={vdd} v(xmac.xcol14.xcell7.qb)=0 v(xmac.xcol14.xcell8.q)={vdd} v(xmac.xcol14.xcell8.qb)=0
+.ic v(xmac.xcol14.xcell9.q)={vdd} v(xmac.xcol14.xcell9.qb)=0 v(xmac.xcol14.xcell10.q)={vdd} v(xmac.xcol14.xcell10.qb)=0 v(xmac.xcol14.xcell11.q)={vdd} v(xmac.xcol14.xcell11.qb)=0 v(xmac.xcol14.xcell12.q)={vdd} v(xmac.xcol14.xcell12.qb)=0
+.ic v(xmac.xcol14.xcell13.q)={vdd} v(xmac.xcol14.xcell13.qb)=0 v(xmac.xcol14.xcell14.q)={vdd} v(xmac.xcol14.xcell14.qb)=0 v(xmac.xcol14.xcell15.q)={vdd} v(xmac.xcol14.xcell15.qb)=0 v(xmac.xol14.mem)={vdd} v(xmac.xcol15.xcell0.q)={vdd}
+.ic v(xmac.xcol15.xcell0.qb)=0 v(xmac.xcol15.xcell1.q)={vdd} v(xmac.xcol15.xcell1.qb)=0 v(xmac.xcol15.xcell2.q)={vdd} v(xmac.xcol15.xcell2.qb)=0 v(xmac.xcol15.xcell3.q)={vdd} v(xmac.xcol15.xcell3.qb)=0 v(xmac.xcol15.xcell4.q)={vdd}
+.ic v(xmac.xcol15.xcell4.qb)=0 v(xmac.xcol15.xcell5.q)={vdd} v(xmac.xcol15.xcell5.qb)=0 v(xmac.xcol15.xcell6.q)={vdd} v(xmac.xcol15.xcell6.qb)=0 v(xmac.xcol15.xcell7.q)={vdd} v(xmac.xcol15.xcell7.qb)=0 v(xmac.xcol15.xcell8.q)={vdd}
+.ic v(xmac.xcol15.xcell8.qb)=0 v(xmac.xcol15.xcell9.q)={vdd} v(xmac.xcol15.xcell9.qb)=0 v(xmac.xcol15.xcell10.q)={vdd} v(xmac.xcol15.xcell10.qb)=0 v(xmac.xcol15.xcell11.q)={vdd} v(xmac.xcol15.xcell11.qb)=0 v(xmac.xcol15.xcell12.q)={vdd}
+.ic v(xmac.xcol15.xcell12.qb)=0 v(xmac.xcol15.xcell13.q)={vdd} v(xmac.xcol15.xcell13.qb)=0 v(xmac.xcol15.xcell14.q)={vdd} v(xmac.xcol15.xcell14.qb)=0 v(xmac.xcol15.xcell15.q)={vdd} v(xmac.xcol15.xcell15.qb)=0 v(xmac.xol15.mem)={vdd}
+
+* RUN
+* Looser charge and voltage tolerances than the configuration's halve the time steps of the macro,
+* whose 3,600 MOS make every step expensive.
+.options reltol=1e-3 chgtol=1e-13 vntol=1e-5 klu
+.control
+save i(vvdd_array) i(vvdd_row) i(vvdd_write) i(vvdd_out) i(vvdd_line) v(vdd_array)
+tran 50p 110.0000n 0 0.5n
+meas tran vsupply find v(vdd_array) at=80.0000n
+meas tran charge_vdd_array integ i(vvdd_array) from=80.0000n to=100.0000n
+let e_vdd_array_pj = -charge_vdd_array*vsupply*1e12
+meas tran charge_vdd_row integ i(vvdd_row) from=80.0000n to=100.0000n
+let e_vdd_row_pj = -charge_vdd_row*vsupply*1e12
+meas tran charge_vdd_write integ i(vvdd_write) from=80.0000n to=100.0000n
+let e_vdd_write_pj = -charge_vdd_write*vsupply*1e12
+meas tran charge_vdd_out integ i(vvdd_out) from=80.0000n to=100.0000n
+let e_vdd_out_pj = -charge_vdd_out*vsupply*1e12
+meas tran charge_vdd_line integ i(vvdd_line) from=80.0000n to=100.0000n
+let e_vdd_line_pj = -charge_vdd_line*vsupply*1e12
+let e_read_pj = e_vdd_array_pj + e_vdd_row_pj + e_vdd_write_pj + e_vdd_out_pj + e_vdd_line_pj
+print e_read_pj e_vdd_array_pj e_vdd_row_pj e_vdd_write_pj e_vdd_out_pj e_vdd_line_pj
+.endc
+.end

@@ -1,0 +1,29 @@
+.subckt rdcol wbl wblb wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 clk pche dae qlf so vdd vss
+* CELLS
+xcell0 wbl wblb rbl wwl0 rwl0 vft vdd vss bitcell
+xcell1 wbl wblb rbl wwl1 rwl1 vft vdd vss bitcell
+xcell2 wbl wblb rbl wwl2 rwl2 vft vdd vss bitcell
+xcell3 wbl wblb rbl wwl3 rwl3 vft vdd vss bitcell
+xcell4 wbl wblb rbl wwl4 rwl4 vft vdd vss bitcell
+xcell5 wbl wblb rbl wwl5 rwl5 vft vdd vss bitcell
+xcell6 wbl wblb rbl wwl6 rwl6 vft vdd vss bitcell
+xcell7 wbl wblb rbl wwl7 rwl7 vft vdd vss bitcell
+xcell8 wbl wblb rbl wwl8 rwl8 vft vdd vss bitcell
+xcell9 wbl wblb rbl wwl9 rwl9 vft vdd vss bitcell
+xcell10 wbl wblb rbl wwl10 rwl10 vft vdd vss bitcell
+xcell11 wbl wblb rbl wwl11 rwl11 vft vdd vss bitcell
+xcell12 wbl wblb rbl wwl12 rwl12 vft vdd vss bitcell
+xcell13 wbl wblb rbl wwl13 rwl13 vft vdd vss bitcell
+xcell14 wbl wblb rbl wwl14 rwl14 vft vdd vss bitcell
+xcell15 wbl wblb rbl wwl15 rwl15 vft vdd vss bitcell
+
+* READ PATH
+xread rbl vft clk pche dae qlf so vdd vss rdpath
+
+* WIRE LOADS
+* Estimated for a 48 um column of 3 um cells at 0.2 fF/um.
+xcrbl rbl vss cparasitic c=9.6f
+xcvft vft vss cparasitic c=9.6f
+xcwbl wbl vss cparasitic c=9.6f
+xcwblb wblb vss cparasitic c=9.6f
+.ends

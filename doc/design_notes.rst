@@ -1,0 +1,85 @@
+Design notes
+============
+
+Each entry is a failure met while designing, with its cause and the fix that was kept.
+
+Bitcell
+-------
+
+- **Write margin below the limit at sf_cold.** The first cut (pull-up 0.15/0.13 um, write access 0.20 um)
+  gave 98 mV of write margin at sf_cold, 0.855 V, nominal devices, under the 100 mV limit. The pull-up
+  was too strong against the access device at the slow-NMOS, fast-PMOS corner. We lengthened the pull-up
+  to 0.40 um and widened the write access device to 0.40 um, which gives 189 mV or more over ten
+  mismatch samples at sf_cold and ss_cold (hnm and wm benches, schematic).
+- **Hold margin missed in a transient sweep at ss_cold.** A 200 ns noise ramp flipped the cell late
+  because the currents near the flip point are only nanoamperes at -40 C, and the second flip was
+  never found. The hnm bench now uses two DC sweeps with the two noise sources tied to one control,
+  each starting where only one state is stable.
+- **Write-margin ramp too fast.** A 200 ns wordline ramp read about 13 mV low at -40 C. The wm bench
+  ramps over 2 us, within 1 mV of a 20 us ramp.
+- **Nominal runs at the wrong supply.** A run with no mismatch samples leaves out a row's ``at``
+  values, so an early nominal hnm run was at 1.2 V. Nominal runs of hnm and wm are made with
+  ``--at vdd=0.855``.
+
+Read path
+---------
+
+- **Clamp above the trip point at ss_cold.** With RBAL at 0.5/1 um and a sense stage of P 0.6/0.13 and
+  N 0.15/0.5 um, SO never switched at ss_cold: the clamp sat at 0.48 V against a 0.38 V trip point.
+  A long RBAL has the lower threshold in this kit (0.55 V at L 0.13 um, 0.33 V at 1 um, ss_cold), and a
+  minimum short sense NMOS raises the trip point. We kept RBAL at 1.0/1.0 um and the sense NMOS at
+  0.15/0.13 um, which leaves 187 mV of margin at ss_cold (sense bench, schematic, nominal devices).
+- **Keeper too strong.** A single 0.15/0.5 um keeper held RBL at 0.54 to 0.62 V, so no read-0 finished
+  at ss_cold, and a 0.15/4 um one put about 7 fF on SO. The keeper is now a minimum device gated by SO
+  in series with an always-on 0.15/2 um PMOS that sets its current.
+- **Slow SO after the trip at ss_cold.** Near the clamp the sense PMOS is still close to its threshold,
+  so SO creeps up after RBL crosses the trip point. RWL to SO is 1.38 ns in fast mode and 5.89 ns in
+  low-energy mode at ss_cold against stage budgets of 0.9 and 3.0 ns. This is open. The access rows
+  (5 and 30 ns) are judged on the whole macro.
+- **Measures printed as figures.** ngspice's control-block ``meas`` prints ``name = value``, which the
+  sign-off reads as a figure. The sense bench writes its intermediate values to ``details.log`` in its
+  run folder and prints only its two figures.
+
+Periphery
+---------
+
+- **WWLD fell together with the WWLs.** With the same number of stages as a wordline, WWLD fell only
+  5 ps after WWL at 0.9 V, and at the same time at 1.2 V, which leaves the write drivers free to change
+  the bitlines while a row is still open. Four more inverters and a smaller final NMOS put WWLD's fall
+  84 ps (1.2 V) and 173 ps (0.9 V) after WWL's (tb_rowdec, tt, schematic).
+- **Too much off width in the row decoder.** The first rowdec had 57 um of off-state width with full
+  drain bias at ff, 85 C. Smaller timing-line, WCLK and WWLD drivers, latches and predecode bring it to
+  31 to 33 um. The wordline driver PMOS take their sources from the timing lines, which are at 0 V in
+  standby, so they carry no drain bias there.
+- **Energy window with two decodes.** The first rowdec energy window held two address changes and read
+  0.43 pJ at 1.2 V. The bench now ends with a low-energy read whose window has no input change.
+
+Whole macro
+-----------
+
+- **Read wordline fell before the output latch closed.** The first whole-macro func run at tt had no bit
+  error but 64 order errors, one in every read: RWL fell 0.14 ns (1.2 V) to 0.28 ns (0.9 V) before QLF.
+  The wordline path from the buffered CLK is two stages to RWL's fall, while QLF goes through the clock
+  gate, its driver and the output latch's AOI, four stages. The same count also let RWL rise one stage
+  before the precharge was off. The latches, timing lines and WWLD of rowdec now run on a copy of CLK
+  four inverters late, while GCLK and WCLK stay on CLK, and the precharge in rdpath is released six
+  stages after QLF falls. A shortened func at tt then showed QLF 100 ps ahead of RWL's fall and RWL
+  44 ps ahead of the precharge at 1.2 V (212 and 112 ps at 0.9 V) with four release stages, which
+  we widened to six. The input hold time grows with the delay, so it is 1 ns, and func moves the address
+  1 ns after each low-energy launch.
+
+- **Transient stalled at 0.855 V.** The access_le and energy benches stopped with "timestep too small"
+  at about 6 ns, at 0.855 V only. The operating point had solved every symmetric bitcell at its
+  metastable point (q and qb both near 0.4 V), and the 256 cells resolving together stalled the step
+  control. Every whole-macro bench now sets each cell and each output latch to a defined value with
+  .ic, so that only real writes flip them.
+- **The controller loaded twice.** A deck with a .tran line and a control block that called run was
+  simulated twice in batch mode, and the second load of the co-simulated controller found no ports.
+  The whole-macro benches now make their one analysis, and all measures, inside the control block.
+- **Measures not seen by the control block.** Results of dot-line .meas statements were not available
+  as vectors to the control block, so the error counts could not be formed. All measures of the
+  whole-macro benches are control-block meas commands.
+- **Run time.** At the configuration's tolerances (reltol 1e-4) the macro took about 2 s of CPU for
+  each simulated nanosecond, so func would have needed an hour. The whole-macro benches set reltol 1e-3,
+  chgtol 1e-13 and vntol 1e-5, which halve the number of time steps, and a 0.5 ns maximum step. A
+  10 ps print step had silently capped the time step at 10 ps at first.

@@ -1,0 +1,120 @@
+Design review findings
+======================
+
+The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete
+cases through the plan by hand and reported the faults below, each with its failing case. A second
+reading of the plan added cases S1 and S2. This table keeps, for each finding, what we changed and the
+test or run that covers it. Figures quoted in the last column come from the schematic at the typical
+corner unless the column says otherwise, and name the bench that printed them.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 9 30 30 25
+
+   * - ID
+     - Severity
+     - Failing case
+     - Fix, or reason for none
+     - Test or run
+   * - DR1
+     - serious
+     - A write to a word followed by a read of the same word at 100 MHz, with WE falling just ahead of the
+       read's rising edge, is taken as a second write if the controller decides the launch.
+     - A, CE and WE are latched in rowdec while CLK is low and RWLH is low, and every launch is made
+       locally from the buffered CLK and the latched levels. The controller only sets levels for the
+       following edges.
+     - func: inputs change 1 ns (fast) and 2 ns (low energy) ahead of the rise, and each pattern's first
+       read follows the write of the same word.
+   * - DR2
+     - serious
+     - In a low-energy read the address moves after the launch, the input latches reopen in the first low
+       half and a second row joins or replaces the first.
+     - The input latches stay closed while RWLH (BUSY) is high, and RWLH holds the row through the low half.
+     - func moves A to another word 1 ns after every low-energy launch, and prints wl_overlap_ns, the
+       time for which two or more of the 32 wordlines are above half the supply.
+   * - DR3
+     - serious
+     - Back-to-back writes of word k and k+1 with inverse data: the data latch reopens at the falling edge
+       while WWL of word k is still high, so word k takes the new data.
+     - A dummy write wordline (WWLD) at the far end of the rows. The write drivers release and the data
+       latch reopens only after WWLD has fallen.
+     - func writes the checkerboard in consecutive cycles, and on every write checks on column 0 that WWLD
+       falls after the selected WWL and that the bitline is released after WWLD (order_errors).
+   * - DR4
+     - serious
+     - At ff, 85 C and a slow clock, leakage of the 15 unselected cells holding the discharging value
+       droops RBL through the trip point during a read-1, and the DA completes a false read-0.
+     - A lowest clock of 5 MHz in both modes, and a weak keeper gated by SO where the droop needs it.
+     - sense bench, read-1 at 5 MHz with the other 15 cells at the discharging value (read1_margin_mv),
+       held by the row read1_hold at ff_hot. make walk runs walking-one and walking-zero.
+   * - DR5
+     - serious
+     - An ungated clock into every latch and driver, a lower clamp and bench loads on the macro supply
+       push the read energy to 1.1 to 1.5 pJ.
+     - The clock is gated by the latched CE, the data latches are clocked only in writes, and the macro's
+       supplies have sources of their own. RBAL is sized for the highest clamp that keeps the sense margin.
+     - energy bench on the split supply, with the charge of each supply pin (array, rows, write, output,
+       lines) printed against the budget.
+   * - DR6
+     - serious
+     - Standby at 1.32 V, ff, 85 C with a running clock and wide periphery devices reaches 2 to 3.1 uA.
+     - Minimum-width devices in the array and off-state periphery devices, CLK held low and gated by CE.
+     - standby bench, all-zero and all-one contents, with the array's and the periphery's shares printed.
+   * - DR7
+     - minor
+     - QLE, DAE and the precharge change on one controller event, so the latch closes before the
+       precharge restores SO only by buffer skew.
+     - The output latch closes on the local CLK edge (QLF), and each column's precharge waits for QLF low.
+     - func checks on column 0, in every read, that the latch enable QLF falls before the read wordline and the
+       precharge gate turns the precharge on only after it (order_errors).
+   * - DR8
+     - minor
+     - The precharge ended through the controller after RWL rose on the direct path, so 16 read stacks
+       fight the precharge.
+     - The precharge turns off straight from the gated CLK inside rdpath, in fewer stages than the path to RWL.
+     - energy bench.
+   * - DR9
+     - minor
+     - func compared Q at the next clock edge, which in low-energy mode comes before the evaluation ends.
+     - Q is compared at the rising edge that launches the next access.
+     - func.
+   * - DR10
+     - minor
+     - func with flip-flop loads takes 15 to 40 minutes a corner against a 30-minute run limit.
+     - Q loads are kit buffer inputs, func has a 60-minute limit, and only measured nodes are saved.
+     - func's run time at tt, recorded in the README.
+   * - DR11
+     - minor
+     - Nothing times the controller at 0.855 V.
+     - The flow times the controller at a 5 ns period.
+     - flow_period and the slack rows (not built yet, listed in signoff/pending).
+   * - DR12
+     - minor
+     - A 10% precharge residue and the read-1 droop together use up the read-1 headroom.
+     - RBL is back within 2% of VDD before the next evaluation.
+     - func checks RBL of column 0 at every read launch (order_errors), and the sense bench's read-1 run
+       starts from the real precharge.
+   * - DR13
+     - minor
+     - RST_N released after a falling edge leaves no edge to set the first access's enables.
+     - RST_N is released with CE low at least one cycle before the first access.
+     - func releases RST_N 3 ns ahead of a rising edge and starts in the first cycle the rule allows.
+   * - DR14
+     - minor
+     - The fast-mode RWL-to-SO budget needs an RBAL of W/L at least about 0.5.
+     - RBAL is sized for the fast-mode read delay as well as for the clamp.
+     - access_fast.
+   * - S1
+     - serious
+     - A low-energy read ended by RWLH through the controller, not by CLK: RWL stays high into the next
+       low half while the precharge is on.
+     - RWLE stays high in both cycles of a low-energy read. RWLH rises in the first high half and falls in
+       the second, so CLK's second fall ends RWL and closes the output latch.
+     - func checks on column 0 that QLF falls before RWL and that RBL is precharged at every launch.
+   * - S2
+     - serious
+     - The clamp near RBAL's threshold keeps falling with the logarithm of time, so a margin taken at a
+       slow clock hides a small one at 100 MHz, and no row samples it under mismatch.
+     - The sense bench takes the clamp at the end of a 100 MHz evaluation in both modes. The project row
+       sense_margin_mc holds it over a fixed-seed mismatch run at ss_cold.
+     - sense bench; rows sense_margin and sense_margin_mc.

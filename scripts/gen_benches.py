@@ -1,0 +1,399 @@
+#!/usr/bin/env python3
+"""Types out the whole-macro benches (func, access_fast, access_le, energy, standby) from one stimulus model.
+
+Each bench instantiates the analog top, the co-simulated controller behind kit buffers, kit buffers on every
+input and a kit buffer with 10 fF on every Q. The macro's five supply pins, the controller's buffers and the
+bench's drivers each have sources of their own.
+"""
+
+from pathlib import Path
+
+BITS = 16
+WORDS = 16
+EDGE = 50e-12
+CHECKERBOARD = 0x5555
+MACRO_SUPPLIES = ("vdd_array", "vdd_row", "vdd_write", "vdd_out", "vdd_line")
+CONTROL = ("rwle", "rwlh", "wwle", "pche", "dae", "qle", "wde")
+ROOT = Path(__file__).resolve().parent.parent
+
+
+def ns(seconds):
+    return f"{seconds * 1e9:.4f}n"
+
+
+class Wave:
+    """A piecewise-linear level that changes with 50 ps edges; levels are words like 0 or {vdd}."""
+
+    def __init__(self, level="0"):
+        self.points = [(0.0, level)]
+
+    def set(self, time, level):
+        if level != self.points[-1][1]:
+            if time <= self.points[-1][0]:
+                raise ValueError(f"wave steps back in time at {time}")
+            self.points += [(time, self.points[-1][1]), (time + EDGE, level)]
+
+    def ramp(self, start, stop, level):
+        self.points += [(start, self.points[-1][1]), (stop, level)]
+
+    def pwl(self):
+        return "pwl(" + " ".join(f"{ns(t)} {v}" for t, v in self.points) + ")"
+
+
+class Stimulus:
+    """The bench's view of the macro pins, cycle by cycle. Inputs change at the latest set-up time."""
+
+    def __init__(self, period, level="{vdd}"):
+        self.period = period
+        self.level = level
+        self.time = period                      # the next rising edge
+        self.waves = {name: Wave() for name in ("clk", "rst_n", "mode", "ce", "we", *self.address_pins(), *self.data_pins())}
+        self.supply = Wave(level)
+        self.edges = []                         # (time, level) of each rising edge
+        self.reads = []                         # (launch edge index, compare edge index, word, expected data, level)
+        self.writes = []                        # (edge index, word, data, level)
+
+    @staticmethod
+    def address_pins():
+        return [f"a{n}" for n in range(4)]
+
+    @staticmethod
+    def data_pins():
+        return [f"d{b}" for b in range(BITS)]
+
+    def high(self, bit):
+        return self.level if bit else "0"
+
+    def set_inputs(self, time, ce=None, we=None, word=None, data=None):
+        if ce is not None:
+            self.waves["ce"].set(time, self.high(ce))
+        if we is not None:
+            self.waves["we"].set(time, self.high(we))
+        if word is not None:
+            for n, pin in enumerate(self.address_pins()):
+                self.waves[pin].set(time, self.high(word >> n & 1))
+        if data is not None:
+            for b, pin in enumerate(self.data_pins()):
+                self.waves[pin].set(time, self.high(data >> b & 1))
+
+    def cycle(self, setup, **inputs):
+        """One clock cycle whose rising edge samples the given inputs. Returns the edge's index."""
+        self.set_inputs(self.time - setup, **inputs)
+        clk = self.waves["clk"]
+        clk.set(self.time, self.level)
+        clk.set(self.time + self.period / 2, "0")
+        self.edges.append((self.time, self.level))
+        self.time += self.period
+        return len(self.edges) - 1
+
+    def reset(self, cycles=2):
+        for _ in range(cycles):
+            self.cycle(self.period / 2, ce=0, we=0)
+        # Released with CE low, three nanoseconds ahead of a rising edge, one cycle before the first access.
+        self.waves["rst_n"].set(self.time - 3e-9, self.level)
+        self.cycle(self.period / 2, ce=0)
+
+    def idle(self, cycles, setup):
+        for _ in range(cycles):
+            self.cycle(setup, ce=0, we=0)
+
+    def write(self, word, data, setup):
+        edge = self.cycle(setup, ce=1, we=1, word=word, data=data)
+        self.writes.append((edge, word, data, self.level))
+
+    def read(self, word, expected, setup, low_energy=False, moved_to=None):
+        edge = self.cycle(setup, ce=1, we=0, word=word)
+        if low_energy:
+            # The address moves right after the launch, while RWLH holds the row.
+            if moved_to is not None:
+                self.set_inputs(self.edges[edge][0] + 1e-9, word=moved_to)
+            self.cycle(setup)
+        self.reads.append((edge, len(self.edges), word, expected, self.level))
+
+    def change_supply(self, level, cycles, setup):
+        """Moves every supply to a new level over some idle cycles with CE low."""
+        self.idle(2, setup)
+        start = self.time - self.period / 2 + 1e-9
+        self.supply.ramp(start, start + 3e-9, level)
+        for name, wave in self.waves.items():
+            if wave.points[-1][1] != "0":
+                wave.ramp(start, start + 3e-9, level)
+        self.level = level
+        self.idle(cycles, setup)
+
+    def end(self, setup):
+        self.idle(1, setup)
+        return self.time
+
+
+def pattern(word, inverse=False):
+    data = CHECKERBOARD if word % 2 == 0 else CHECKERBOARD ^ 0xFFFF
+    return data ^ 0xFFFF if inverse else data
+
+
+def walking(word, inverse=False):
+    data = 1 << word
+    return data ^ 0xFFFF if inverse else data
+
+
+def power_up(content):
+    """.ic lines for one macro's cells and output latches, so that no bistable node starts at its metastable point.
+
+    A symmetric cell solved at the operating point sits with q and qb both near VDD/2, and 256 of them
+    resolving together stall the transient. content(bit, word) is the stored value.
+    """
+    nodes = []
+    for b in range(BITS):
+        for k in range(WORDS):
+            one = content(b, k)
+            cell = f"xmac{{macro}}.xcol{b}.xcell{k}"
+            nodes += [f"v({cell}.q)={'{vdd}' if one else 0}", f"v({cell}.qb)={0 if one else '{vdd}'}"]
+        nodes.append(f"v(xmac{{macro}}.xol{b}.mem)={{vdd}}")
+    return [".ic " + " ".join(nodes[n:n + 8]) for n in range(0, len(nodes), 8)]
+
+
+def circuit(title, stimulus, macros=None):
+    """Title, supplies, drivers, controller, macros and loads: the common part of every whole-macro bench.
+
+    macros maps a name suffix to the content that the macro powers up with.
+    """
+    macros = macros or {"": lambda bit, word: 1}
+    lines = [
+        title,
+        ".include ../cells/tusvel.sp",
+        "",
+        "* SUPPLIES",
+        f"vctrl vdd_ctrl 0 {stimulus.supply.pwl()}",
+        f"vbench vdd_bench 0 {stimulus.supply.pwl()}",
+        "",
+        "* INPUT DRIVERS",
+    ]
+    for name, wave in stimulus.waves.items():
+        lines.append(f"vs{name} s{name} 0 {wave.pwl()}")
+        lines.append(f"xd{name} {name} s{name} vdd_bench 0 sg13g2_buf_2")
+    control = " ".join(f"d{n}" for n in CONTROL)
+    lines += [
+        "",
+        "* CONTROLLER",
+        "* The bridges switch at half the low-energy supply with 50 ps edges, and kit buffers restore the rail.",
+        ".model ctrl_in adc_bridge(in_low={vdd_le/2} in_high={vdd_le/2} rise_delay=1p fall_delay=1p)",
+        ".model ctrl_out dac_bridge(out_low=0 out_high={vdd_le} t_rise=50p t_fall=50p)",
+        '.model ctrl_rtl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/tusvel_ctrl.vvp"]',
+        "actrl_in [clk rst_n mode ce we] [dclk drst_n dmode dce dwe] ctrl_in",
+        f"actrl [dclk drst_n dmode dce dwe] [{control}] ctrl_rtl",
+        f"actrl_out [{control}] [" + " ".join(f"c{n}" for n in CONTROL) + "] ctrl_out",
+    ]
+    for name in CONTROL:
+        lines.append(f"xb{name} {name} c{name} vdd_ctrl 0 sg13g2_buf_2")
+    for macro in macros:
+        lines += ["", f"* MACRO {macro.upper()}".rstrip()]
+        for pin in MACRO_SUPPLIES:
+            lines.append(f"v{pin}{macro} {pin}{macro} 0 {stimulus.supply.pwl()}")
+        lines += [
+            f"xmac{macro} clk ce we a0 a1 a2 a3",
+            "+ " + " ".join(f"d{b}" for b in range(BITS)),
+            "+ " + " ".join(f"q{macro}{b}" for b in range(BITS)),
+            "+ " + " ".join(CONTROL) + " " + " ".join(f"{pin}{macro}" for pin in MACRO_SUPPLIES) + " 0 tusvel",
+        ]
+        for b in range(BITS):
+            lines.append(f"xql{macro}{b} ql{macro}{b} q{macro}{b} vdd_bench 0 sg13g2_buf_1")
+            lines.append(f"xcq{macro}{b} q{macro}{b} 0 cparasitic c=10f")
+        lines += [line.replace("{macro}", macro) for line in power_up(macros[macro])]
+    return lines
+
+
+def run(stop, save, measures, step="50p", limit="0.5n"):
+    """The control block. ngspice loads the co-simulated controller once, so the one analysis is made here."""
+    return [
+        "",
+        "* RUN",
+        "* Looser charge and voltage tolerances than the configuration's halve the time steps of the macro,",
+        "* whose 3,600 MOS make every step expensive.",
+        ".options reltol=1e-3 chgtol=1e-13 vntol=1e-5 klu",
+        ".control",
+        "save " + " ".join(save),
+        f"tran {step} {ns(stop)} 0 {limit}",
+        *measures,
+        ".endc",
+        ".end",
+    ]
+
+
+def running_max(name, terms):
+    """Control lines that leave the largest of the terms in name."""
+    lines = [f"let {name} = {terms[0]}"]
+    lines += [f"let {name} = {name} + ({term} - {name})*({term} gt {name})" for term in terms[1:]]
+    return lines
+
+
+def func(pattern=pattern, title="Checkerboard and inverse through the whole macro, fast mode then low-energy mode"):
+    period, setup_fast, setup_low = 10e-9, 1e-9, 2e-9
+    s = Stimulus(period)
+    s.reset()
+
+    # FAST MODE
+    for inverse in (False, True):
+        for word in range(WORDS):
+            s.write(word, pattern(word, inverse), setup_fast)
+        # Reading back from the top makes the first read follow the write of the same word.
+        for word in reversed(range(WORDS)):
+            s.read(word, pattern(word, inverse), setup_fast)
+
+    # MODE AND SUPPLY CHANGE
+    s.idle(2, setup_fast)
+    s.waves["mode"].set(s.time - period / 2 + 1e-9, s.level)
+    s.change_supply("{vdd_le}", 3, setup_fast)
+
+    # LOW-ENERGY MODE
+    for inverse in (False, True):
+        for word in range(WORDS):
+            s.write(word, pattern(word, inverse), setup_low)
+        for word in reversed(range(WORDS)):
+            s.read(word, pattern(word, inverse), setup_low, low_energy=True, moved_to=word ^ 0xF)
+    stop = s.end(setup_low)
+
+    save = [f"v(q{b})" for b in range(BITS)] + ["v(vdd_array)"]
+    save += [f"v(xmac.rwl{k})" for k in range(WORDS)] + [f"v(xmac.wwl{k})" for k in range(WORDS)]
+    save += ["v(xmac.wwld)", "v(xmac.qlf0)", "v(xmac.wbl0)", "v(xmac.wblb0)", "v(xmac.xcol0.rbl)", "v(xmac.xcol0.xread.pg)"]
+
+    # BITS READ
+    measures = ["let bit_errors = 0", "let bits_read = 0"]
+    for r, (launch, compare, word, expected, level) in enumerate(s.reads):
+        at = ns(s.edges[compare][0] if compare < len(s.edges) else stop)
+        measures.append(f"meas tran vq_{r} find v(vdd_array) at={at}")
+        for b in range(BITS):
+            measures.append(f"meas tran q_{r}_{b} find v(q{b}) at={at}")
+            measures.append(f"let bit_errors = bit_errors + (abs(q_{r}_{b} - {expected >> b & 1}*vq_{r}) gt 0.1*vq_{r})")
+            measures.append("let bits_read = bits_read + 1")
+
+    # END OF EVALUATION ON COLUMN 0
+    measures.append("let order_errors = 0")
+    for r, (launch, compare, word, expected, level) in enumerate(s.reads):
+        start = ns(s.edges[launch][0])
+        measures += [
+            f"let half = vq_{r}/2",
+            f"meas tran tq_{r} when v(xmac.qlf0)=$&half fall=1 td={start}",
+            f"meas tran tr_{r} when v(xmac.rwl{word})=$&half fall=1 td={start}",
+            f"meas tran tp_{r} when v(xmac.xcol0.xread.pg)=$&half fall=1 td={start}",
+            f"meas tran rbl_{r} find v(xmac.xcol0.rbl) at={start}",
+            f"let order_errors = order_errors + (tr_{r} lt tq_{r}) + (tp_{r} lt tr_{r}) + (rbl_{r} lt 0.98*vq_{r})",
+        ]
+
+    # WRITE RELEASE ON COLUMN 0
+    for w, (edge, word, data, level) in enumerate(s.writes):
+        start = ns(s.edges[edge][0])
+        released = "xmac.wbl0" if not data & 1 else "xmac.wblb0"
+        measures += [
+            f"meas tran vw_{w} find v(vdd_array) at={start}",
+            f"let half = vw_{w}/2",
+            f"meas tran tw_{w} when v(xmac.wwl{word})=$&half fall=1 td={start}",
+            f"meas tran td_{w} when v(xmac.wwld)=$&half fall=1 td={start}",
+            f"meas tran tb_{w} when v({released})=$&half rise=1 td={start}",
+            f"let order_errors = order_errors + (td_{w} lt tw_{w}) + (tb_{w} lt td_{w})",
+        ]
+
+    # WORDLINE OVERLAP
+    high = [f"(v(xmac.rwl{k}) gt 0.5*v(vdd_array))" for k in range(WORDS)]
+    high += [f"(v(xmac.wwl{k}) gt 0.5*v(vdd_array))" for k in range(WORDS)]
+    measures += [
+        "let wordlines = " + " + ".join(high),
+        "let both = wordlines gt 1.5",
+        f"meas tran overlap integ both from=0 to={ns(stop)}",
+        "let wl_overlap_ns = overlap*1e9",
+        "let errors = bit_errors",
+        "print errors bits_read order_errors wl_overlap_ns",
+    ]
+    # Every cell flips on the first write.
+    contents = {"": lambda bit, word: not pattern(word) >> bit & 1}
+    return "\n".join(circuit(title, s, contents) + run(stop, save, measures)) + "\n"
+
+
+def access(low_energy):
+    """Worst access over both data values after the opposite value, every bit."""
+    period, setup = 10e-9, 2e-9 if low_energy else 1e-9
+    s = Stimulus(period)
+    if low_energy:
+        s.waves["mode"].set(period / 4, s.level)
+    s.reset()
+    s.write(0, 0x0000, setup)
+    s.write(1, 0xFFFF, setup)
+    for word in (0, 1, 0, 1):
+        s.read(word, 0xFFFF * word, setup, low_energy=low_energy)
+    stop = s.end(setup)
+
+    measures, names = [f"meas tran vsupply find v(vdd_array) at={ns(period)}", "let half = vsupply/2"], []
+    for r, (launch, compare, word, expected, level) in enumerate(s.reads[1:], start=1):
+        start = ns(s.edges[launch][0] - 0.3e-9)
+        for b in range(BITS):
+            measures.append(f"meas tran ta_{r}_{b} trig v(clk) val=$&half rise=1 td={start} "
+                            f"targ v(q{b}) val=$&half cross=1 td={start}")
+            names.append(f"ta_{r}_{b}")
+    measures += [*running_max("worst", names), "let t_ns = worst*1e9", "print t_ns"]
+    mode = "low-energy" if low_energy else "fast"
+    title = f"Read access of the whole macro, {mode} mode, both data values after the opposite one"
+    save = ["v(clk)", "v(vdd_array)"] + [f"v(q{b})" for b in range(BITS)]
+    return "\n".join(circuit(title, s) + run(stop, save, measures)) + "\n"
+
+
+def energy():
+    """One low-energy read of the word that discharges every RBL, after a read of its inverse."""
+    period, setup = 10e-9, 2e-9
+    s = Stimulus(period)
+    s.waves["mode"].set(period / 4, s.level)
+    s.reset()
+    s.write(5, 0x0000, setup)
+    s.write(10, 0xFFFF, setup)
+    s.read(10, 0xFFFF, setup, low_energy=True)
+    s.read(5, 0x0000, setup, low_energy=True)
+    stop = s.end(setup)
+
+    launch = s.edges[s.reads[-1][0]][0]
+    window = f"from={ns(launch)} to={ns(launch + 2 * period)}"
+    measures = [f"meas tran vsupply find v(vdd_array) at={ns(launch)}"]
+    for pin in MACRO_SUPPLIES:
+        measures.append(f"meas tran charge_{pin} integ i(v{pin}) {window}")
+        measures.append(f"let e_{pin}_pj = -charge_{pin}*vsupply*1e12")
+    measures.append("let e_read_pj = " + " + ".join(f"e_{pin}_pj" for pin in MACRO_SUPPLIES))
+    measures.append("print e_read_pj " + " ".join(f"e_{pin}_pj" for pin in MACRO_SUPPLIES))
+    title = "Energy of one low-energy 16-bit read, every Q toggling, macro supplies only"
+    save = [f"i(v{pin})" for pin in MACRO_SUPPLIES] + ["v(vdd_array)"]
+    return "\n".join(circuit(title, s) + run(stop, save, measures)) + "\n"
+
+
+def standby():
+    """Two macros, one holding all zeros and one all ones, with CE low and CLK held low after reset."""
+    period, settle, stop = 10e-9, 300e-9, 400e-9
+    s = Stimulus(period)
+    s.reset()
+    s.idle(1, period / 2)
+    contents = {"_zero": lambda bit, word: 0, "_one": lambda bit, word: 1}
+    lines = circuit("Standby current of the macro, CE low, CLK held low, all-zero and all-one contents", s, contents)
+    measures = []
+    for macro in contents:
+        window = f"from={ns(settle)} to={ns(stop)}"
+        for pin in MACRO_SUPPLIES:
+            measures.append(f"meas tran i_{pin}{macro} avg i(v{pin}{macro}) {window}")
+        others = " + ".join(f"i_{pin}{macro}" for pin in MACRO_SUPPLIES if pin != "vdd_array")
+        measures += [
+            f"let array{macro}_ua = -i_vdd_array{macro}*1e6",
+            f"let periphery{macro}_ua = -({others})*1e6",
+            f"let total{macro} = array{macro}_ua + periphery{macro}_ua",
+        ]
+    measures += [*running_max("worst", [f"total{macro}" for macro in contents]), "let i_ua = worst",
+                 "print i_ua " + " ".join(f"array{macro}_ua periphery{macro}_ua" for macro in contents)]
+    save = [f"i(v{pin}{macro})" for pin in MACRO_SUPPLIES for macro in contents]
+    return "\n".join(lines + run(stop, save, measures, step="100p", limit="2n")) + "\n"
+
+
+def main():
+    benches = ROOT / "benches"
+    (benches / "func.sp").write_text(func())
+    (benches / "walk.sp").write_text(func(walking, "Walking one and walking zero through the whole macro, fast mode then low-energy mode"))
+    (benches / "access_fast.sp").write_text(access(low_energy=False))
+    (benches / "access_le.sp").write_text(access(low_energy=True))
+    (benches / "energy.sp").write_text(energy())
+    (benches / "standby.sp").write_text(standby())
+
+
+if __name__ == "__main__":
+    main()

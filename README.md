@@ -1,0 +1,108 @@
+# Tusvel
+
+Tusvel is a 256-bit (16 words of 16 bits) single-port SRAM hard macro on IHP SG13G2 for a battery-powered
+microcontroller. Every bit is an 8T cell with a decoupled single-ended read port, and every read bitline
+(RBL) carries a one-NMOS read bitline amplitude limiter (RBAL) and a two-NMOS discharge accelerator (DA),
+so a read-0 stops swinging at the clamp near RBAL's threshold instead of at ground. Its main figure is the
+energy of a 16-bit read in low-energy mode. Fast mode runs from 1.08 to 1.32 V and low-energy mode from
+0.855 to 0.945 V, both from -40 to 85 C, with no trim. The circuit is written in SPICE with sg13_lv MOS
+only, and a SystemVerilog timing controller is co-simulated with it in ngspice.
+
+This release is the first working macro at the typical corner. Nothing is drawn yet, and every figure
+below comes from the schematic.
+
+## Block diagram
+
+```
+  CLK RST_N MODE CE WE        A[3:0] CE WE CLK                D[15:0]
+          |                          |                              |
+   +--------------+ RWLE RWLH  +-------------------+  WWLD   +-------------+
+   | tusvel_ctrl  |----------->| rowdec            |-------->| wrdrv x16   |
+   | RTL, d_cosim |   WWLE     | input latches,    |  WCLK   | data latch, |
+   | kit buffers  |            | predecode, drivers|-------->| WBL drive   |
+   +--------------+            | clock gates       |         +-------------+
+     | PCHE DAE QLE WDE        +-------------------+               |
+     v  (linebuf x6)             RWL[15:0] WWL[15:0] GCLK     WBL  WBLB
+   +----------------------------------------------------------------------+
+   | 16 x rdcol: 16 bitcells on RBL, VFT, WBL, WBLB, and one rdpath       |
+   | rdpath: precharge PMOS, RBAL (gate RBL, drain VFT), DA (SO and DAE), |
+   |         skewed sense inverter from RBL to SO, weak keeper            |
+   +----------------------------------------------------------------------+
+     | SO[15:0]                            ^ QLF[15:0]
+     v                                     |
+   +---------------------------------------+
+   | outlat x16, closed by the CLK edge    |----> Q[15:0]
+   +---------------------------------------+
+```
+
+## Results
+
+RESULTS_TABLE
+
+## Blocks
+
+| File | Block | Ports |
+|---|---|---|
+| cells/bitcell.sp | 8T cell from two half cells (inverter and write access) and the read port, whose buffer is on QB | wbl wblb rbl wwl rwl vft vdd vss |
+| cells/rdpath.sp | precharge PMOS and its local gate, RBAL, DA, skewed sense inverter, keeper | rbl vft clk pche dae qlf so vdd vss |
+| cells/rdcol.sp | 16 bitcells, one rdpath, estimated wire loads on RBL, VFT, WBL and WBLB | wbl wblb wwl0..15 rwl0..15 clk pche dae qlf so vdd vss |
+| cells/wrdrv.sp | data latch and bitline drivers, released after WWLD falls | d clk wde wwld wbl wblb vdd vss |
+| cells/rowdec.sp | A, CE and WE latches, 2+2 predecode, 16 RWL and 16 WWL drivers, WWLD, clock gates | a0..a3 ce we clk rwle rwlh wwle rwl0..15 wwl0..15 wwld gclk wclk vdd vss |
+| cells/outlat.sp | local latch enable QLF, output latch, Q driver | so clk qle rwlh qlf q vdd vss |
+| cells/linebuf.sp | two-stage driver of a control line across the 16 columns | a y vdd vss |
+| cells/tusvel.sp | analog top: the blocks above, row and line wires | macro pins, controller outputs, five supplies |
+| rtl/tusvel_ctrl.sv | timing controller | clk rst_n mode ce we rwle rwlh wwle pche dae qle wde |
+
+Ports added to the plan's:
+- rowdec drives GCLK (CLK gated by the latched CE, the clock of rdpath and outlat) and WCLK (CLK gated by
+  the latched CE and WE, the clock of wrdrv). The gate sits beside the latches that it uses.
+- The analog top has five supply pins (array, rows, write drivers, output latches, lines), all tied to
+  VDD in use, so that the energy and standby benches can split the macro's current by block.
+- linebuf is a leaf block of its own, so that every long control line is driven inside the macro.
+
+cells/tusvel.sp and cells/rowdec.sp are typed out by scripts/gen_tusvel.py and scripts/gen_rowdec.py.
+The other cells are hand-written.
+
+## Timing
+
+A read launches on the rising CLK edge. A, CE and WE are latched in rowdec while CLK is low and RWLH is
+low, and every edge that starts or ends an evaluation is made inside the analog blocks from the buffered
+CLK. The controller only sets levels that qualify those edges.
+
+| Signal | Fast mode | Low-energy mode |
+|---|---|---|
+| RWLE, WWLE, PCHE | high after reset | high after reset |
+| RWLH (BUSY) | low | rises after the launching rise, falls after the second rise |
+| DAE, QLE | rise after the launching rise, fall after the next fall | rise after the launching rise, fall after the second fall |
+| WDE | rises after a write's rise, falls after the next rise that is no write | same |
+
+A fast read evaluates while CLK is high. A low-energy read evaluates from the first rise to the second
+fall, with RWLH holding the row through the low half between, so CLK's second fall ends it. At the end of
+every evaluation the output latch closes (QLF falls), then RWL falls, then the precharge turns on. In a
+write, WWL falls, then WWLD, and only then do the write drivers release and the data latch reopen.
+
+| Parameter | Value |
+|---|---|
+| Clock | 5 to 100 MHz |
+| Set-up of A, D, CE, WE to the launching rise | 1 ns fast, 2 ns low energy |
+| Hold after the rise | 1 ns |
+| RST_N | released with CE low, at least one cycle before the first access |
+| MODE | changed only after two cycles with CE low; the supply moves only with CE low |
+| Q | valid t_access after the rise, held until the next read |
+
+## Use
+
+On a fresh machine with the tools below, two commands do all the set-up:
+
+```
+make func    # builds the controller and runs the func bench at typical; it prints errors and bits_read
+make test    # the unit tests, then signoff run on every configuration in signoff/, then signoff/pending
+```
+
+`make walk` runs walking-one and walking-zero over every word in both modes at typical and records the
+result in doc/walk.log. `make generate` types out the generated netlists and benches again.
+
+The project needs ngspice 45 with the XSPICE d_cosim model and its Icarus library (ivlng), Icarus
+Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run
+whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in
+signoff/pending, which CI prints.
