@@ -5,7 +5,7 @@ CONTROLLER := build/rtl/tusvel_ctrl.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup build func test walk generate clean
+.PHONY: setup build func test walk generate plots clean
 
 # SET-UP
 $(VENV)/ready: requirements.txt
@@ -45,3 +45,9 @@ test: build
 
 clean:
 	rm -rf build
+
+# PLOTS
+plots: build
+	signoff sim signoff/tusvel.toml swing --corner tt --samples 0 --at vdd=0.9
+	signoff sim signoff/tusvel.toml energy --corner tt
+	$(PYTHON) scripts/plot.py

@@ -86,7 +86,7 @@ class Stimulus:
         self.time += self.period
         return len(self.edges) - 1
 
-    def reset(self, cycles=2):
+    def reset(self, cycles=1):
         for _ in range(cycles):
             self.cycle(self.period / 2, ce=0, we=0)
         # Released with CE low, three nanoseconds ahead of a rising edge, one cycle before the first access.
@@ -111,8 +111,8 @@ class Stimulus:
         self.reads.append((edge, len(self.edges), word, expected, self.level))
 
     def change_supply(self, level, cycles, setup):
-        """Moves every supply to a new level over some idle cycles with CE low."""
-        self.idle(2, setup)
+        """Moves every supply to a new level in the low half of an idle cycle, then idles for some cycles."""
+        self.idle(1, setup)
         start = self.time - self.period / 2 + 1e-9
         self.supply.ramp(start, start + 3e-9, level)
         for name, wave in self.waves.items():
@@ -202,15 +202,23 @@ def circuit(title, stimulus, macros=None):
     return lines
 
 
-def run(stop, save, measures, step="50p", limit="0.5n"):
+def run(stop, save, measures, step="50p", limit="0.5n", functional=False):
     """The control block. ngspice loads the co-simulated controller once, so the one analysis is made here."""
-    return [
+    lines = [
         "",
         "* RUN",
         "* Looser charge and voltage tolerances than the configuration's halve the time steps of the macro,",
-        "* whose 3,600 MOS make every step expensive.",
+        "* whose 3,800 MOS make every step expensive.",
         ".options reltol=1e-3 chgtol=1e-13 vntol=1e-5 klu",
         ".control",
+    ]
+    if functional:
+        # The functional runs judge rails and edge order only. XSPICE cuts trtol to 1 for the whole circuit
+        # when a code model is present; 2, a doubled reltol and a 2 ns step limit take a quarter off the time.
+        lines[4] = ".options reltol=2e-3 chgtol=1e-13 vntol=1e-5 klu"
+        lines.append("set xtrtol=2")
+        limit = "2n"
+    return lines + [
         "save " + " ".join(save),
         f"tran {step} {ns(stop)} 0 {limit}",
         *measures,
@@ -242,7 +250,7 @@ def func(pattern=pattern, title="Checkerboard and inverse through the whole macr
     # MODE AND SUPPLY CHANGE
     s.idle(2, setup_fast)
     s.waves["mode"].set(s.time - period / 2 + 1e-9, s.level)
-    s.change_supply("{vdd_le}", 3, setup_fast)
+    s.change_supply("{vdd_le}", 1, setup_fast)
 
     # LOW-ENERGY MODE
     for inverse in (False, True):
@@ -305,7 +313,7 @@ def func(pattern=pattern, title="Checkerboard and inverse through the whole macr
     ]
     # Every cell flips on the first write.
     contents = {"": lambda bit, word: not pattern(word) >> bit & 1}
-    return "\n".join(circuit(title, s, contents) + run(stop, save, measures)) + "\n"
+    return "\n".join(circuit(title, s, contents) + run(stop, save, measures, functional=True)) + "\n"
 
 
 def access(low_energy):

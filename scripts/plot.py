@@ -1,0 +1,65 @@
+#!/usr/bin/env python3
+"""Draws doc/read0_le.png and doc/energy.png from the runs of `make plots`."""
+
+import re
+from pathlib import Path
+
+import matplotlib
+
+matplotlib.use("Agg")
+import matplotlib.pyplot as plt
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+RUNS = ROOT / "build" / "signoff"
+
+# Budget of the low-energy read at 0.9 V, by supply pin of the macro (pJ).
+BUDGET = {"vdd_array": 0.21 + 0.08 + 0.07, "vdd_row": 0.10 + 0.08, "vdd_out": 0.29, "vdd_write": 0.0, "vdd_line": 0.0}
+
+
+def read_ascii_raw(path):
+    """Vectors of an ngspice ASCII raw file, by name. Each point is its index followed by one value a vector."""
+    lines = Path(path).read_text().splitlines()
+    count = int(next(line for line in lines if line.startswith("No. Variables:")).split(":")[1])
+    start = lines.index("Variables:")
+    names = [lines[start + 1 + k].split()[1] for k in range(count)]
+    words = " ".join(lines[lines.index("Values:") + 1:]).split()
+    if not words or len(words) % (count + 1):
+        raise ValueError(f"{path}: {len(words)} values do not make whole points of {count} vectors")
+    data = np.array(words, dtype=float).reshape(-1, count + 1)[:, 1:]
+    return {name: data[:, n] for n, name in enumerate(names)}
+
+
+def read_waveforms(raw, output):
+    vectors = read_ascii_raw(raw)
+    time = vectors["time"] * 1e9
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    for name, label in (("v(clk)", "CLK"), ("v(rwl)", "RWL"), ("v(xcol.rbl)", "RBL"), ("v(so)", "SO")):
+        axis.plot(time, vectors[name], label=label)
+    axis.set_xlabel("time (ns)")
+    axis.set_ylabel("V")
+    axis.set_title("Low-energy read-0 at 0.9 V, typical, one column (schematic)")
+    axis.legend(loc="right", fontsize=8)
+    axis.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+def energy_breakdown(log, output):
+    text = Path(log).read_text()
+    measured = {pin: float(re.search(rf"(?m)^e_{pin}_pj\s*=\s*(\S+)", text)[1]) for pin in BUDGET}
+    figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
+    place = np.arange(len(BUDGET))
+    axis.bar(place - 0.2, [BUDGET[pin] for pin in BUDGET], 0.4, label="budget")
+    axis.bar(place + 0.2, [measured[pin] for pin in BUDGET], 0.4, label="energy bench")
+    axis.set_xticks(place, [pin.replace("vdd_", "") for pin in BUDGET])
+    axis.set_ylabel("pJ per read")
+    axis.set_title(f"Low-energy read at 0.9 V, typical (schematic): {sum(measured.values()):.3f} pJ")
+    axis.legend(fontsize=8)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
+if __name__ == "__main__":
+    read_waveforms(RUNS / "tusvel.sim.swing" / "spec" / "swing" / "tt_vdd_0.9" / "read0.raw", ROOT / "doc" / "read0_le.png")
+    energy_breakdown(RUNS / "tusvel.sim.energy" / "spec" / "energy" / "tt_vdd_0.9" / "run.log", ROOT / "doc" / "energy.png")
