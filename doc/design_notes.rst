@@ -83,3 +83,11 @@ Whole macro
   each simulated nanosecond, so func would have needed an hour. The whole-macro benches set reltol 1e-3,
   chgtol 1e-13 and vntol 1e-5, which halve the number of time steps, and a 0.5 ns maximum step. A
   10 ps print step had silently capped the time step at 10 ps at first.
+- **func timed out in CI.** With five corners side by side, func at every corner was stopped by its
+  60-minute limit after about 54 CPU minutes. func and walk, which judge rails and edge order only,
+  now run with reltol 2e-3, which took 11% off a 250 ns piece of func at tt, and the reset and the
+  mode change are four cycles shorter. We also tried the XSPICE truncation tolerance: ngspice cuts trtol
+  from 7 to 1 for the whole circuit when a code model is present, as the controller's bridges are.
+  trtol 7 took fewer steps but more Newton iterations and was slower, trtol 3 stopped with "timestep
+  too small", and trtol 2 with a 2 ns step limit was 25% faster on that piece but stopped with
+  "timestep too small" at 40 ns of the whole func, so trtol stays at 1.

@@ -213,11 +213,8 @@ def run(stop, save, measures, step="50p", limit="0.5n", functional=False):
         ".control",
     ]
     if functional:
-        # The functional runs judge rails and edge order only. XSPICE cuts trtol to 1 for the whole circuit
-        # when a code model is present; 2, a doubled reltol and a 2 ns step limit take a quarter off the time.
+        # The functional runs judge rails and edge order only, so a doubled reltol serves there.
         lines[4] = ".options reltol=2e-3 chgtol=1e-13 vntol=1e-5 klu"
-        lines.append("set xtrtol=2")
-        limit = "2n"
     return lines + [
         "save " + " ".join(save),
         f"tran {step} {ns(stop)} 0 {limit}",
