@@ -6,17 +6,17 @@ vctrl vdd_ctrl 0 pwl(0.0000n {vdd})
 vbench vdd_bench 0 pwl(0.0000n {vdd})
 
 * INPUT DRIVERS
-vsclk sclk 0 pwl(0.0000n 0 10.0000n 0 10.0500n {vdd} 15.0000n {vdd} 15.0500n 0 20.0000n 0 20.0500n {vdd} 25.0000n {vdd} 25.0500n 0 30.0000n 0 30.0500n {vdd} 35.0000n {vdd} 35.0500n 0 40.0000n 0 40.0500n {vdd} 45.0000n {vdd} 45.0500n 0 50.0000n 0 50.0500n {vdd} 55.0000n {vdd} 55.0500n 0 60.0000n 0 60.0500n {vdd} 65.0000n {vdd} 65.0500n 0 70.0000n 0 70.0500n {vdd} 75.0000n {vdd} 75.0500n 0 80.0000n 0 80.0500n {vdd} 85.0000n {vdd} 85.0500n 0 90.0000n 0 90.0500n {vdd} 95.0000n {vdd} 95.0500n 0 100.0000n 0 100.0500n {vdd} 105.0000n {vdd} 105.0500n 0 110.0000n 0 110.0500n {vdd} 115.0000n {vdd} 115.0500n 0 120.0000n 0 120.0500n {vdd} 125.0000n {vdd} 125.0500n 0 130.0000n 0 130.0500n {vdd} 135.0000n {vdd} 135.0500n 0)
+vsclk sclk 0 pwl(0.0000n 0 10.0000n 0 10.0500n {vdd} 15.0000n {vdd} 15.0500n 0 20.0000n 0 20.0500n {vdd} 25.0000n {vdd} 25.0500n 0 30.0000n 0 30.0500n {vdd} 35.0000n {vdd} 35.0500n 0 40.0000n 0 40.0500n {vdd} 45.0000n {vdd} 45.0500n 0 50.0000n 0 50.0500n {vdd} 55.0000n {vdd} 55.0500n 0 60.0000n 0 60.0500n {vdd} 65.0000n {vdd} 65.0500n 0 70.0000n 0 70.0500n {vdd} 75.0000n {vdd} 75.0500n 0 80.0000n 0 80.0500n {vdd} 85.0000n {vdd} 85.0500n 0 90.0000n 0 90.0500n {vdd} 95.0000n {vdd} 95.0500n 0 100.0000n 0 100.0500n {vdd} 105.0000n {vdd} 105.0500n 0 110.0000n 0 110.0500n {vdd} 115.0000n {vdd} 115.0500n 0 120.0000n 0 120.0500n {vdd} 125.0000n {vdd} 125.0500n 0 130.0000n 0 130.0500n {vdd} 135.0000n {vdd} 135.0500n 0 140.0000n 0 140.0500n {vdd} 145.0000n {vdd} 145.0500n 0)
 xdclk clk sclk vdd_bench 0 sg13g2_buf_2
-vsrst_n srst_n 0 pwl(0.0000n 0 17.0000n 0 17.0500n {vdd})
+vsrst_n srst_n 0 pwl(0.0000n 0 27.0000n 0 27.0500n {vdd})
 xdrst_n rst_n srst_n vdd_bench 0 sg13g2_buf_2
 vsmode smode 0 pwl(0.0000n 0 2.5000n 0 2.5500n {vdd})
 xdmode mode smode vdd_bench 0 sg13g2_buf_2
-vsce sce 0 pwl(0.0000n 0 28.0000n 0 28.0500n {vdd} 128.0000n {vdd} 128.0500n 0)
+vsce sce 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd} 138.0000n {vdd} 138.0500n 0)
 xdce ce sce vdd_bench 0 sg13g2_buf_2
-vswe swe 0 pwl(0.0000n 0 28.0000n 0 28.0500n {vdd} 48.0000n {vdd} 48.0500n 0)
+vswe swe 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd} 58.0000n {vdd} 58.0500n 0)
 xdwe we swe vdd_bench 0 sg13g2_buf_2
-vsa0 sa0 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd} 48.0000n {vdd} 48.0500n 0 68.0000n 0 68.0500n {vdd} 88.0000n {vdd} 88.0500n 0 108.0000n 0 108.0500n {vdd})
+vsa0 sa0 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd} 58.0000n {vdd} 58.0500n 0 78.0000n 0 78.0500n {vdd} 98.0000n {vdd} 98.0500n 0 118.0000n 0 118.0500n {vdd})
 xda0 a0 sa0 vdd_bench 0 sg13g2_buf_2
 vsa1 sa1 0 pwl(0.0000n 0)
 xda1 a1 sa1 vdd_bench 0 sg13g2_buf_2
@@ -24,37 +24,37 @@ vsa2 sa2 0 pwl(0.0000n 0)
 xda2 a2 sa2 vdd_bench 0 sg13g2_buf_2
 vsa3 sa3 0 pwl(0.0000n 0)
 xda3 a3 sa3 vdd_bench 0 sg13g2_buf_2
-vsd0 sd0 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd0 sd0 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd0 d0 sd0 vdd_bench 0 sg13g2_buf_2
-vsd1 sd1 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd1 sd1 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd1 d1 sd1 vdd_bench 0 sg13g2_buf_2
-vsd2 sd2 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd2 sd2 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd2 d2 sd2 vdd_bench 0 sg13g2_buf_2
-vsd3 sd3 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd3 sd3 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd3 d3 sd3 vdd_bench 0 sg13g2_buf_2
-vsd4 sd4 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd4 sd4 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd4 d4 sd4 vdd_bench 0 sg13g2_buf_2
-vsd5 sd5 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd5 sd5 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd5 d5 sd5 vdd_bench 0 sg13g2_buf_2
-vsd6 sd6 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd6 sd6 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd6 d6 sd6 vdd_bench 0 sg13g2_buf_2
-vsd7 sd7 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd7 sd7 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd7 d7 sd7 vdd_bench 0 sg13g2_buf_2
-vsd8 sd8 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd8 sd8 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd8 d8 sd8 vdd_bench 0 sg13g2_buf_2
-vsd9 sd9 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd9 sd9 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd9 d9 sd9 vdd_bench 0 sg13g2_buf_2
-vsd10 sd10 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd10 sd10 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd10 d10 sd10 vdd_bench 0 sg13g2_buf_2
-vsd11 sd11 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd11 sd11 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd11 d11 sd11 vdd_bench 0 sg13g2_buf_2
-vsd12 sd12 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd12 sd12 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd12 d12 sd12 vdd_bench 0 sg13g2_buf_2
-vsd13 sd13 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd13 sd13 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd13 d13 sd13 vdd_bench 0 sg13g2_buf_2
-vsd14 sd14 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd14 sd14 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd14 d14 sd14 vdd_bench 0 sg13g2_buf_2
-vsd15 sd15 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd15 sd15 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd15 d15 sd15 vdd_bench 0 sg13g2_buf_2
 
 * CONTROLLER
@@ -188,57 +188,57 @@ xcq15 q15 0 cparasitic c=10f
 .options reltol=1e-3 chgtol=1e-13 vntol=1e-5 klu
 .control
 save v(clk) v(vdd_array) v(q0) v(q1) v(q2) v(q3) v(q4) v(q5) v(q6) v(q7) v(q8) v(q9) v(q10) v(q11) v(q12) v(q13) v(q14) v(q15)
-tran 50p 140.0000n 0 0.5n
+tran 50p 150.0000n 0 0.5n
 meas tran vsupply find v(vdd_array) at=10.0000n
 let half = vsupply/2
-meas tran ta_1_0 trig v(clk) val=$&half rise=1 td=69.7000n targ v(q0) val=$&half cross=1 td=69.7000n
-meas tran ta_1_1 trig v(clk) val=$&half rise=1 td=69.7000n targ v(q1) val=$&half cross=1 td=69.7000n
-meas tran ta_1_2 trig v(clk) val=$&half rise=1 td=69.7000n targ v(q2) val=$&half cross=1 td=69.7000n
-meas tran ta_1_3 trig v(clk) val=$&half rise=1 td=69.7000n targ v(q3) val=$&half cross=1 td=69.7000n
-meas tran ta_1_4 trig v(clk) val=$&half rise=1 td=69.7000n targ v(q4) val=$&half cross=1 td=69.7000n
-meas tran ta_1_5 trig v(clk) val=$&half rise=1 td=69.7000n targ v(q5) val=$&half cross=1 td=69.7000n
-meas tran ta_1_6 trig v(clk) val=$&half rise=1 td=69.7000n targ v(q6) val=$&half cross=1 td=69.7000n
-meas tran ta_1_7 trig v(clk) val=$&half rise=1 td=69.7000n targ v(q7) val=$&half cross=1 td=69.7000n
-meas tran ta_1_8 trig v(clk) val=$&half rise=1 td=69.7000n targ v(q8) val=$&half cross=1 td=69.7000n
-meas tran ta_1_9 trig v(clk) val=$&half rise=1 td=69.7000n targ v(q9) val=$&half cross=1 td=69.7000n
-meas tran ta_1_10 trig v(clk) val=$&half rise=1 td=69.7000n targ v(q10) val=$&half cross=1 td=69.7000n
-meas tran ta_1_11 trig v(clk) val=$&half rise=1 td=69.7000n targ v(q11) val=$&half cross=1 td=69.7000n
-meas tran ta_1_12 trig v(clk) val=$&half rise=1 td=69.7000n targ v(q12) val=$&half cross=1 td=69.7000n
-meas tran ta_1_13 trig v(clk) val=$&half rise=1 td=69.7000n targ v(q13) val=$&half cross=1 td=69.7000n
-meas tran ta_1_14 trig v(clk) val=$&half rise=1 td=69.7000n targ v(q14) val=$&half cross=1 td=69.7000n
-meas tran ta_1_15 trig v(clk) val=$&half rise=1 td=69.7000n targ v(q15) val=$&half cross=1 td=69.7000n
-meas tran ta_2_0 trig v(clk) val=$&half rise=1 td=89.7000n targ v(q0) val=$&half cross=1 td=89.7000n
-meas tran ta_2_1 trig v(clk) val=$&half rise=1 td=89.7000n targ v(q1) val=$&half cross=1 td=89.7000n
-meas tran ta_2_2 trig v(clk) val=$&half rise=1 td=89.7000n targ v(q2) val=$&half cross=1 td=89.7000n
-meas tran ta_2_3 trig v(clk) val=$&half rise=1 td=89.7000n targ v(q3) val=$&half cross=1 td=89.7000n
-meas tran ta_2_4 trig v(clk) val=$&half rise=1 td=89.7000n targ v(q4) val=$&half cross=1 td=89.7000n
-meas tran ta_2_5 trig v(clk) val=$&half rise=1 td=89.7000n targ v(q5) val=$&half cross=1 td=89.7000n
-meas tran ta_2_6 trig v(clk) val=$&half rise=1 td=89.7000n targ v(q6) val=$&half cross=1 td=89.7000n
-meas tran ta_2_7 trig v(clk) val=$&half rise=1 td=89.7000n targ v(q7) val=$&half cross=1 td=89.7000n
-meas tran ta_2_8 trig v(clk) val=$&half rise=1 td=89.7000n targ v(q8) val=$&half cross=1 td=89.7000n
-meas tran ta_2_9 trig v(clk) val=$&half rise=1 td=89.7000n targ v(q9) val=$&half cross=1 td=89.7000n
-meas tran ta_2_10 trig v(clk) val=$&half rise=1 td=89.7000n targ v(q10) val=$&half cross=1 td=89.7000n
-meas tran ta_2_11 trig v(clk) val=$&half rise=1 td=89.7000n targ v(q11) val=$&half cross=1 td=89.7000n
-meas tran ta_2_12 trig v(clk) val=$&half rise=1 td=89.7000n targ v(q12) val=$&half cross=1 td=89.7000n
-meas tran ta_2_13 trig v(clk) val=$&half rise=1 td=89.7000n targ v(q13) val=$&half cross=1 td=89.7000n
-meas tran ta_2_14 trig v(clk) val=$&half rise=1 td=89.7000n targ v(q14) val=$&half cross=1 td=89.7000n
-meas tran ta_2_15 trig v(clk) val=$&half rise=1 td=89.7000n targ v(q15) val=$&half cross=1 td=89.7000n
-meas tran ta_3_0 trig v(clk) val=$&half rise=1 td=109.7000n targ v(q0) val=$&half cross=1 td=109.7000n
-meas tran ta_3_1 trig v(clk) val=$&half rise=1 td=109.7000n targ v(q1) val=$&half cross=1 td=109.7000n
-meas tran ta_3_2 trig v(clk) val=$&half rise=1 td=109.7000n targ v(q2) val=$&half cross=1 td=109.7000n
-meas tran ta_3_3 trig v(clk) val=$&half rise=1 td=109.7000n targ v(q3) val=$&half cross=1 td=109.7000n
-meas tran ta_3_4 trig v(clk) val=$&half rise=1 td=109.7000n targ v(q4) val=$&half cross=1 td=109.7000n
-meas tran ta_3_5 trig v(clk) val=$&half rise=1 td=109.7000n targ v(q5) val=$&half cross=1 td=109.7000n
-meas tran ta_3_6 trig v(clk) val=$&half rise=1 td=109.7000n targ v(q6) val=$&half cross=1 td=109.7000n
-meas tran ta_3_7 trig v(clk) val=$&half rise=1 td=109.7000n targ v(q7) val=$&half cross=1 td=109.7000n
-meas tran ta_3_8 trig v(clk) val=$&half rise=1 td=109.7000n targ v(q8) val=$&half cross=1 td=109.7000n
-meas tran ta_3_9 trig v(clk) val=$&half rise=1 td=109.7000n targ v(q9) val=$&half cross=1 td=109.7000n
-meas tran ta_3_10 trig v(clk) val=$&half rise=1 td=109.7000n targ v(q10) val=$&half cross=1 td=109.7000n
-meas tran ta_3_11 trig v(clk) val=$&half rise=1 td=109.7000n targ v(q11) val=$&half cross=1 td=109.7000n
-meas tran ta_3_12 trig v(clk) val=$&half rise=1 td=109.7000n targ v(q12) val=$&half cross=1 td=109.7000n
-meas tran ta_3_13 trig v(clk) val=$&half rise=1 td=109.7000n targ v(q13) val=$&half cross=1 td=109.7000n
-meas tran ta_3_14 trig v(clk) val=$&half rise=1 td=109.7000n targ v(q14) val=$&half cross=1 td=109.7000n
-meas tran ta_3_15 trig v(clk) val=$&half rise=1 td=109.7000n targ v(q15) val=$&half cross=1 td=109.7000n
+meas tran ta_1_0 trig v(clk) val=$&half rise=1 td=79.7000n targ v(q0) val=$&half cross=1 td=79.7000n
+meas tran ta_1_1 trig v(clk) val=$&half rise=1 td=79.7000n targ v(q1) val=$&half cross=1 td=79.7000n
+meas tran ta_1_2 trig v(clk) val=$&half rise=1 td=79.7000n targ v(q2) val=$&half cross=1 td=79.7000n
+meas tran ta_1_3 trig v(clk) val=$&half rise=1 td=79.7000n targ v(q3) val=$&half cross=1 td=79.7000n
+meas tran ta_1_4 trig v(clk) val=$&half rise=1 td=79.7000n targ v(q4) val=$&half cross=1 td=79.7000n
+meas tran ta_1_5 trig v(clk) val=$&half rise=1 td=79.7000n targ v(q5) val=$&half cross=1 td=79.7000n
+meas tran ta_1_6 trig v(clk) val=$&half rise=1 td=79.7000n targ v(q6) val=$&half cross=1 td=79.7000n
+meas tran ta_1_7 trig v(clk) val=$&half rise=1 td=79.7000n targ v(q7) val=$&half cross=1 td=79.7000n
+meas tran ta_1_8 trig v(clk) val=$&half rise=1 td=79.7000n targ v(q8) val=$&half cross=1 td=79.7000n
+meas tran ta_1_9 trig v(clk) val=$&half rise=1 td=79.7000n targ v(q9) val=$&half cross=1 td=79.7000n
+meas tran ta_1_10 trig v(clk) val=$&half rise=1 td=79.7000n targ v(q10) val=$&half cross=1 td=79.7000n
+meas tran ta_1_11 trig v(clk) val=$&half rise=1 td=79.7000n targ v(q11) val=$&half cross=1 td=79.7000n
+meas tran ta_1_12 trig v(clk) val=$&half rise=1 td=79.7000n targ v(q12) val=$&half cross=1 td=79.7000n
+meas tran ta_1_13 trig v(clk) val=$&half rise=1 td=79.7000n targ v(q13) val=$&half cross=1 td=79.7000n
+meas tran ta_1_14 trig v(clk) val=$&half rise=1 td=79.7000n targ v(q14) val=$&half cross=1 td=79.7000n
+meas tran ta_1_15 trig v(clk) val=$&half rise=1 td=79.7000n targ v(q15) val=$&half cross=1 td=79.7000n
+meas tran ta_2_0 trig v(clk) val=$&half rise=1 td=99.7000n targ v(q0) val=$&half cross=1 td=99.7000n
+meas tran ta_2_1 trig v(clk) val=$&half rise=1 td=99.7000n targ v(q1) val=$&half cross=1 td=99.7000n
+meas tran ta_2_2 trig v(clk) val=$&half rise=1 td=99.7000n targ v(q2) val=$&half cross=1 td=99.7000n
+meas tran ta_2_3 trig v(clk) val=$&half rise=1 td=99.7000n targ v(q3) val=$&half cross=1 td=99.7000n
+meas tran ta_2_4 trig v(clk) val=$&half rise=1 td=99.7000n targ v(q4) val=$&half cross=1 td=99.7000n
+meas tran ta_2_5 trig v(clk) val=$&half rise=1 td=99.7000n targ v(q5) val=$&half cross=1 td=99.7000n
+meas tran ta_2_6 trig v(clk) val=$&half rise=1 td=99.7000n targ v(q6) val=$&half cross=1 td=99.7000n
+meas tran ta_2_7 trig v(clk) val=$&half rise=1 td=99.7000n targ v(q7) val=$&half cross=1 td=99.7000n
+meas tran ta_2_8 trig v(clk) val=$&half rise=1 td=99.7000n targ v(q8) val=$&half cross=1 td=99.7000n
+meas tran ta_2_9 trig v(clk) val=$&half rise=1 td=99.7000n targ v(q9) val=$&half cross=1 td=99.7000n
+meas tran ta_2_10 trig v(clk) val=$&half rise=1 td=99.7000n targ v(q10) val=$&half cross=1 td=99.7000n
+meas tran ta_2_11 trig v(clk) val=$&half rise=1 td=99.7000n targ v(q11) val=$&half cross=1 td=99.7000n
+meas tran ta_2_12 trig v(clk) val=$&half rise=1 td=99.7000n targ v(q12) val=$&half cross=1 td=99.7000n
+meas tran ta_2_13 trig v(clk) val=$&half rise=1 td=99.7000n targ v(q13) val=$&half cross=1 td=99.7000n
+meas tran ta_2_14 trig v(clk) val=$&half rise=1 td=99.7000n targ v(q14) val=$&half cross=1 td=99.7000n
+meas tran ta_2_15 trig v(clk) val=$&half rise=1 td=99.7000n targ v(q15) val=$&half cross=1 td=99.7000n
+meas tran ta_3_0 trig v(clk) val=$&half rise=1 td=119.7000n targ v(q0) val=$&half cross=1 td=119.7000n
+meas tran ta_3_1 trig v(clk) val=$&half rise=1 td=119.7000n targ v(q1) val=$&half cross=1 td=119.7000n
+meas tran ta_3_2 trig v(clk) val=$&half rise=1 td=119.7000n targ v(q2) val=$&half cross=1 td=119.7000n
+meas tran ta_3_3 trig v(clk) val=$&half rise=1 td=119.7000n targ v(q3) val=$&half cross=1 td=119.7000n
+meas tran ta_3_4 trig v(clk) val=$&half rise=1 td=119.7000n targ v(q4) val=$&half cross=1 td=119.7000n
+meas tran ta_3_5 trig v(clk) val=$&half rise=1 td=119.7000n targ v(q5) val=$&half cross=1 td=119.7000n
+meas tran ta_3_6 trig v(clk) val=$&half rise=1 td=119.7000n targ v(q6) val=$&half cross=1 td=119.7000n
+meas tran ta_3_7 trig v(clk) val=$&half rise=1 td=119.7000n targ v(q7) val=$&half cross=1 td=119.7000n
+meas tran ta_3_8 trig v(clk) val=$&half rise=1 td=119.7000n targ v(q8) val=$&half cross=1 td=119.7000n
+meas tran ta_3_9 trig v(clk) val=$&half rise=1 td=119.7000n targ v(q9) val=$&half cross=1 td=119.7000n
+meas tran ta_3_10 trig v(clk) val=$&half rise=1 td=119.7000n targ v(q10) val=$&half cross=1 td=119.7000n
+meas tran ta_3_11 trig v(clk) val=$&half rise=1 td=119.7000n targ v(q11) val=$&half cross=1 td=119.7000n
+meas tran ta_3_12 trig v(clk) val=$&half rise=1 td=119.7000n targ v(q12) val=$&half cross=1 td=119.7000n
+meas tran ta_3_13 trig v(clk) val=$&half rise=1 td=119.7000n targ v(q13) val=$&half cross=1 td=119.7000n
+meas tran ta_3_14 trig v(clk) val=$&half rise=1 td=119.7000n targ v(q14) val=$&half cross=1 td=119.7000n
+meas tran ta_3_15 trig v(clk) val=$&half rise=1 td=119.7000n targ v(q15) val=$&half cross=1 td=119.7000n
 let worst = ta_1_0
 let worst = worst + (ta_1_1 - worst)*(ta_1_1 gt worst)
 let worst = worst + (ta_1_2 - worst)*(ta_1_2 gt worst)

@@ -6,55 +6,55 @@ vctrl vdd_ctrl 0 pwl(0.0000n {vdd})
 vbench vdd_bench 0 pwl(0.0000n {vdd})
 
 * INPUT DRIVERS
-vsclk sclk 0 pwl(0.0000n 0 10.0000n 0 10.0500n {vdd} 15.0000n {vdd} 15.0500n 0 20.0000n 0 20.0500n {vdd} 25.0000n {vdd} 25.0500n 0 30.0000n 0 30.0500n {vdd} 35.0000n {vdd} 35.0500n 0 40.0000n 0 40.0500n {vdd} 45.0000n {vdd} 45.0500n 0 50.0000n 0 50.0500n {vdd} 55.0000n {vdd} 55.0500n 0 60.0000n 0 60.0500n {vdd} 65.0000n {vdd} 65.0500n 0 70.0000n 0 70.0500n {vdd} 75.0000n {vdd} 75.0500n 0 80.0000n 0 80.0500n {vdd} 85.0000n {vdd} 85.0500n 0 90.0000n 0 90.0500n {vdd} 95.0000n {vdd} 95.0500n 0)
+vsclk sclk 0 pwl(0.0000n 0 10.0000n 0 10.0500n {vdd} 15.0000n {vdd} 15.0500n 0 20.0000n 0 20.0500n {vdd} 25.0000n {vdd} 25.0500n 0 30.0000n 0 30.0500n {vdd} 35.0000n {vdd} 35.0500n 0 40.0000n 0 40.0500n {vdd} 45.0000n {vdd} 45.0500n 0 50.0000n 0 50.0500n {vdd} 55.0000n {vdd} 55.0500n 0 60.0000n 0 60.0500n {vdd} 65.0000n {vdd} 65.0500n 0 70.0000n 0 70.0500n {vdd} 75.0000n {vdd} 75.0500n 0 80.0000n 0 80.0500n {vdd} 85.0000n {vdd} 85.0500n 0 90.0000n 0 90.0500n {vdd} 95.0000n {vdd} 95.0500n 0 100.0000n 0 100.0500n {vdd} 105.0000n {vdd} 105.0500n 0)
 xdclk clk sclk vdd_bench 0 sg13g2_buf_2
-vsrst_n srst_n 0 pwl(0.0000n 0 17.0000n 0 17.0500n {vdd})
+vsrst_n srst_n 0 pwl(0.0000n 0 27.0000n 0 27.0500n {vdd})
 xdrst_n rst_n srst_n vdd_bench 0 sg13g2_buf_2
 vsmode smode 0 pwl(0.0000n 0 2.5000n 0 2.5500n {vdd})
 xdmode mode smode vdd_bench 0 sg13g2_buf_2
-vsce sce 0 pwl(0.0000n 0 28.0000n 0 28.0500n {vdd} 88.0000n {vdd} 88.0500n 0)
+vsce sce 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd} 98.0000n {vdd} 98.0500n 0)
 xdce ce sce vdd_bench 0 sg13g2_buf_2
-vswe swe 0 pwl(0.0000n 0 28.0000n 0 28.0500n {vdd} 48.0000n {vdd} 48.0500n 0)
+vswe swe 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd} 58.0000n {vdd} 58.0500n 0)
 xdwe we swe vdd_bench 0 sg13g2_buf_2
-vsa0 sa0 0 pwl(0.0000n 0 28.0000n 0 28.0500n {vdd} 38.0000n {vdd} 38.0500n 0 68.0000n 0 68.0500n {vdd})
+vsa0 sa0 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd} 48.0000n {vdd} 48.0500n 0 78.0000n 0 78.0500n {vdd})
 xda0 a0 sa0 vdd_bench 0 sg13g2_buf_2
-vsa1 sa1 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd} 68.0000n {vdd} 68.0500n 0)
+vsa1 sa1 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd} 78.0000n {vdd} 78.0500n 0)
 xda1 a1 sa1 vdd_bench 0 sg13g2_buf_2
-vsa2 sa2 0 pwl(0.0000n 0 28.0000n 0 28.0500n {vdd} 38.0000n {vdd} 38.0500n 0 68.0000n 0 68.0500n {vdd})
+vsa2 sa2 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd} 48.0000n {vdd} 48.0500n 0 78.0000n 0 78.0500n {vdd})
 xda2 a2 sa2 vdd_bench 0 sg13g2_buf_2
-vsa3 sa3 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd} 68.0000n {vdd} 68.0500n 0)
+vsa3 sa3 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd} 78.0000n {vdd} 78.0500n 0)
 xda3 a3 sa3 vdd_bench 0 sg13g2_buf_2
-vsd0 sd0 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd0 sd0 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd0 d0 sd0 vdd_bench 0 sg13g2_buf_2
-vsd1 sd1 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd1 sd1 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd1 d1 sd1 vdd_bench 0 sg13g2_buf_2
-vsd2 sd2 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd2 sd2 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd2 d2 sd2 vdd_bench 0 sg13g2_buf_2
-vsd3 sd3 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd3 sd3 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd3 d3 sd3 vdd_bench 0 sg13g2_buf_2
-vsd4 sd4 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd4 sd4 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd4 d4 sd4 vdd_bench 0 sg13g2_buf_2
-vsd5 sd5 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd5 sd5 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd5 d5 sd5 vdd_bench 0 sg13g2_buf_2
-vsd6 sd6 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd6 sd6 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd6 d6 sd6 vdd_bench 0 sg13g2_buf_2
-vsd7 sd7 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd7 sd7 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd7 d7 sd7 vdd_bench 0 sg13g2_buf_2
-vsd8 sd8 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd8 sd8 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd8 d8 sd8 vdd_bench 0 sg13g2_buf_2
-vsd9 sd9 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd9 sd9 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd9 d9 sd9 vdd_bench 0 sg13g2_buf_2
-vsd10 sd10 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd10 sd10 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd10 d10 sd10 vdd_bench 0 sg13g2_buf_2
-vsd11 sd11 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd11 sd11 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd11 d11 sd11 vdd_bench 0 sg13g2_buf_2
-vsd12 sd12 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd12 sd12 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd12 d12 sd12 vdd_bench 0 sg13g2_buf_2
-vsd13 sd13 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd13 sd13 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd13 d13 sd13 vdd_bench 0 sg13g2_buf_2
-vsd14 sd14 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd14 sd14 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd14 d14 sd14 vdd_bench 0 sg13g2_buf_2
-vsd15 sd15 0 pwl(0.0000n 0 38.0000n 0 38.0500n {vdd})
+vsd15 sd15 0 pwl(0.0000n 0 48.0000n 0 48.0500n {vdd})
 xdd15 d15 sd15 vdd_bench 0 sg13g2_buf_2
 
 * CONTROLLER
@@ -188,17 +188,17 @@ xcq15 q15 0 cparasitic c=10f
 .options reltol=1e-3 chgtol=1e-13 vntol=1e-5 klu
 .control
 save i(vvdd_array) i(vvdd_row) i(vvdd_write) i(vvdd_out) i(vvdd_line) v(vdd_array)
-tran 50p 100.0000n 0 0.5n
-meas tran vsupply find v(vdd_array) at=70.0000n
-meas tran charge_vdd_array integ i(vvdd_array) from=70.0000n to=90.0000n
+tran 50p 110.0000n 0 0.5n
+meas tran vsupply find v(vdd_array) at=80.0000n
+meas tran charge_vdd_array integ i(vvdd_array) from=80.0000n to=100.0000n
 let e_vdd_array_pj = -charge_vdd_array*vsupply*1e12
-meas tran charge_vdd_row integ i(vvdd_row) from=70.0000n to=90.0000n
+meas tran charge_vdd_row integ i(vvdd_row) from=80.0000n to=100.0000n
 let e_vdd_row_pj = -charge_vdd_row*vsupply*1e12
-meas tran charge_vdd_write integ i(vvdd_write) from=70.0000n to=90.0000n
+meas tran charge_vdd_write integ i(vvdd_write) from=80.0000n to=100.0000n
 let e_vdd_write_pj = -charge_vdd_write*vsupply*1e12
-meas tran charge_vdd_out integ i(vvdd_out) from=70.0000n to=90.0000n
+meas tran charge_vdd_out integ i(vvdd_out) from=80.0000n to=100.0000n
 let e_vdd_out_pj = -charge_vdd_out*vsupply*1e12
-meas tran charge_vdd_line integ i(vvdd_line) from=70.0000n to=90.0000n
+meas tran charge_vdd_line integ i(vvdd_line) from=80.0000n to=100.0000n
 let e_vdd_line_pj = -charge_vdd_line*vsupply*1e12
 let e_read_pj = e_vdd_array_pj + e_vdd_row_pj + e_vdd_write_pj + e_vdd_out_pj + e_vdd_line_pj
 print e_read_pj e_vdd_array_pj e_vdd_row_pj e_vdd_write_pj e_vdd_out_pj e_vdd_line_pj

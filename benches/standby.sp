@@ -6,9 +6,9 @@ vctrl vdd_ctrl 0 pwl(0.0000n {vdd})
 vbench vdd_bench 0 pwl(0.0000n {vdd})
 
 * INPUT DRIVERS
-vsclk sclk 0 pwl(0.0000n 0 10.0000n 0 10.0500n {vdd} 15.0000n {vdd} 15.0500n 0 20.0000n 0 20.0500n {vdd} 25.0000n {vdd} 25.0500n 0 30.0000n 0 30.0500n {vdd} 35.0000n {vdd} 35.0500n 0)
+vsclk sclk 0 pwl(0.0000n 0 10.0000n 0 10.0500n {vdd} 15.0000n {vdd} 15.0500n 0 20.0000n 0 20.0500n {vdd} 25.0000n {vdd} 25.0500n 0 30.0000n 0 30.0500n {vdd} 35.0000n {vdd} 35.0500n 0 40.0000n 0 40.0500n {vdd} 45.0000n {vdd} 45.0500n 0)
 xdclk clk sclk vdd_bench 0 sg13g2_buf_2
-vsrst_n srst_n 0 pwl(0.0000n 0 17.0000n 0 17.0500n {vdd})
+vsrst_n srst_n 0 pwl(0.0000n 0 27.0000n 0 27.0500n {vdd})
 xdrst_n rst_n srst_n vdd_bench 0 sg13g2_buf_2
 vsmode smode 0 pwl(0.0000n 0)
 xdmode mode smode vdd_bench 0 sg13g2_buf_2

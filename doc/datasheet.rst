@@ -81,4 +81,140 @@ times are the values that func applies. They are not yet characterised by a swee
 Characteristics
 ---------------
 
-DATASHEET_TABLE
+All figures come from the schematic, from a CI run of ``signoff run signoff/tusvel.toml`` on a clean
+clone of this design, except where a line names another run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Condition
+     - Value
+     - Limit
+   * - Read access, CLK to last Q
+     - fast mode, ss, 1.08 V, -40 C
+     - 2.96 ns
+     - 5 ns
+   * - Read access, CLK to last Q
+     - low-energy mode, ss, 0.855 V, -40 C
+     - 10.90 ns
+     - 30 ns
+   * - Read access, CLK to last Q
+     - fast mode, tt, 1.2 V (signoff sim access_fast at tt)
+     - 1.57 ns
+     -
+   * - Read access, CLK to last Q
+     - low-energy mode, tt, 0.855 V (signoff sim access_le at tt)
+     - 4.05 ns
+     -
+   * - Energy of a 16-bit read, every Q toggling
+     - low-energy mode, tt, 0.9 V, 27 C
+     - 1.025 pJ
+     - 1.2 pJ (stretch 0.8 pJ)
+   * - Standby current, CE low, CLK low
+     - ff, 1.32 V, 85 C, worst of all-zero and all-one contents
+     - 1.18 uA
+     - 2 uA
+   * - Hold noise margin, worst of 100 samples a corner
+     - 0.855 V, five corners
+     - 281 mV
+     - 120 mV
+   * - Write margin, worst of 100 samples a corner
+     - 0.855 V, five corners
+     - 187 mV
+     - 100 mV
+   * - Sense margin, trip point above the clamp
+     - both modes, five corners, nominal devices
+     - 187 mV
+     - 0
+   * - Sense margin, worst of 30 samples
+     - ss, -40 C, both modes
+     - 157 mV
+     - 0
+   * - Read-1 margin at 5 MHz, other cells at the discharging value
+     - ff, 1.32 and 0.945 V, 85 C
+     - 451 mV
+     - 0
+   * - Mean RBL swing of a read-0, 30 samples
+     - low-energy mode, tt, 0.9 V
+     - 76.6% of VDD
+     - 55% (stretch)
+
+The energy of a read splits by supply pin as below (energy bench, same run). The plan's budget counts
+the line drivers inside its parts, so the budget column groups them that way.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Supply pin
+     - Blocks
+     - Energy
+     - Budget
+   * - vdd_array
+     - 16 columns: RBL swings, precharge and its gate, RBAL, DA, sense stages
+     - 0.605 pJ
+     - 0.36 pJ
+   * - vdd_row
+     - input latches, predecode, one RWL, GCLK and WCLK gates
+     - 0.211 pJ
+     - 0.18 pJ
+   * - vdd_out
+     - 16 output latches with QLF, 16 Q drivers into their loads
+     - 0.083 pJ
+     - 0.29 pJ
+   * - vdd_line
+     - clock and control line drivers (RWLH, DAE, QLE, PCHE, WDE)
+     - 0.125 pJ
+     - in the parts above
+   * - vdd_write
+     - 16 write drivers
+     - 0.001 pJ
+     - 0
+
+.. image:: energy.png
+
+The low-energy read-0 of one column at 0.9 V, typical (swing bench, ``make plots``):
+
+.. image:: read0_le.png
+
+Function
+--------
+
+func writes the checkerboard and its inverse to all 16 words and reads them back, in fast mode at the
+corner's fast supply and then in low-energy mode at its low-energy supply, with inputs changing at the
+set-up time and the address moving 1 ns after each low-energy launch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Circuit
+     - Bit errors
+     - Bits
+     - Order errors
+     - Wordline overlap
+   * - signoff sim func, tt
+     - before the end-of-evaluation fix
+     - 0
+     - 1024
+     - 64
+     - 0 ns
+   * - signoff sim func, tt, shortened to 4 words a pattern
+     - final
+     - 0
+     - 256
+     - 0
+     - 0 ns
+   * - signoff run in CI, five corners
+     - final
+     - stopped by the 60-minute limit
+     -
+     -
+     -
+
+The whole func on the final circuit has not finished yet at any corner, so the function row at every
+corner and the bit count on the final circuit are still to be shown.
+
+``make walk`` runs walking one and walking zero over every word in both modes at tt. Its one run so far
+(doc/walk.log, before func's tolerances were set) was stopped by the 60-minute limit, so walk has no
+result yet.

@@ -84,10 +84,20 @@ Whole macro
   chgtol 1e-13 and vntol 1e-5, which halve the number of time steps, and a 0.5 ns maximum step. A
   10 ps print step had silently capped the time step at 10 ps at first.
 - **func timed out in CI.** With five corners side by side, func at every corner was stopped by its
-  60-minute limit after about 54 CPU minutes. func and walk, which judge rails and edge order only,
-  now run with reltol 2e-3, which took 11% off a 250 ns piece of func at tt, and the reset and the
-  mode change are four cycles shorter. We also tried the XSPICE truncation tolerance: ngspice cuts trtol
-  from 7 to 1 for the whole circuit when a code model is present, as the controller's bridges are.
-  trtol 7 took fewer steps but more Newton iterations and was slower, trtol 3 stopped with "timestep
-  too small", and trtol 2 with a 2 ns step limit was 25% faster on that piece but stopped with
-  "timestep too small" at 40 ns of the whole func, so trtol stays at 1.
+  60-minute limit after about 54 CPU minutes. At tt alone, before the order fix above, it had taken
+  47 CPU minutes. We tried to shorten it without touching the circuit:
+
+  - ngspice cuts the truncation tolerance trtol from 7 to 1 for the whole circuit when an XSPICE code
+    model is present, as the controller's bridges are. Setting it back (``set xtrtol``) to 7 took
+    fewer steps but more Newton iterations and was slower on a 250 ns piece of func. 3 stopped with
+    "timestep too small" on that piece. 2, with a 2 ns step limit, was 25% faster on it but stopped
+    with "timestep too small" at 40 ns of the whole func.
+  - reltol 2e-3 took 11% off the piece, and func then ran at 31 ns of simulated time a minute in CI,
+    but stopped with "timestep too small" at tt, ss_cold, sf_cold and fs_hot between 712 and 749 ns,
+    in the first low-energy writes (ff_hot was still running when we stopped that run). A shortened func with the same tolerances passed that region, so the
+    cause is not understood. abstol 1e-10, trap integration and ngspice's bypass gave nothing.
+  - A shorter reset and mode change saved four of 172 cycles and was dropped with reltol 2e-3.
+
+  func keeps reltol 1e-3 and gets a 90-minute limit. What is left is the circuit's size: 3,800 MOS,
+  each step taking about 40 ms of device evaluation over 172 cycles of 10 ns. A lighter write driver
+  (32 MOS a bit now) and simulating the two modes in two runs are the next means.

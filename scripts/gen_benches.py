@@ -86,7 +86,7 @@ class Stimulus:
         self.time += self.period
         return len(self.edges) - 1
 
-    def reset(self, cycles=1):
+    def reset(self, cycles=2):
         for _ in range(cycles):
             self.cycle(self.period / 2, ce=0, we=0)
         # Released with CE low, three nanoseconds ahead of a rising edge, one cycle before the first access.
@@ -111,8 +111,8 @@ class Stimulus:
         self.reads.append((edge, len(self.edges), word, expected, self.level))
 
     def change_supply(self, level, cycles, setup):
-        """Moves every supply to a new level in the low half of an idle cycle, then idles for some cycles."""
-        self.idle(1, setup)
+        """Moves every supply to a new level over some idle cycles with CE low."""
+        self.idle(2, setup)
         start = self.time - self.period / 2 + 1e-9
         self.supply.ramp(start, start + 3e-9, level)
         for name, wave in self.waves.items():
@@ -202,7 +202,7 @@ def circuit(title, stimulus, macros=None):
     return lines
 
 
-def run(stop, save, measures, step="50p", limit="0.5n", functional=False):
+def run(stop, save, measures, step="50p", limit="0.5n"):
     """The control block. ngspice loads the co-simulated controller once, so the one analysis is made here."""
     lines = [
         "",
@@ -212,9 +212,6 @@ def run(stop, save, measures, step="50p", limit="0.5n", functional=False):
         ".options reltol=1e-3 chgtol=1e-13 vntol=1e-5 klu",
         ".control",
     ]
-    if functional:
-        # The functional runs judge rails and edge order only, so a doubled reltol serves there.
-        lines[4] = ".options reltol=2e-3 chgtol=1e-13 vntol=1e-5 klu"
     return lines + [
         "save " + " ".join(save),
         f"tran {step} {ns(stop)} 0 {limit}",
@@ -247,7 +244,7 @@ def func(pattern=pattern, title="Checkerboard and inverse through the whole macr
     # MODE AND SUPPLY CHANGE
     s.idle(2, setup_fast)
     s.waves["mode"].set(s.time - period / 2 + 1e-9, s.level)
-    s.change_supply("{vdd_le}", 1, setup_fast)
+    s.change_supply("{vdd_le}", 3, setup_fast)
 
     # LOW-ENERGY MODE
     for inverse in (False, True):
@@ -310,7 +307,7 @@ def func(pattern=pattern, title="Checkerboard and inverse through the whole macr
     ]
     # Every cell flips on the first write.
     contents = {"": lambda bit, word: not pattern(word) >> bit & 1}
-    return "\n".join(circuit(title, s, contents) + run(stop, save, measures, functional=True)) + "\n"
+    return "\n".join(circuit(title, s, contents) + run(stop, save, measures)) + "\n"
 
 
 def access(low_energy):
