@@ -118,3 +118,21 @@ corner unless the column says otherwise, and name the bench that printed them.
      - The sense bench takes the clamp at the end of a 100 MHz evaluation in both modes. The project row
        sense_margin_mc holds it over a fixed-seed mismatch run at ss_cold.
      - sense bench; rows sense_margin and sense_margin_mc.
+
+Status of the covering runs
+---------------------------
+
+- DR1, DR2, DR3, DR7, DR9, DR12, DR13 and S1 are covered by func. The whole func at tt, before the
+  end-of-evaluation fix, had 0 bit errors in 1024 bits and 0 ns of wordline overlap, and its order
+  check found RWL falling before QLF in every read. After the fix a func shortened to 4 words a pattern
+  had 0 bit errors and 0 order errors at tt. The whole func on the final circuit has not finished a
+  run yet (see the README).
+- DR4: read1_margin_mv is 450.5 mV at ff_hot (sense bench, CI run). make walk has no result yet.
+- DR5: read energy 1.025 pJ at tt, 0.9 V, against the plan's 0.83 pJ budget and the 1.2 pJ limit; the
+  array pin takes 0.605 pJ against about 0.36 pJ budgeted.
+- DR6: 1.180 uA at ff_hot, array 0.619 uA and periphery 0.561 uA.
+- DR14: access_fast 2.96 ns at ss_cold.
+- S2: sense_margin 186.9 mV at ss_cold with nominal devices, and sense_margin_mc 156.5 mV, the worst
+  of 30 samples at ss_cold.
+- DR8: the energy bench ran, and S1's order check covers the precharge against RWL. DR10: func did not
+  finish within 60 minutes in CI and now has 90. DR11: not built yet.
