@@ -204,15 +204,13 @@ def circuit(title, stimulus, macros=None):
 
 def run(stop, save, measures, step="50p", limit="0.5n"):
     """The control block. ngspice loads the co-simulated controller once, so the one analysis is made here."""
-    lines = [
+    return [
         "",
         "* RUN",
         "* Looser charge and voltage tolerances than the configuration's halve the time steps of the macro,",
         "* whose 3,800 MOS make every step expensive.",
         ".options reltol=1e-3 chgtol=1e-13 vntol=1e-5 klu",
         ".control",
-    ]
-    return lines + [
         "save " + " ".join(save),
         f"tran {step} {ns(stop)} 0 {limit}",
         *measures,
