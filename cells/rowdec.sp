@@ -1,8 +1,9 @@
 * Written by scripts/gen_rowdec.py; edit the script, not this file.
 .subckt rowdec a0 a1 a2 a3 ce we clk rwle rwlh wwle rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wwld gclk wclk vdd vss
 * DELAYED CLOCK
-* Latches, timing lines and WWLD run four stages behind CLK, and the clock gates do not. So the
-* precharge is off before a row rises, and the output latches close before it falls.
+* Timing lines and WWLD run four stages behind CLK, and the clock gates do not. So the precharge
+* is off before a row rises, and the output latches close before it falls. The input latches
+* close on CLK itself and reopen only after the delayed clock has fallen.
 xmpcd1 clk_d1 clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xmncd1 clk_d1 clk vss vss sg13_lv_nmos w=0.15u l=0.13u
 xmpcd2 clk_d2 clk_d1 vdd vdd sg13_lv_pmos w=0.3u l=0.13u
@@ -13,8 +14,12 @@ xmpcd4 clkd clk_d3 vdd vdd sg13_lv_pmos w=1.0u l=0.13u
 xmncd4 clkd clk_d3 vss vss sg13_lv_nmos w=0.5u l=0.13u
 
 * LATCH ENABLE
-xmpen1 en_p clkd vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+* Open only while CLK, the delayed clock and RWLH are all low. The undelayed CLK closes the latches,
+* which keeps the hold time short; the delayed clock keeps them shut until the row has fallen.
+xmpen0 en_q clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u   ; three in series: the opening edge has half a cycle
+xmpen1 en_p clkd en_q vdd sg13_lv_pmos w=0.6u l=0.13u
 xmpen2 en rwlh en_p vdd sg13_lv_pmos w=0.6u l=0.13u
+xmnen0 en clk vss vss sg13_lv_nmos w=0.3u l=0.13u   ; the closing edge sets the hold time
 xmnen1 en clkd vss vss sg13_lv_nmos w=0.15u l=0.13u
 xmnen2 en rwlh vss vss sg13_lv_nmos w=0.15u l=0.13u
 xmpenb enb en vdd vdd sg13_lv_pmos w=0.3u l=0.13u

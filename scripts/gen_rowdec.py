@@ -24,8 +24,9 @@ def netlist():
 
     # DELAYED CLOCK
     lines.append("* DELAYED CLOCK")
-    lines.append("* Latches, timing lines and WWLD run four stages behind CLK, and the clock gates do not. So the")
-    lines.append("* precharge is off before a row rises, and the output latches close before it falls.")
+    lines.append("* Timing lines and WWLD run four stages behind CLK, and the clock gates do not. So the precharge")
+    lines.append("* is off before a row rises, and the output latches close before it falls. The input latches")
+    lines.append("* close on CLK itself and reopen only after the delayed clock has fallen.")
     chain = [("clk", "clk_d1", 0.3, 0.15), ("clk_d1", "clk_d2", 0.3, 0.15), ("clk_d2", "clk_d3", 0.6, 0.3),
              ("clk_d3", "clkd", 1.0, 0.5)]
     for number, (source, sink, pwidth, nwidth) in enumerate(chain, start=1):
@@ -33,9 +34,13 @@ def netlist():
         mos(f"mncd{number}", sink, source, "vss", NMOS, nwidth)
 
     # LATCH ENABLE
-    section("LATCH ENABLE")
-    mos("mpen1", "en_p", "clkd", "vdd", PMOS, 0.6)
+    section("LATCH ENABLE",
+            "Open only while CLK, the delayed clock and RWLH are all low. The undelayed CLK closes the latches,",
+            "which keeps the hold time short; the delayed clock keeps them shut until the row has fallen.")
+    mos("mpen0", "en_q", "clk", "vdd", PMOS, 0.6, "three in series: the opening edge has half a cycle")
+    mos("mpen1", "en_p", "clkd", "en_q", PMOS, 0.6)
     mos("mpen2", "en", "rwlh", "en_p", PMOS, 0.6)
+    mos("mnen0", "en", "clk", "vss", NMOS, 0.3, "the closing edge sets the hold time")
     mos("mnen1", "en", "clkd", "vss", NMOS, 0.15)
     mos("mnen2", "en", "rwlh", "vss", NMOS, 0.15)
     mos("mpenb", "enb", "en", "vdd", PMOS, 0.3)
