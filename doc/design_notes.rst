@@ -67,6 +67,15 @@ Whole macro
   44 ps ahead of the precharge at 1.2 V (212 and 112 ps at 0.9 V) with four release stages, which
   we widened to six. The input hold time grows with the delay, so it is 1 ns, and func moves the address
   1 ns after each low-energy launch.
+- **Moved address latched at ss_cold.** In CI, func at ss_cold found no fall of the addressed RWL in the
+  last eight low-energy reads. A bench of eight low-energy reads at ss_cold, 0.855 V, showed the cause:
+  the input latches closed on the four-inverter delayed clock, which had not yet risen 1 ns after the
+  source's clock edge (latch enable still at 0.85 V), so the address that func moves 1 ns after the
+  launch passed the latches, and word 7 was launched as word 8. The latch enable is
+  now a three-input NOR of CLK, the delayed clock and RWLH: CLK itself closes the latches, and they
+  reopen only after the delayed clock has fallen, so the decode cannot move before the row has fallen.
+  The same bench then closed the latches 0.86 ns after the source's clock edge, 0.39 ns ahead of the
+  moved address, and launched the right row in all eight reads with no second row above 0.2 V.
 
 - **Transient stalled at 0.855 V.** The access_le and energy benches stopped with "timestep too small"
   at about 6 ns, at 0.855 V only. The operating point had solved every symmetric bitcell at its
@@ -101,3 +110,11 @@ Whole macro
   func keeps reltol 1e-3 and gets a 90-minute limit. What is left is the circuit's size: 3,800 MOS,
   each step taking about 40 ms of device evaluation over 172 cycles of 10 ns. A lighter write driver
   (32 MOS a bit now) and simulating the two modes in two runs are the next means.
+- **Time step collapsed at ss_cold after the latch change.** With the new latch enable, func at ss_cold
+  stopped with "timestep too small" at 50.9 ns, on the bench's clock driver. The first 80 ns of that
+  run were repeated with six settings: as it was (stopped at the same point), trap integration (stopped
+  at 51.5 ns), reltol 5e-4, a 0.2 ns step limit, chgtol 1e-14 with vntol 1e-6, and a 1 Tohm shunt on
+  every node (rshunt). The last four passed, and the shunt was the cheapest (402 s against 471 to
+  519 s for the 80 ns). func and walk now carry rshunt=1e12; its 1 pA a node moves a 24 fF bitline by
+  under 1 uV in an evaluation. The other whole-macro benches, whose figures are currents and charges,
+  keep no shunt.

@@ -30,6 +30,8 @@ corner unless the column says otherwise, and name the bench that printed them.
      - In a low-energy read the address moves after the launch, the input latches reopen in the first low
        half and a second row joins or replaces the first.
      - The input latches stay closed while RWLH (BUSY) is high, and RWLH holds the row through the low half.
+       CLK itself closes the latches, so the hold time stays short at 0.855 V, slow and cold, and they
+       reopen only after the delayed clock that ends the row has fallen.
      - func moves A to another word 1 ns after every low-energy launch, and prints wl_overlap_ns, the
        time for which two or more of the 32 wordlines are above half the supply.
    * - DR3

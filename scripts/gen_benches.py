@@ -202,14 +202,20 @@ def circuit(title, stimulus, macros=None):
     return lines
 
 
-def run(stop, save, measures, step="50p", limit="0.5n"):
-    """The control block. ngspice loads the co-simulated controller once, so the one analysis is made here."""
+def run(stop, save, measures, step="50p", limit="0.5n", shunt=False):
+    """The control block. ngspice loads the co-simulated controller once, so the one analysis is made here.
+
+    shunt puts 1 Tohm from every node to ground, for the long functional runs only: it keeps the step
+    control from collapsing, and its 1 pA a node moves a 24 fF bitline by under 1 uV in a 15 ns evaluation.
+    """
+    options = ".options reltol=1e-3 chgtol=1e-13 vntol=1e-5 klu" + (" rshunt=1e12" if shunt else "")
     return [
         "",
         "* RUN",
         "* Looser charge and voltage tolerances than the configuration's halve the time steps of the macro,",
         "* whose 3,800 MOS make every step expensive.",
-        ".options reltol=1e-3 chgtol=1e-13 vntol=1e-5 klu",
+        *(["* A 1 Tohm shunt on every node keeps the time step from collapsing on the long run."] if shunt else []),
+        options,
         ".control",
         "save " + " ".join(save),
         f"tran {step} {ns(stop)} 0 {limit}",
@@ -305,7 +311,7 @@ def func(pattern=pattern, title="Checkerboard and inverse through the whole macr
     ]
     # Every cell flips on the first write.
     contents = {"": lambda bit, word: not pattern(word) >> bit & 1}
-    return "\n".join(circuit(title, s, contents) + run(stop, save, measures)) + "\n"
+    return "\n".join(circuit(title, s, contents) + run(stop, save, measures, shunt=True)) + "\n"
 
 
 def access(low_energy):
