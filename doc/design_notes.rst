@@ -118,3 +118,12 @@ Whole macro
   519 s for the 80 ns). func and walk now carry rshunt=1e12; its 1 pA a node moves a 24 fF bitline by
   under 1 uV in an evaluation. The other whole-macro benches, whose figures are currents and charges,
   keep no shunt.
+- **Time step collapsed in the first low-energy writes.** With the shunt, func ran to the end with no
+  error at tt, ss_cold, ff_hot and sf_cold, but stopped with "timestep too small" at 822 ns at fs_hot
+  (on the bench's clock driver), and walk stopped the same way at 872 ns at tt (on the controller's RWLE
+  buffer, whose input does not move). Both are in the first low-energy writes, where reltol 2e-3 had
+  stopped before. The step is cut by eight at each failed Newton solve until it is below the minimum, so
+  the solve fails even at a vanishing step. That a node which does not move is named points at the
+  conditioning of the whole solution rather than at a fast edge, though that is not shown. This is open: func and its rows stay pending at
+  fs_hot. Four settings (no KLU, reltol 5e-4, a 10 Gohm shunt, a 0.2 ns step limit) were
+  started on walk's first 900 ns at tt and stopped unfinished, to free the machine for CI.

@@ -103,8 +103,9 @@ The other cells are hand-written.
 
 ## Timing
 
-A read launches on the rising CLK edge. A, CE and WE are latched in rowdec while CLK is low and RWLH is
-low, and every edge that starts or ends an evaluation is made inside the analog blocks from the buffered
+A read launches on the rising CLK edge. A, CE and WE pass the latches in rowdec while CLK is low and RWLH
+is low: CLK's rise closes them, and they reopen only once a four-inverter delayed copy of CLK has fallen
+too, after the row has fallen. Every edge that starts or ends an evaluation is made inside the analog blocks from the buffered
 CLK. The controller only sets levels that qualify those edges.
 
 | Signal | Fast mode | Low-energy mode |
