@@ -81,8 +81,8 @@ times are the values that func applies. They are not yet characterised by a swee
 Characteristics
 ---------------
 
-All figures come from the schematic, from a CI run of ``signoff run signoff/tusvel.toml`` on a clean
-clone of this design, except where a line names another run.
+All figures come from the schematic, from the run of .ci/run (``signoff run signoff/tusvel.toml``) on a
+clean clone of commit c8f22c9, except where a line names another run.
 
 .. list-table::
    :header-rows: 1
@@ -93,23 +93,23 @@ clone of this design, except where a line names another run.
      - Limit
    * - Read access, CLK to last Q
      - fast mode, ss, 1.08 V, -40 C
-     - 2.96 ns
+     - 2.97 ns
      - 5 ns
    * - Read access, CLK to last Q
      - low-energy mode, ss, 0.855 V, -40 C
-     - 10.90 ns
+     - 10.92 ns
      - 30 ns
    * - Read access, CLK to last Q
-     - fast mode, tt, 1.2 V (signoff sim access_fast at tt)
+     - fast mode, tt, 1.2 V (signoff sim access_fast at tt, before the input-latch change)
      - 1.57 ns
      -
    * - Read access, CLK to last Q
-     - low-energy mode, tt, 0.855 V (signoff sim access_le at tt)
+     - low-energy mode, tt, 0.855 V (signoff sim access_le at tt, before the input-latch change)
      - 4.05 ns
      -
    * - Energy of a 16-bit read, every Q toggling
      - low-energy mode, tt, 0.9 V, 27 C
-     - 1.025 pJ
+     - 1.030 pJ
      - 1.2 pJ (stretch 0.8 pJ)
    * - Standby current, CE low, CLK low
      - ff, 1.32 V, 85 C, worst of all-zero and all-one contents
@@ -152,11 +152,11 @@ the line drivers inside its parts, so the budget column groups them that way.
      - Budget
    * - vdd_array
      - 16 columns: RBL swings, precharge and its gate, RBAL, DA, sense stages
-     - 0.605 pJ
+     - 0.607 pJ
      - 0.36 pJ
    * - vdd_row
      - input latches, predecode, one RWL, GCLK and WCLK gates
-     - 0.211 pJ
+     - 0.212 pJ
      - 0.18 pJ
    * - vdd_out
      - 16 output latches with QLF, 16 Q drivers into their loads
@@ -164,7 +164,7 @@ the line drivers inside its parts, so the budget column groups them that way.
      - 0.29 pJ
    * - vdd_line
      - clock and control line drivers (RWLH, DAE, QLE, PCHE, WDE)
-     - 0.125 pJ
+     - 0.127 pJ
      - in the parts above
    * - vdd_write
      - 16 write drivers
@@ -199,22 +199,22 @@ set-up time and the address moving 1 ns after each low-energy launch.
      - 1024
      - 64
      - 0 ns
-   * - signoff sim func, tt, shortened to 4 words a pattern
+   * - .ci/run on commit c8f22c9, and signoff sim func before it: tt, ss_cold, ff_hot, sf_cold
      - final
      - 0
-     - 256
+     - 1024
      - 0
      - 0 ns
-   * - signoff run in CI, five corners
+   * - the same two runs, fs_hot
      - final
-     - stopped by the 60-minute limit
+     - no figure: "timestep too small" at 822 ns
      -
      -
      -
 
-The whole func on the final circuit has not finished yet at any corner, so the function row at every
-corner and the bit count on the final circuit are still to be shown.
+func has not yet given a figure at fs_hot: the transient stops in the first low-energy writes, and the
+four func rows stand in signoff/pending for that corner (design notes, whole macro).
 
-``make walk`` runs walking one and walking zero over every word in both modes at tt. Its one run so far
-(doc/walk.log, before func's tolerances were set) was stopped by the 60-minute limit, so walk has no
-result yet.
+``make walk`` runs walking one and walking zero over every word in both modes at tt. Its run on the
+final circuit (doc/walk.log) stopped with "timestep too small" at 872 ns, in the first low-energy writes,
+so walk has no result yet.

@@ -124,17 +124,19 @@ corner unless the column says otherwise, and name the bench that printed them.
 Status of the covering runs
 ---------------------------
 
-- DR1, DR2, DR3, DR7, DR9, DR12, DR13 and S1 are covered by func. The whole func at tt, before the
-  end-of-evaluation fix, had 0 bit errors in 1024 bits and 0 ns of wordline overlap, and its order
-  check found RWL falling before QLF in every read. After the fix a func shortened to 4 words a pattern
-  had 0 bit errors and 0 order errors at tt. The whole func on the final circuit has not finished a
-  run yet (see the README).
-- DR4: read1_margin_mv is 450.5 mV at ff_hot (sense bench, CI run). make walk has no result yet.
-- DR5: read energy 1.025 pJ at tt, 0.9 V, against the plan's 0.83 pJ budget and the 1.2 pJ limit; the
-  array pin takes 0.605 pJ against about 0.36 pJ budgeted.
+- DR1, DR2, DR3, DR7, DR9, DR12, DR13 and S1 are covered by func. On the final circuit, func gave
+  0 bit errors in 1024 bits, 0 order errors and 0 ns of wordline overlap at tt, ss_cold, ff_hot and
+  sf_cold, both in one signoff sim func run a corner and in the run of .ci/run on commit c8f22c9.
+  At fs_hot the transient stopped with "timestep too small"
+  at 822 ns, so that corner has no figure yet. DR2's case first failed at ss_cold, where the moved
+  address passed the input latches; CLK itself now closes them (design notes).
+- DR4: read1_margin_mv is 450.5 mV at ff_hot (sense bench, .ci/run on commit c8f22c9). make walk stopped with "timestep
+  too small" at 872 ns and has no result yet.
+- DR5: read energy 1.030 pJ at tt, 0.9 V, against the plan's 0.83 pJ budget and the 1.2 pJ limit; the
+  array pin takes 0.607 pJ against about 0.36 pJ budgeted.
 - DR6: 1.180 uA at ff_hot, array 0.619 uA and periphery 0.561 uA.
-- DR14: access_fast 2.96 ns at ss_cold.
+- DR14: access_fast 2.97 ns at ss_cold.
 - S2: sense_margin 186.9 mV at ss_cold with nominal devices, and sense_margin_mc 156.5 mV, the worst
   of 30 samples at ss_cold.
-- DR8: the energy bench ran, and S1's order check covers the precharge against RWL. DR10: func did not
-  finish within 60 minutes in CI and now has 90. DR11: not built yet.
+- DR8: the energy bench ran, and S1's order check covers the precharge against RWL. DR10: func took 63 minutes
+  at tt with other runs beside it, and has a 90-minute limit. DR11: not built yet.

@@ -38,19 +38,20 @@ below comes from the schematic.
 ## Results
 
 Every figure comes from the schematic (transistor netlists with estimated wire loads), as printed by
-`signoff run signoff/tusvel.toml` in a CI run on a clean clone of this design, at the corners that each
-row names, unless the row says otherwise. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold and
+`signoff run signoff/tusvel.toml` in a run of .ci/run on a clean clone of commit c8f22c9 with an empty HOME
+(57 minutes; the later commits change only documents), at the corners that each row names, unless the
+row says otherwise. That run ended SIGNOFF OPEN. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold and
 fs_hot, with the low-energy supply at 0.9, 0.855 and 0.945 V.
 
 | Row | Limit | Result | Where |
 |---|---|---|---|
-| function_tt: bit errors, both patterns, both modes | 0 | 0 of 1024, see below | tt |
-| function: bit errors | 0 at every corner | not finished yet, see below | all five corners |
-| function_bits: bits compared | at least 1024 | 1024 at tt, see below | every corner |
-| access_fast: CLK to last Q, fast mode | at most 5 ns | 2.96 ns | ss_cold |
-| access_le: CLK to last Q, low-energy mode | at most 30 ns | 10.90 ns | ss_cold, 0.855 V |
-| read_energy: 16-bit low-energy read | at most 1.2 pJ | 1.025 pJ | tt, 0.9 V |
-| read_energy_stretch | at most 0.8 pJ | 1.025 pJ, missed (stretch) | tt, 0.9 V |
+| function_tt: bit errors, both patterns, both modes | 0 | 0 of 1024 | tt |
+| function: bit errors | 0 at every corner | 0 at tt, ss_cold, ff_hot, sf_cold; no figure at fs_hot (pending), see below | all five corners |
+| function_bits: bits compared | at least 1024 | 1024 at the same four corners; none at fs_hot (pending) | every corner |
+| access_fast: CLK to last Q, fast mode | at most 5 ns | 2.97 ns | ss_cold |
+| access_le: CLK to last Q, low-energy mode | at most 30 ns | 10.92 ns | ss_cold, 0.855 V |
+| read_energy: 16-bit low-energy read | at most 1.2 pJ | 1.030 pJ | tt, 0.9 V |
+| read_energy_stretch | at most 0.8 pJ | 1.030 pJ, missed (stretch) | tt, 0.9 V |
 | standby_leakage | at most 2 uA | 1.180 uA (array 0.619, periphery 0.561) | ff_hot |
 | hold_margin, worst of 100 mismatch samples | at least 120 mV | 281.2 mV | worst at ff_hot, 0.855 V |
 | write_margin, worst of 100 mismatch samples | at least 100 mV | 186.7 mV | worst at ss_cold, 0.855 V |
@@ -58,20 +59,22 @@ fs_hot, with the low-energy supply at 0.9, 0.855 and 0.945 V.
 | rbl_swing_stretch, mean of 30 samples | at most 55% | 76.6%, missed (stretch) | tt, 0.9 V |
 | read1_hold (own row): RBL above the trip in a 5 MHz read-1 | at least 0 | 450.5 mV | ff_hot |
 | sense_margin_mc (own row), worst of 30 samples | at least 0 | 156.5 mV | ss_cold |
-| edge_order (own row): end-of-evaluation and write-release order | 0 | 0 in the shortened func, see below | tt |
-| wordline_overlap (own row) | 0 ns | 0 ns, see below | tt |
+| edge_order (own row): end-of-evaluation and write-release order | 0 | 0 at the same four corners; none at fs_hot (pending) | every corner |
+| wordline_overlap (own row) | 0 ns | 0 ns at the same four corners; none at fs_hot (pending) | every corner |
 
-The func figures need a note. The whole func at tt gave 0 bit errors in 1024 bits and 0 ns of wordline
-overlap (`signoff sim signoff/tusvel.toml func --corner tt`, schematic), but 64 order errors: in every read
-the read wordline fell before the output latch closed. After the fix (doc/design_notes.rst), a func
-shortened to 4 words a pattern (256 bits) gave 0 bit errors, 0 order errors and 0 ns of overlap at tt.
-The whole func on the final circuit has not finished a run yet: in CI it was stopped by its first
-60-minute limit at every corner, and a faster set of tolerances broke off with "timestep too small".
-func now keeps the tolerances of the first CI run and has 90 minutes.
+The func figures need a note. In that CI run, and in one `signoff sim signoff/tusvel.toml func --corner C`
+run a corner before it, func gave 0 bit errors in 1024 bits, 0 order errors and 0 ns of wordline overlap
+at tt, ss_cold, ff_hot and sf_cold (schematic). At fs_hot the transient stopped with "timestep too
+small" at 822 ns of 1720, in the first low-energy writes, so func has no figure there, and its four rows
+stand in signoff/pending. doc/design_notes.rst records the failures met on the way: the read wordline
+falling before the output latch closed, the moved address passing the input latches at ss_cold, and the
+time step collapsing.
 
-func's run time at tt on one thread was 47 CPU minutes (50 minutes of wall time, with other runs on
-the machine) before the fix, against the plan's 20 minutes. With five corners side by side in CI it did
-not finish in 60 minutes. What was tried and what is left is in doc/design_notes.rst.
+func's run time at tt on one thread was 3,767 s (63 minutes) of wall time, with three to seven other simulations
+on the 8-core machine, against the plan's 20 minutes and the 60 allowed; alone, before the latch and
+shunt changes, it took 47 CPU minutes. func has a 90-minute limit in signoff/tusvel.toml. What was
+tried to shorten it, and what is left (a lighter write driver, and the two modes in two runs), is in
+doc/design_notes.rst.
 
 The rows on the model, the controller's bench, reset test and flow are not built yet, and stand with the
 drawn column and the planted faults in signoff/pending. The two stretch rows are printed and gate
