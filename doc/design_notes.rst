@@ -122,8 +122,8 @@ Whole macro
   error at tt, ss_cold, ff_hot and sf_cold, but stopped with "timestep too small" at 822 ns at fs_hot
   (on the bench's clock driver), and walk stopped the same way at 872 ns at tt (on the controller's RWLE
   buffer, whose input does not move). Both are in the first low-energy writes, where reltol 2e-3 had
-  stopped before. The step is cut by eight at each failed Newton solve until it is below the minimum, so
-  the solve fails even at a vanishing step. That a node which does not move is named points at the
-  conditioning of the whole solution rather than at a fast edge, though that is not shown. This is open: func and its rows stay pending at
-  fs_hot. Four settings (no KLU, reltol 5e-4, a 10 Gohm shunt, a 0.2 ns step limit) were
-  started on walk's first 900 ns at tt and stopped unfinished, to free the machine for CI.
+  stopped before. The step had fallen to 6.25e-22 s in both, so the Newton solve failed even at a
+  vanishing step. That a node which does not move is named suggests the conditioning of the whole
+  solution rather than a fast edge, but that is not shown. This is open: func's four rows stay pending
+  at fs_hot. Four settings (no KLU, reltol 5e-4, a 10 Gohm shunt, a 0.2 ns step limit) were started on
+  walk's first 900 ns at tt and stopped unfinished, to free the machine for CI.
