@@ -1,4 +1,4 @@
-.subckt rdcol wbl wblb wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 clk pche dae qlf so vdd vss
+.subckt rdcol wbl wblb wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 pg dal so vdd vss
 * CELLS
 xcell0 wbl wblb rbl wwl0 rwl0 vft vdd vss bitcell
 xcell1 wbl wblb rbl wwl1 rwl1 vft vdd vss bitcell
@@ -18,7 +18,7 @@ xcell14 wbl wblb rbl wwl14 rwl14 vft vdd vss bitcell
 xcell15 wbl wblb rbl wwl15 rwl15 vft vdd vss bitcell
 
 * READ PATH
-xread rbl vft clk pche dae qlf so vdd vss rdpath
+xread rbl vft pg dal so vdd vss rdpath
 
 * WIRE LOADS
 * Estimated for a 48 um column of 3 um cells at 0.2 fF/um.

@@ -1,50 +1,20 @@
-.subckt rdpath rbl vft clk pche dae qlf so vdd vss
-* PRECHARGE RELEASE DELAY
-* The precharge waits six stages after the latch enable falls, so the read wordline is down first.
-xpq1 qlf1 qlf vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xnq1 qlf1 qlf vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpq2 qlf2 qlf1 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xnq2 qlf2 qlf1 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpq3 qlf3 qlf2 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xnq3 qlf3 qlf2 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpq4 qlf4 qlf3 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xnq4 qlf4 qlf3 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpq5 qlf5 qlf4 vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xnq5 qlf5 qlf4 vss vss sg13_lv_nmos w=0.15u l=0.13u
-xpq6 qlfd qlf5 vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xnq6 qlfd qlf5 vss vss sg13_lv_nmos w=0.15u l=0.13u
-
-* PRECHARGE GATE
-* pchb = not((clk and pche) or qlfd)
-xpg1 pu1 clk vdd vdd sg13_lv_pmos w=0.60u l=0.13u
-xpg2 pu1 pche vdd vdd sg13_lv_pmos w=0.60u l=0.13u
-xpg3 pchb qlfd pu1 vdd sg13_lv_pmos w=0.60u l=0.13u
-xng1 pchb clk pd1 vss sg13_lv_nmos w=0.40u l=0.13u
-xng2 pd1 pche vss vss sg13_lv_nmos w=0.40u l=0.13u
-xng3 pchb qlfd vss vss sg13_lv_nmos w=0.20u l=0.13u
-xpg4 pg pchb vdd vdd sg13_lv_pmos w=0.60u l=0.13u
-xng4 pg pchb vss vss sg13_lv_nmos w=0.40u l=0.13u
-
+.subckt rdpath rbl vft pg dal so vdd vss
 * PRECHARGE
 xpre rbl pg vdd vdd sg13_lv_pmos w=0.80u l=0.13u
 
-* DISCHARGE ENABLE
-* The accelerator is gated with qlf as well as dae, so it is off before the precharge turns on.
-xpd1 dab dae vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xpd2 dab qlf vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xnd1 dab dae nd1 vss sg13_lv_nmos w=0.30u l=0.13u
-xnd2 nd1 qlf vss vss sg13_lv_nmos w=0.30u l=0.13u
-xpd3 dal dab vdd vdd sg13_lv_pmos w=0.40u l=0.13u
-xnd3 dal dab vss vss sg13_lv_nmos w=0.30u l=0.13u
+* LIMITER
+xrbal vft rbl vss vss sg13_lv_nmos w=0.30u l=0.50u
 
-* LIMITER AND ACCELERATOR
-* A long limiter has the lower threshold, which lowers the clamp at 0.855 V.
-xrbal vft rbl vss vss sg13_lv_nmos w=1.00u l=1.00u
-xda1 rbl so nda vss sg13_lv_nmos w=0.30u l=0.13u
+* EARLY DETECT
+* A copy of the sense stage with a higher trip point turns the accelerator on before SO moves.
+xdp det rbl vdd vdd sg13_lv_pmos w=0.50u l=0.13u
+xdn det rbl vss vss sg13_lv_nmos w=0.15u l=0.13u
+
+* ACCELERATOR
+xda1 rbl det nda vss sg13_lv_nmos w=0.30u l=0.13u
 xda2 nda dal vft vss sg13_lv_nmos w=0.30u l=0.13u
 
 * SENSE
-* A weak minimum NMOS puts the trip point well above the clamp.
 xsp so rbl vdd vdd sg13_lv_pmos w=1.00u l=0.20u
 xsn so rbl vss vss sg13_lv_nmos w=0.15u l=0.13u
 
