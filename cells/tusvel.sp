@@ -2,6 +2,7 @@
 .include bitcell.sp
 .include rdpath.sp
 .include rdcol.sp
+.include coltime.sp
 .include wrdrv.sp
 .include rowdec.sp
 .include outlat.sp
@@ -20,6 +21,10 @@ xbdae dae dael vdd_line vss linebuf
 xbqle qle qlel vdd_line vss linebuf
 xbpche pche pchel vdd_line vss linebuf
 xbwde wde wdel vdd_line vss linebuf
+
+* COLUMN TIMING
+* One driver for the precharge gates and accelerator enables of all 16 columns, released by the far column.
+xtime gclk pchel dael qlf15 pg dal vdd_line vss coltime
 
 * ROW DECODER
 xrow a0 a1 a2 a3 ce we clkl rwle rwlhl wwle
@@ -67,102 +72,104 @@ xwdael dael vss cparasitic c=12f
 xwqlel qlel vss cparasitic c=12f
 xwpchel pchel vss cparasitic c=12f
 xwwdel wdel vss cparasitic c=12f
+xwpg pg vss cparasitic c=12f
+xwdal dal vss cparasitic c=12f
 
 * COLUMNS
 xcol0 wbl0 wblb0
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ gclk pchel dael qlf0 so0 vdd_array vss rdcol
++ pg dal so0 vdd_array vss rdcol
 xwd0 d0 wclk wdel wwld wbl0 wblb0 vdd_write vss wrdrv
 xol0 so0 gclk qlel rwlhl qlf0 q0 vdd_out vss outlat
 xcol1 wbl1 wblb1
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ gclk pchel dael qlf1 so1 vdd_array vss rdcol
++ pg dal so1 vdd_array vss rdcol
 xwd1 d1 wclk wdel wwld wbl1 wblb1 vdd_write vss wrdrv
 xol1 so1 gclk qlel rwlhl qlf1 q1 vdd_out vss outlat
 xcol2 wbl2 wblb2
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ gclk pchel dael qlf2 so2 vdd_array vss rdcol
++ pg dal so2 vdd_array vss rdcol
 xwd2 d2 wclk wdel wwld wbl2 wblb2 vdd_write vss wrdrv
 xol2 so2 gclk qlel rwlhl qlf2 q2 vdd_out vss outlat
 xcol3 wbl3 wblb3
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ gclk pchel dael qlf3 so3 vdd_array vss rdcol
++ pg dal so3 vdd_array vss rdcol
 xwd3 d3 wclk wdel wwld wbl3 wblb3 vdd_write vss wrdrv
 xol3 so3 gclk qlel rwlhl qlf3 q3 vdd_out vss outlat
 xcol4 wbl4 wblb4
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ gclk pchel dael qlf4 so4 vdd_array vss rdcol
++ pg dal so4 vdd_array vss rdcol
 xwd4 d4 wclk wdel wwld wbl4 wblb4 vdd_write vss wrdrv
 xol4 so4 gclk qlel rwlhl qlf4 q4 vdd_out vss outlat
 xcol5 wbl5 wblb5
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ gclk pchel dael qlf5 so5 vdd_array vss rdcol
++ pg dal so5 vdd_array vss rdcol
 xwd5 d5 wclk wdel wwld wbl5 wblb5 vdd_write vss wrdrv
 xol5 so5 gclk qlel rwlhl qlf5 q5 vdd_out vss outlat
 xcol6 wbl6 wblb6
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ gclk pchel dael qlf6 so6 vdd_array vss rdcol
++ pg dal so6 vdd_array vss rdcol
 xwd6 d6 wclk wdel wwld wbl6 wblb6 vdd_write vss wrdrv
 xol6 so6 gclk qlel rwlhl qlf6 q6 vdd_out vss outlat
 xcol7 wbl7 wblb7
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ gclk pchel dael qlf7 so7 vdd_array vss rdcol
++ pg dal so7 vdd_array vss rdcol
 xwd7 d7 wclk wdel wwld wbl7 wblb7 vdd_write vss wrdrv
 xol7 so7 gclk qlel rwlhl qlf7 q7 vdd_out vss outlat
 xcol8 wbl8 wblb8
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ gclk pchel dael qlf8 so8 vdd_array vss rdcol
++ pg dal so8 vdd_array vss rdcol
 xwd8 d8 wclk wdel wwld wbl8 wblb8 vdd_write vss wrdrv
 xol8 so8 gclk qlel rwlhl qlf8 q8 vdd_out vss outlat
 xcol9 wbl9 wblb9
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ gclk pchel dael qlf9 so9 vdd_array vss rdcol
++ pg dal so9 vdd_array vss rdcol
 xwd9 d9 wclk wdel wwld wbl9 wblb9 vdd_write vss wrdrv
 xol9 so9 gclk qlel rwlhl qlf9 q9 vdd_out vss outlat
 xcol10 wbl10 wblb10
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ gclk pchel dael qlf10 so10 vdd_array vss rdcol
++ pg dal so10 vdd_array vss rdcol
 xwd10 d10 wclk wdel wwld wbl10 wblb10 vdd_write vss wrdrv
 xol10 so10 gclk qlel rwlhl qlf10 q10 vdd_out vss outlat
 xcol11 wbl11 wblb11
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ gclk pchel dael qlf11 so11 vdd_array vss rdcol
++ pg dal so11 vdd_array vss rdcol
 xwd11 d11 wclk wdel wwld wbl11 wblb11 vdd_write vss wrdrv
 xol11 so11 gclk qlel rwlhl qlf11 q11 vdd_out vss outlat
 xcol12 wbl12 wblb12
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ gclk pchel dael qlf12 so12 vdd_array vss rdcol
++ pg dal so12 vdd_array vss rdcol
 xwd12 d12 wclk wdel wwld wbl12 wblb12 vdd_write vss wrdrv
 xol12 so12 gclk qlel rwlhl qlf12 q12 vdd_out vss outlat
 xcol13 wbl13 wblb13
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ gclk pchel dael qlf13 so13 vdd_array vss rdcol
++ pg dal so13 vdd_array vss rdcol
 xwd13 d13 wclk wdel wwld wbl13 wblb13 vdd_write vss wrdrv
 xol13 so13 gclk qlel rwlhl qlf13 q13 vdd_out vss outlat
 xcol14 wbl14 wblb14
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ gclk pchel dael qlf14 so14 vdd_array vss rdcol
++ pg dal so14 vdd_array vss rdcol
 xwd14 d14 wclk wdel wwld wbl14 wblb14 vdd_write vss wrdrv
 xol14 so14 gclk qlel rwlhl qlf14 q14 vdd_out vss outlat
 xcol15 wbl15 wblb15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
-+ gclk pchel dael qlf15 so15 vdd_array vss rdcol
++ pg dal so15 vdd_array vss rdcol
 xwd15 d15 wclk wdel wwld wbl15 wblb15 vdd_write vss wrdrv
 xol15 so15 gclk qlel rwlhl qlf15 q15 vdd_out vss outlat
 .ends

@@ -1,5 +1,9 @@
 #!/usr/bin/env python3
-"""Types out cells/tusvel.sp, the analog top: 16 identical columns with their write drivers and output latches."""
+"""Types out cells/tusvel.sp, the analog top: 16 identical columns with their write drivers and output latches.
+
+body() gives the same contents as lines that a bench can place at its own top level, where the extracted
+column's flat nets are reachable (xcol0.xcell3_q).
+"""
 
 from pathlib import Path
 
@@ -8,54 +12,76 @@ WORDS = 16
 ROW_WIRE_FF = 12    # about 60 um across 16 columns at 0.2 fF/um
 LINE_WIRE_FF = 12
 
-SUPPLIES = "vdd_array vdd_row vdd_write vdd_out vdd_line vss"
+CONTROL = ("rwle", "rwlh", "wwle", "pche", "dae", "qle", "wde")
+SUPPLIES = ("vdd_array", "vdd_row", "vdd_write", "vdd_out", "vdd_line", "vss")
+PORTS = ("clk", "ce", "we", *(f"a{n}" for n in range(4)), *(f"d{b}" for b in range(BITS)),
+         *(f"q{b}" for b in range(BITS)), *CONTROL, *SUPPLIES)
+INCLUDES = ("bitcell", "rdpath", "rdcol", "coltime", "wrdrv", "rowdec", "outlat", "linebuf")
 
 
-def netlist():
-    data = " ".join(f"d{b}" for b in range(BITS))
-    outputs = " ".join(f"q{b}" for b in range(BITS))
-    rwl = " ".join(f"rwl{k}" for k in range(WORDS))
-    wwl = " ".join(f"wwl{k}" for k in range(WORDS))
-    lines = [
-        "* Written by scripts/gen_tusvel.py; edit the script, not this file.",
-        *(f".include {name}.sp" for name in ("bitcell", "rdpath", "rdcol", "wrdrv", "rowdec", "outlat", "linebuf")),
-        "",
-        ".subckt tusvel clk ce we a0 a1 a2 a3",
-        f"+ {data}",
-        f"+ {outputs}",
-        f"+ rwle rwlh wwle pche dae qle wde {SUPPLIES}",
-        "",
-        "* CLOCK AND CONTROL LINES",
-        "* Each controller output sees one gate; the line across the columns is driven here.",
-    ]
+def body(suffix="", ports=None):
+    """Instances and wires of the macro. Ports map through ports; every inner net and instance takes suffix."""
+    ports = ports or {}
+
+    def n(name):
+        return ports.get(name, name) if name in PORTS else name + suffix
+
+    def x(name):
+        return name + suffix
+
+    def nets(names):
+        return " ".join(n(name) for name in names)
+
+    rwl = [f"rwl{k}" for k in range(WORDS)]
+    wwl = [f"wwl{k}" for k in range(WORDS)]
+    lines = ["* CLOCK AND CONTROL LINES", "* Each controller output sees one gate; the line across the columns is driven here."]
     for net in ("clk", "rwlh", "dae", "qle", "pche", "wde"):
-        lines.append(f"xb{net} {net} {net}l vdd_line vss linebuf")
+        lines.append(f"{x('xb' + net)} {n(net)} {n(net + 'l')} {n('vdd_line')} {n('vss')} linebuf")
     lines += [
         "",
+        "* COLUMN TIMING",
+        "* One driver for the precharge gates and accelerator enables of all 16 columns, released by the far column.",
+        f"{x('xtime')} {nets(['gclk', 'pchel', 'dael', f'qlf{BITS - 1}', 'pg', 'dal', 'vdd_line', 'vss'])} coltime",
+        "",
         "* ROW DECODER",
-        "xrow a0 a1 a2 a3 ce we clkl rwle rwlhl wwle",
-        f"+ {rwl}",
-        f"+ {wwl}",
-        "+ wwld gclk wclk vdd_row vss rowdec",
+        f"{x('xrow')} {nets(['a0', 'a1', 'a2', 'a3', 'ce', 'we', 'clkl', 'rwle', 'rwlhl', 'wwle'])}",
+        f"+ {nets(rwl)}",
+        f"+ {nets(wwl)}",
+        f"+ {nets(['wwld', 'gclk', 'wclk', 'vdd_row', 'vss'])} rowdec",
         "",
         "* ROW AND LINE WIRES",
     ]
     for k in range(WORDS):
-        lines.append(f"xwrwl{k} rwl{k} vss cparasitic c={ROW_WIRE_FF}f")
-        lines.append(f"xwwwl{k} wwl{k} vss cparasitic c={ROW_WIRE_FF}f")
-    for net in ("gclk", "wclk", "rwlhl", "dael", "qlel", "pchel", "wdel"):
-        lines.append(f"xw{net} {net} vss cparasitic c={LINE_WIRE_FF}f")
+        lines.append(f"{x(f'xwrwl{k}')} {n(f'rwl{k}')} {n('vss')} cparasitic c={ROW_WIRE_FF}f")
+        lines.append(f"{x(f'xwwwl{k}')} {n(f'wwl{k}')} {n('vss')} cparasitic c={ROW_WIRE_FF}f")
+    for net in ("gclk", "wclk", "rwlhl", "dael", "qlel", "pchel", "wdel", "pg", "dal"):
+        lines.append(f"{x('xw' + net)} {n(net)} {n('vss')} cparasitic c={LINE_WIRE_FF}f")
     lines += ["", "* COLUMNS"]
     for b in range(BITS):
         lines += [
-            f"xcol{b} wbl{b} wblb{b}",
-            f"+ {wwl}",
-            f"+ {rwl}",
-            f"+ gclk pchel dael qlf{b} so{b} vdd_array vss rdcol",
-            f"xwd{b} d{b} wclk wdel wwld wbl{b} wblb{b} vdd_write vss wrdrv",
-            f"xol{b} so{b} gclk qlel rwlhl qlf{b} q{b} vdd_out vss outlat",
+            f"{x(f'xcol{b}')} {nets([f'wbl{b}', f'wblb{b}'])}",
+            f"+ {nets(wwl)}",
+            f"+ {nets(rwl)}",
+            f"+ {nets(['pg', 'dal', f'so{b}', 'vdd_array', 'vss'])} rdcol",
+            f"{x(f'xwd{b}')} {nets([f'd{b}', 'wclk', 'wdel', 'wwld', f'wbl{b}', f'wblb{b}', 'vdd_write', 'vss'])} wrdrv",
+            f"{x(f'xol{b}')} {nets([f'so{b}', 'gclk', 'qlel', 'rwlhl', f'qlf{b}', f'q{b}', 'vdd_out', 'vss'])} outlat",
         ]
-    lines.append(".ends")
+    return lines
+
+
+def netlist():
+    lines = [
+        "* Written by scripts/gen_tusvel.py; edit the script, not this file.",
+        *(f".include {name}.sp" for name in INCLUDES),
+        "",
+        ".subckt tusvel " + " ".join(PORTS[:7]),
+        "+ " + " ".join(PORTS[7:7 + BITS]),
+        "+ " + " ".join(PORTS[7 + BITS:7 + 2 * BITS]),
+        "+ " + " ".join(PORTS[7 + 2 * BITS:]),
+        "",
+        *body(),
+        ".ends",
+    ]
     return "\n".join(lines) + "\n"
 
 
