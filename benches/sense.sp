@@ -9,20 +9,18 @@ Sense margin and read-1 hold of one read column
 .param th={5n+95n*slow} tev={th*(1+2*le)} t0=2n tr=50p
 .csparam tend={t0+tev+2n}
 .csparam vhalf={vs/2}
+.csparam tclose={t0+tev+0.1n}
 
 * SUPPLY
 vsup vdd 0 {vs}
 
 * CONTROLS
-vclk clk_in 0 pwl(0 0 {t0} 0 {t0+tr} {vs} {t0+th} {vs} {t0+th+tr} 0 {t0+2*th} 0 {t0+2*th+tr} {vs*le} {t0+3*th} {vs*le} {t0+3*th+tr} 0)
-vpche pche_in 0 {vs}
-vdae dae_in 0 pwl(0 0 {t0+0.3n} 0 {t0+0.3n+tr} {vs} {t0+tev+0.4n} {vs} {t0+tev+0.4n+tr} 0)
-vqlf qlf_in 0 pwl(0 0 {t0+0.4n} 0 {t0+0.4n+tr} {vs} {t0+tev+0.1n} {vs} {t0+tev+0.1n+tr} 0)
+* pg turns the precharge off with CLK and back on after RWL falls; dal enables the accelerator.
+vpg pg_in 0 pwl(0 0 {t0} 0 {t0+tr} {vs} {t0+tev+0.6n} {vs} {t0+tev+0.6n+tr} 0)
+vdal dal_in 0 pwl(0 0 {t0+0.3n} 0 {t0+0.3n+tr} {vs} {t0+tev+0.1n} {vs} {t0+tev+0.1n+tr} 0)
 vrwl rwl_in 0 pwl(0 0 {t0+0.4n} 0 {t0+0.4n+tr} {vs} {t0+tev+0.3n} {vs} {t0+tev+0.3n+tr} 0)
-xbclk clk clk_in vdd 0 sg13g2_buf_2
-xbpche pche pche_in vdd 0 sg13g2_buf_1
-xbdae dae dae_in vdd 0 sg13g2_buf_2
-xbqlf qlf qlf_in vdd 0 sg13g2_buf_1
+xbpg pg pg_in vdd 0 sg13g2_buf_1
+xbdal dal dal_in vdd 0 sg13g2_buf_1
 xbrwl rwl rwl_in vdd 0 sg13g2_buf_4
 
 * COLUMN
@@ -43,7 +41,7 @@ xcell12 vdd vdd rbl 0 0 vft vdd 0 bitcell
 xcell13 vdd vdd rbl 0 0 vft vdd 0 bitcell
 xcell14 vdd vdd rbl 0 0 vft vdd 0 bitcell
 xcell15 vdd vdd rbl 0 0 vft vdd 0 bitcell
-xread rbl vft clk pche dae qlf so vdd 0 rdpath
+xread rbl vft pg dal so vdd 0 rdpath
 * Wire loads as in rdcol, a 48 um column at 0.2 fF/um.
 xcrbl rbl 0 cparasitic c=9.6f
 xcvft vft 0 cparasitic c=9.6f
@@ -64,11 +62,11 @@ sprobe rbl force ctl 0 probeswitch
 
 * MEASURES
 .control
-save v(rbl) v(so) v(qlf) v(rwl)
+save v(rbl) v(so) v(xread.det) v(rwl)
 
 * read-0, fast mode, 100 MHz
 tran 10p $&tend
-meas tran clamp_fast find v(rbl) when v(qlf)=$&vhalf fall=1 >> details.log
+meas tran clamp_fast find v(rbl) at=$&tclose >> details.log
 set clamp_fast = "$&clamp_fast"
 meas tran delay_fast trig v(rwl) val=$&vhalf rise=1 targ v(so) val=$&vhalf rise=1 >> details.log
 set delay_fast = "$&delay_fast"
@@ -77,7 +75,7 @@ set delay_fast = "$&delay_fast"
 alterparam le=1
 reset
 tran 10p $&tend
-meas tran clamp_le find v(rbl) when v(qlf)=$&vhalf fall=1 >> details.log
+meas tran clamp_le find v(rbl) at=$&tclose >> details.log
 set clamp_le = "$&clamp_le"
 meas tran delay_le trig v(rwl) val=$&vhalf rise=1 targ v(so) val=$&vhalf rise=1 >> details.log
 set delay_le = "$&delay_le"
@@ -105,17 +103,24 @@ reset
 dc vforce 0 1.4 0.5m
 meas dc trip_fast find v(rbl) when v(so)=v(rbl) >> details.log
 set trip_fast = "$&trip_fast"
+meas dc early_fast find v(rbl) when v(xread.det)=v(rbl) >> details.log
+set early_fast = "$&early_fast"
 alterparam le=1
 reset
 dc vforce 0 1.4 0.5m
 meas dc trip_le find v(rbl) when v(so)=v(rbl) >> details.log
 set trip_le = "$&trip_le"
+meas dc early_le find v(rbl) when v(xread.det)=v(rbl) >> details.log
+set early_le = "$&early_le"
 
 let m_fast = $trip_fast - $clamp_fast
 let m_le = $trip_le - $clamp_le
 let margin_mv = 1000*(m_fast lt m_le ? m_fast : m_le)
-let h_fast = $low_fast - $trip_fast
-let h_le = $low_le - $trip_le
+* A read-1 fails at the higher of the two trips, since the early detect alone turns the accelerator on.
+let u_fast = $trip_fast gt $early_fast ? $trip_fast : $early_fast
+let u_le = $trip_le gt $early_le ? $trip_le : $early_le
+let h_fast = $low_fast - u_fast
+let h_le = $low_le - u_le
 let read1_margin_mv = 1000*(h_fast lt h_le ? h_fast : h_le)
 print margin_mv read1_margin_mv
 .endc
