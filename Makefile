@@ -5,7 +5,7 @@ CONTROLLER := build/rtl/tusvel_ctrl.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup build func test walk generate plots clean
+.PHONY: setup build func test walk generate plots clean rules
 
 # SET-UP
 $(VENV)/ready: requirements.txt
@@ -45,6 +45,11 @@ test: build
 
 clean:
 	rm -rf build
+
+# LAYOUT RULES
+# The column is not redrawn here, so a missing build/gds/rdcol.gds fails instead of being made.
+rules: $(VENV)/ready
+	$(PYTHON) scripts/rules.py build/gds/rdcol.gds --top rdcol
 
 # PLOTS
 plots: build
