@@ -5,7 +5,7 @@ CONTROLLER := build/rtl/tusvel_ctrl.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup build func test walk generate plots clean
+.PHONY: setup build func test walk generate plots clean layout layout-png
 
 # SET-UP
 $(VENV)/ready: requirements.txt
@@ -29,6 +29,18 @@ generate: setup
 	$(PYTHON) scripts/gen_benches.py
 	$(PYTHON) scripts/gen_rowdec.py
 	$(PYTHON) scripts/gen_block_benches.py
+
+# LAYOUT
+# Batch mode (-b) would skip the kit's autorun macros, which register the SG13_dev PCells.
+KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -nc -r
+
+build/gds/rdcol.gds: layout/rdcol.py
+	$(KLAYOUT) layout/rdcol.py
+
+layout: build/gds/rdcol.gds
+
+layout-png: build/gds/rdcol.gds
+	$(KLAYOUT) layout/rdcol_png.py
 
 # MAIN JOB
 func: build

@@ -19,11 +19,4 @@ xcell15 wbl wblb rbl wwl15 rwl15 vft vdd vss bitcell
 
 * READ PATH
 xread rbl vft pg dal so vdd vss rdpath
-
-* WIRE LOADS
-* Estimated for a 48 um column of 3 um cells at 0.2 fF/um.
-xcrbl rbl vss cparasitic c=9.6f
-xcvft vft vss cparasitic c=9.6f
-xcwbl wbl vss cparasitic c=9.6f
-xcwblb wblb vss cparasitic c=9.6f
 .ends
