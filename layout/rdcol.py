@@ -90,6 +90,8 @@ def transistor(kind, width, length):
     key = (kind, width, length)
     if key not in PCELLS:
         pcell = layout.create_cell(kind, "SG13_dev", {"w": f"{width}u", "l": f"{length}u", "ng": 1})
+        if pcell is None:
+            raise RuntimeError("SG13_dev is not loaded: give KLAYOUT_PATH the kit's klayout folder and leave out -b")
         contacts = [shape.dbox.center().x for shape in pcell.shapes(layout.layer(*LAYERS["cont"])).each()]
         gate = pcell.dbbox_per_layer(layout.layer(*LAYERS["poly"]))
         activ = pcell.dbbox_per_layer(layout.layer(*LAYERS["activ"]))
