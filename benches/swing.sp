@@ -12,19 +12,15 @@ Read-bitline swing of one column, low-energy read-0
 vsup vdd 0 {vdd}
 
 * CONTROLS
-vclk clk_in 0 pwl(0 0 {t0} 0 {t0+tr} {vdd} {t0+th} {vdd} {t0+th+tr} 0 {t0+2*th} 0 {t0+2*th+tr} {vdd} {t0+3*th} {vdd} {t0+3*th+tr} 0)
-vpche pche_in 0 {vdd}
-vdae dae_in 0 pwl(0 0 {t0+0.3n} 0 {t0+0.3n+tr} {vdd} {t0+3*th+0.4n} {vdd} {t0+3*th+0.4n+tr} 0)
-vqlf qlf_in 0 pwl(0 0 {t0+0.4n} 0 {t0+0.4n+tr} {vdd} {t0+3*th+0.1n} {vdd} {t0+3*th+0.1n+tr} 0)
+vpg pg_in 0 pwl(0 0 {t0} 0 {t0+tr} {vdd} {t0+3*th+0.6n} {vdd} {t0+3*th+0.6n+tr} 0)
+vdal dal_in 0 pwl(0 0 {t0+0.3n} 0 {t0+0.3n+tr} {vdd} {t0+3*th+0.1n} {vdd} {t0+3*th+0.1n+tr} 0)
 vrwl rwl_in 0 pwl(0 0 {t0+0.4n} 0 {t0+0.4n+tr} {vdd} {t0+3*th+0.3n} {vdd} {t0+3*th+0.3n+tr} 0)
-xbclk clk clk_in vdd 0 sg13g2_buf_2
-xbpche pche pche_in vdd 0 sg13g2_buf_1
-xbdae dae dae_in vdd 0 sg13g2_buf_2
-xbqlf qlf qlf_in vdd 0 sg13g2_buf_1
+xbpg pg pg_in vdd 0 sg13g2_buf_1
+xbdal dal dal_in vdd 0 sg13g2_buf_1
 xbrwl rwl rwl_in vdd 0 sg13g2_buf_4
 
 * COLUMN
-xcol vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl 0 0 0 0 0 0 0 0 0 0 0 0 clk pche dae qlf so vdd 0 rdcol
+xcol vdd vdd 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 0 rwl 0 0 0 0 0 0 0 0 0 0 0 0 pg dal so vdd 0 rdcol
 xlatch qb so vdd 0 sg13g2_inv_1
 
 * STORED VALUES
@@ -36,10 +32,10 @@ xlatch qb so vdd 0 sg13g2_inv_1
 
 * MEASURES
 .control
-save v(xcol.rbl) v(vdd) v(so) v(rwl) v(clk)
+save v(xcol.rbl) v(vdd) v(so) v(rwl)
 tran 10p 25n
 set filetype=ascii
-write read0.raw v(xcol.rbl) v(so) v(rwl) v(clk)
+write read0.raw v(xcol.rbl) v(so) v(rwl)
 meas tran rbl_min min v(xcol.rbl) from=$&tstart to=$&tend >> details.log
 meas tran rbl_next find v(xcol.rbl) at=$&tnext >> details.log
 meas tran supply find v(vdd) at=$&tstart >> details.log
