@@ -1,5 +1,12 @@
 Energy of one low-energy 16-bit read, every Q toggling, macro supplies only
-.include ../cells/tusvel.sp
+.include ../cells/bitcell.sp
+.include ../cells/rdpath.sp
+.include ../cells/rdcol.sp
+.include ../cells/coltime.sp
+.include ../cells/wrdrv.sp
+.include ../cells/rowdec.sp
+.include ../cells/outlat.sp
+.include ../cells/linebuf.sp
 
 * SUPPLIES
 vctrl vdd_ctrl 0 pwl(0.0000n {vdd})
@@ -65,13 +72,13 @@ xdd15 d15 sd15 vdd_bench 0 sg13g2_buf_2
 actrl_in [clk rst_n mode ce we] [dclk drst_n dmode dce dwe] ctrl_in
 actrl [dclk drst_n dmode dce dwe] [drwle drwlh dwwle dpche ddae dqle dwde] ctrl_rtl
 actrl_out [drwle drwlh dwwle dpche ddae dqle dwde] [crwle crwlh cwwle cpche cdae cqle cwde] ctrl_out
-xbrwle rwle crwle vdd_ctrl 0 sg13g2_buf_2
-xbrwlh rwlh crwlh vdd_ctrl 0 sg13g2_buf_2
-xbwwle wwle cwwle vdd_ctrl 0 sg13g2_buf_2
-xbpche pche cpche vdd_ctrl 0 sg13g2_buf_2
-xbdae dae cdae vdd_ctrl 0 sg13g2_buf_2
-xbqle qle cqle vdd_ctrl 0 sg13g2_buf_2
-xbwde wde cwde vdd_ctrl 0 sg13g2_buf_2
+xcbrwle rwle crwle vdd_ctrl 0 sg13g2_buf_2
+xcbrwlh rwlh crwlh vdd_ctrl 0 sg13g2_buf_2
+xcbwwle wwle cwwle vdd_ctrl 0 sg13g2_buf_2
+xcbpche pche cpche vdd_ctrl 0 sg13g2_buf_2
+xcbdae dae cdae vdd_ctrl 0 sg13g2_buf_2
+xcbqle qle cqle vdd_ctrl 0 sg13g2_buf_2
+xcbwde wde cwde vdd_ctrl 0 sg13g2_buf_2
 
 * MACRO
 vvdd_array vdd_array 0 pwl(0.0000n {vdd})
@@ -79,10 +86,167 @@ vvdd_row vdd_row 0 pwl(0.0000n {vdd})
 vvdd_write vdd_write 0 pwl(0.0000n {vdd})
 vvdd_out vdd_out 0 pwl(0.0000n {vdd})
 vvdd_line vdd_line 0 pwl(0.0000n {vdd})
-xmac clk ce we a0 a1 a2 a3
-+ d0 d1 d2 d3 d4 d5 d6 d7 d8 d9 d10 d11 d12 d13 d14 d15
-+ q0 q1 q2 q3 q4 q5 q6 q7 q8 q9 q10 q11 q12 q13 q14 q15
-+ rwle rwlh wwle pche dae qle wde vdd_array vdd_row vdd_write vdd_out vdd_line 0 tusvel
+* CLOCK AND CONTROL LINES
+* Each controller output sees one gate; the line across the columns is driven here.
+xbclk clk clkl vdd_line 0 linebuf
+xbrwlh rwlh rwlhl vdd_line 0 linebuf
+xbdae dae dael vdd_line 0 linebuf
+xbqle qle qlel vdd_line 0 linebuf
+xbpche pche pchel vdd_line 0 linebuf
+xbwde wde wdel vdd_line 0 linebuf
+
+* COLUMN TIMING
+* One driver for the precharge gates and accelerator enables of all 16 columns, released by the far column.
+xtime gclk pchel dael qlf15 pg dal vdd_line 0 coltime
+
+* ROW DECODER
+xrow a0 a1 a2 a3 ce we clkl rwle rwlhl wwle
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ wwld gclk wclk vdd_row 0 rowdec
+
+* ROW AND LINE WIRES
+xwrwl0 rwl0 0 cparasitic c=12f
+xwwwl0 wwl0 0 cparasitic c=12f
+xwrwl1 rwl1 0 cparasitic c=12f
+xwwwl1 wwl1 0 cparasitic c=12f
+xwrwl2 rwl2 0 cparasitic c=12f
+xwwwl2 wwl2 0 cparasitic c=12f
+xwrwl3 rwl3 0 cparasitic c=12f
+xwwwl3 wwl3 0 cparasitic c=12f
+xwrwl4 rwl4 0 cparasitic c=12f
+xwwwl4 wwl4 0 cparasitic c=12f
+xwrwl5 rwl5 0 cparasitic c=12f
+xwwwl5 wwl5 0 cparasitic c=12f
+xwrwl6 rwl6 0 cparasitic c=12f
+xwwwl6 wwl6 0 cparasitic c=12f
+xwrwl7 rwl7 0 cparasitic c=12f
+xwwwl7 wwl7 0 cparasitic c=12f
+xwrwl8 rwl8 0 cparasitic c=12f
+xwwwl8 wwl8 0 cparasitic c=12f
+xwrwl9 rwl9 0 cparasitic c=12f
+xwwwl9 wwl9 0 cparasitic c=12f
+xwrwl10 rwl10 0 cparasitic c=12f
+xwwwl10 wwl10 0 cparasitic c=12f
+xwrwl11 rwl11 0 cparasitic c=12f
+xwwwl11 wwl11 0 cparasitic c=12f
+xwrwl12 rwl12 0 cparasitic c=12f
+xwwwl12 wwl12 0 cparasitic c=12f
+xwrwl13 rwl13 0 cparasitic c=12f
+xwwwl13 wwl13 0 cparasitic c=12f
+xwrwl14 rwl14 0 cparasitic c=12f
+xwwwl14 wwl14 0 cparasitic c=12f
+xwrwl15 rwl15 0 cparasitic c=12f
+xwwwl15 wwl15 0 cparasitic c=12f
+xwgclk gclk 0 cparasitic c=12f
+xwwclk wclk 0 cparasitic c=12f
+xwrwlhl rwlhl 0 cparasitic c=12f
+xwdael dael 0 cparasitic c=12f
+xwqlel qlel 0 cparasitic c=12f
+xwpchel pchel 0 cparasitic c=12f
+xwwdel wdel 0 cparasitic c=12f
+xwpg pg 0 cparasitic c=12f
+xwdal dal 0 cparasitic c=12f
+
+* COLUMNS
+xcol0 wbl0 wblb0
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ pg dal so0 vdd_array 0 rdcol
+xwd0 d0 wclk wdel wwld wbl0 wblb0 vdd_write 0 wrdrv
+xol0 so0 gclk qlel rwlhl qlf0 q0 vdd_out 0 outlat
+xcol1 wbl1 wblb1
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ pg dal so1 vdd_array 0 rdcol
+xwd1 d1 wclk wdel wwld wbl1 wblb1 vdd_write 0 wrdrv
+xol1 so1 gclk qlel rwlhl qlf1 q1 vdd_out 0 outlat
+xcol2 wbl2 wblb2
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ pg dal so2 vdd_array 0 rdcol
+xwd2 d2 wclk wdel wwld wbl2 wblb2 vdd_write 0 wrdrv
+xol2 so2 gclk qlel rwlhl qlf2 q2 vdd_out 0 outlat
+xcol3 wbl3 wblb3
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ pg dal so3 vdd_array 0 rdcol
+xwd3 d3 wclk wdel wwld wbl3 wblb3 vdd_write 0 wrdrv
+xol3 so3 gclk qlel rwlhl qlf3 q3 vdd_out 0 outlat
+xcol4 wbl4 wblb4
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ pg dal so4 vdd_array 0 rdcol
+xwd4 d4 wclk wdel wwld wbl4 wblb4 vdd_write 0 wrdrv
+xol4 so4 gclk qlel rwlhl qlf4 q4 vdd_out 0 outlat
+xcol5 wbl5 wblb5
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ pg dal so5 vdd_array 0 rdcol
+xwd5 d5 wclk wdel wwld wbl5 wblb5 vdd_write 0 wrdrv
+xol5 so5 gclk qlel rwlhl qlf5 q5 vdd_out 0 outlat
+xcol6 wbl6 wblb6
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ pg dal so6 vdd_array 0 rdcol
+xwd6 d6 wclk wdel wwld wbl6 wblb6 vdd_write 0 wrdrv
+xol6 so6 gclk qlel rwlhl qlf6 q6 vdd_out 0 outlat
+xcol7 wbl7 wblb7
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ pg dal so7 vdd_array 0 rdcol
+xwd7 d7 wclk wdel wwld wbl7 wblb7 vdd_write 0 wrdrv
+xol7 so7 gclk qlel rwlhl qlf7 q7 vdd_out 0 outlat
+xcol8 wbl8 wblb8
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ pg dal so8 vdd_array 0 rdcol
+xwd8 d8 wclk wdel wwld wbl8 wblb8 vdd_write 0 wrdrv
+xol8 so8 gclk qlel rwlhl qlf8 q8 vdd_out 0 outlat
+xcol9 wbl9 wblb9
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ pg dal so9 vdd_array 0 rdcol
+xwd9 d9 wclk wdel wwld wbl9 wblb9 vdd_write 0 wrdrv
+xol9 so9 gclk qlel rwlhl qlf9 q9 vdd_out 0 outlat
+xcol10 wbl10 wblb10
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ pg dal so10 vdd_array 0 rdcol
+xwd10 d10 wclk wdel wwld wbl10 wblb10 vdd_write 0 wrdrv
+xol10 so10 gclk qlel rwlhl qlf10 q10 vdd_out 0 outlat
+xcol11 wbl11 wblb11
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ pg dal so11 vdd_array 0 rdcol
+xwd11 d11 wclk wdel wwld wbl11 wblb11 vdd_write 0 wrdrv
+xol11 so11 gclk qlel rwlhl qlf11 q11 vdd_out 0 outlat
+xcol12 wbl12 wblb12
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ pg dal so12 vdd_array 0 rdcol
+xwd12 d12 wclk wdel wwld wbl12 wblb12 vdd_write 0 wrdrv
+xol12 so12 gclk qlel rwlhl qlf12 q12 vdd_out 0 outlat
+xcol13 wbl13 wblb13
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ pg dal so13 vdd_array 0 rdcol
+xwd13 d13 wclk wdel wwld wbl13 wblb13 vdd_write 0 wrdrv
+xol13 so13 gclk qlel rwlhl qlf13 q13 vdd_out 0 outlat
+xcol14 wbl14 wblb14
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ pg dal so14 vdd_array 0 rdcol
+xwd14 d14 wclk wdel wwld wbl14 wblb14 vdd_write 0 wrdrv
+xol14 so14 gclk qlel rwlhl qlf14 q14 vdd_out 0 outlat
+xcol15 wbl15 wblb15
++ wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
++ rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
++ pg dal so15 vdd_array 0 rdcol
+xwd15 d15 wclk wdel wwld wbl15 wblb15 vdd_write 0 wrdrv
+xol15 so15 gclk qlel rwlhl qlf15 q15 vdd_out 0 outlat
+
+* Q LOADS
 xql0 ql0 q0 vdd_bench 0 sg13g2_buf_1
 xcq0 q0 0 cparasitic c=10f
 xql1 ql1 q1 vdd_bench 0 sg13g2_buf_1
@@ -115,72 +279,74 @@ xql14 ql14 q14 vdd_bench 0 sg13g2_buf_1
 xcq14 q14 0 cparasitic c=10f
 xql15 ql15 q15 vdd_bench 0 sg13g2_buf_1
 xcq15 q15 0 cparasitic c=10f
-.ic v(xmac.xcol0.xcell0.q)={vdd} v(xmac.xcol0.xcell0.qb)=0 v(xmac.xcol0.xcell1.q)={vdd} v(xmac.xcol0.xcell1.qb)=0 v(xmac.xcol0.xcell2.q)={vdd} v(xmac.xcol0.xcell2.qb)=0 v(xmac.xcol0.xcell3.q)={vdd} v(xmac.xcol0.xcell3.qb)=0
-.ic v(xmac.xcol0.xcell4.q)={vdd} v(xmac.xcol0.xcell4.qb)=0 v(xmac.xcol0.xcell5.q)={vdd} v(xmac.xcol0.xcell5.qb)=0 v(xmac.xcol0.xcell6.q)={vdd} v(xmac.xcol0.xcell6.qb)=0 v(xmac.xcol0.xcell7.q)={vdd} v(xmac.xcol0.xcell7.qb)=0
-.ic v(xmac.xcol0.xcell8.q)={vdd} v(xmac.xcol0.xcell8.qb)=0 v(xmac.xcol0.xcell9.q)={vdd} v(xmac.xcol0.xcell9.qb)=0 v(xmac.xcol0.xcell10.q)={vdd} v(xmac.xcol0.xcell10.qb)=0 v(xmac.xcol0.xcell11.q)={vdd} v(xmac.xcol0.xcell11.qb)=0
-.ic v(xmac.xcol0.xcell12.q)={vdd} v(xmac.xcol0.xcell12.qb)=0 v(xmac.xcol0.xcell13.q)={vdd} v(xmac.xcol0.xcell13.qb)=0 v(xmac.xcol0.xcell14.q)={vdd} v(xmac.xcol0.xcell14.qb)=0 v(xmac.xcol0.xcell15.q)={vdd} v(xmac.xcol0.xcell15.qb)=0
-.ic v(xmac.xol0.mem)={vdd} v(xmac.xcol1.xcell0.q)={vdd} v(xmac.xcol1.xcell0.qb)=0 v(xmac.xcol1.xcell1.q)={vdd} v(xmac.xcol1.xcell1.qb)=0 v(xmac.xcol1.xcell2.q)={vdd} v(xmac.xcol1.xcell2.qb)=0 v(xmac.xcol1.xcell3.q)={vdd}
-.ic v(xmac.xcol1.xcell3.qb)=0 v(xmac.xcol1.xcell4.q)={vdd} v(xmac.xcol1.xcell4.qb)=0 v(xmac.xcol1.xcell5.q)={vdd} v(xmac.xcol1.xcell5.qb)=0 v(xmac.xcol1.xcell6.q)={vdd} v(xmac.xcol1.xcell6.qb)=0 v(xmac.xcol1.xcell7.q)={vdd}
-.ic v(xmac.xcol1.xcell7.qb)=0 v(xmac.xcol1.xcell8.q)={vdd} v(xmac.xcol1.xcell8.qb)=0 v(xmac.xcol1.xcell9.q)={vdd} v(xmac.xcol1.xcell9.qb)=0 v(xmac.xcol1.xcell10.q)={vdd} v(xmac.xcol1.xcell10.qb)=0 v(xmac.xcol1.xcell11.q)={vdd}
-.ic v(xmac.xcol1.xcell11.qb)=0 v(xmac.xcol1.xcell12.q)={vdd} v(xmac.xcol1.xcell12.qb)=0 v(xmac.xcol1.xcell13.q)={vdd} v(xmac.xcol1.xcell13.qb)=0 v(xmac.xcol1.xcell14.q)={vdd} v(xmac.xcol1.xcell14.qb)=0 v(xmac.xcol1.xcell15.q)={vdd}
-.ic v(xmac.xcol1.xcell15.qb)=0 v(xmac.xol1.mem)={vdd} v(xmac.xcol2.xcell0.q)={vdd} v(xmac.xcol2.xcell0.qb)=0 v(xmac.xcol2.xcell1.q)={vdd} v(xmac.xcol2.xcell1.qb)=0 v(xmac.xcol2.xcell2.q)={vdd} v(xmac.xcol2.xcell2.qb)=0
-.ic v(xmac.xcol2.xcell3.q)={vdd} v(xmac.xcol2.xcell3.qb)=0 v(xmac.xcol2.xcell4.q)={vdd} v(xmac.xcol2.xcell4.qb)=0 v(xmac.xcol2.xcell5.q)={vdd} v(xmac.xcol2.xcell5.qb)=0 v(xmac.xcol2.xcell6.q)={vdd} v(xmac.xcol2.xcell6.qb)=0
-.ic v(xmac.xcol2.xcell7.q)={vdd} v(xmac.xcol2.xcell7.qb)=0 v(xmac.xcol2.xcell8.q)={vdd} v(xmac.xcol2.xcell8.qb)=0 v(xmac.xcol2.xcell9.q)={vdd} v(xmac.xcol2.xcell9.qb)=0 v(xmac.xcol2.xcell10.q)={vdd} v(xmac.xcol2.xcell10.qb)=0
-.ic v(xmac.xcol2.xcell11.q)={vdd} v(xmac.xcol2.xcell11.qb)=0 v(xmac.xcol2.xcell12.q)={vdd} v(xmac.xcol2.xcell12.qb)=0 v(xmac.xcol2.xcell13.q)={vdd} v(xmac.xcol2.xcell13.qb)=0 v(xmac.xcol2.xcell14.q)={vdd} v(xmac.xcol2.xcell14.qb)=0
-.ic v(xmac.xcol2.xcell15.q)={vdd} v(xmac.xcol2.xcell15.qb)=0 v(xmac.xol2.mem)={vdd} v(xmac.xcol3.xcell0.q)={vdd} v(xmac.xcol3.xcell0.qb)=0 v(xmac.xcol3.xcell1.q)={vdd} v(xmac.xcol3.xcell1.qb)=0 v(xmac.xcol3.xcell2.q)={vdd}
-.ic v(xmac.xcol3.xcell2.qb)=0 v(xmac.xcol3.xcell3.q)={vdd} v(xmac.xcol3.xcell3.qb)=0 v(xmac.xcol3.xcell4.q)={vdd} v(xmac.xcol3.xcell4.qb)=0 v(xmac.xcol3.xcell5.q)={vdd} v(xmac.xcol3.xcell5.qb)=0 v(xmac.xcol3.xcell6.q)={vdd}
-.ic v(xmac.xcol3.xcell6.qb)=0 v(xmac.xcol3.xcell7.q)={vdd} v(xmac.xcol3.xcell7.qb)=0 v(xmac.xcol3.xcell8.q)={vdd} v(xmac.xcol3.xcell8.qb)=0 v(xmac.xcol3.xcell9.q)={vdd} v(xmac.xcol3.xcell9.qb)=0 v(xmac.xcol3.xcell10.q)={vdd}
-.ic v(xmac.xcol3.xcell10.qb)=0 v(xmac.xcol3.xcell11.q)={vdd} v(xmac.xcol3.xcell11.qb)=0 v(xmac.xcol3.xcell12.q)={vdd} v(xmac.xcol3.xcell12.qb)=0 v(xmac.xcol3.xcell13.q)={vdd} v(xmac.xcol3.xcell13.qb)=0 v(xmac.xcol3.xcell14.q)={vdd}
-.ic v(xmac.xcol3.xcell14.qb)=0 v(xmac.xcol3.xcell15.q)={vdd} v(xmac.xcol3.xcell15.qb)=0 v(xmac.xol3.mem)={vdd} v(xmac.xcol4.xcell0.q)={vdd} v(xmac.xcol4.xcell0.qb)=0 v(xmac.xcol4.xcell1.q)={vdd} v(xmac.xcol4.xcell1.qb)=0
-.ic v(xmac.xcol4.xcell2.q)={vdd} v(xmac.xcol4.xcell2.qb)=0 v(xmac.xcol4.xcell3.q)={vdd} v(xmac.xcol4.xcell3.qb)=0 v(xmac.xcol4.xcell4.q)={vdd} v(xmac.xcol4.xcell4.qb)=0 v(xmac.xcol4.xcell5.q)={vdd} v(xmac.xcol4.xcell5.qb)=0
-.ic v(xmac.xcol4.xcell6.q)={vdd} v(xmac.xcol4.xcell6.qb)=0 v(xmac.xcol4.xcell7.q)={vdd} v(xmac.xcol4.xcell7.qb)=0 v(xmac.xcol4.xcell8.q)={vdd} v(xmac.xcol4.xcell8.qb)=0 v(xmac.xcol4.xcell9.q)={vdd} v(xmac.xcol4.xcell9.qb)=0
-.ic v(xmac.xcol4.xcell10.q)={vdd} v(xmac.xcol4.xcell10.qb)=0 v(xmac.xcol4.xcell11.q)={vdd} v(xmac.xcol4.xcell11.qb)=0 v(xmac.xcol4.xcell12.q)={vdd} v(xmac.xcol4.xcell12.qb)=0 v(xmac.xcol4.xcell13.q)={vdd} v(xmac.xcol4.xcell13.qb)=0
-.ic v(xmac.xcol4.xcell14.q)={vdd} v(xmac.xcol4.xcell14.qb)=0 v(xmac.xcol4.xcell15.q)={vdd} v(xmac.xcol4.xcell15.qb)=0 v(xmac.xol4.mem)={vdd} v(xmac.xcol5.xcell0.q)={vdd} v(xmac.xcol5.xcell0.qb)=0 v(xmac.xcol5.xcell1.q)={vdd}
-.ic v(xmac.xcol5.xcell1.qb)=0 v(xmac.xcol5.xcell2.q)={vdd} v(xmac.xcol5.xcell2.qb)=0 v(xmac.xcol5.xcell3.q)={vdd} v(xmac.xcol5.xcell3.qb)=0 v(xmac.xcol5.xcell4.q)={vdd} v(xmac.xcol5.xcell4.qb)=0 v(xmac.xcol5.xcell5.q)={vdd}
-.ic v(xmac.xcol5.xcell5.qb)=0 v(xmac.xcol5.xcell6.q)={vdd} v(xmac.xcol5.xcell6.qb)=0 v(xmac.xcol5.xcell7.q)={vdd} v(xmac.xcol5.xcell7.qb)=0 v(xmac.xcol5.xcell8.q)={vdd} v(xmac.xcol5.xcell8.qb)=0 v(xmac.xcol5.xcell9.q)={vdd}
-.ic v(xmac.xcol5.xcell9.qb)=0 v(xmac.xcol5.xcell10.q)={vdd} v(xmac.xcol5.xcell10.qb)=0 v(xmac.xcol5.xcell11.q)={vdd} v(xmac.xcol5.xcell11.qb)=0 v(xmac.xcol5.xcell12.q)={vdd} v(xmac.xcol5.xcell12.qb)=0 v(xmac.xcol5.xcell13.q)={vdd}
-.ic v(xmac.xcol5.xcell13.qb)=0 v(xmac.xcol5.xcell14.q)={vdd} v(xmac.xcol5.xcell14.qb)=0 v(xmac.xcol5.xcell15.q)={vdd} v(xmac.xcol5.xcell15.qb)=0 v(xmac.xol5.mem)={vdd} v(xmac.xcol6.xcell0.q)={vdd} v(xmac.xcol6.xcell0.qb)=0
-.ic v(xmac.xcol6.xcell1.q)={vdd} v(xmac.xcol6.xcell1.qb)=0 v(xmac.xcol6.xcell2.q)={vdd} v(xmac.xcol6.xcell2.qb)=0 v(xmac.xcol6.xcell3.q)={vdd} v(xmac.xcol6.xcell3.qb)=0 v(xmac.xcol6.xcell4.q)={vdd} v(xmac.xcol6.xcell4.qb)=0
-.ic v(xmac.xcol6.xcell5.q)={vdd} v(xmac.xcol6.xcell5.qb)=0 v(xmac.xcol6.xcell6.q)={vdd} v(xmac.xcol6.xcell6.qb)=0 v(xmac.xcol6.xcell7.q)={vdd} v(xmac.xcol6.xcell7.qb)=0 v(xmac.xcol6.xcell8.q)={vdd} v(xmac.xcol6.xcell8.qb)=0
-.ic v(xmac.xcol6.xcell9.q)={vdd} v(xmac.xcol6.xcell9.qb)=0 v(xmac.xcol6.xcell10.q)={vdd} v(xmac.xcol6.xcell10.qb)=0 v(xmac.xcol6.xcell11.q)={vdd} v(xmac.xcol6.xcell11.qb)=0 v(xmac.xcol6.xcell12.q)={vdd} v(xmac.xcol6.xcell12.qb)=0
-.ic v(xmac.xcol6.xcell13.q)={vdd} v(xmac.xcol6.xcell13.qb)=0 v(xmac.xcol6.xcell14.q)={vdd} v(xmac.xcol6.xcell14.qb)=0 v(xmac.xcol6.xcell15.q)={vdd} v(xmac.xcol6.xcell15.qb)=0 v(xmac.xol6.mem)={vdd} v(xmac.xcol7.xcell0.q)={vdd}
-.ic v(xmac.xcol7.xcell0.qb)=0 v(xmac.xcol7.xcell1.q)={vdd} v(xmac.xcol7.xcell1.qb)=0 v(xmac.xcol7.xcell2.q)={vdd} v(xmac.xcol7.xcell2.qb)=0 v(xmac.xcol7.xcell3.q)={vdd} v(xmac.xcol7.xcell3.qb)=0 v(xmac.xcol7.xcell4.q)={vdd}
-.ic v(xmac.xcol7.xcell4.qb)=0 v(xmac.xcol7.xcell5.q)={vdd} v(xmac.xcol7.xcell5.qb)=0 v(xmac.xcol7.xcell6.q)={vdd} v(xmac.xcol7.xcell6.qb)=0 v(xmac.xcol7.xcell7.q)={vdd} v(xmac.xcol7.xcell7.qb)=0 v(xmac.xcol7.xcell8.q)={vdd}
-.ic v(xmac.xcol7.xcell8.qb)=0 v(xmac.xcol7.xcell9.q)={vdd} v(xmac.xcol7.xcell9.qb)=0 v(xmac.xcol7.xcell10.q)={vdd} v(xmac.xcol7.xcell10.qb)=0 v(xmac.xcol7.xcell11.q)={vdd} v(xmac.xcol7.xcell11.qb)=0 v(xmac.xcol7.xcell12.q)={vdd}
-.ic v(xmac.xcol7.xcell12.qb)=0 v(xmac.xcol7.xcell13.q)={vdd} v(xmac.xcol7.xcell13.qb)=0 v(xmac.xcol7.xcell14.q)={vdd} v(xmac.xcol7.xcell14.qb)=0 v(xmac.xcol7.xcell15.q)={vdd} v(xmac.xcol7.xcell15.qb)=0 v(xmac.xol7.mem)={vdd}
-.ic v(xmac.xcol8.xcell0.q)={vdd} v(xmac.xcol8.xcell0.qb)=0 v(xmac.xcol8.xcell1.q)={vdd} v(xmac.xcol8.xcell1.qb)=0 v(xmac.xcol8.xcell2.q)={vdd} v(xmac.xcol8.xcell2.qb)=0 v(xmac.xcol8.xcell3.q)={vdd} v(xmac.xcol8.xcell3.qb)=0
-.ic v(xmac.xcol8.xcell4.q)={vdd} v(xmac.xcol8.xcell4.qb)=0 v(xmac.xcol8.xcell5.q)={vdd} v(xmac.xcol8.xcell5.qb)=0 v(xmac.xcol8.xcell6.q)={vdd} v(xmac.xcol8.xcell6.qb)=0 v(xmac.xcol8.xcell7.q)={vdd} v(xmac.xcol8.xcell7.qb)=0
-.ic v(xmac.xcol8.xcell8.q)={vdd} v(xmac.xcol8.xcell8.qb)=0 v(xmac.xcol8.xcell9.q)={vdd} v(xmac.xcol8.xcell9.qb)=0 v(xmac.xcol8.xcell10.q)={vdd} v(xmac.xcol8.xcell10.qb)=0 v(xmac.xcol8.xcell11.q)={vdd} v(xmac.xcol8.xcell11.qb)=0
-.ic v(xmac.xcol8.xcell12.q)={vdd} v(xmac.xcol8.xcell12.qb)=0 v(xmac.xcol8.xcell13.q)={vdd} v(xmac.xcol8.xcell13.qb)=0 v(xmac.xcol8.xcell14.q)={vdd} v(xmac.xcol8.xcell14.qb)=0 v(xmac.xcol8.xcell15.q)={vdd} v(xmac.xcol8.xcell15.qb)=0
-.ic v(xmac.xol8.mem)={vdd} v(xmac.xcol9.xcell0.q)={vdd} v(xmac.xcol9.xcell0.qb)=0 v(xmac.xcol9.xcell1.q)={vdd} v(xmac.xcol9.xcell1.qb)=0 v(xmac.xcol9.xcell2.q)={vdd} v(xmac.xcol9.xcell2.qb)=0 v(xmac.xcol9.xcell3.q)={vdd}
-.ic v(xmac.xcol9.xcell3.qb)=0 v(xmac.xcol9.xcell4.q)={vdd} v(xmac.xcol9.xcell4.qb)=0 v(xmac.xcol9.xcell5.q)={vdd} v(xmac.xcol9.xcell5.qb)=0 v(xmac.xcol9.xcell6.q)={vdd} v(xmac.xcol9.xcell6.qb)=0 v(xmac.xcol9.xcell7.q)={vdd}
-.ic v(xmac.xcol9.xcell7.qb)=0 v(xmac.xcol9.xcell8.q)={vdd} v(xmac.xcol9.xcell8.qb)=0 v(xmac.xcol9.xcell9.q)={vdd} v(xmac.xcol9.xcell9.qb)=0 v(xmac.xcol9.xcell10.q)={vdd} v(xmac.xcol9.xcell10.qb)=0 v(xmac.xcol9.xcell11.q)={vdd}
-.ic v(xmac.xcol9.xcell11.qb)=0 v(xmac.xcol9.xcell12.q)={vdd} v(xmac.xcol9.xcell12.qb)=0 v(xmac.xcol9.xcell13.q)={vdd} v(xmac.xcol9.xcell13.qb)=0 v(xmac.xcol9.xcell14.q)={vdd} v(xmac.xcol9.xcell14.qb)=0 v(xmac.xcol9.xcell15.q)={vdd}
-.ic v(xmac.xcol9.xcell15.qb)=0 v(xmac.xol9.mem)={vdd} v(xmac.xcol10.xcell0.q)={vdd} v(xmac.xcol10.xcell0.qb)=0 v(xmac.xcol10.xcell1.q)={vdd} v(xmac.xcol10.xcell1.qb)=0 v(xmac.xcol10.xcell2.q)={vdd} v(xmac.xcol10.xcell2.qb)=0
-.ic v(xmac.xcol10.xcell3.q)={vdd} v(xmac.xcol10.xcell3.qb)=0 v(xmac.xcol10.xcell4.q)={vdd} v(xmac.xcol10.xcell4.qb)=0 v(xmac.xcol10.xcell5.q)={vdd} v(xmac.xcol10.xcell5.qb)=0 v(xmac.xcol10.xcell6.q)={vdd} v(xmac.xcol10.xcell6.qb)=0
-.ic v(xmac.xcol10.xcell7.q)={vdd} v(xmac.xcol10.xcell7.qb)=0 v(xmac.xcol10.xcell8.q)={vdd} v(xmac.xcol10.xcell8.qb)=0 v(xmac.xcol10.xcell9.q)={vdd} v(xmac.xcol10.xcell9.qb)=0 v(xmac.xcol10.xcell10.q)={vdd} v(xmac.xcol10.xcell10.qb)=0
-.ic v(xmac.xcol10.xcell11.q)={vdd} v(xmac.xcol10.xcell11.qb)=0 v(xmac.xcol10.xcell12.q)={vdd} v(xmac.xcol10.xcell12.qb)=0 v(xmac.xcol10.xcell13.q)={vdd} v(xmac.xcol10.xcell13.qb)=0 v(xmac.xcol10.xcell14.q)={vdd} v(xmac.xcol10.xcell14.qb)=0
-.ic v(xmac.xcol10.xcell15.q)={vdd} v(xmac.xcol10.xcell15.qb)=0 v(xmac.xol10.mem)={vdd} v(xmac.xcol11.xcell0.q)={vdd} v(xmac.xcol11.xcell0.qb)=0 v(xmac.xcol11.xcell1.q)={vdd} v(xmac.xcol11.xcell1.qb)=0 v(xmac.xcol11.xcell2.q)={vdd}
-.ic v(xmac.xcol11.xcell2.qb)=0 v(xmac.xcol11.xcell3.q)={vdd} v(xmac.xcol11.xcell3.qb)=0 v(xmac.xcol11.xcell4.q)={vdd} v(xmac.xcol11.xcell4.qb)=0 v(xmac.xcol11.xcell5.q)={vdd} v(xmac.xcol11.xcell5.qb)=0 v(xmac.xcol11.xcell6.q)={vdd}
-.ic v(xmac.xcol11.xcell6.qb)=0 v(xmac.xcol11.xcell7.q)={vdd} v(xmac.xcol11.xcell7.qb)=0 v(xmac.xcol11.xcell8.q)={vdd} v(xmac.xcol11.xcell8.qb)=0 v(xmac.xcol11.xcell9.q)={vdd} v(xmac.xcol11.xcell9.qb)=0 v(xmac.xcol11.xcell10.q)={vdd}
-.ic v(xmac.xcol11.xcell10.qb)=0 v(xmac.xcol11.xcell11.q)={vdd} v(xmac.xcol11.xcell11.qb)=0 v(xmac.xcol11.xcell12.q)={vdd} v(xmac.xcol11.xcell12.qb)=0 v(xmac.xcol11.xcell13.q)={vdd} v(xmac.xcol11.xcell13.qb)=0 v(xmac.xcol11.xcell14.q)={vdd}
-.ic v(xmac.xcol11.xcell14.qb)=0 v(xmac.xcol11.xcell15.q)={vdd} v(xmac.xcol11.xcell15.qb)=0 v(xmac.xol11.mem)={vdd} v(xmac.xcol12.xcell0.q)={vdd} v(xmac.xcol12.xcell0.qb)=0 v(xmac.xcol12.xcell1.q)={vdd} v(xmac.xcol12.xcell1.qb)=0
-.ic v(xmac.xcol12.xcell2.q)={vdd} v(xmac.xcol12.xcell2.qb)=0 v(xmac.xcol12.xcell3.q)={vdd} v(xmac.xcol12.xcell3.qb)=0 v(xmac.xcol12.xcell4.q)={vdd} v(xmac.xcol12.xcell4.qb)=0 v(xmac.xcol12.xcell5.q)={vdd} v(xmac.xcol12.xcell5.qb)=0
-.ic v(xmac.xcol12.xcell6.q)={vdd} v(xmac.xcol12.xcell6.qb)=0 v(xmac.xcol12.xcell7.q)={vdd} v(xmac.xcol12.xcell7.qb)=0 v(xmac.xcol12.xcell8.q)={vdd} v(xmac.xcol12.xcell8.qb)=0 v(xmac.xcol12.xcell9.q)={vdd} v(xmac.xcol12.xcell9.qb)=0
-.ic v(xmac.xcol12.xcell10.q)={vdd} v(xmac.xcol12.xcell10.qb)=0 v(xmac.xcol12.xcell11.q)={vdd} v(xmac.xcol12.xcell11.qb)=0 v(xmac.xcol12.xcell12.q)={vdd} v(xmac.xcol12.xcell12.qb)=0 v(xmac.xcol12.xcell13.q)={vdd} v(xmac.xcol12.xcell13.qb)=0
-.ic v(xmac.xcol12.xcell14.q)={vdd} v(xmac.xcol12.xcell14.qb)=0 v(xmac.xcol12.xcell15.q)={vdd} v(xmac.xcol12.xcell15.qb)=0 v(xmac.xol12.mem)={vdd} v(xmac.xcol13.xcell0.q)={vdd} v(xmac.xcol13.xcell0.qb)=0 v(xmac.xcol13.xcell1.q)={vdd}
-.ic v(xmac.xcol13.xcell1.qb)=0 v(xmac.xcol13.xcell2.q)={vdd} v(xmac.xcol13.xcell2.qb)=0 v(xmac.xcol13.xcell3.q)={vdd} v(xmac.xcol13.xcell3.qb)=0 v(xmac.xcol13.xcell4.q)={vdd} v(xmac.xcol13.xcell4.qb)=0 v(xmac.xcol13.xcell5.q)={vdd}
-.ic v(xmac.xcol13.xcell5.qb)=0 v(xmac.xcol13.xcell6.q)={vdd} v(xmac.xcol13.xcell6.qb)=0 v(xmac.xcol13.xcell7.q)={vdd} v(xmac.xcol13.xcell7.qb)=0 v(xmac.xcol13.xcell8.q)={vdd} v(xmac.xcol13.xcell8.qb)=0 v(xmac.xcol13.xcell9.q)={vdd}
-.ic v(xmac.xcol13.xcell9.qb)=0 v(xmac.xcol13.xcell10.q)={vdd} v(xmac.xcol13.xcell10.qb)=0 v(xmac.xcol13.xcell11.q)={vdd} v(xmac.xcol13.xcell11.qb)=0 v(xmac.xcol13.xcell12.q)={vdd} v(xmac.xcol13.xcell12.qb)=0 v(xmac.xcol13.xcell13.q)={vdd}
-.ic v(xmac.xcol13.xcell13.qb)=0 v(xmac.xcol13.xcell14.q)={vdd} v(xmac.xcol13.xcell14.qb)=0 v(xmac.xcol13.xcell15.q)={vdd} v(xmac.xcol13.xcell15.qb)=0 v(xmac.xol13.mem)={vdd} v(xmac.xcol14.xcell0.q)={vdd} v(xmac.xcol14.xcell0.qb)=0
-.ic v(xmac.xcol14.xcell1.q)={vdd} v(xmac.xcol14.xcell1.qb)=0 v(xmac.xcol14.xcell2.q)={vdd} v(xmac.xcol14.xcell2.qb)=0 v(xmac.xcol14.xcell3.q)={vdd} v(xmac.xcol14.xcell3.qb)=0 v(xmac.xcol14.xcell4.q)={vdd} v(xmac.xcol14.xcell4.qb)=0
-.ic v(xmac.xcol14.xcell5.q)={vdd} v(xmac.xcol14.xcell5.qb)=0 v(xmac.xcol14.xcell6.q)={vdd} v(xmac.xcol14.xcell6.qb)=0 v(xmac.xcol14.xcell7.q)={vdd} v(xmac.xcol14.xcell7.qb)=0 v(xmac.xcol14.xcell8.q)={vdd} v(xmac.xcol14.xcell8.qb)=0
-.ic v(xmac.xcol14.xcell9.q)={vdd} v(xmac.xcol14.xcell9.qb)=0 v(xmac.xcol14.xcell10.q)={vdd} v(xmac.xcol14.xcell10.qb)=0 v(xmac.xcol14.xcell11.q)={vdd} v(xmac.xcol14.xcell11.qb)=0 v(xmac.xcol14.xcell12.q)={vdd} v(xmac.xcol14.xcell12.qb)=0
-.ic v(xmac.xcol14.xcell13.q)={vdd} v(xmac.xcol14.xcell13.qb)=0 v(xmac.xcol14.xcell14.q)={vdd} v(xmac.xcol14.xcell14.qb)=0 v(xmac.xcol14.xcell15.q)={vdd} v(xmac.xcol14.xcell15.qb)=0 v(xmac.xol14.mem)={vdd} v(xmac.xcol15.xcell0.q)={vdd}
-.ic v(xmac.xcol15.xcell0.qb)=0 v(xmac.xcol15.xcell1.q)={vdd} v(xmac.xcol15.xcell1.qb)=0 v(xmac.xcol15.xcell2.q)={vdd} v(xmac.xcol15.xcell2.qb)=0 v(xmac.xcol15.xcell3.q)={vdd} v(xmac.xcol15.xcell3.qb)=0 v(xmac.xcol15.xcell4.q)={vdd}
-.ic v(xmac.xcol15.xcell4.qb)=0 v(xmac.xcol15.xcell5.q)={vdd} v(xmac.xcol15.xcell5.qb)=0 v(xmac.xcol15.xcell6.q)={vdd} v(xmac.xcol15.xcell6.qb)=0 v(xmac.xcol15.xcell7.q)={vdd} v(xmac.xcol15.xcell7.qb)=0 v(xmac.xcol15.xcell8.q)={vdd}
-.ic v(xmac.xcol15.xcell8.qb)=0 v(xmac.xcol15.xcell9.q)={vdd} v(xmac.xcol15.xcell9.qb)=0 v(xmac.xcol15.xcell10.q)={vdd} v(xmac.xcol15.xcell10.qb)=0 v(xmac.xcol15.xcell11.q)={vdd} v(xmac.xcol15.xcell11.qb)=0 v(xmac.xcol15.xcell12.q)={vdd}
-.ic v(xmac.xcol15.xcell12.qb)=0 v(xmac.xcol15.xcell13.q)={vdd} v(xmac.xcol15.xcell13.qb)=0 v(xmac.xcol15.xcell14.q)={vdd} v(xmac.xcol15.xcell14.qb)=0 v(xmac.xcol15.xcell15.q)={vdd} v(xmac.xcol15.xcell15.qb)=0 v(xmac.xol15.mem)={vdd}
+
+* POWER-UP STATE
+.ic v(xcol0.xcell0.q)={vdd} v(xcol0.xcell0.qb)=0 v(xcol0.xcell1.q)={vdd} v(xcol0.xcell1.qb)=0 v(xcol0.xcell2.q)={vdd} v(xcol0.xcell2.qb)=0 v(xcol0.xcell3.q)={vdd} v(xcol0.xcell3.qb)=0
+.ic v(xcol0.xcell4.q)={vdd} v(xcol0.xcell4.qb)=0 v(xcol0.xcell5.q)={vdd} v(xcol0.xcell5.qb)=0 v(xcol0.xcell6.q)={vdd} v(xcol0.xcell6.qb)=0 v(xcol0.xcell7.q)={vdd} v(xcol0.xcell7.qb)=0
+.ic v(xcol0.xcell8.q)={vdd} v(xcol0.xcell8.qb)=0 v(xcol0.xcell9.q)={vdd} v(xcol0.xcell9.qb)=0 v(xcol0.xcell10.q)={vdd} v(xcol0.xcell10.qb)=0 v(xcol0.xcell11.q)={vdd} v(xcol0.xcell11.qb)=0
+.ic v(xcol0.xcell12.q)={vdd} v(xcol0.xcell12.qb)=0 v(xcol0.xcell13.q)={vdd} v(xcol0.xcell13.qb)=0 v(xcol0.xcell14.q)={vdd} v(xcol0.xcell14.qb)=0 v(xcol0.xcell15.q)={vdd} v(xcol0.xcell15.qb)=0
+.ic v(xol0.mem)={vdd} v(xcol1.xcell0.q)={vdd} v(xcol1.xcell0.qb)=0 v(xcol1.xcell1.q)={vdd} v(xcol1.xcell1.qb)=0 v(xcol1.xcell2.q)={vdd} v(xcol1.xcell2.qb)=0 v(xcol1.xcell3.q)={vdd}
+.ic v(xcol1.xcell3.qb)=0 v(xcol1.xcell4.q)={vdd} v(xcol1.xcell4.qb)=0 v(xcol1.xcell5.q)={vdd} v(xcol1.xcell5.qb)=0 v(xcol1.xcell6.q)={vdd} v(xcol1.xcell6.qb)=0 v(xcol1.xcell7.q)={vdd}
+.ic v(xcol1.xcell7.qb)=0 v(xcol1.xcell8.q)={vdd} v(xcol1.xcell8.qb)=0 v(xcol1.xcell9.q)={vdd} v(xcol1.xcell9.qb)=0 v(xcol1.xcell10.q)={vdd} v(xcol1.xcell10.qb)=0 v(xcol1.xcell11.q)={vdd}
+.ic v(xcol1.xcell11.qb)=0 v(xcol1.xcell12.q)={vdd} v(xcol1.xcell12.qb)=0 v(xcol1.xcell13.q)={vdd} v(xcol1.xcell13.qb)=0 v(xcol1.xcell14.q)={vdd} v(xcol1.xcell14.qb)=0 v(xcol1.xcell15.q)={vdd}
+.ic v(xcol1.xcell15.qb)=0 v(xol1.mem)={vdd} v(xcol2.xcell0.q)={vdd} v(xcol2.xcell0.qb)=0 v(xcol2.xcell1.q)={vdd} v(xcol2.xcell1.qb)=0 v(xcol2.xcell2.q)={vdd} v(xcol2.xcell2.qb)=0
+.ic v(xcol2.xcell3.q)={vdd} v(xcol2.xcell3.qb)=0 v(xcol2.xcell4.q)={vdd} v(xcol2.xcell4.qb)=0 v(xcol2.xcell5.q)={vdd} v(xcol2.xcell5.qb)=0 v(xcol2.xcell6.q)={vdd} v(xcol2.xcell6.qb)=0
+.ic v(xcol2.xcell7.q)={vdd} v(xcol2.xcell7.qb)=0 v(xcol2.xcell8.q)={vdd} v(xcol2.xcell8.qb)=0 v(xcol2.xcell9.q)={vdd} v(xcol2.xcell9.qb)=0 v(xcol2.xcell10.q)={vdd} v(xcol2.xcell10.qb)=0
+.ic v(xcol2.xcell11.q)={vdd} v(xcol2.xcell11.qb)=0 v(xcol2.xcell12.q)={vdd} v(xcol2.xcell12.qb)=0 v(xcol2.xcell13.q)={vdd} v(xcol2.xcell13.qb)=0 v(xcol2.xcell14.q)={vdd} v(xcol2.xcell14.qb)=0
+.ic v(xcol2.xcell15.q)={vdd} v(xcol2.xcell15.qb)=0 v(xol2.mem)={vdd} v(xcol3.xcell0.q)={vdd} v(xcol3.xcell0.qb)=0 v(xcol3.xcell1.q)={vdd} v(xcol3.xcell1.qb)=0 v(xcol3.xcell2.q)={vdd}
+.ic v(xcol3.xcell2.qb)=0 v(xcol3.xcell3.q)={vdd} v(xcol3.xcell3.qb)=0 v(xcol3.xcell4.q)={vdd} v(xcol3.xcell4.qb)=0 v(xcol3.xcell5.q)={vdd} v(xcol3.xcell5.qb)=0 v(xcol3.xcell6.q)={vdd}
+.ic v(xcol3.xcell6.qb)=0 v(xcol3.xcell7.q)={vdd} v(xcol3.xcell7.qb)=0 v(xcol3.xcell8.q)={vdd} v(xcol3.xcell8.qb)=0 v(xcol3.xcell9.q)={vdd} v(xcol3.xcell9.qb)=0 v(xcol3.xcell10.q)={vdd}
+.ic v(xcol3.xcell10.qb)=0 v(xcol3.xcell11.q)={vdd} v(xcol3.xcell11.qb)=0 v(xcol3.xcell12.q)={vdd} v(xcol3.xcell12.qb)=0 v(xcol3.xcell13.q)={vdd} v(xcol3.xcell13.qb)=0 v(xcol3.xcell14.q)={vdd}
+.ic v(xcol3.xcell14.qb)=0 v(xcol3.xcell15.q)={vdd} v(xcol3.xcell15.qb)=0 v(xol3.mem)={vdd} v(xcol4.xcell0.q)={vdd} v(xcol4.xcell0.qb)=0 v(xcol4.xcell1.q)={vdd} v(xcol4.xcell1.qb)=0
+.ic v(xcol4.xcell2.q)={vdd} v(xcol4.xcell2.qb)=0 v(xcol4.xcell3.q)={vdd} v(xcol4.xcell3.qb)=0 v(xcol4.xcell4.q)={vdd} v(xcol4.xcell4.qb)=0 v(xcol4.xcell5.q)={vdd} v(xcol4.xcell5.qb)=0
+.ic v(xcol4.xcell6.q)={vdd} v(xcol4.xcell6.qb)=0 v(xcol4.xcell7.q)={vdd} v(xcol4.xcell7.qb)=0 v(xcol4.xcell8.q)={vdd} v(xcol4.xcell8.qb)=0 v(xcol4.xcell9.q)={vdd} v(xcol4.xcell9.qb)=0
+.ic v(xcol4.xcell10.q)={vdd} v(xcol4.xcell10.qb)=0 v(xcol4.xcell11.q)={vdd} v(xcol4.xcell11.qb)=0 v(xcol4.xcell12.q)={vdd} v(xcol4.xcell12.qb)=0 v(xcol4.xcell13.q)={vdd} v(xcol4.xcell13.qb)=0
+.ic v(xcol4.xcell14.q)={vdd} v(xcol4.xcell14.qb)=0 v(xcol4.xcell15.q)={vdd} v(xcol4.xcell15.qb)=0 v(xol4.mem)={vdd} v(xcol5.xcell0.q)={vdd} v(xcol5.xcell0.qb)=0 v(xcol5.xcell1.q)={vdd}
+.ic v(xcol5.xcell1.qb)=0 v(xcol5.xcell2.q)={vdd} v(xcol5.xcell2.qb)=0 v(xcol5.xcell3.q)={vdd} v(xcol5.xcell3.qb)=0 v(xcol5.xcell4.q)={vdd} v(xcol5.xcell4.qb)=0 v(xcol5.xcell5.q)={vdd}
+.ic v(xcol5.xcell5.qb)=0 v(xcol5.xcell6.q)={vdd} v(xcol5.xcell6.qb)=0 v(xcol5.xcell7.q)={vdd} v(xcol5.xcell7.qb)=0 v(xcol5.xcell8.q)={vdd} v(xcol5.xcell8.qb)=0 v(xcol5.xcell9.q)={vdd}
+.ic v(xcol5.xcell9.qb)=0 v(xcol5.xcell10.q)={vdd} v(xcol5.xcell10.qb)=0 v(xcol5.xcell11.q)={vdd} v(xcol5.xcell11.qb)=0 v(xcol5.xcell12.q)={vdd} v(xcol5.xcell12.qb)=0 v(xcol5.xcell13.q)={vdd}
+.ic v(xcol5.xcell13.qb)=0 v(xcol5.xcell14.q)={vdd} v(xcol5.xcell14.qb)=0 v(xcol5.xcell15.q)={vdd} v(xcol5.xcell15.qb)=0 v(xol5.mem)={vdd} v(xcol6.xcell0.q)={vdd} v(xcol6.xcell0.qb)=0
+.ic v(xcol6.xcell1.q)={vdd} v(xcol6.xcell1.qb)=0 v(xcol6.xcell2.q)={vdd} v(xcol6.xcell2.qb)=0 v(xcol6.xcell3.q)={vdd} v(xcol6.xcell3.qb)=0 v(xcol6.xcell4.q)={vdd} v(xcol6.xcell4.qb)=0
+.ic v(xcol6.xcell5.q)={vdd} v(xcol6.xcell5.qb)=0 v(xcol6.xcell6.q)={vdd} v(xcol6.xcell6.qb)=0 v(xcol6.xcell7.q)={vdd} v(xcol6.xcell7.qb)=0 v(xcol6.xcell8.q)={vdd} v(xcol6.xcell8.qb)=0
+.ic v(xcol6.xcell9.q)={vdd} v(xcol6.xcell9.qb)=0 v(xcol6.xcell10.q)={vdd} v(xcol6.xcell10.qb)=0 v(xcol6.xcell11.q)={vdd} v(xcol6.xcell11.qb)=0 v(xcol6.xcell12.q)={vdd} v(xcol6.xcell12.qb)=0
+.ic v(xcol6.xcell13.q)={vdd} v(xcol6.xcell13.qb)=0 v(xcol6.xcell14.q)={vdd} v(xcol6.xcell14.qb)=0 v(xcol6.xcell15.q)={vdd} v(xcol6.xcell15.qb)=0 v(xol6.mem)={vdd} v(xcol7.xcell0.q)={vdd}
+.ic v(xcol7.xcell0.qb)=0 v(xcol7.xcell1.q)={vdd} v(xcol7.xcell1.qb)=0 v(xcol7.xcell2.q)={vdd} v(xcol7.xcell2.qb)=0 v(xcol7.xcell3.q)={vdd} v(xcol7.xcell3.qb)=0 v(xcol7.xcell4.q)={vdd}
+.ic v(xcol7.xcell4.qb)=0 v(xcol7.xcell5.q)={vdd} v(xcol7.xcell5.qb)=0 v(xcol7.xcell6.q)={vdd} v(xcol7.xcell6.qb)=0 v(xcol7.xcell7.q)={vdd} v(xcol7.xcell7.qb)=0 v(xcol7.xcell8.q)={vdd}
+.ic v(xcol7.xcell8.qb)=0 v(xcol7.xcell9.q)={vdd} v(xcol7.xcell9.qb)=0 v(xcol7.xcell10.q)={vdd} v(xcol7.xcell10.qb)=0 v(xcol7.xcell11.q)={vdd} v(xcol7.xcell11.qb)=0 v(xcol7.xcell12.q)={vdd}
+.ic v(xcol7.xcell12.qb)=0 v(xcol7.xcell13.q)={vdd} v(xcol7.xcell13.qb)=0 v(xcol7.xcell14.q)={vdd} v(xcol7.xcell14.qb)=0 v(xcol7.xcell15.q)={vdd} v(xcol7.xcell15.qb)=0 v(xol7.mem)={vdd}
+.ic v(xcol8.xcell0.q)={vdd} v(xcol8.xcell0.qb)=0 v(xcol8.xcell1.q)={vdd} v(xcol8.xcell1.qb)=0 v(xcol8.xcell2.q)={vdd} v(xcol8.xcell2.qb)=0 v(xcol8.xcell3.q)={vdd} v(xcol8.xcell3.qb)=0
+.ic v(xcol8.xcell4.q)={vdd} v(xcol8.xcell4.qb)=0 v(xcol8.xcell5.q)={vdd} v(xcol8.xcell5.qb)=0 v(xcol8.xcell6.q)={vdd} v(xcol8.xcell6.qb)=0 v(xcol8.xcell7.q)={vdd} v(xcol8.xcell7.qb)=0
+.ic v(xcol8.xcell8.q)={vdd} v(xcol8.xcell8.qb)=0 v(xcol8.xcell9.q)={vdd} v(xcol8.xcell9.qb)=0 v(xcol8.xcell10.q)={vdd} v(xcol8.xcell10.qb)=0 v(xcol8.xcell11.q)={vdd} v(xcol8.xcell11.qb)=0
+.ic v(xcol8.xcell12.q)={vdd} v(xcol8.xcell12.qb)=0 v(xcol8.xcell13.q)={vdd} v(xcol8.xcell13.qb)=0 v(xcol8.xcell14.q)={vdd} v(xcol8.xcell14.qb)=0 v(xcol8.xcell15.q)={vdd} v(xcol8.xcell15.qb)=0
+.ic v(xol8.mem)={vdd} v(xcol9.xcell0.q)={vdd} v(xcol9.xcell0.qb)=0 v(xcol9.xcell1.q)={vdd} v(xcol9.xcell1.qb)=0 v(xcol9.xcell2.q)={vdd} v(xcol9.xcell2.qb)=0 v(xcol9.xcell3.q)={vdd}
+.ic v(xcol9.xcell3.qb)=0 v(xcol9.xcell4.q)={vdd} v(xcol9.xcell4.qb)=0 v(xcol9.xcell5.q)={vdd} v(xcol9.xcell5.qb)=0 v(xcol9.xcell6.q)={vdd} v(xcol9.xcell6.qb)=0 v(xcol9.xcell7.q)={vdd}
+.ic v(xcol9.xcell7.qb)=0 v(xcol9.xcell8.q)={vdd} v(xcol9.xcell8.qb)=0 v(xcol9.xcell9.q)={vdd} v(xcol9.xcell9.qb)=0 v(xcol9.xcell10.q)={vdd} v(xcol9.xcell10.qb)=0 v(xcol9.xcell11.q)={vdd}
+.ic v(xcol9.xcell11.qb)=0 v(xcol9.xcell12.q)={vdd} v(xcol9.xcell12.qb)=0 v(xcol9.xcell13.q)={vdd} v(xcol9.xcell13.qb)=0 v(xcol9.xcell14.q)={vdd} v(xcol9.xcell14.qb)=0 v(xcol9.xcell15.q)={vdd}
+.ic v(xcol9.xcell15.qb)=0 v(xol9.mem)={vdd} v(xcol10.xcell0.q)={vdd} v(xcol10.xcell0.qb)=0 v(xcol10.xcell1.q)={vdd} v(xcol10.xcell1.qb)=0 v(xcol10.xcell2.q)={vdd} v(xcol10.xcell2.qb)=0
+.ic v(xcol10.xcell3.q)={vdd} v(xcol10.xcell3.qb)=0 v(xcol10.xcell4.q)={vdd} v(xcol10.xcell4.qb)=0 v(xcol10.xcell5.q)={vdd} v(xcol10.xcell5.qb)=0 v(xcol10.xcell6.q)={vdd} v(xcol10.xcell6.qb)=0
+.ic v(xcol10.xcell7.q)={vdd} v(xcol10.xcell7.qb)=0 v(xcol10.xcell8.q)={vdd} v(xcol10.xcell8.qb)=0 v(xcol10.xcell9.q)={vdd} v(xcol10.xcell9.qb)=0 v(xcol10.xcell10.q)={vdd} v(xcol10.xcell10.qb)=0
+.ic v(xcol10.xcell11.q)={vdd} v(xcol10.xcell11.qb)=0 v(xcol10.xcell12.q)={vdd} v(xcol10.xcell12.qb)=0 v(xcol10.xcell13.q)={vdd} v(xcol10.xcell13.qb)=0 v(xcol10.xcell14.q)={vdd} v(xcol10.xcell14.qb)=0
+.ic v(xcol10.xcell15.q)={vdd} v(xcol10.xcell15.qb)=0 v(xol10.mem)={vdd} v(xcol11.xcell0.q)={vdd} v(xcol11.xcell0.qb)=0 v(xcol11.xcell1.q)={vdd} v(xcol11.xcell1.qb)=0 v(xcol11.xcell2.q)={vdd}
+.ic v(xcol11.xcell2.qb)=0 v(xcol11.xcell3.q)={vdd} v(xcol11.xcell3.qb)=0 v(xcol11.xcell4.q)={vdd} v(xcol11.xcell4.qb)=0 v(xcol11.xcell5.q)={vdd} v(xcol11.xcell5.qb)=0 v(xcol11.xcell6.q)={vdd}
+.ic v(xcol11.xcell6.qb)=0 v(xcol11.xcell7.q)={vdd} v(xcol11.xcell7.qb)=0 v(xcol11.xcell8.q)={vdd} v(xcol11.xcell8.qb)=0 v(xcol11.xcell9.q)={vdd} v(xcol11.xcell9.qb)=0 v(xcol11.xcell10.q)={vdd}
+.ic v(xcol11.xcell10.qb)=0 v(xcol11.xcell11.q)={vdd} v(xcol11.xcell11.qb)=0 v(xcol11.xcell12.q)={vdd} v(xcol11.xcell12.qb)=0 v(xcol11.xcell13.q)={vdd} v(xcol11.xcell13.qb)=0 v(xcol11.xcell14.q)={vdd}
+.ic v(xcol11.xcell14.qb)=0 v(xcol11.xcell15.q)={vdd} v(xcol11.xcell15.qb)=0 v(xol11.mem)={vdd} v(xcol12.xcell0.q)={vdd} v(xcol12.xcell0.qb)=0 v(xcol12.xcell1.q)={vdd} v(xcol12.xcell1.qb)=0
+.ic v(xcol12.xcell2.q)={vdd} v(xcol12.xcell2.qb)=0 v(xcol12.xcell3.q)={vdd} v(xcol12.xcell3.qb)=0 v(xcol12.xcell4.q)={vdd} v(xcol12.xcell4.qb)=0 v(xcol12.xcell5.q)={vdd} v(xcol12.xcell5.qb)=0
+.ic v(xcol12.xcell6.q)={vdd} v(xcol12.xcell6.qb)=0 v(xcol12.xcell7.q)={vdd} v(xcol12.xcell7.qb)=0 v(xcol12.xcell8.q)={vdd} v(xcol12.xcell8.qb)=0 v(xcol12.xcell9.q)={vdd} v(xcol12.xcell9.qb)=0
+.ic v(xcol12.xcell10.q)={vdd} v(xcol12.xcell10.qb)=0 v(xcol12.xcell11.q)={vdd} v(xcol12.xcell11.qb)=0 v(xcol12.xcell12.q)={vdd} v(xcol12.xcell12.qb)=0 v(xcol12.xcell13.q)={vdd} v(xcol12.xcell13.qb)=0
+.ic v(xcol12.xcell14.q)={vdd} v(xcol12.xcell14.qb)=0 v(xcol12.xcell15.q)={vdd} v(xcol12.xcell15.qb)=0 v(xol12.mem)={vdd} v(xcol13.xcell0.q)={vdd} v(xcol13.xcell0.qb)=0 v(xcol13.xcell1.q)={vdd}
+.ic v(xcol13.xcell1.qb)=0 v(xcol13.xcell2.q)={vdd} v(xcol13.xcell2.qb)=0 v(xcol13.xcell3.q)={vdd} v(xcol13.xcell3.qb)=0 v(xcol13.xcell4.q)={vdd} v(xcol13.xcell4.qb)=0 v(xcol13.xcell5.q)={vdd}
+.ic v(xcol13.xcell5.qb)=0 v(xcol13.xcell6.q)={vdd} v(xcol13.xcell6.qb)=0 v(xcol13.xcell7.q)={vdd} v(xcol13.xcell7.qb)=0 v(xcol13.xcell8.q)={vdd} v(xcol13.xcell8.qb)=0 v(xcol13.xcell9.q)={vdd}
+.ic v(xcol13.xcell9.qb)=0 v(xcol13.xcell10.q)={vdd} v(xcol13.xcell10.qb)=0 v(xcol13.xcell11.q)={vdd} v(xcol13.xcell11.qb)=0 v(xcol13.xcell12.q)={vdd} v(xcol13.xcell12.qb)=0 v(xcol13.xcell13.q)={vdd}
+.ic v(xcol13.xcell13.qb)=0 v(xcol13.xcell14.q)={vdd} v(xcol13.xcell14.qb)=0 v(xcol13.xcell15.q)={vdd} v(xcol13.xcell15.qb)=0 v(xol13.mem)={vdd} v(xcol14.xcell0.q)={vdd} v(xcol14.xcell0.qb)=0
+.ic v(xcol14.xcell1.q)={vdd} v(xcol14.xcell1.qb)=0 v(xcol14.xcell2.q)={vdd} v(xcol14.xcell2.qb)=0 v(xcol14.xcell3.q)={vdd} v(xcol14.xcell3.qb)=0 v(xcol14.xcell4.q)={vdd} v(xcol14.xcell4.qb)=0
+.ic v(xcol14.xcell5.q)={vdd} v(xcol14.xcell5.qb)=0 v(xcol14.xcell6.q)={vdd} v(xcol14.xcell6.qb)=0 v(xcol14.xcell7.q)={vdd} v(xcol14.xcell7.qb)=0 v(xcol14.xcell8.q)={vdd} v(xcol14.xcell8.qb)=0
+.ic v(xcol14.xcell9.q)={vdd} v(xcol14.xcell9.qb)=0 v(xcol14.xcell10.q)={vdd} v(xcol14.xcell10.qb)=0 v(xcol14.xcell11.q)={vdd} v(xcol14.xcell11.qb)=0 v(xcol14.xcell12.q)={vdd} v(xcol14.xcell12.qb)=0
+.ic v(xcol14.xcell13.q)={vdd} v(xcol14.xcell13.qb)=0 v(xcol14.xcell14.q)={vdd} v(xcol14.xcell14.qb)=0 v(xcol14.xcell15.q)={vdd} v(xcol14.xcell15.qb)=0 v(xol14.mem)={vdd} v(xcol15.xcell0.q)={vdd}
+.ic v(xcol15.xcell0.qb)=0 v(xcol15.xcell1.q)={vdd} v(xcol15.xcell1.qb)=0 v(xcol15.xcell2.q)={vdd} v(xcol15.xcell2.qb)=0 v(xcol15.xcell3.q)={vdd} v(xcol15.xcell3.qb)=0 v(xcol15.xcell4.q)={vdd}
+.ic v(xcol15.xcell4.qb)=0 v(xcol15.xcell5.q)={vdd} v(xcol15.xcell5.qb)=0 v(xcol15.xcell6.q)={vdd} v(xcol15.xcell6.qb)=0 v(xcol15.xcell7.q)={vdd} v(xcol15.xcell7.qb)=0 v(xcol15.xcell8.q)={vdd}
+.ic v(xcol15.xcell8.qb)=0 v(xcol15.xcell9.q)={vdd} v(xcol15.xcell9.qb)=0 v(xcol15.xcell10.q)={vdd} v(xcol15.xcell10.qb)=0 v(xcol15.xcell11.q)={vdd} v(xcol15.xcell11.qb)=0 v(xcol15.xcell12.q)={vdd}
+.ic v(xcol15.xcell12.qb)=0 v(xcol15.xcell13.q)={vdd} v(xcol15.xcell13.qb)=0 v(xcol15.xcell14.q)={vdd} v(xcol15.xcell14.qb)=0 v(xcol15.xcell15.q)={vdd} v(xcol15.xcell15.qb)=0 v(xol15.mem)={vdd}
 
 * RUN
 * Looser charge and voltage tolerances than the configuration's halve the time steps of the macro,

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the whole-macro benches (func, access_fast, access_le, energy, standby) from one stimulus model.
+"""Types out the whole-macro benches (func and walk by mode, access_fast, access_le, energy, standby) from one stimulus model.
 
 Each bench instantiates the analog top, the co-simulated controller behind kit buffers, kit buffers on every
 input and a kit buffer with 10 fF on every Q. The macro's five supply pins, the controller's buffers and the
@@ -7,6 +7,8 @@ bench's drivers each have sources of their own.
 """
 
 from pathlib import Path
+
+import gen_tusvel
 
 BITS = 16
 WORDS = 16
@@ -136,31 +138,33 @@ def walking(word, inverse=False):
     return data ^ 0xFFFF if inverse else data
 
 
-def power_up(content):
+def power_up(content, suffix=""):
     """.ic lines for one macro's cells and output latches, so that no bistable node starts at its metastable point.
 
     A symmetric cell solved at the operating point sits with q and qb both near VDD/2, and 256 of them
-    resolving together stall the transient. content(bit, word) is the stored value.
+    resolving together stall the transient. content(bit, word) is the stored value. The paths start at the
+    columns placed in the deck itself, which signoff maps onto the extracted column's flat nets.
     """
     nodes = []
     for b in range(BITS):
         for k in range(WORDS):
             one = content(b, k)
-            cell = f"xmac{{macro}}.xcol{b}.xcell{k}"
+            cell = f"xcol{b}{suffix}.xcell{k}"
             nodes += [f"v({cell}.q)={'{vdd}' if one else 0}", f"v({cell}.qb)={0 if one else '{vdd}'}"]
-        nodes.append(f"v(xmac{{macro}}.xol{b}.mem)={{vdd}}")
+        nodes.append(f"v(xol{b}{suffix}.mem)={{vdd}}")
     return [".ic " + " ".join(nodes[n:n + 8]) for n in range(0, len(nodes), 8)]
 
 
 def circuit(title, stimulus, macros=None):
     """Title, supplies, drivers, controller, macros and loads: the common part of every whole-macro bench.
 
-    macros maps a name suffix to the content that the macro powers up with.
+    macros maps a name suffix to the content that the macro powers up with. The macro's contents are placed
+    at the deck's top level, so that probes and .ic lines reach the extracted columns.
     """
     macros = macros or {"": lambda bit, word: 1}
     lines = [
         title,
-        ".include ../cells/tusvel.sp",
+        *(f".include ../cells/{name}.sp" for name in gen_tusvel.INCLUDES),
         "",
         "* SUPPLIES",
         f"vctrl vdd_ctrl 0 {stimulus.supply.pwl()}",
@@ -184,21 +188,20 @@ def circuit(title, stimulus, macros=None):
         f"actrl_out [{control}] [" + " ".join(f"c{n}" for n in CONTROL) + "] ctrl_out",
     ]
     for name in CONTROL:
-        lines.append(f"xb{name} {name} c{name} vdd_ctrl 0 sg13g2_buf_2")
+        lines.append(f"xcb{name} {name} c{name} vdd_ctrl 0 sg13g2_buf_2")
     for macro in macros:
         lines += ["", f"* MACRO {macro.upper()}".rstrip()]
         for pin in MACRO_SUPPLIES:
             lines.append(f"v{pin}{macro} {pin}{macro} 0 {stimulus.supply.pwl()}")
-        lines += [
-            f"xmac{macro} clk ce we a0 a1 a2 a3",
-            "+ " + " ".join(f"d{b}" for b in range(BITS)),
-            "+ " + " ".join(f"q{macro}{b}" for b in range(BITS)),
-            "+ " + " ".join(CONTROL) + " " + " ".join(f"{pin}{macro}" for pin in MACRO_SUPPLIES) + " 0 tusvel",
-        ]
+        ports = {pin: pin + macro for pin in MACRO_SUPPLIES}
+        ports.update({f"q{b}": f"q{macro}{b}" for b in range(BITS)})
+        ports["vss"] = "0"
+        lines += gen_tusvel.body(macro, ports)
+        lines += ["", f"* Q LOADS {macro.upper()}".rstrip()]
         for b in range(BITS):
             lines.append(f"xql{macro}{b} ql{macro}{b} q{macro}{b} vdd_bench 0 sg13g2_buf_1")
             lines.append(f"xcq{macro}{b} q{macro}{b} 0 cparasitic c=10f")
-        lines += [line.replace("{macro}", macro) for line in power_up(macros[macro])]
+        lines += ["", "* POWER-UP STATE", *power_up(macros[macro], macro)]
     return lines
 
 
@@ -232,35 +235,40 @@ def running_max(name, terms):
     return lines
 
 
-def func(pattern=pattern, title="Checkerboard and inverse through the whole macro, fast mode then low-energy mode"):
+def func(pattern=pattern, title="Checkerboard and inverse through the whole macro, fast mode then low-energy mode",
+         modes=("fast", "low")):
+    """Both patterns written to every word and read back in each of modes. The low-energy part always
+    starts in fast mode at vdd and changes mode and supply with CE low."""
     period, setup_fast, setup_low = 10e-9, 1e-9, 2e-9
     s = Stimulus(period)
     s.reset()
 
     # FAST MODE
-    for inverse in (False, True):
-        for word in range(WORDS):
-            s.write(word, pattern(word, inverse), setup_fast)
-        # Reading back from the top makes the first read follow the write of the same word.
-        for word in reversed(range(WORDS)):
-            s.read(word, pattern(word, inverse), setup_fast)
+    if "fast" in modes:
+        for inverse in (False, True):
+            for word in range(WORDS):
+                s.write(word, pattern(word, inverse), setup_fast)
+            # Reading back from the top makes the first read follow the write of the same word.
+            for word in reversed(range(WORDS)):
+                s.read(word, pattern(word, inverse), setup_fast)
 
     # MODE AND SUPPLY CHANGE
-    s.idle(2, setup_fast)
-    s.waves["mode"].set(s.time - period / 2 + 1e-9, s.level)
-    s.change_supply("{vdd_le}", 3, setup_fast)
+    if "low" in modes:
+        s.idle(2, setup_fast)
+        s.waves["mode"].set(s.time - period / 2 + 1e-9, s.level)
+        s.change_supply("{vdd_le}", 3, setup_fast)
 
     # LOW-ENERGY MODE
-    for inverse in (False, True):
-        for word in range(WORDS):
-            s.write(word, pattern(word, inverse), setup_low)
-        for word in reversed(range(WORDS)):
-            s.read(word, pattern(word, inverse), setup_low, low_energy=True, moved_to=word ^ 0xF)
-    stop = s.end(setup_low)
+        for inverse in (False, True):
+            for word in range(WORDS):
+                s.write(word, pattern(word, inverse), setup_low)
+            for word in reversed(range(WORDS)):
+                s.read(word, pattern(word, inverse), setup_low, low_energy=True, moved_to=word ^ 0xF)
+    stop = s.end(setup_low if "low" in modes else setup_fast)
 
     save = [f"v(q{b})" for b in range(BITS)] + ["v(vdd_array)"]
-    save += [f"v(xmac.rwl{k})" for k in range(WORDS)] + [f"v(xmac.wwl{k})" for k in range(WORDS)]
-    save += ["v(xmac.wwld)", "v(xmac.qlf0)", "v(xmac.wbl0)", "v(xmac.wblb0)", "v(xmac.xcol0.rbl)", "v(xmac.xcol0.xread.pg)"]
+    save += [f"v(rwl{k})" for k in range(WORDS)] + [f"v(wwl{k})" for k in range(WORDS)]
+    save += ["v(wwld)", "v(qlf0)", "v(wbl0)", "v(wblb0)", "v(xcol0.rbl)", "v(pg)"]
 
     # BITS READ
     measures = ["let bit_errors = 0", "let bits_read = 0"]
@@ -278,29 +286,29 @@ def func(pattern=pattern, title="Checkerboard and inverse through the whole macr
         start = ns(s.edges[launch][0])
         measures += [
             f"let half = vq_{r}/2",
-            f"meas tran tq_{r} when v(xmac.qlf0)=$&half fall=1 td={start}",
-            f"meas tran tr_{r} when v(xmac.rwl{word})=$&half fall=1 td={start}",
-            f"meas tran tp_{r} when v(xmac.xcol0.xread.pg)=$&half fall=1 td={start}",
-            f"meas tran rbl_{r} find v(xmac.xcol0.rbl) at={start}",
+            f"meas tran tq_{r} when v(qlf0)=$&half fall=1 td={start}",
+            f"meas tran tr_{r} when v(rwl{word})=$&half fall=1 td={start}",
+            f"meas tran tp_{r} when v(pg)=$&half fall=1 td={start}",
+            f"meas tran rbl_{r} find v(xcol0.rbl) at={start}",
             f"let order_errors = order_errors + (tr_{r} lt tq_{r}) + (tp_{r} lt tr_{r}) + (rbl_{r} lt 0.98*vq_{r})",
         ]
 
     # WRITE RELEASE ON COLUMN 0
     for w, (edge, word, data, level) in enumerate(s.writes):
         start = ns(s.edges[edge][0])
-        released = "xmac.wbl0" if not data & 1 else "xmac.wblb0"
+        released = "wbl0" if not data & 1 else "wblb0"
         measures += [
             f"meas tran vw_{w} find v(vdd_array) at={start}",
             f"let half = vw_{w}/2",
-            f"meas tran tw_{w} when v(xmac.wwl{word})=$&half fall=1 td={start}",
-            f"meas tran td_{w} when v(xmac.wwld)=$&half fall=1 td={start}",
+            f"meas tran tw_{w} when v(wwl{word})=$&half fall=1 td={start}",
+            f"meas tran td_{w} when v(wwld)=$&half fall=1 td={start}",
             f"meas tran tb_{w} when v({released})=$&half rise=1 td={start}",
             f"let order_errors = order_errors + (td_{w} lt tw_{w}) + (tb_{w} lt td_{w})",
         ]
 
     # WORDLINE OVERLAP
-    high = [f"(v(xmac.rwl{k}) gt 0.5*v(vdd_array))" for k in range(WORDS)]
-    high += [f"(v(xmac.wwl{k}) gt 0.5*v(vdd_array))" for k in range(WORDS)]
+    high = [f"(v(rwl{k}) gt 0.5*v(vdd_array))" for k in range(WORDS)]
+    high += [f"(v(wwl{k}) gt 0.5*v(vdd_array))" for k in range(WORDS)]
     measures += [
         "let wordlines = " + " + ".join(high),
         "let both = wordlines gt 1.5",
@@ -393,8 +401,12 @@ def standby():
 
 def main():
     benches = ROOT / "benches"
-    (benches / "func.sp").write_text(func())
-    (benches / "walk.sp").write_text(func(walking, "Walking one and walking zero through the whole macro, fast mode then low-energy mode"))
+    # func and walk run their two modes as two ngspice processes (benches/func.py).
+    for mode, name in (("fast", "fast mode"), ("low", "low-energy mode after the change from fast mode")):
+        (benches / f"func_{mode}.sp").write_text(
+            func(title=f"Checkerboard and inverse through the whole macro, {name}", modes=(mode,)))
+        (benches / f"walk_{mode}.sp").write_text(
+            func(walking, f"Walking one and walking zero through the whole macro, {name}", modes=(mode,)))
     (benches / "access_fast.sp").write_text(access(low_energy=False))
     (benches / "access_le.sp").write_text(access(low_energy=True))
     (benches / "energy.sp").write_text(energy())

@@ -14,7 +14,8 @@ def test_top_netlist_is_current():
     assert (ROOT / "cells" / "tusvel.sp").read_text() == gen_tusvel.netlist()
 
 
-@pytest.mark.parametrize("name", ["func", "walk", "access_fast", "access_le", "energy", "standby"])
+@pytest.mark.parametrize("name", ["func_fast", "func_low", "walk_fast", "walk_low", "access_fast", "access_le",
+                                  "energy", "standby"])
 def test_bench_is_current(name, tmp_path, monkeypatch):
     monkeypatch.setattr(gen_benches, "ROOT", tmp_path)
     (tmp_path / "benches").mkdir()
@@ -56,10 +57,21 @@ def test_walking_one_and_zero():
 
 
 # FUNC STIMULUS
-def test_func_reads_every_bit_of_both_patterns_in_both_modes():
-    text = (ROOT / "benches" / "func.sp").read_text()
-    assert text.count("let bits_read = bits_read + 1") == 1024
-    assert len(re.findall(r"(?m)^meas tran q_\d+_\d+ ", text)) == 1024
+@pytest.mark.parametrize("bench", ["func", "walk"])
+def test_func_reads_every_bit_of_both_patterns_in_both_modes(bench):
+    for mode in ("fast", "low"):
+        text = (ROOT / "benches" / f"{bench}_{mode}.sp").read_text()
+        assert text.count("let bits_read = bits_read + 1") == 512
+        assert len(re.findall(r"(?m)^meas tran q_\d+_\d+ ", text)) == 512
+
+
+def test_low_energy_part_changes_mode_and_supply_first():
+    text = (ROOT / "benches" / "func_low.sp").read_text()
+    mode = re.search(r"(?m)^vsmode smode 0 pwl\((.*)\)", text).group(1).split()
+    supply = re.search(r"(?m)^vctrl vdd_ctrl 0 pwl\((.*)\)", text).group(1).split()
+    assert mode[5] == "{vdd}" and supply[-1] == "{vdd_le}"
+    first_write = re.search(r"(?m)^vswe swe 0 pwl\((.*)\)", text).group(1).split()
+    assert float(first_write[4].rstrip("n")) > float(supply[-2].rstrip("n"))
 
 
 def test_reads_compare_at_the_next_launch():
