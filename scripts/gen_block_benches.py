@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the periphery block benches tb_rowdec, tb_wrdrv and tb_outlat, each run at {vdd} and {vdd_le}."""
+"""Types out the periphery block benches tb_rowdec, tb_wrdrv, tb_outlat and tb_coltime, each run at {vdd} and {vdd_le}."""
 
 from pathlib import Path
 
@@ -16,6 +16,13 @@ def pwl(edges, supply, start=0):
         points += [f"{time}n {level_of(level)}", f"{time + 0.05:.2f}n {level_of(new)}"]
         level = new
     return "pwl(" + " ".join(points) + ")"
+
+
+def nested(function, names):
+    """max or min of several measures, written as pairs."""
+    if len(names) == 1:
+        return names[0]
+    return f"{function}({names[0]}, {nested(function, names[1:])})"
 
 
 def clock(cycles):
@@ -200,8 +207,70 @@ def outlat():
     return "\n".join(lines) + "\n"
 
 
+def coltime():
+    # A fast read, a low-energy read, a write, then DAE alone and QLF alone, which only test the AND.
+    waves = [("clk", clock(6)),
+             ("pche", [(1, 1)]),
+             ("dae", [(5.3, 1), (10.3, 0), (15.3, 1), (30.3, 0), (45.3, 1), (50.3, 0)]),
+             ("qlf", [(5.5, 1), (10.2, 0), (15.5, 1), (30.2, 0), (55.5, 1), (60.2, 0)])]
+    # The precharge must be off before RWL rises, so PG gets the CLK-to-RWL stage of the access budget.
+    budget = {"vdd": 0.7, "vdd_le": 2.0}
+    pg_high = (8, 18, 22.5, 28, 38, 48, 58)
+    pg_low = (12.5, 33, 42.5, 52.5, 63)
+    dal_high = (8, 18, 22.5, 28)
+    dal_low = (12.5, 33, 38, 48, 58, 63)
+    lines = ["Column timing driver: precharge gate and accelerator enable at both supplies", HEADER,
+             ".include ../cells/coltime.sp", ""]
+    for suffix, supply in SUPPLIES:
+        lines.append(f"* {supply.upper()} STIMULUS")
+        lines.append(f"vsup_{suffix} vdd_{suffix} 0 {{{supply}}}")
+        for name, edges in waves:
+            lines.append(f"v{name}_{suffix} {name}_src_{suffix} 0 {pwl(edges, supply)}")
+            buffer = "sg13g2_buf_2" if name == "clk" else "sg13g2_buf_1"
+            lines.append(f"xbuf_{name}_{suffix} {name}_{suffix} {name}_src_{suffix} vdd_{suffix} 0 {buffer}")
+        lines += ["", f"* {supply.upper()} DRIVER AND LOADS"]
+        lines.append(f"xdut_{suffix} clk_{suffix} pche_{suffix} dae_{suffix} qlf_{suffix} pg_{suffix} dal_{suffix} vdd_{suffix} 0 coltime")
+        for column in range(16):
+            lines.append(f"xgp{column}_{suffix} vdd_{suffix} pg_{suffix} vdd_{suffix} vdd_{suffix} sg13_lv_pmos w=0.8u l=0.13u")
+            lines.append(f"xgd{column}_{suffix} 0 dal_{suffix} 0 0 sg13_lv_nmos w=0.3u l=0.13u")
+        lines.append(f"xwpg_{suffix} pg_{suffix} 0 cparasitic c=12f")
+        lines.append(f"xwdal_{suffix} dal_{suffix} 0 cparasitic c=12f")
+        lines.append("")
+    lines += ["* MEASURES", ".tran 5p 65n",
+              ".save " + " ".join(f"v({net}_{suffix})" for suffix in ("f", "le") for net in ("clk", "qlf", "pg", "dal"))]
+    for suffix, supply in SUPPLIES:
+        half = f"{{{supply}/2}}"
+        lines.append(f"* {supply.upper()}")
+        # PG rises with CLK's first, second, fourth, fifth and sixth rise; the third finds it still high.
+        for k, edge in enumerate((1, 2, 4, 5, 6), 1):
+            lines.append(f".meas tran pg_rise{k}_{suffix} trig v(clk_{suffix}) val={half} rise={edge} "
+                         f"targ v(pg_{suffix}) val={half} rise={k}")
+        for k, (qlf_edge, pg_edge) in enumerate(((1, 1), (2, 2), (3, 5)), 1):
+            lines.append(f".meas tran pg_gap{k}_{suffix} trig v(qlf_{suffix}) val={half} fall={qlf_edge} "
+                         f"targ v(pg_{suffix}) val={half} fall={pg_edge}")
+        checks = [("pgh", "pg", time) for time in pg_high] + [("pgl", "pg", time) for time in pg_low]
+        checks += [("dalh", "dal", time) for time in dal_high] + [("dall", "dal", time) for time in dal_low]
+        for k, (label, net, time) in enumerate(checks):
+            lines.append(f".meas tran {label}{k}_{suffix} find v({net}_{suffix}) at={time}n")
+        rises = [f"pg_rise{k}_{suffix}" for k in range(1, 6)]
+        gaps = [f"pg_gap{k}_{suffix}" for k in range(1, 4)]
+        lines.append(f".meas tran clk_pg_{supply}_ns param='1e9*{nested('max', rises)}'")
+        lines.append(f".meas tran qlf_pg_gap_{supply}_ns param='1e9*{nested('min', gaps)}'")
+        pg_terms = [f"(pg_rise{k}_{suffix} > {budget[supply]}e-9)" for k in range(1, 6)]
+        pg_terms += [f"(pg_gap{k}_{suffix} <= 0)" for k in range(1, 4)]
+        dal_terms = []
+        for k, (label, net, time) in enumerate(checks):
+            term = f"({label}{k}_{suffix} < 0.9*{supply})" if label.endswith("h") else f"({label}{k}_{suffix} > 0.1*{supply})"
+            (pg_terms if net == "pg" else dal_terms).append(term)
+        lines.append(f".meas tran pg_errors_{supply} param='" + " + ".join(pg_terms) + "'")
+        lines.append(f".meas tran dal_errors_{supply} param='" + " + ".join(dal_terms) + "'")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
 def main():
-    for name, text in (("tb_rowdec", rowdec()), ("tb_wrdrv", wrdrv()), ("tb_outlat", outlat())):
+    for name, text in (("tb_rowdec", rowdec()), ("tb_wrdrv", wrdrv()), ("tb_outlat", outlat()),
+                         ("tb_coltime", coltime())):
         (BENCHES / f"{name}.sp").write_text(text)
 
 

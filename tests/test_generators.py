@@ -105,7 +105,7 @@ def test_row_decoder_is_current():
     assert (ROOT / "cells" / "rowdec.sp").read_text() == gen_rowdec.netlist()
 
 
-@pytest.mark.parametrize("name", ["tb_rowdec", "tb_wrdrv", "tb_outlat"])
+@pytest.mark.parametrize("name", ["tb_rowdec", "tb_wrdrv", "tb_outlat", "tb_coltime"])
 def test_block_bench_is_current(name):
     import gen_block_benches
     assert (ROOT / "benches" / f"{name}.sp").read_text() == getattr(gen_block_benches, name[3:])()
