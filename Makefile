@@ -5,7 +5,7 @@ CONTROLLER := build/rtl/tusvel_ctrl.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup build func test walk generate plots clean rules
+.PHONY: setup build func test walk generate plots clean rules crossings
 
 # SET-UP
 $(VENV)/ready: requirements.txt
@@ -56,3 +56,22 @@ plots: build
 	signoff sim signoff/tusvel.toml swing --corner tt --samples 0 --at vdd=0.9
 	signoff sim signoff/tusvel.toml energy --corner tt
 	$(PYTHON) scripts/plot.py
+
+# CROSSINGS
+# Each block's shortest bench at the corners that cross the locked ones, outside CI, from the schematics.
+# A run is redone when a cell, a bench or the configuration changes.
+CROSSINGS := crossings/crossings.toml
+CROSSING_JOBS ?= 4
+CROSSING_RUNS = $(addprefix build/crossings/,$(addsuffix .out,$(shell $(PYTHON) scripts/crossings.py --runs $(CROSSINGS))))
+
+crossings: $(VENV)/ready
+	$(MAKE) -k -j$(CROSSING_JOBS) $(CROSSING_RUNS); status=$$?; \
+	$(PYTHON) scripts/crossings.py $(CROSSINGS) build/crossings && exit $$status
+
+# hnm and wm are nominal, so the 0.855 V of their rows is given here.
+.SECONDEXPANSION:
+build/crossings/%.out: $(CROSSINGS) cells/*.sp benches/$$(word 1,$$(subst /, ,$$*)).sp
+	mkdir -p $(dir $@)
+	signoff sim $(CROSSINGS) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) --samples 0 \
+		$(if $(filter hnm/% wm/%,$*),--at vdd=0.855) --out build/crossings/$* > $@.part 2>&1
+	mv $@.part $@

@@ -205,7 +205,7 @@ xcwc_le wclk_le 0 cparasitic c=63f   ; 16 write drivers at 3 fF and wire
 .meas tran clk_wclk_f trig v(clk_f) val={vdd/2} rise=2 targ v(wclk_f) val={vdd/2} rise=1
 .meas tran rwl_fall_f trig v(clk_f) val={vdd/2} fall=1 targ v(rwl5_f) val={vdd/2} fall=1
 .meas tran wwl_wwld_f trig v(wwl10_f) val={vdd/2} fall=1 targ v(wwld_f) val={vdd/2} fall=1
-.meas tran le_hold_f min v(rwl15_f) from=27n to=39.5n
+.meas tran le_hold_f min v(rwl15_f) from=29n to=39.5n
 .meas tran on0_f find v(rwl5_f) at=8n
 .meas tran on1_f find v(wwl10_f) at=18n
 .meas tran on2_f find v(rwl15_f) at=28n
@@ -236,7 +236,7 @@ xcwc_le wclk_le 0 cparasitic c=63f   ; 16 write drivers at 3 fF and wire
 .meas tran clk_wclk_le trig v(clk_le) val={vdd_le/2} rise=2 targ v(wclk_le) val={vdd_le/2} rise=1
 .meas tran rwl_fall_le trig v(clk_le) val={vdd_le/2} fall=1 targ v(rwl5_le) val={vdd_le/2} fall=1
 .meas tran wwl_wwld_le trig v(wwl10_le) val={vdd_le/2} fall=1 targ v(wwld_le) val={vdd_le/2} fall=1
-.meas tran le_hold_le min v(rwl15_le) from=27n to=39.5n
+.meas tran le_hold_le min v(rwl15_le) from=29n to=39.5n
 .meas tran on0_le find v(rwl5_le) at=8n
 .meas tran on1_le find v(wwl10_le) at=18n
 .meas tran on2_le find v(rwl15_le) at=28n

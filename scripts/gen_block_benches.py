@@ -92,7 +92,8 @@ def rowdec():
         lines.append(f".meas tran clk_wclk_{suffix} trig v(clk_{suffix}) val={half} rise=2 targ v(wclk_{suffix}) val={half} rise=1")
         lines.append(f".meas tran rwl_fall_{suffix} trig v(clk_{suffix}) val={half} fall=1 targ v(rwl5_{suffix}) val={half} fall=1")
         lines.append(f".meas tran wwl_wwld_{suffix} trig v(wwl10_{suffix}) val={half} fall=1 targ v(wwld_{suffix}) val={half} fall=1")
-        lines.append(f".meas tran le_hold_{suffix} min v(rwl15_{suffix}) from=27n to=39.5n")
+        # The hold window opens 4 ns after the launch, since RWL needs 2.2 ns to reach 90% at ss, -40 C, 0.855 V.
+        lines.append(f".meas tran le_hold_{suffix} min v(rwl15_{suffix}) from=29n to=39.5n")
         for k, (time, line) in enumerate(checks):
             if line:
                 lines.append(f".meas tran on{k}_{suffix} find v({line}_{suffix}) at={time}n")
