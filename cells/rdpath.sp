@@ -3,11 +3,14 @@
 xpre rbl pg vdd vdd sg13_lv_pmos w=0.80u l=0.13u
 
 * LIMITER
-xrbal vft rbl vss vss sg13_lv_nmos w=0.30u l=0.50u
+* Wide for a fast pull to the clamp once the accelerator is on, and 0.5u long for a clamp low
+* enough at ss, -40 C, 0.855 V. Its gate is about 8 fF of RBL.
+xrbal vft rbl vss vss sg13_lv_nmos w=1.80u l=0.50u
 
 * EARLY DETECT
-* A copy of the sense stage with a higher trip point turns the accelerator on before SO moves.
-xdp det rbl vdd vdd sg13_lv_pmos w=0.50u l=0.13u
+* A small copy of the sense stage gates the accelerator, so SO carries no accelerator gate.
+* The long PMOS has the lower threshold, so det follows SO closely at 0.855 V, slow and cold.
+xdp det rbl vdd vdd sg13_lv_pmos w=0.30u l=1.00u
 xdn det rbl vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * ACCELERATOR
@@ -15,7 +18,8 @@ xda1 rbl det nda vss sg13_lv_nmos w=0.30u l=0.13u
 xda2 nda dal vft vss sg13_lv_nmos w=0.30u l=0.13u
 
 * SENSE
-xsp so rbl vdd vdd sg13_lv_pmos w=1.00u l=0.20u
+* 0.35u PMOS for a lower threshold, so SO still rises briskly at 0.855 V, slow and cold.
+xsp so rbl vdd vdd sg13_lv_pmos w=1.00u l=0.35u
 xsn so rbl vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * KEEPER
