@@ -70,10 +70,11 @@ plots: build
 	$(PYTHON) scripts/plot.py
 
 # CROSSINGS
-# Each block's shortest bench at the corners that cross the locked ones, outside CI, from the schematics.
-# A run is redone when a cell, a bench or the configuration changes.
+# Each block's shortest bench at the corners that cross the locked ones, outside CI. sense and technique
+# simulate the extracted column, the others the schematics. A run is redone when a cell, a bench, the
+# column's layout or the configuration changes.
 CROSSINGS := crossings/crossings.toml
-CROSSING_JOBS ?= 4
+CROSSING_JOBS ?= 2
 CROSSING_RUNS = $(addprefix build/crossings/,$(addsuffix .out,$(shell $(PYTHON) scripts/crossings.py --runs $(CROSSINGS))))
 
 crossings: $(VENV)/ready
@@ -82,7 +83,7 @@ crossings: $(VENV)/ready
 
 # hnm and wm are nominal, so the 0.855 V of their rows is given here.
 .SECONDEXPANSION:
-build/crossings/%.out: $(CROSSINGS) cells/*.sp benches/$$(word 1,$$(subst /, ,$$*)).sp
+build/crossings/%.out: $(CROSSINGS) cells/*.sp build/gds/rdcol.gds benches/$$(word 1,$$(subst /, ,$$*)).sp
 	mkdir -p $(dir $@)
 	signoff sim $(CROSSINGS) $(word 1,$(subst /, ,$*)) --corner $(word 2,$(subst /, ,$*)) --samples 0 \
 		$(if $(filter hnm/% wm/%,$*),--at vdd=0.855) --out build/crossings/$* > $@.part 2>&1
