@@ -143,6 +143,8 @@ make test    # the unit tests, then signoff run on every configuration in signof
 
 `make walk` runs walking-one and walking-zero over every word in both modes at typical and records the
 result in doc/walk.log. `make generate` types out the generated netlists and benches again.
+`make crossings` runs each block's shortest bench once at the corners between the locked ones, outside
+CI and two runs at a time, and lists the figures of every run.
 
 The project needs ngspice 45 with the XSPICE d_cosim model and its Icarus library (ivlng), Icarus
 Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run
