@@ -40,6 +40,34 @@ Read path
   sign-off reads as a figure. The sense bench writes its intermediate values to ``details.log`` in its
   run folder and prints only its two figures.
 
+- **The limiter did not pay for itself.** Against the same column with VFT tied to VSS and the DA held
+  off, the first cut (RBAL 1.0/1.0 um, a local six-stage precharge release, precharge gate and DA enable
+  in every column, the DA gated by SO) drew between 7% more and 3% less read-0 energy over the five
+  corners and took 66% to 153% longer from RWL to SO. Three causes were found. The long limiter put its
+  gate on RBL and clamped it at 0.1 to 0.26 V, so little swing was saved. The per-column timing logic
+  toggled in all 16 columns on every read. At ss_cold the DA, gated by SO, conducted only after SO's
+  own edge. We moved the precharge release, precharge gate and DA enable into one driver for the 16
+  columns (coltime), gave the DA an early detector of its own (a small copy of the sense stage with a
+  long PMOS), and resized the limiter from the ss_cold margin. The technique bench then gave a 14.1%
+  saving at tt, 0.9 V and 73.3% more delay at ss_cold, 0.855 V on the schematic with estimated wire
+  loads, and 12.6% and 86.7% on the extracted column (signoff sim technique at tt and ss_cold), against
+  targets of 10% and 100%. The limiter attempts on the way, all technique bench on the schematic at
+  ss_cold:
+
+  - RBAL 0.3/0.5 um clamped at 0.457 V, about the trip point, and SO never rose.
+  - RBAL 1.0/0.5 um gave 160% more delay, 1.5/0.5 um 91% and 1.8/0.5 um 73%. 2.0/0.5 um gave 65%, but
+    its saving at tt fell to 13.6%, so 1.8/0.5 um was kept.
+  - Early detectors with a higher trip point (a PMOS of 1.0/0.35 or 2.0/0.35 um over three stacked
+    NMOS) were worse (86% to 98%), because their gates load RBL. At 0.855 V, slow and cold, any
+    PMOS-input detector switches only once RBL is below about 0.4 V.
+- **The DA adds little at ss_cold.** With the final limiter, holding the DA off gave 75% more delay than
+  the bypassed column against 73% with it, and gating it by SO instead of the early detector gave 79%.
+  Most of the gain came from the lighter RBL and the limiter's width. The DA stays, because its share
+  grows at the faster corners where the clamp is lower.
+- **Estimated wire loads kept after drawing.** The read column had kit wire loads on RBL, VFT, WBL and
+  WBLB until it was drawn. They were removed from cells/rdcol.sp when the column got its layout, and
+  the extraction gives RBL 11.1 fF and VFT 9.8 fF of wiring and junctions (signoff/rdcol.toml, pex).
+
 Periphery
 ---------
 

@@ -3,8 +3,10 @@ Design review findings
 
 The plan was reviewed before any design work by reviewers who had no part in it. They worked concrete
 cases through the plan by hand and reported the faults below, each with its failing case. A second
-reading of the plan added cases S1 and S2. This table keeps, for each finding, what we changed and the
-test or run that covers it. Figures quoted in the last column come from the schematic at the typical
+reading of the plan added cases S1 and S2. The first working macro and the plan for its corners, layout
+and model were then reviewed, with short runs of the sense bench and of a bench comparing the column with
+itself with the limiter bypassed, which gave cases R1 to R9. This table keeps, for each finding, what we
+changed and the test or run that covers it. Figures quoted in the last column come from the schematic at the typical
 corner unless the column says otherwise, and name the bench that printed them.
 
 .. list-table::
@@ -120,6 +122,64 @@ corner unless the column says otherwise, and name the bench that printed them.
      - The sense bench takes the clamp at the end of a 100 MHz evaluation in both modes. The project row
        sense_margin_mc holds it over a fixed-seed mismatch run at ss_cold.
      - sense bench; rows sense_margin and sense_margin_mc.
+   * - R1
+     - serious
+     - func at fs_hot stopped with "timestep too small" at 822 ns, in the first low-energy writes, and
+       make walk stopped the same way at tt at 872 ns.
+     - @R1FIX@
+     - func's four rows at all five corners; make walk at tt in both modes (doc/walk.log).
+   * - R2
+     - serious
+     - Against itself with VFT tied to VSS and the DA off, the column drew between 7% more and 3% less
+       read-0 energy over the corners, and took 66% to 153% longer from RWL to SO.
+     - One timing driver (coltime) for the 16 columns, the DA turned on by an early detector, and the
+       limiter resized from the ss_cold margin (1.8/0.5 um).
+     - technique bench with the rows technique_saving (at least 10% at tt) and technique_overhead (at
+       most 100% at ss_cold); the crossing runs print its saving at seven more corners.
+   * - R3
+     - serious
+     - The precharge release chain, precharge gate and DA enable in every rdpath toggled in all 16
+       columns on every read, about half of the array pin's energy.
+     - coltime drives the precharge gates and DA enables of all 16 columns, released by the far column's
+       latch enable.
+     - energy bench, split by supply pin.
+   * - R4
+     - serious
+     - The clamp rises to 0.5 to 0.6 V at ss_cold, where a skewed inverter trips at 0.47 to 0.53 V, so the
+       55% swing stretch row is out of reach of a plain inverter.
+     - The limiter is sized from the ss_cold margin. The swing row is printed as unmet until a sense
+       reference that tracks the limiter is designed and reviewed.
+     - sense_margin and sense_margin_mc at ss_cold; swing, printed.
+   * - R5
+     - serious
+     - At ss_cold and 0.855 V the DA, gated by SO, conducted only after SO's edge and saved 0.12 ns of
+       5.88.
+     - The DA is gated by a small early copy of the sense stage (det). The sense PMOS is 0.35 um long, so
+       SO rises briskly once RBL passes the trip point.
+     - technique_overhead at ss_cold; design notes give the DA's share.
+   * - R6
+     - serious
+     - Once rdcol is extracted its nets are flat, and .ic and probe paths through the analog top name
+       nodes that no longer exist.
+     - The whole-macro decks place the macro's contents at their top level (scripts/gen_tusvel.py gives
+       the body), so every path starts at a column of the deck. func and walk, a command bench, map the
+       cell paths to the flat names themselves when the netlist is extracted.
+     - signoff sim func at tt on the extracted column, then the whole run.
+   * - R7
+     - serious
+     - The model's delay stopped at the trip point and took the read-port current with VFT at ground.
+     - The model takes SO's rise as a second stage and the read-port current with VFT loaded.
+     - model_agreement; the model is not built yet and its rows stand in signoff/pending.
+   * - R8
+     - serious
+     - A row with no samples gets no mismatch models, so the model's failure probability would be a step.
+     - A second command bench, model_fail, with a row of our own that has samples.
+     - Not built yet; listed in signoff/pending with the model.
+   * - R9
+     - minor
+     - The plan timed the controller at two periods and misstated RWLE in a low-energy read.
+     - The flow runs at 5 ns, and the README's timing table follows the controller (RWLE stays high).
+     - flow_period, not built yet; the timing table in the README.
 
 Status of the covering runs
 ---------------------------

@@ -8,8 +8,9 @@ energy of a 16-bit read in low-energy mode. Fast mode runs from 1.08 to 1.32 V a
 0.855 to 0.945 V, both from -40 to 85 C, with no trim. The circuit is written in SPICE with sg13_lv MOS
 only, and a SystemVerilog timing controller is co-simulated with it in ngspice.
 
-This release is the first working macro at the typical corner. Nothing is drawn yet, and every figure
-below comes from the schematic.
+The read column (16 cells and their read path) is drawn by one KLayout script, extracted with Magic and
+simulated in all 16 places of every whole-macro bench. The other blocks are simulated from their
+schematics. Each figure below says which it comes from.
 
 ## Block diagram
 
@@ -23,10 +24,14 @@ below comes from the schematic.
    +--------------+            | clock gates       |         +-------------+
      | PCHE DAE QLE WDE        +-------------------+               |
      v  (linebuf x6)             RWL[15:0] WWL[15:0] GCLK     WBL  WBLB
+   +-------------+  PG DAL
+   | coltime     |-------------------------------------------------------+
+   | one driver  |<-- QLF15                                              v
+   +-------------+
    +----------------------------------------------------------------------+
-   | 16 x rdcol: 16 bitcells on RBL, VFT, WBL, WBLB, and one rdpath       |
-   | rdpath: precharge PMOS, RBAL (gate RBL, drain VFT), DA (SO and DAE), |
-   |         skewed sense inverter from RBL to SO, weak keeper            |
+   | 16 x rdcol (drawn): 16 bitcells on RBL, VFT, WBL, WBLB, one rdpath   |
+   | rdpath: precharge PMOS, RBAL (gate RBL, drain VFT), early detector,  |
+   |         DA (detector and DAL), skewed sense inverter, weak keeper    |
    +----------------------------------------------------------------------+
      | SO[15:0]                            ^ QLF[15:0]
      v                                     |
@@ -85,8 +90,9 @@ nothing.
 | File | Block | Ports |
 |---|---|---|
 | cells/bitcell.sp | 8T cell from two half cells (inverter and write access) and the read port, whose buffer is on QB | wbl wblb rbl wwl rwl vft vdd vss |
-| cells/rdpath.sp | precharge PMOS and its local gate, RBAL, DA, skewed sense inverter, keeper | rbl vft clk pche dae qlf so vdd vss |
-| cells/rdcol.sp | 16 bitcells, one rdpath, estimated wire loads on RBL, VFT, WBL and WBLB | wbl wblb wwl0..15 rwl0..15 clk pche dae qlf so vdd vss |
+| cells/rdpath.sp | precharge PMOS, RBAL, early detector, DA, skewed sense inverter, keeper | rbl vft pg dal so vdd vss |
+| cells/rdcol.sp | 16 bitcells and one rdpath; drawn by layout/rdcol.py | wbl wblb wwl0..15 rwl0..15 pg dal so vdd vss |
+| cells/coltime.sp | one precharge-gate and DA-enable driver for the 16 columns, released by the far column's QLF | clk pche dae qlf pg dal vdd vss |
 | cells/wrdrv.sp | data latch and bitline drivers, released after WWLD falls | d clk wde wwld wbl wblb vdd vss |
 | cells/rowdec.sp | A, CE and WE latches, 2+2 predecode, 16 RWL and 16 WWL drivers, WWLD, clock gates | a0..a3 ce we clk rwle rwlh wwle rwl0..15 wwl0..15 wwld gclk wclk vdd vss |
 | cells/outlat.sp | local latch enable QLF, output latch, Q driver | so clk qle rwlh qlf q vdd vss |
@@ -100,9 +106,29 @@ Ports added to the plan's:
 - The analog top has five supply pins (array, rows, write drivers, output latches, lines), all tied to
   VDD in use, so that the energy and standby benches can split the macro's current by block.
 - linebuf is a leaf block of its own, so that every long control line is driven inside the macro.
+- coltime drives the precharge gate line PG and the accelerator enable line DAL of all 16 columns, which
+  replace each column's CLK, PCHE, DAE and QLF inputs. It is released by QLF of the far column (QLF15),
+  so every output latch has closed before the precharge turns on.
 
 cells/tusvel.sp and cells/rowdec.sp are typed out by scripts/gen_tusvel.py and scripts/gen_rowdec.py.
 The other cells are hand-written.
+
+## Drawn column
+
+layout/rdcol.py draws one read column from the kit's SG13_dev PCells and writes build/gds/rdcol.gds
+(`make layout`; no GDS is committed). One bitcell is drawn as a cell of its own and placed 16 times,
+mirrored in pairs so that neighbours share their rails and taps, with rdpath below the array. RBL, VFT,
+WBL and WBLB run up the column on Metal2, the wordlines cross it on Metal3, and every cell pair has a
+substrate and an n-well tie. The limiter and the sense NMOS sit side by side in the same orientation.
+The column is 10.01 um by 50.93 um (509.8 um2).
+
+![The drawn read column](doc/rdcol_layout.png)
+
+signoff/rdcol.toml judges the column alone: DRC, LVS against cells/rdcol.sp, extraction with Magic
+(capacitance only), and the sense margin of the extracted column at the five corners. Extraction puts
+11.8 fF on RBL, 10.1 fF on VFT, 7.7 fF on WBL and 9.9 fF on WBLB. scripts/rules.py (`make rules`)
+measures two rules of the kit on the GDS that we check ourselves: N+ active outside NWell within 20 um of
+a substrate tie (LU.b), and the space beside wide lines on Metal1 to Metal5 and TopMetal2.
 
 ## Timing
 
