@@ -274,6 +274,14 @@ def draw_rdpath():
         gates[name] = edge + offset
         edge += width + GAP
     gates["xdn"] = gates["xdp"] = max(pmos_edge + span(*RDPATH["xdp"], True)[1], edge + span(*RDPATH["xdn"], True)[1])
+
+    # The det strip runs down from xdp's drain past the RBL via pad on xda1's drain. When the NMOS row
+    # is the longer one, push the early detect right so that the strip keeps Metal1 spacing from the pad.
+    _, _, a1_drain, a1_gate, _ = transistor(*RDPATH["xda1"])
+    _, _, dp_drain, dp_gate, _ = transistor(*RDPATH["xdp"])
+    pad_x = gates["xda1"] + a1_drain - a1_gate.center().x
+    strip_clear = pad_x + 0.15 + 0.18 + 0.08 + dp_drain - dp_gate.center().x
+    gates["xdn"] = gates["xdp"] = max(gates["xdp"], strip_clear)
     flips = dict(pmos_row + nmos_row, xdp=True, xdn=True)
     edges = [(gates[name] - span(*RDPATH[name], flips[name])[1], span(*RDPATH[name])[0]) for name in RDPATH]
     low, high = min(start for start, _ in edges), max(start + width for start, width in edges)
