@@ -50,8 +50,9 @@ walk: build
 	signoff sim signoff/tusvel.toml walk --corner tt | tee doc/walk.log
 
 # TESTS
-test: build
+test: build layout
 	$(PYTHON) -m pytest -q tests
+	$(MAKE) --no-print-directory rules
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 	@echo "== signoff/pending"; cat signoff/pending
 
