@@ -77,8 +77,8 @@ tried to shorten it, and what is left (a lighter write driver, and the two modes
 doc/design_notes.rst.
 
 The rows on the model, the controller's bench, reset test and flow are not built yet, and stand with the
-drawn column and the planted faults in signoff/pending. The two stretch rows are printed and gate
-nothing.
+drawn column and the planted logic and model faults in signoff/pending. The two stretch rows are printed
+and gate nothing.
 
 ## Blocks
 
@@ -138,13 +138,29 @@ On a fresh machine with the tools below, two commands do all the set-up:
 
 ```
 make func    # builds the controller and runs the func bench at typical; it prints errors and bits_read
-make test    # the unit tests, then signoff run on every configuration in signoff/, then signoff/pending
+make test    # draws the column, runs the unit tests and make rules, then signoff run on every
+             # configuration in signoff/, then prints signoff/pending
 ```
 
 `make walk` runs walking-one and walking-zero over every word in both modes at typical and records the
 result in doc/walk.log. `make generate` types out the generated netlists and benches again.
 
 The project needs ngspice 45 with the XSPICE d_cosim model and its Icarus library (ivlng), Icarus
-Verilog, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. Only a run
-whose last line is SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failure is listed in
-signoff/pending, which CI prints.
+Verilog, KLayout with its Python module, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and
+`signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off.
+SIGNOFF OPEN means that every failure is listed in signoff/pending, which CI prints.
+
+## Planted faults
+
+Each fault is a patch in tests/faults. The faults check of signoff/rdcol.toml applies it to a copy of the
+project, runs `make layout` there, and expects the named check to fail where the clean column passes.
+
+| Patch | Slip | Caught by | Result |
+|---|---|---|---|
+| rbl_via.patch | Via1 between the precharge and keeper drains and the RBL strap left out | lvs | the two drains form a net of their own (93 nets in the layout, 92 in the schematic) |
+| limiter_tenfold.patch | xrbal at 18.0u by 5.00u in place of 1.80u by 0.50u, in the schematic and the layout | spec:sense_margin | -360.9 mV (sf_cold) to -404.8 mV (fs_hot), negative at every corner |
+
+Both results come from `signoff run signoff/rdcol.toml --only lvs,faults` on the extracted column. Under
+limiter_tenfold the column still passes drc, lvs and pex
+(`signoff run signoff/rdcol.toml --only drc,lvs,pex` on a patched copy). The clean column gives 180.4 mV
+(ss_cold) to 374.7 mV (ff_hot) in `signoff sim signoff/rdcol.toml sense`, also extracted.
