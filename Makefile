@@ -43,10 +43,10 @@ layout-png: build/gds/rdcol.gds
 	$(KLAYOUT) layout/rdcol_png.py
 
 # MAIN JOB
-func: build
+func: build layout
 	signoff sim signoff/tusvel.toml func --corner tt
 
-walk: build
+walk: build layout
 	signoff sim signoff/tusvel.toml walk --corner tt | tee doc/walk.log
 
 # TESTS
@@ -65,7 +65,7 @@ rules: $(VENV)/ready
 	$(PYTHON) scripts/rules.py build/gds/rdcol.gds --top rdcol
 
 # PLOTS
-plots: build
+plots: build layout
 	signoff sim signoff/tusvel.toml swing --corner tt --samples 0 --at vdd=0.9
 	signoff sim signoff/tusvel.toml energy --corner tt
 	$(PYTHON) scripts/plot.py

@@ -32,10 +32,10 @@ xlatch qb so vdd 0 sg13g2_inv_1
 
 * MEASURES
 .control
-save v(xcol.rbl) v(vdd) v(so) v(rwl)
+save v(xcol.rbl) v(vdd) v(so) v(rwl) v(pg)
 tran 10p 25n
 set filetype=ascii
-write read0.raw v(xcol.rbl) v(so) v(rwl)
+write read0.raw v(xcol.rbl) v(so) v(rwl) v(pg)
 meas tran rbl_min min v(xcol.rbl) from=$&tstart to=$&tend >> details.log
 meas tran rbl_next find v(xcol.rbl) at=$&tnext >> details.log
 meas tran supply find v(vdd) at=$&tstart >> details.log

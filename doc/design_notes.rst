@@ -155,3 +155,18 @@ Whole macro
   solution rather than a fast edge, but that is not shown. This is open: func's four rows stay pending
   at fs_hot. Four settings (no KLU, reltol 5e-4, a 10 Gohm shunt, a 0.2 ns step limit) were started on
   walk's first 900 ns at tt and stopped unfinished, to free the machine for CI.
+- **Paths through the analog top lost with the extracted column.** The extracted column is flat, and
+  signoff maps a probe or .ic path onto its nets only where the path starts at a column placed in the
+  deck itself, so ``v(xmac.xcol0.xcell0.q)`` would have named no node. scripts/gen_tusvel.py now gives
+  the macro's contents as lines that each bench places at its own top level, and the benches name
+  ``xcol0.xcell0.q`` and the top-level lines (``rwl3``, ``pg``). access_fast at tt was the first run on
+  the extracted column (1.76 ns, signoff sim access_fast).
+- **func in two processes.** func and walk now run their fast-mode and low-energy halves as two ngspice
+  processes of one command bench (benches/func.py), each half from reset, which keeps every check. The
+  low-energy half changes mode and supply with CE low before its first write, as the whole run did. A
+  command bench gets no path mapping, so benches/func.py renames the cell paths to the flat names
+  itself when the netlist holds the extracted column. func at tt on the extracted column took 15.7
+  minutes of wall time and 28.8 CPU minutes for both halves (signoff sim func), against 47 CPU minutes
+  for the one run on the schematic before. The first try took a "singular matrix" warning in the
+  operating point at fs_hot, which ngspice resolves by gmin stepping, for a failure. The bench now
+  fails only on errors, failed measures and stopped analyses.

@@ -34,11 +34,11 @@ def read_waveforms(raw, output):
     vectors = read_ascii_raw(raw)
     time = vectors["time"] * 1e9
     figure, axis = plt.subplots(figsize=(6, 3.2), dpi=100)
-    for name, label in (("v(clk)", "CLK"), ("v(rwl)", "RWL"), ("v(xcol.rbl)", "RBL"), ("v(so)", "SO")):
+    for name, label in (("v(pg)", "PG"), ("v(rwl)", "RWL"), ("v(xcol.rbl)", "RBL"), ("v(so)", "SO")):
         axis.plot(time, vectors[name], label=label)
     axis.set_xlabel("time (ns)")
     axis.set_ylabel("V")
-    axis.set_title("Low-energy read-0 at 0.9 V, typical, one column (schematic)")
+    axis.set_title("Low-energy read-0 at 0.9 V, typical, one extracted column")
     axis.legend(loc="right", fontsize=8)
     axis.grid(alpha=0.3)
     figure.tight_layout()
@@ -54,7 +54,7 @@ def energy_breakdown(log, output):
     axis.bar(place + 0.2, [measured[pin] for pin in BUDGET], 0.4, label="energy bench")
     axis.set_xticks(place, [pin.replace("vdd_", "") for pin in BUDGET])
     axis.set_ylabel("pJ per read")
-    axis.set_title(f"Low-energy read at 0.9 V, typical (schematic): {sum(measured.values()):.3f} pJ")
+    axis.set_title(f"Low-energy read at 0.9 V, typical (extracted columns): {sum(measured.values()):.3f} pJ")
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(output)
