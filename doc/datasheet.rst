@@ -2,9 +2,10 @@ Tusvel datasheet
 ================
 
 Tusvel is a 256-bit (16 words of 16 bits) single-port 8T SRAM hard macro on IHP SG13G2 with a read
-bitline amplitude limiter (RBAL) and discharge accelerator (DA) on every read bitline. This edition
-covers the schematic. No figure below comes from a drawn layout or from the model, because neither
-exists yet. Each figure names the bench and run that printed it.
+bitline amplitude limiter (RBAL) and discharge accelerator (DA) on every read bitline. The read column
+is drawn and extracted, and every whole-macro figure below simulates the extracted column in all 16
+places with the other blocks from their schematics. The model of the read column is not built yet.
+Each figure names the bench and run that printed it, and whether the column was extracted.
 
 Pins
 ----
@@ -151,7 +152,7 @@ the line drivers inside its parts, so the budget column groups them that way.
      - Energy
      - Budget
    * - vdd_array
-     - 16 columns: RBL swings, precharge and its gate, RBAL, DA, sense stages
+     - 16 columns: RBL swings, precharge, RBAL, early detectors, DA, sense stages
      - 0.607 pJ
      - 0.36 pJ
    * - vdd_row
@@ -163,7 +164,7 @@ the line drivers inside its parts, so the budget column groups them that way.
      - 0.083 pJ
      - 0.29 pJ
    * - vdd_line
-     - clock and control line drivers (RWLH, DAE, QLE, PCHE, WDE)
+     - clock and control line drivers (RWLH, DAE, QLE, PCHE, WDE), coltime and its PG and DAL lines
      - 0.127 pJ
      - in the parts above
    * - vdd_write

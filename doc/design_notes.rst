@@ -170,3 +170,16 @@ Whole macro
   for the one run on the schematic before. The first try took a "singular matrix" warning in the
   operating point at fs_hot, which ngspice resolves by gmin stepping, for a failure. The bench now
   fails only on errors, failed measures and stopped analyses.
+- **The stop in the first low-energy writes did not come back.** The stop recorded above (func at
+  fs_hot at 822 ns, walk at tt at 872 ns, both about 1.95 ns after a rising edge in the first
+  low-energy writes, where a written cell flips at the low supply) was looked for again on the present
+  circuit, with the shared column timing, the resized read path and the extracted column, and with the
+  bench's tolerances and shunt unchanged. The low-energy half alone ran to the end at fs_hot (func) and
+  at tt (walk), and so did walk's low-energy half started 68 idle cycles late, so that its writes fell at
+  the absolute times of the old stop. The one-process func at fs_hot and walk at tt, as they stood when
+  they stopped, also ran to the end with 0 errors in 1024 bits, in about 30 minutes each (scratch decks
+  of scripts/gen_benches.py through signoff sim). So neither the absolute time nor the fast-mode history
+  brings it back on this circuit, and we did not isolate which of the circuit changes removed it. The
+  low-energy writes themselves are unchanged (bitcell, write driver, row decoder). func and walk keep
+  their tolerances and run in two halves for their time, and func's four rows are judged at all five
+  corners.

@@ -126,7 +126,9 @@ corner unless the column says otherwise, and name the bench that printed them.
      - serious
      - func at fs_hot stopped with "timestep too small" at 822 ns, in the first low-energy writes, and
        make walk stopped the same way at tt at 872 ns.
-     - @R1FIX@
+     - Not reproduced on the present circuit: the one-process runs that stopped, the low-energy halves
+       alone, and a half shifted to the old stop's absolute time all ran to the end with tolerances
+       unchanged. The circuit change that removed it was not isolated (design notes).
      - func's four rows at all five corners; make walk at tt in both modes (doc/walk.log).
    * - R2
      - serious
