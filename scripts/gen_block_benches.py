@@ -18,6 +18,16 @@ def pwl(edges, supply, start=0):
     return "pwl(" + " ".join(points) + ")"
 
 
+def drivers(signals, suffix, supply, strong=()):
+    """A PWL source and a kit buffer for each signal, (start level, edges) by name; strong ones get buf_2."""
+    lines = []
+    for name, (start, edges) in signals.items():
+        buffer = "sg13g2_buf_2" if name in strong else "sg13g2_buf_1"
+        lines.append(f"v{name}_{suffix} {name}_src_{suffix} 0 {pwl(edges, supply, start)}")
+        lines.append(f"xbuf_{name}_{suffix} {name}_{suffix} {name}_src_{suffix} vdd_{suffix} 0 {buffer}")
+    return lines
+
+
 def nested(function, names):
     """max or min of several measures, written as pairs."""
     if len(names) == 1:
@@ -57,10 +67,7 @@ def rowdec():
         signals["ce"] = wave(lambda word, ce, we: ce)
         signals["we"] = wave(lambda word, ce, we: we)
         signals.update(clk=(0, clock(9)), rwlh=(0, rwlh), rwle=(1, []), wwle=(1, []))
-        for name, (start, edges) in signals.items():
-            lines.append(f"v{name}_{suffix} {name}_src_{suffix} 0 {pwl(edges, supply, start)}")
-            buffer = "sg13g2_buf_2" if name == "clk" else "sg13g2_buf_1"
-            lines.append(f"xbuf_{name}_{suffix} {name}_{suffix} {name}_src_{suffix} vdd_{suffix} 0 {buffer}")
+        lines += drivers(signals, suffix, supply, strong=("clk",))
         lines += ["", f"* {supply.upper()} DECODER AND LOADS"]
         ports = ["a0", "a1", "a2", "a3", "ce", "we", "clk", "rwle", "rwlh", "wwle", *wordlines, "wwld", "gclk", "wclk"]
         lines.append(f"vdut_{suffix} vdut_{suffix} 0 {{{supply}}}")
@@ -128,10 +135,7 @@ def wrdrv():
     for suffix, supply in SUPPLIES:
         lines.append(f"* {supply.upper()} STIMULUS")
         lines.append(f"vsup_{suffix} vdd_{suffix} 0 {{{supply}}}")
-        for name, edges in waves:
-            lines.append(f"v{name}_{suffix} {name}_src_{suffix} 0 {pwl(edges, supply)}")
-            buffer = "sg13g2_buf_2" if name == "wwl" else "sg13g2_buf_1"
-            lines.append(f"xbuf_{name}_{suffix} {name}_{suffix} {name}_src_{suffix} vdd_{suffix} 0 {buffer}")
+        lines += drivers({name: (0, edges) for name, edges in waves}, suffix, supply, strong=("wwl",))
         lines += ["", f"* {supply.upper()} DRIVER AND COLUMN"]
         lines.append(f"xdut_{suffix} d_{suffix} clk_{suffix} wde_{suffix} wwld_{suffix} wbl_{suffix} wblb_{suffix} vdd_{suffix} 0 wrdrv")
         lines.append(f"xcell0_{suffix} wbl_{suffix} wblb_{suffix} vdd_{suffix} wwl_{suffix} 0 0 vdd_{suffix} 0 bitcell")
@@ -175,9 +179,7 @@ def outlat():
     for suffix, supply in SUPPLIES:
         lines.append(f"* {'FAST' if suffix == 'f' else 'LOW-ENERGY'} SUPPLY")
         lines.append(f"vsup_{suffix} vdd_{suffix} 0 {{{supply}}}")
-        for name, edges in waves:
-            lines.append(f"v{name}_{suffix} {name}_src_{suffix} 0 {pwl(edges, supply)}")
-            lines.append(f"xbuf_{name}_{suffix} {name}_{suffix} {name}_src_{suffix} vdd_{suffix} 0 sg13g2_buf_1")
+        lines += drivers({name: (0, edges) for name, edges in waves}, suffix, supply)
         lines.append(f"vdut_{suffix} vdut_{suffix} 0 {{{supply}}}")
         lines.append(f"xdut_{suffix} so_{suffix} clk_{suffix} qle_{suffix} rwlh_{suffix} qlf_{suffix} q_{suffix} vdut_{suffix} 0 outlat")
         lines.append(f"xcol_{suffix} qlf_{suffix} 0 cparasitic c=5f   ; rdpath gates and column wire")
@@ -225,10 +227,7 @@ def coltime():
     for suffix, supply in SUPPLIES:
         lines.append(f"* {supply.upper()} STIMULUS")
         lines.append(f"vsup_{suffix} vdd_{suffix} 0 {{{supply}}}")
-        for name, edges in waves:
-            lines.append(f"v{name}_{suffix} {name}_src_{suffix} 0 {pwl(edges, supply)}")
-            buffer = "sg13g2_buf_2" if name == "clk" else "sg13g2_buf_1"
-            lines.append(f"xbuf_{name}_{suffix} {name}_{suffix} {name}_src_{suffix} vdd_{suffix} 0 {buffer}")
+        lines += drivers({name: (0, edges) for name, edges in waves}, suffix, supply, strong=("clk",))
         lines += ["", f"* {supply.upper()} DRIVER AND LOADS"]
         lines.append(f"xdut_{suffix} clk_{suffix} pche_{suffix} dae_{suffix} qlf_{suffix} pg_{suffix} dal_{suffix} vdd_{suffix} 0 coltime")
         for column in range(16):
