@@ -82,8 +82,10 @@ times are the values that func applies. They are not yet characterised by a swee
 Characteristics
 ---------------
 
-All figures come from the schematic, from the run of .ci/run (``signoff run signoff/tusvel.toml``) on a
-clean clone of commit c8f22c9, except where a line names another run.
+All figures come from the run of .ci/run (``signoff run``) on a clean clone of commit 743e40c, except
+where a line names another run. The margins of the bitcell come from its schematic. Every other figure
+simulates the extracted read column, in all 16 places for the whole macro, with the other blocks from
+their schematics.
 
 .. list-table::
    :header-rows: 1
@@ -94,27 +96,23 @@ clean clone of commit c8f22c9, except where a line names another run.
      - Limit
    * - Read access, CLK to last Q
      - fast mode, ss, 1.08 V, -40 C
-     - 2.97 ns
+     - 3.07 ns
      - 5 ns
    * - Read access, CLK to last Q
      - low-energy mode, ss, 0.855 V, -40 C
-     - 10.92 ns
+     - 9.89 ns
      - 30 ns
    * - Read access, CLK to last Q
-     - fast mode, tt, 1.2 V (signoff sim access_fast at tt, before the input-latch change)
-     - 1.57 ns
-     -
-   * - Read access, CLK to last Q
-     - low-energy mode, tt, 0.855 V (signoff sim access_le at tt, before the input-latch change)
-     - 4.05 ns
+     - fast mode, tt, 1.2 V (signoff sim access_fast at tt)
+     - 1.76 ns
      -
    * - Energy of a 16-bit read, every Q toggling
      - low-energy mode, tt, 0.9 V, 27 C
-     - 1.030 pJ
+     - 0.894 pJ
      - 1.2 pJ (stretch 0.8 pJ)
    * - Standby current, CE low, CLK low
      - ff, 1.32 V, 85 C, worst of all-zero and all-one contents
-     - 1.18 uA
+     - 1.01 uA
      - 2 uA
    * - Hold noise margin, worst of 100 samples a corner
      - 0.855 V, five corners
@@ -126,19 +124,19 @@ clean clone of commit c8f22c9, except where a line names another run.
      - 100 mV
    * - Sense margin, trip point above the clamp
      - both modes, five corners, nominal devices
-     - 187 mV
+     - 179 mV
      - 0
    * - Sense margin, worst of 30 samples
      - ss, -40 C, both modes
-     - 157 mV
+     - 158 mV
      - 0
    * - Read-1 margin at 5 MHz, other cells at the discharging value
      - ff, 1.32 and 0.945 V, 85 C
-     - 451 mV
+     - 467 mV
      - 0
    * - Mean RBL swing of a read-0, 30 samples
      - low-energy mode, tt, 0.9 V
-     - 76.6% of VDD
+     - 78.2% of VDD
      - 55% (stretch)
 
 The energy of a read splits by supply pin as below (energy bench, same run). The plan's budget counts
@@ -153,69 +151,72 @@ the line drivers inside its parts, so the budget column groups them that way.
      - Budget
    * - vdd_array
      - 16 columns: RBL swings, precharge, RBAL, early detectors, DA, sense stages
-     - 0.607 pJ
+     - 0.458 pJ
      - 0.36 pJ
    * - vdd_row
      - input latches, predecode, one RWL, GCLK and WCLK gates
-     - 0.212 pJ
+     - 0.191 pJ
      - 0.18 pJ
    * - vdd_out
      - 16 output latches with QLF, 16 Q drivers into their loads
-     - 0.083 pJ
+     - 0.059 pJ
      - 0.29 pJ
    * - vdd_line
      - clock and control line drivers (RWLH, DAE, QLE, PCHE, WDE), coltime and its PG and DAL lines
-     - 0.127 pJ
+     - 0.186 pJ
      - in the parts above
    * - vdd_write
      - 16 write drivers
-     - 0.001 pJ
+     - 0.000 pJ
      - 0
 
 .. image:: energy.png
 
-The low-energy read-0 of one column at 0.9 V, typical (swing bench, ``make plots``):
+The low-energy read-0 of one extracted column at 0.9 V, typical (swing bench, ``make plots``):
 
 .. image:: read0_le.png
+
+Read column
+-----------
+
+One read column (16 cells and rdpath) is drawn by layout/rdcol.py from the kit's PCells. It is
+10.01 um wide and 50.93 um tall (509.8 um2) and passes DRC, LVS and extraction in signoff/rdcol.toml.
+Extraction puts 11.8 fF on RBL and 10.1 fF on VFT. Against the same column with VFT tied to VSS and the
+DA off, the limiter saves 12.6% of the read-0 energy at tt, 0.9 V and adds 86.7% to the RWL-to-SO delay
+at ss, -40 C, 0.855 V (technique bench, same run).
+
+.. image:: rdcol_layout.png
 
 Function
 --------
 
 func writes the checkerboard and its inverse to all 16 words and reads them back, in fast mode at the
 corner's fast supply and then in low-energy mode at its low-energy supply, with inputs changing at the
-set-up time and the address moving 1 ns after each low-energy launch.
+set-up time and the address moving 1 ns after each low-energy launch. Its two modes run as two ngspice
+processes, each from reset, and the low-energy half changes mode and supply with CE low before its
+first write.
 
 .. list-table::
    :header-rows: 1
 
    * - Run
-     - Circuit
+     - Column
      - Bit errors
      - Bits
      - Order errors
      - Wordline overlap
-   * - signoff sim func, tt
-     - before the end-of-evaluation fix
-     - 0
-     - 1024
-     - 64
-     - 0 ns
-   * - .ci/run on commit c8f22c9, and signoff sim func before it: tt, ss_cold, ff_hot, sf_cold
-     - final
+   * - .ci/run on commit 743e40c, all five corners
+     - extracted
      - 0
      - 1024
      - 0
      - 0 ns
-   * - the same two runs, fs_hot
-     - final
-     - no figure: "timestep too small" at 822 ns
-     -
-     -
-     -
+   * - signoff sim func, tt and fs_hot
+     - extracted
+     - 0
+     - 1024
+     - 0
+     - 0 ns
 
-func has not yet given a figure at fs_hot: the transient stops in the first low-energy writes, and the
-four func rows stand in signoff/pending for that corner (design notes, whole macro).
-
-``make walk`` runs walking one and walking zero over every word in both modes at tt. Its run on the
-final circuit (doc/walk.log) stopped with "timestep too small" at 872 ns, in the first low-energy writes,
-so walk has no result yet.
+``make walk`` runs walking one and walking zero over every word in both modes at tt. On the extracted
+column it gave 0 bit errors in 1024 bits, 0 order errors and 0 ns of wordline overlap (doc/walk.log).

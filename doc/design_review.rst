@@ -186,19 +186,25 @@ corner unless the column says otherwise, and name the bench that printed them.
 Status of the covering runs
 ---------------------------
 
-- DR1, DR2, DR3, DR7, DR9, DR12, DR13 and S1 are covered by func. On the final circuit, func gave
-  0 bit errors in 1024 bits, 0 order errors and 0 ns of wordline overlap at tt, ss_cold, ff_hot and
-  sf_cold, both in one signoff sim func run a corner and in the run of .ci/run on commit c8f22c9.
-  At fs_hot the transient stopped with "timestep too small"
-  at 822 ns, so that corner has no figure yet. DR2's case first failed at ss_cold, where the moved
-  address passed the input latches; CLK itself now closes them (design notes).
-- DR4: read1_margin_mv is 450.5 mV at ff_hot (sense bench, .ci/run on commit c8f22c9). make walk stopped with "timestep
-  too small" at 872 ns and has no result yet.
-- DR5: read energy 1.030 pJ at tt, 0.9 V, against the plan's 0.83 pJ budget and the 1.2 pJ limit; the
-  array pin takes 0.607 pJ against about 0.36 pJ budgeted.
-- DR6: 1.180 uA at ff_hot, array 0.619 uA and periphery 0.561 uA.
-- DR14: access_fast 2.97 ns at ss_cold.
-- S2: sense_margin 186.9 mV at ss_cold with nominal devices, and sense_margin_mc 156.5 mV, the worst
-  of 30 samples at ss_cold.
-- DR8: the energy bench ran, and S1's order check covers the precharge against RWL. DR10: func took 63 minutes
-  at tt with other runs beside it, and has a 90-minute limit. DR11: not built yet.
+Figures below come from the run of .ci/run on a clean clone of commit 743e40c, with the extracted read
+column in all 16 places of the whole-macro benches, unless a line names another run.
+
+- DR1, DR2, DR3, DR7, DR9, DR12, DR13 and S1 are covered by func, which gave 0 bit errors in 1024 bits,
+  0 order errors and 0 ns of wordline overlap at all five corners. DR2's case first failed at ss_cold,
+  where the moved address passed the input latches; CLK itself now closes them (design notes).
+- DR4: read1_margin_mv is 467.4 mV at ff_hot (sense bench). make walk gives 0 errors in 1024 bits at tt
+  in both modes (doc/walk.log, signoff sim walk).
+- DR5 and R3: read energy 0.894 pJ at tt, 0.9 V, against the plan's 0.83 pJ budget and the 1.2 pJ limit.
+  The array pin takes 0.458 pJ (0.607 pJ before the column timing moved into coltime) and the line
+  drivers, now with coltime, 0.186 pJ.
+- DR6: 1.007 uA at ff_hot, array 0.424 uA and periphery 0.583 uA.
+- DR14: access_fast 3.07 ns at ss_cold.
+- S2 and R4: sense_margin 178.7 mV at ss_cold with nominal devices (180.4 mV in signoff/rdcol.toml),
+  and sense_margin_mc 158.3 mV, the worst of 30 samples at ss_cold. The swing stretch row is 78.2%,
+  printed as missed.
+- R1: func at all five corners as above, and walk at tt. R2 and R5: technique_saving 12.6% at tt and
+  technique_overhead 86.7% at ss_cold; the saving lies between 3.4% and 19.6% at the seven crossing
+  corners (doc/crossings.rst). R6: func, access, energy, standby and swing ran on the extracted column.
+- DR8: the energy bench ran, and S1's order check covers the precharge against RWL. DR10: func's two
+  halves took 15.7 minutes of wall time at tt alone, and all five corners finished within 28 minutes of
+  the 29.5-minute CI run. DR11, R7, R8 and R9's flow: not built yet.

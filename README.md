@@ -42,48 +42,50 @@ schematics. Each figure below says which it comes from.
 
 ## Results
 
-Every figure comes from the schematic (transistor netlists with estimated wire loads), as printed by
-`signoff run signoff/tusvel.toml` in a run of .ci/run on a clean clone of commit c8f22c9 with an empty HOME
-(57 minutes; the later commits change only documents), at the corners that each row names, unless the
-row says otherwise. That run ended SIGNOFF OPEN. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold and
-fs_hot, with the low-energy supply at 0.9, 0.855 and 0.945 V.
+The figures below were printed by `signoff run` in a run of .ci/run on a clean clone of commit 743e40c
+with an empty HOME, which took 29.5 minutes on the 8-core machine and ended SIGNOFF PASS for
+signoff/rdcol.toml and SIGNOFF OPEN for signoff/tusvel.toml, with only the rows of signoff/pending open.
+The later commits change documents and a bench generator whose benches come out unchanged. Corners are
+tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold and fs_hot, with the
+low-energy supply at 0.9, 0.855 and 0.945 V. "Extracted" means the drawn column in all 16 places with
+the other blocks from their schematics; "schematic" means a block bench on schematics only.
 
-| Row | Limit | Result | Where |
-|---|---|---|---|
-| function_tt: bit errors, both patterns, both modes | 0 | 0 of 1024 | tt |
-| function: bit errors | 0 at every corner | 0 at tt, ss_cold, ff_hot, sf_cold; no figure at fs_hot (pending), see below | all five corners |
-| function_bits: bits compared | at least 1024 | 1024 at the same four corners; none at fs_hot (pending) | every corner |
-| access_fast: CLK to last Q, fast mode | at most 5 ns | 2.97 ns | ss_cold |
-| access_le: CLK to last Q, low-energy mode | at most 30 ns | 10.92 ns | ss_cold, 0.855 V |
-| read_energy: 16-bit low-energy read | at most 1.2 pJ | 1.030 pJ | tt, 0.9 V |
-| read_energy_stretch | at most 0.8 pJ | 1.030 pJ, missed (stretch) | tt, 0.9 V |
-| standby_leakage | at most 2 uA | 1.180 uA (array 0.619, periphery 0.561) | ff_hot |
-| hold_margin, worst of 100 mismatch samples | at least 120 mV | 281.2 mV | worst at ff_hot, 0.855 V |
-| write_margin, worst of 100 mismatch samples | at least 100 mV | 186.7 mV | worst at ss_cold, 0.855 V |
-| sense_margin: trip point above the clamp, both modes | at least 0 | 186.9 mV | worst at ss_cold |
-| rbl_swing_stretch, mean of 30 samples | at most 55% | 76.6%, missed (stretch) | tt, 0.9 V |
-| read1_hold (own row): RBL above the trip in a 5 MHz read-1 | at least 0 | 450.5 mV | ff_hot |
-| sense_margin_mc (own row), worst of 30 samples | at least 0 | 156.5 mV | ss_cold |
-| edge_order (own row): end-of-evaluation and write-release order | 0 | 0 at the same four corners; none at fs_hot (pending) | every corner |
-| wordline_overlap (own row) | 0 ns | 0 ns at the same four corners; none at fs_hot (pending) | every corner |
+| Row | Limit | Result | Where | Source |
+|---|---|---|---|---|
+| function_tt: bit errors, both patterns, both modes | 0 | 0 of 1024 | tt | extracted |
+| function: bit errors | 0 at every corner | 0 at all five corners | every corner | extracted |
+| function_bits: bits compared | at least 1024 | 1024 at all five corners | every corner | extracted |
+| access_fast: CLK to last Q, fast mode | at most 5 ns | 3.07 ns | ss_cold | extracted |
+| access_le: CLK to last Q, low-energy mode | at most 30 ns | 9.89 ns | ss_cold, 0.855 V | extracted |
+| read_energy: 16-bit low-energy read | at most 1.2 pJ | 0.894 pJ | tt, 0.9 V | extracted |
+| read_energy_stretch | at most 0.8 pJ | 0.894 pJ, missed (stretch) | tt, 0.9 V | extracted |
+| standby_leakage | at most 2 uA | 1.007 uA (array 0.424, periphery 0.583) | ff_hot | extracted |
+| hold_margin, worst of 100 mismatch samples | at least 120 mV | 281.2 mV | worst at ff_hot, 0.855 V | schematic (bitcell) |
+| write_margin, worst of 100 mismatch samples | at least 100 mV | 186.7 mV | worst at ss_cold, 0.855 V | schematic (bitcell) |
+| sense_margin: trip point above the clamp, both modes | at least 0 | 178.7 mV (180.4 mV in signoff/rdcol.toml) | worst at ss_cold | extracted |
+| rbl_swing_stretch, mean of 30 samples | at most 55% | 78.2%, missed (stretch) | tt, 0.9 V | extracted |
+| read1_hold (own row): RBL above the trip in a 5 MHz read-1 | at least 0 | 467.4 mV | ff_hot | extracted |
+| sense_margin_mc (own row), worst of 30 samples | at least 0 | 158.3 mV | ss_cold | extracted |
+| edge_order (own row): end-of-evaluation and write-release order | 0 | 0 at all five corners | every corner | extracted |
+| wordline_overlap (own row) | 0 ns | 0 ns at all five corners | every corner | extracted |
+| technique_saving (own row): read-0 energy below the bypassed column | at least 10% | 12.6% | tt, 0.9 V | extracted |
+| technique_overhead (own row): RWL-to-SO delay beyond the bypassed column | at most 100% | 86.7% | ss_cold, 0.855 V | extracted |
 
-The func figures need a note. In that CI run, and in one `signoff sim signoff/tusvel.toml func --corner C`
-run a corner before it, func gave 0 bit errors in 1024 bits, 0 order errors and 0 ns of wordline overlap
-at tt, ss_cold, ff_hot and sf_cold (schematic). At fs_hot the transient stopped with "timestep too
-small" at 822 ns of 1720, in the first low-energy writes, so func has no figure there, and its four rows
-stand in signoff/pending. doc/design_notes.rst records the failures met on the way: the read wordline
-falling before the output latch closed, the moved address passing the input latches at ss_cold, and the
-time step collapsing.
+signoff/rdcol.toml passed drc, lvs (138 devices, 39 ports), pex and its two planted faults, with
+sense_margin from 180.4 mV (ss_cold) to 374.7 mV (ff_hot). The sense margin of the 30-sample run keeps
+the plan's 60 mV target with 98 mV to spare. The technique rows compare one column with itself with VFT
+tied to VSS and the DA off, a wiring of the bench. Its saving at the seven crossing corners lies
+between 3.4% and 19.6% (doc/crossings.rst).
 
-func's run time at tt on one thread was 3,767 s (63 minutes) of wall time, with three to seven other simulations
-on the 8-core machine, against the plan's 20 minutes and the 60 allowed; alone, before the latch and
-shunt changes, it took 47 CPU minutes. func has a 90-minute limit in signoff/tusvel.toml. What was
-tried to shorten it, and what is left (a lighter write driver, and the two modes in two runs), is in
-doc/design_notes.rst.
+func runs its fast-mode and low-energy halves as two ngspice processes side by side. At tt alone
+they took 15.7 minutes of wall time and 28.8 CPU minutes (`signoff sim signoff/tusvel.toml func
+--corner tt`), and in the CI run above all five corners finished within 28 minutes. Before the split the
+one run took 47 CPU minutes on the schematic. `make walk` gives 0 errors in 1024 bits at tt in both
+modes (doc/walk.log). The design notes record the time step that stopped func at fs_hot and walk at tt
+in the first low-energy writes, and what was run to find it again.
 
-The rows on the model, the controller's bench, reset test and flow are not built yet, and stand with the
-drawn column and the planted logic and model faults in signoff/pending. The two stretch rows are printed
-and gate nothing.
+The rows on the model, the controller's bench, reset test and flow are not built yet, and stand with
+their two planted faults in signoff/pending. The two stretch rows are printed and gate nothing.
 
 ## Blocks
 
