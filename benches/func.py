@@ -20,15 +20,16 @@ FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s
 FAILURE = re.compile(r"(?i)(^\s*error\b|\berror:|timestep too small|doanalyses|failed|aborted)")
 
 
-def deck(bench, mode, header, netlist):
-    """The committed deck with the configured header and netlist in place of its own includes."""
+def deck(bench, mode, header, netlist, flat):
+    """The committed deck with the configured header and netlist in place of its own includes.
+
+    flat says that the netlist holds the extracted column, whose cells' nodes are named xcell3_q.
+    """
     text = (ROOT / "benches" / f"{bench}_{mode}.sp").read_text()
     title, body = text.split("\n", 1)
     body = "\n".join(line for line in body.split("\n") if not line.startswith(".include ../cells/"))
     body = body.replace("$ROOT", str(ROOT))
-
-    # The extracted column is flat, so its cells' nodes become xcell3_q.
-    if re.search(r"(?m)^\S+\s.*\bxcell0_q\b", netlist.read_text()):
+    if flat:
         body = re.sub(r"\b(xcol\d+\w*)\.(xcell\d+)\.(qb?)\b", r"\1.\2_\3", body)
     return "\n".join([title, f".include {header}", f".include {netlist}", body])
 
@@ -54,8 +55,9 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     folder.mkdir(parents=True, exist_ok=True)
+    flat = re.search(r"(?m)^\S+\s.*\bxcell0_q\b", netlist.read_text()) is not None
     for mode in MODES:
-        (folder / f"{args.bench}_{mode}.sp").write_text(deck(args.bench, mode, header, netlist))
+        (folder / f"{args.bench}_{mode}.sp").write_text(deck(args.bench, mode, header, netlist, flat))
     if args.decks:
         return 0
 

@@ -10,12 +10,12 @@ from pathlib import Path
 
 import gen_tusvel
 
-BITS = 16
-WORDS = 16
+BITS = gen_tusvel.BITS
+WORDS = gen_tusvel.WORDS
 EDGE = 50e-12
 CHECKERBOARD = 0x5555
-MACRO_SUPPLIES = ("vdd_array", "vdd_row", "vdd_write", "vdd_out", "vdd_line")
-CONTROL = ("rwle", "rwlh", "wwle", "pche", "dae", "qle", "wde")
+MACRO_SUPPLIES = tuple(pin for pin in gen_tusvel.SUPPLIES if pin != "vss")
+CONTROL = gen_tusvel.CONTROL
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -252,13 +252,13 @@ def func(pattern=pattern, title="Checkerboard and inverse through the whole macr
             for word in reversed(range(WORDS)):
                 s.read(word, pattern(word, inverse), setup_fast)
 
-    # MODE AND SUPPLY CHANGE
     if "low" in modes:
+        # MODE AND SUPPLY CHANGE
         s.idle(2, setup_fast)
         s.waves["mode"].set(s.time - period / 2 + 1e-9, s.level)
         s.change_supply("{vdd_le}", 3, setup_fast)
 
-    # LOW-ENERGY MODE
+        # LOW-ENERGY MODE
         for inverse in (False, True):
             for word in range(WORDS):
                 s.write(word, pattern(word, inverse), setup_low)
