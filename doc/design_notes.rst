@@ -64,6 +64,16 @@ Read path
   the bypassed column against 73% with it, and gating it by SO instead of the early detector gave 79%.
   Most of the gain came from the lighter RBL and the limiter's width. The DA stays, because its share
   grows at the faster corners where the clamp is lower.
+- **Detector strip against the RBL via.** When the NMOS row of rdpath is the longer one, layout/rdcol.py
+  placed the early detector right after the accelerator, and the detector's output strip touched the
+  RBL Via1 pad on the accelerator's drain, so LVS saw RBL and det shorted. It showed only with the
+  tenfold limiter of the planted circuit fault. The detector is now pushed right until its strip keeps
+  Metal1 spacing from that pad. The clean column's GDS came out identical to the one before.
+- **technique simulated the schematic.** The technique bench placed bitcells and rdpath instead of the
+  column, so the layout key of rdcol did not reach it. It now places rdcol twice and ties VFT of the
+  bypassed copy to VSS by its net name, and prints the charge through that tie to show that the tie
+  holds. On the extracted column the saving at tt fell from 14.1% to 12.6% and the delay overhead at
+  ss_cold rose from 73.3% to 86.7%, both still within their targets.
 - **Estimated wire loads kept after drawing.** The read column had kit wire loads on RBL, VFT, WBL and
   WBLB until it was drawn. They were removed from cells/rdcol.sp when the column got its layout, and
   the extraction gives RBL 11.1 fF and VFT 9.8 fF of wiring and junctions (signoff/rdcol.toml, pex).
