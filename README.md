@@ -45,7 +45,8 @@ schematics. Each figure below says which it comes from.
 The figures below were printed by `signoff run` in a run of .ci/run on a clean clone of commit 743e40c
 with an empty HOME, which took 29.5 minutes on the 8-core machine and ended SIGNOFF PASS for
 signoff/rdcol.toml and SIGNOFF OPEN for signoff/tusvel.toml, with only the rows of signoff/pending open.
-The later commits change documents and a bench generator whose benches come out unchanged. Corners are
+The later commits change documents, the bench generators and benches/func.py, whose benches and
+decks come out byte-identical; pytest was run on them, CI was not run again. Corners are
 tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold and fs_hot, with the
 low-energy supply at 0.9, 0.855 and 0.945 V. "Extracted" means the drawn column in all 16 places with
 the other blocks from their schematics; "schematic" means a block bench on schematics only.
