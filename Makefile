@@ -5,7 +5,7 @@ CONTROLLER := build/rtl/tusvel_ctrl.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup build func test walk generate plots clean rules layout layout-png crossings
+.PHONY: setup build func ctrl test walk generate plots clean rules layout layout-png crossings
 
 # SET-UP
 $(VENV)/ready: requirements.txt
@@ -48,6 +48,11 @@ func: build layout
 
 walk: build layout
 	signoff sim signoff/tusvel.toml walk --corner tt | tee doc/walk.log
+
+# CONTROLLER
+ctrl: setup
+	signoff sim signoff/tusvel.toml ctrl_bench --corner tt
+	signoff sim signoff/tusvel.toml ctrl_reset --corner tt
 
 # TESTS
 test: build layout
