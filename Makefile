@@ -5,7 +5,7 @@ CONTROLLER := build/rtl/tusvel_ctrl.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup build func ctrl test walk generate plots clean rules layout layout-png crossings flow
+.PHONY: setup build func ctrl model test walk generate plots clean rules layout layout-png crossings flow
 
 # SET-UP
 $(VENV)/ready: requirements.txt
@@ -79,6 +79,15 @@ plots: build layout
 	signoff sim signoff/tusvel.toml swing --corner tt --samples 0 --at vdd=0.9
 	signoff sim signoff/tusvel.toml energy --corner tt
 	$(PYTHON) scripts/plot.py
+
+# READ COLUMN MODEL
+# The model against the extracted column, then its failure curves at slow-cold and typical from one mismatch
+# sample each, plotted into doc/failure.png.
+model: build layout
+	signoff sim signoff/tusvel.toml model --corner ss_cold --at vdd=0.855
+	signoff sim signoff/tusvel.toml model_fail --corner ss_cold --samples 1 --out build/model/ss_cold
+	signoff sim signoff/tusvel.toml model_fail --corner tt --samples 1 --out build/model/tt
+	$(PYTHON) scripts/plot.py failure
 
 # CROSSINGS
 # Each block's shortest bench at the corners that cross the locked ones, outside CI. sense and technique

@@ -1,7 +1,9 @@
 #!/usr/bin/env python3
-"""Draws doc/read0_le.png and doc/energy.png from the runs of `make plots`."""
+"""Draws doc/read0_le.png and doc/energy.png from the runs of `make plots`, and doc/failure.png from those of
+`make model` (with the argument failure)."""
 
 import re
+import sys
 from pathlib import Path
 
 import matplotlib
@@ -60,6 +62,35 @@ def energy_breakdown(log, output):
     figure.savefig(output)
 
 
+def failure_curves(runs, output):
+    """Column failure probability against the RWL pulse width, one panel a mode, one curve a corner."""
+    figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.2), dpi=100, sharey=True)
+    for axis, (mode, title, pulses) in zip(axes, (("fast", "Fast mode, vdd", (5, 100)),
+                                                 ("le", "Low-energy mode, vdd_le", (15, 300)))):
+        for corner, style in (("ss_cold", "-"), ("tt", "--")):
+            found = sorted((runs / corner).glob(f"spec/model_fail/{corner}*/failure_{mode}.csv"))
+            if not found:
+                raise FileNotFoundError(f"no failure_{mode}.csv under {runs / corner}")
+            data = np.genfromtxt(found[0], delimiter=",", names=True)
+            total = np.clip(data["read0"] + data["read1"], 1e-30, 1)
+            axis.loglog(data["pulse_s"] * 1e9, total, style, label=corner)
+        for pulse in pulses:
+            axis.axvline(pulse, color="grey", lw=0.8, ls=":")
+        axis.axhline(1e-9, color="red", lw=0.8)
+        axis.set_title(title, fontsize=9)
+        axis.set_xlabel("RWL pulse width (ns)")
+        axis.grid(alpha=0.3, which="both")
+        axis.set_ylim(1e-30, 2)
+    axes[0].set_ylabel("failure probability, one column")
+    axes[0].legend(fontsize=8)
+    figure.suptitle("Read column model, read-0 and read-1 together, one mismatch sample", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 if __name__ == "__main__":
+    if sys.argv[1:] == ["failure"]:
+        failure_curves(ROOT / "build" / "model", ROOT / "doc" / "failure.png")
+        sys.exit(0)
     read_waveforms(RUNS / "tusvel.sim.swing" / "spec" / "swing" / "tt_vdd_0.9" / "read0.raw", ROOT / "doc" / "read0_le.png")
     energy_breakdown(RUNS / "tusvel.sim.energy" / "spec" / "energy" / "tt_vdd_0.9" / "run.log", ROOT / "doc" / "energy.png")

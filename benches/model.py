@@ -1,0 +1,442 @@
+#!/usr/bin/env python3
+"""The read column's model against the transistors, as two signoff command benches.
+
+    model.py delay   block tables and capacitances at nominal devices, the model's read delay and energy, and
+                     the extracted column's own delay; prints delay_error_pct
+    model.py fail    block tables of many copies under the run's mismatch draw, fitted spreads, and the
+                     model's failure probability against the read wordline pulse width in each mode
+
+Both simulate through $SIGNOFF_HEADER and $SIGNOFF_NETLIST in $SIGNOFF_DIR, and exit non-zero when a run fails.
+"""
+
+import argparse
+import math
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+import numpy as np
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import column as model  # noqa: E402
+
+FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
+FAILURE = re.compile(r"(?i)(^\s*error\b|\berror:|timestep too small|doanalyses|failed|aborted|not found)")
+RBL_STEPS = 90
+OUT_STEPS = 36
+ACCEL_LEVELS = 10
+ACCEL_COPIES = 4             # the accelerator's mismatch is not part of the failure model
+COPIES = 48                  # read ports, limiters and sense stages in one mismatch run
+PERIOD_FAST = 10e-9          # 100 MHz: the shortest pulses
+PERIOD_SLOW = 200e-9         # 5 MHz: the longest pulses
+PULSES = np.geomspace(1e-9, 1e-6, 61)
+
+
+# DECKS
+
+def sweep(source, vdd, steps):
+    step = vdd / steps
+    return f"{source} 0 {vdd + step / 10:.6g} {step:.6g}"
+
+
+def tables_deck(header, netlist, vdd, copies, part):
+    """Every copy is one bitcell and one read path, joined at RBL, VFT, SO and the detector output to forced
+    nodes through 0 V sources that measure each copy's currents. The stored value is forced too. The part
+    "accel" sweeps the accelerator alone, "tables" everything else.
+    """
+    lines = [
+        "Read port, limiter, accelerator, keeper and sense stage of the read column",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* SUPPLIES AND FORCED NODES",
+        f"vsup vdd 0 {vdd}",
+        f"vrbl rbl 0 {vdd}",
+        "vvft vft 0 0",
+        f"vso so 0 {vdd}",
+        "vdet det 0 0",
+        "vdal dal 0 0",
+        f"vrwl rwl 0 {vdd}",
+        "",
+        "* COPIES",
+    ]
+    for k in range(copies):
+        lines += [
+            f"xcell{k} vdd vdd cell{k} 0 rwl vft vdd 0 bitcell",
+            f"vq{k} xcell{k}.q 0 0",
+            f"vqb{k} xcell{k}.qb 0 {vdd}",
+            f"vport{k} rbl cell{k} 0",
+            f"xread{k} path{k} limit{k} vdd dal so{k} vdd 0 rdpath",
+            f"vpath{k} rbl path{k} 0",
+            f"vlimit{k} vft limit{k} 0",
+            f"vsense{k} so so{k} 0",
+            f"vdetect{k} det xread{k}.det 0",
+        ]
+    vectors = lambda name: " ".join(f"i(v{name}{k})" for k in range(copies))
+    lines += ["", ".control"]
+    if part == "accel":
+        lines += ["* accelerator at each VFT level, detector forced: keeper off", f"alter vdal dc={vdd}"]
+        for level, volts in enumerate(vft_levels(vdd)):
+            lines += [
+                f"alter vvft dc={volts:.6g}",
+                f"dc {sweep('vrbl', vdd, RBL_STEPS)} {sweep('vdet', vdd, OUT_STEPS)}",
+                f"wrdata accel{level}.txt {vectors('path')}",
+            ]
+    else:
+        lines += [
+            "* read port and limiter: accelerator off, keeper off",
+            f"dc {sweep('vrbl', vdd, RBL_STEPS)} {sweep('vvft', vdd, OUT_STEPS)}",
+            f"wrdata port.txt {vectors('port')}",
+            f"wrdata limit.txt {vectors('limit')}",
+            "* sense stage and keeper: VFT low",
+            "alter vvft dc=0",
+            f"dc {sweep('vrbl', vdd, RBL_STEPS)} {sweep('vso', vdd, OUT_STEPS)}",
+            f"wrdata sense.txt {vectors('sense')}",
+            f"wrdata keep.txt {vectors('path')}",
+            "* detector: keeper off",
+            f"alter vso dc={vdd}",
+            f"dc {sweep('vrbl', vdd, RBL_STEPS)} {sweep('vdet', vdd, OUT_STEPS)}",
+            f"wrdata detect.txt {vectors('detect')}",
+            "* row off, SO low: an unselected cell holding the discharging value",
+            "alter vso dc=0",
+            "alter vrwl dc=0",
+            f"dc {sweep('vrbl', vdd, RBL_STEPS)}",
+            f"wrdata leak.txt {vectors('port')}",
+        ]
+    lines += [f"echo {part} = 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def column_ports(rwl, pg, dal, so):
+    rows = ["0"] * 16
+    rows[3] = rwl
+    return f"vdd vdd {' '.join(['0'] * 16)}\n+ {' '.join(rows)}\n+ {pg} {dal} {so} col 0 rdcol"
+
+
+def stored(flat, vdd):
+    """Cell 3 holds 0 and the others 1. flat names the extracted column's nets (xcell3_q)."""
+    join = "_" if flat else "."
+    values = []
+    for k in range(16):
+        q = 0.0 if k == 3 else vdd
+        values.append(f"v(xcol.xcell{k}{join}q)={q} v(xcol.xcell{k}{join}qb)={vdd - q}")
+    return "\n".join(f".ic {' '.join(values[k:k + 4])}" for k in range(0, 16, 4))
+
+
+def capacitance_deck(header, netlist, vdd, trip, flat):
+    """RBL, VFT, SO and the detector output of the column, each ramped twice by a source while the others are
+    held. The ramp over 2 ns draws the same DC current for twice as long as the ramp over 1 ns, so twice the
+    first charge less the second is the capacitance's alone. RBL is held low while VFT moves, so the limiter
+    is off.
+    """
+    det = "xcol.xread_det" if flat else "xcol.xread.det"
+    latch = vdd / 2
+    tail = vdd / 3
+
+    def ramps(start, end, at):
+        return (f"{at}n {start} {at + 1}n {end} {at + 2}n {end} {at + 3}n {start} "
+                f"{at + 4}n {start} {at + 6}n {end} {at + 7}n {end} {at + 8}n {start}")
+
+    lines = [
+        "Capacitance of RBL, VFT, SO and the detector output of the read column",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        f"vcol col 0 {vdd}",
+        f"vdrv vdd 0 {vdd}",
+        f"vrbl xcol.rbl 0 pwl(0 {vdd} {ramps(vdd, trip, 1)} 10n {vdd} 10.5n 0 20n 0 20.5n {vdd})",
+        f"vvft xcol.vft 0 pwl(0 0 {ramps(0, tail, 11)})",
+        f"vso so 0 pwl(0 0 {ramps(0, latch, 21)})",
+        f"vdet {det} 0 pwl(0 0 {ramps(0, latch, 31)})",
+        f"xcol {column_ports('0', 'vdd', '0', 'so')}",
+        "xlatch qb so vdd 0 sg13g2_inv_1",
+        stored(flat, vdd),
+        "",
+        ".control",
+        "save i(vrbl) i(vvft) i(vso) i(vdet)",
+        "tran 5p 40n",
+    ]
+    for name, source, at in (("rbl", "vrbl", 1), ("vft", "vvft", 11), ("so", "vso", 21), ("det", "vdet", 31)):
+        lines += [
+            f"meas tran {name}_one integ i({source}) from={at}n to={at + 1}n",
+            f"meas tran {name}_two integ i({source}) from={at + 4}n to={at + 6}n",
+        ]
+    lines += [
+        f"let c_rbl = (2*rbl_one - rbl_two)/{vdd - trip:.6g}",
+        f"let c_vft = -(2*vft_one - vft_two)/{tail:.6g}",
+        f"let c_so = -(2*so_one - so_two)/{latch:.6g}",
+        f"let c_det = -(2*det_one - det_two)/{latch:.6g}",
+        "print c_rbl c_vft c_so c_det",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def column_deck(header, netlist, vdd, trip, flat):
+    """The column's own low-energy read-0 of cell 3, driven as in the technique bench."""
+    half = vdd / 2
+    lines = [
+        "Read-0 of the read column, RWL to SO",
+        f".include {header}",
+        f".include {netlist}",
+        ".param t0=2n tr=50p tev=15n",
+        "",
+        f"vdrv vdd 0 {vdd}",
+        f"vcol col 0 {vdd}",
+        f"vpg pg_in 0 pwl(0 0 {{t0}} 0 {{t0+tr}} {vdd} {{t0+tev+0.6n}} {vdd} {{t0+tev+0.6n+tr}} 0)",
+        f"vdal dal_in 0 pwl(0 0 {{t0+0.3n}} 0 {{t0+0.3n+tr}} {vdd} {{t0+tev+0.1n}} {vdd} {{t0+tev+0.1n+tr}} 0)",
+        f"vrwl rwl_in 0 pwl(0 0 {{t0+0.4n}} 0 {{t0+0.4n+tr}} {vdd} {{t0+tev+0.3n}} {vdd} {{t0+tev+0.3n+tr}} 0)",
+        "xbpg pg pg_in vdd 0 sg13g2_buf_1",
+        "xbdal dal dal_in vdd 0 sg13g2_buf_1",
+        "xbrwl rwl rwl_in vdd 0 sg13g2_buf_4",
+        f"xcol {column_ports('rwl', 'pg', 'dal', 'so')}",
+        "xlatch qb so vdd 0 sg13g2_inv_1",
+        stored(flat, vdd),
+        "",
+        ".control",
+        "save v(rwl) v(so) v(xcol.rbl) i(vcol)",
+        "tran 5p 20n",
+        f"meas tran delay trig v(rwl) val={half:.6g} rise=1 targ v(so) val={half:.6g} rise=1",
+        f"meas tran rbl_delay trig v(rwl) val={half:.6g} rise=1 targ v(xcol.rbl) val={trip:.6g} fall=1",
+        "meas tran charge integ i(vcol) from=2n to=20n",
+        "meas tran rbl_end find v(xcol.rbl) at=17.4n",
+        f"let energy = -charge*{vdd}",
+        "print delay rbl_delay energy rbl_end",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# RUNS
+
+def run(folder, name, text):
+    (folder / f"{name}.sp").write_text(text)
+    log = (folder / f"{name}.log").open("w")
+    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+
+
+WANTED = {"tables": ["tables"], "accel": ["accel"], "capacitance": ["c_rbl", "c_vft", "c_so", "c_det"],
+          "column": ["delay", "rbl_delay", "energy", "rbl_end"]}
+
+
+def collect(folder, runs):
+    """Waits for runs keyed by (label, deck) and returns each one's printed figures. Any failure raises with
+    the first lines that show it.
+    """
+    found, failed = {}, []
+    for (label, name), process in runs.items():
+        status = process.wait()
+        log = folder / label / f"{name}.log"
+        figures, failures = {}, []
+        for line in log.read_text(errors="replace").splitlines():
+            match = FIGURE.match(line.strip())
+            if match:
+                figures[match.group(1)] = float(match.group(2))
+            elif FAILURE.search(line):
+                failures.append(line.strip())
+        missing = [figure for figure in WANTED[name] if figure not in figures]
+        if status or failures or missing:
+            failed.append(f"{label}/{name}: exit {status}, missing {' '.join(missing) or 'nothing'}; "
+                          + " | ".join(failures[:4]))
+        found[label, name] = figures
+    if failed:
+        raise RuntimeError("; ".join(failed))
+    return found
+
+
+def read_columns(path, copies, points):
+    """Values of an ngspice wrdata file: each vector is printed with its sweep value before it."""
+    data = np.loadtxt(path, ndmin=2)
+    if data.shape != (points, 2 * copies):
+        raise ValueError(f"{path}: {data.shape} values, expected {points} points of {copies} vectors")
+    return data[:, 1::2]
+
+
+def vft_levels(vdd):
+    """VFT levels of the accelerator's table: every second level of the others' grid, up to half the supply."""
+    return np.arange(ACCEL_LEVELS) * 2 * vdd / OUT_STEPS
+
+
+def grids(vdd):
+    return np.arange(RBL_STEPS + 1) * vdd / RBL_STEPS, np.arange(OUT_STEPS + 1) * vdd / OUT_STEPS, vft_levels(vdd)
+
+
+def tables(folder, copies, accel_copies):
+    """Each copy's tables, with the currents' signs as the model's, and the accelerator's table averaged over
+    its own copies. A source from a forced node into a copy carries the copy's current out of that node.
+    """
+    rbl_points, out_points = RBL_STEPS + 1, OUT_STEPS + 1
+
+    def shaped(name, count=copies):
+        values = read_columns(folder / name, count, rbl_points * out_points)
+        return values.reshape(out_points, rbl_points, count).transpose(2, 1, 0)
+
+    port = shaped("port.txt")
+    limit = shaped("limit.txt")
+    sense = -shaped("sense.txt")
+    path = shaped("keep.txt")
+    keep = -(path - path[:, :, -1:])
+    detect = -shaped("detect.txt")
+    leak = read_columns(folder / "leak.txt", copies, rbl_points).T
+    accel = np.stack([shaped(f"accel{level}.txt", accel_copies) for level in range(ACCEL_LEVELS)], axis=-1)
+    own = [dict(port=port[k], limit=limit[k], keep=keep[k], sense=sense[k], detect=detect[k], leak=leak[k])
+           for k in range(copies)]
+    return own, accel.mean(axis=0)
+
+
+def environment():
+    header = Path(os.environ["SIGNOFF_HEADER"])
+    netlist = Path(os.environ["SIGNOFF_NETLIST"])
+    folder = Path(os.environ["SIGNOFF_DIR"])
+    folder.mkdir(parents=True, exist_ok=True)
+    flat = re.search(r"(?m)^\S+\s.*\bxcell0_q\b", netlist.read_text()) is not None
+    return header, netlist, folder, flat
+
+
+def characterise(folder, header, netlist, flat, supplies, copies):
+    """Tables of `copies` read paths and the column's capacitances at each supply, all runs of a phase side by
+    side. Returns, by label, the base Column (the copies' mean tables) and the copies' own tables, which take
+    the base's accelerator.
+    """
+    accel_copies = min(copies, ACCEL_COPIES)
+    runs, wanted = {}, {}
+    for label, vdd in supplies.items():
+        sub = folder / label
+        sub.mkdir(exist_ok=True)
+        runs[label, "tables"] = run(sub, "tables", tables_deck(header, netlist, vdd, copies, "tables"))
+        runs[label, "accel"] = run(sub, "accel", tables_deck(header, netlist, vdd, accel_copies, "accel"))
+    collect(folder, runs)
+
+    measured = {}
+    for label, vdd in supplies.items():
+        own, accel = tables(folder / label, copies, accel_copies)
+        mean = {name: np.mean([copy[name] for copy in own], axis=0) for name in own[0]}
+        v_rbl, v_out, _ = grids(vdd)
+        trip = model.trip_point(v_rbl, v_out, mean["sense"])
+        runs[label, "capacitance"] = run(folder / label, "capacitance",
+                                         capacitance_deck(header, netlist, vdd, trip, flat))
+        measured[label] = own, accel, mean
+    figures = collect(folder, {key: runs[key] for key in runs if key[1] == "capacitance"})
+
+    result = {}
+    for label, vdd in supplies.items():
+        own, accel, mean = measured[label]
+        v_rbl, v_out, v_accel = grids(vdd)
+        capacitance = figures[label, "capacitance"]
+        base = model.Column(vdd=vdd, v_rbl=v_rbl, v_out=v_out, v_accel=v_accel, accel=accel, **mean,
+                            **{name: capacitance[name] for name in ("c_rbl", "c_vft", "c_so", "c_det")})
+        model.save(base, folder / label / "column.json")
+        result[label] = base, [dict(copy, accel=accel) for copy in own]
+    return result
+
+
+# BENCHES
+
+def delay_bench():
+    header, netlist, folder, flat = environment()
+    vdd = float(os.environ["SIGNOFF_VDD"])
+    base, _ = characterise(folder, header, netlist, flat, {"nominal": vdd}, 1)["nominal"]
+    trip = model.sense_trip(base)
+    runs = {("nominal", "column"): run(folder / "nominal", "column", column_deck(header, netlist, vdd, trip, flat))}
+    measured = collect(folder, runs)["nominal", "column"]
+
+    predicted = model.read(base)
+    energy = model.read_energy(base, 15e-9)
+    error = 100 * abs(predicted.delay_s - measured["delay"]) / measured["delay"]
+    level = model.reference_level(base)
+    print(f"c_rbl_ff = {base.c_rbl * 1e15:.3f}")
+    print(f"c_vft_ff = {base.c_vft * 1e15:.3f}")
+    print(f"c_so_ff = {base.c_so * 1e15:.3f}")
+    print(f"c_det_ff = {base.c_det * 1e15:.3f}")
+    print(f"trip_mv = {trip * 1e3:.1f}")
+    print(f"early_mv = {model.early_trip(base) * 1e3:.1f}")
+    print(f"i_read_ua = {model.port_current(base, base.port, level) * 1e6:.3f}")
+    print(f"i_off_pa = {base.leak[-1] * 1e12:.3f}")
+    print(f"model_rbl_ns = {predicted.rbl_s * 1e9:.3f}")
+    print(f"model_so_ns = {predicted.so_s * 1e9:.3f}")
+    print(f"model_delay_ns = {predicted.delay_s * 1e9:.3f}")
+    print(f"column_rbl_ns = {measured['rbl_delay'] * 1e9:.3f}")
+    print(f"column_delay_ns = {measured['delay'] * 1e9:.3f}")
+    print(f"model_energy_fj = {energy * 1e15:.2f}")
+    print(f"column_energy_fj = {measured['energy'] * 1e15:.2f}")
+    print(f"delay_error_pct = {error:.2f}")
+    return 0
+
+
+def spread_of(base, own, pulse):
+    """Fits the copies' mismatch. Each copy's clamp is where its own read-0 leaves RBL at the end of `pulse`."""
+    level = model.reference_level(base)
+    strength, leakage, margin, upset = [], [], [], []
+    for tables in own:
+        copy = model.Column(**{name: getattr(base, name) for name in model.SCALARS + model.GRIDS}, **tables)
+        trip, early = model.sense_trip(copy), model.early_trip(copy)
+        clamp = model.levels(copy, pulse)[0]
+        strength.append(math.log(model.port_current(copy, copy.port, level)))
+        leakage.append(math.log(copy.leak[-1]))
+        margin.append(trip - clamp)
+        upset.append(model.upset_level(trip, early))
+    trip = model.sense_trip(base)
+    return model.Spread(strength=model.fit(strength, "read port strength"),
+                        leakage=model.fit(leakage, "cell leakage"),
+                        margin=model.fit(margin, "trip point less clamp"),
+                        upset=model.fit(upset, "upset level"),
+                        reference=math.log(model.port_current(base, base.port, level))), trip
+
+
+def fail_bench():
+    header, netlist, folder, flat = environment()
+    modes = {
+        "fast": (float(os.environ["SIGNOFF_VDD"]), PERIOD_FAST / 2, PERIOD_SLOW / 2),
+        "le": (float(os.environ["SIGNOFF_VDD_LE"]), 3 * PERIOD_FAST / 2, 3 * PERIOD_SLOW / 2),
+    }
+    characterised = characterise(folder, header, netlist, flat, {mode: modes[mode][0] for mode in modes}, COPIES)
+    worst = 0.0
+    for mode, (vdd, short, long) in modes.items():
+        base, own = characterised[mode]
+        spread, trip = spread_of(base, own, short)
+        delays = model.read0_delays(base, spread, PULSES[-1])
+        rows = ["pulse_s,read0,read1"]
+        for pulse in PULSES:
+            rows.append(f"{pulse:.6g},{model.read0_failure(delays, pulse):.6g},"
+                        f"{model.read1_failure(base, spread, pulse):.6g}")
+        (folder / f"failure_{mode}.csv").write_text("\n".join(rows) + "\n")
+
+        # the shortest pulse is the read-0's worst case and the longest the read-1's
+        at_short = model.read0_failure(delays, short) + model.read1_failure(base, spread, short)
+        at_long = model.read0_failure(delays, long) + model.read1_failure(base, spread, long)
+        failure = model.worst_failure(at_short, at_long)
+        worst = model.worst_failure(worst, failure)
+        print(f"{mode}_delay_ns = {model.read(base).delay_s * 1e9:.3f}")
+        print(f"{mode}_strength_sigma = {spread.strength[1]:.4f}")
+        print(f"{mode}_leakage_sigma = {spread.leakage[1]:.4f}")
+        print(f"{mode}_margin_mv = {spread.margin[0] * 1e3:.1f}")
+        print(f"{mode}_margin_sigma_mv = {spread.margin[1] * 1e3:.2f}")
+        print(f"{mode}_trip_mv = {trip * 1e3:.1f}")
+        print(f"{mode}_short_ns = {short * 1e9:g}")
+        print(f"{mode}_long_ns = {long * 1e9:g}")
+        print(f"{mode}_failure_short = {at_short:.3g}")
+        print(f"{mode}_failure_long = {at_long:.3g}")
+        print(f"{mode}_failure = {failure:.3g}")
+    print(f"failure = {worst:.3g}")
+    return 0
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("bench", choices=("delay", "fail"))
+    args = parser.parse_args()
+    try:
+        return delay_bench() if args.bench == "delay" else fail_bench()
+    except (RuntimeError, ValueError, OSError) as error:
+        print(f"model bench failed: {error}")
+        return 1
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,363 @@
+"""Read column of the Tusvel macro as its charge equations: read delay, read energy and failure probability.
+
+The column is four nodes, each a capacitance charged by currents from DC tables of the schematic blocks:
+
+    C_rbl dV_rbl/dt = -s I_port(V_rbl, V_vft) - I_da(V_rbl, V_det, V_vft) + I_keep(V_rbl, V_so)
+    C_vft dV_vft/dt =  s I_port(V_rbl, V_vft) + I_da(V_rbl, V_det, V_vft) - I_limit(V_rbl, V_vft)
+    C_so  dV_so/dt  =  I_sense(V_rbl - d, V_so)
+    C_det dV_det/dt =  I_detect(V_rbl, V_det)
+
+I_port is the selected cell's read port, which discharges RBL into VFT, and I_limit the limiter, which
+drains VFT and turns itself off as RBL falls. I_da is the accelerator, I_keep the keeper, I_sense and
+I_detect the sense stage and its early copy. s scales the read port (mismatch of one cell) and d moves the
+sense stage's trip point against the clamp (mismatch of one read path). A read starts at RWL's rise with RBL
+precharged and VFT, SO and the detector low.
+"""
+
+import json
+import math
+from dataclasses import dataclass
+from pathlib import Path
+
+import numpy as np
+from scipy.integrate import quad, solve_ivp
+from scipy.optimize import brentq
+from scipy.stats import norm
+
+SCALARS = ("vdd", "c_rbl", "c_vft", "c_so", "c_det")
+GRIDS = ("v_rbl", "v_out", "v_accel")
+TABLES = ("port", "limit", "keep", "sense", "detect", "accel", "leak")
+LEAKERS = 15                 # unselected cells of a column on a read-1
+CELLS = 16                   # cells that a read-0 may select
+SIGMAS = np.linspace(-7.0, 7.0, 29)
+
+
+class Table:
+    """Linear interpolation on a uniform grid of one to three axes. Beyond the grid the edge value holds."""
+
+    def __init__(self, values, *axes):
+        self.values = np.asarray(values, dtype=float)
+        self.start = [float(axis[0]) for axis in axes]
+        self.step = [float(axis[1] - axis[0]) for axis in axes]
+        self.last = [len(axis) - 1 for axis in axes]
+
+    def _place(self, axis, value):
+        position = min(max((value - self.start[axis]) / self.step[axis], 0.0), float(self.last[axis]))
+        index = min(int(position), self.last[axis] - 1)
+        return index, position - index
+
+    def __call__(self, *point):
+        places = [self._place(axis, value) for axis, value in enumerate(point)]
+        total = 0.0
+        for corner in range(1 << len(places)):
+            weight, index = 1.0, []
+            for axis, (base, fraction) in enumerate(places):
+                upper = corner >> axis & 1
+                weight *= fraction if upper else 1.0 - fraction
+                index.append(base + upper)
+            if weight:
+                total += weight * self.values[tuple(index)]
+        return total
+
+
+@dataclass
+class Column:
+    vdd: float               # supply (V)
+    c_rbl: float             # RBL from VDD to the trip point (F)
+    c_vft: float             # VFT with the cells' read buffer sources (F)
+    c_so: float              # SO with the latch input (F)
+    c_det: float             # detector output with the accelerator gate (F)
+    v_rbl: np.ndarray        # RBL levels of the tables (V)
+    v_out: np.ndarray        # VFT, SO and detector levels of the tables (V)
+    v_accel: np.ndarray      # VFT levels of the accelerator table (V)
+    port: np.ndarray         # read port, RBL into VFT, row on [v_rbl, v_vft] (A)
+    limit: np.ndarray        # limiter, VFT to VSS [v_rbl, v_vft] (A)
+    keep: np.ndarray         # keeper, VDD into RBL [v_rbl, v_so] (A)
+    sense: np.ndarray        # sense stage into SO [v_rbl, v_so] (A)
+    detect: np.ndarray       # detector into its output [v_rbl, v_det] (A)
+    accel: np.ndarray        # accelerator, RBL into VFT, enabled [v_rbl, v_det, v_accel] (A)
+    leak: np.ndarray         # one unselected cell holding the discharging value, out of RBL, VFT low [v_rbl] (A)
+
+    def __post_init__(self):
+        for name in SCALARS:
+            value = getattr(self, name)
+            if isinstance(value, bool) or not isinstance(value, (int, float)) or not math.isfinite(value) \
+                    or value <= 0:
+                raise ValueError(f"parameter {name} must be a positive number, not {value!r}")
+        for name in GRIDS:
+            grid = np.asarray(getattr(self, name), dtype=float)
+            if grid.ndim != 1 or grid.size < 4 or not np.all(np.isfinite(grid)) or np.any(np.diff(grid) <= 0):
+                raise ValueError(f"grid {name} must rise through at least 4 levels")
+            if not np.allclose(np.diff(grid), grid[1] - grid[0], rtol=1e-3):
+                raise ValueError(f"grid {name} must be evenly spaced")
+            setattr(self, name, grid)
+        if self.v_rbl[0] > 0 or self.v_rbl[-1] < 0.999 * self.vdd or self.v_out[-1] < 0.999 * self.vdd:
+            raise ValueError("grids v_rbl and v_out must span 0 to vdd")
+        shapes = dict(port=("v_rbl", "v_out"), limit=("v_rbl", "v_out"), keep=("v_rbl", "v_out"),
+                      sense=("v_rbl", "v_out"), detect=("v_rbl", "v_out"), accel=("v_rbl", "v_out", "v_accel"),
+                      leak=("v_rbl",))
+        self.tables = {}
+        for name, axes in shapes.items():
+            table = np.asarray(getattr(self, name), dtype=float)
+            shape = tuple(getattr(self, axis).size for axis in axes)
+            if table.shape != shape or not np.all(np.isfinite(table)):
+                raise ValueError(f"table {name} must hold {shape} finite currents, not {table.shape}")
+            setattr(self, name, table)
+            self.tables[name] = Table(table, *(getattr(self, axis) for axis in axes))
+
+    @property
+    def v_latch(self):
+        """Latch threshold: half the supply, where the output latch and the delay measure switch."""
+        return self.vdd / 2
+
+
+def load(path):
+    """A Column from the parameter file that the model bench writes. A missing or garbled entry fails."""
+    data = json.loads(Path(path).read_text())
+    names = SCALARS + GRIDS + TABLES
+    missing = [name for name in names if name not in data]
+    if missing:
+        raise ValueError(f"{path}: missing parameters {' '.join(missing)}")
+    return Column(**{name: data[name] for name in names})
+
+
+def save(column, path):
+    data = {name: getattr(column, name) for name in SCALARS}
+    for name in GRIDS + TABLES:
+        data[name] = np.asarray(getattr(column, name)).tolist()
+    Path(path).write_text(json.dumps(data))
+
+
+# TRIP POINTS
+
+def trip_point(v_in, v_out, current):
+    """The input level at which an inverter's output equals its input, from its output current [input, output].
+
+    The current into the output falls through zero as the input rises along the diagonal.
+    """
+    table = Table(current, v_in, v_out)
+    top = min(v_in[-1], v_out[-1])
+    diagonal = lambda v: table(v, v)
+    if not diagonal(0.0) > 0 > diagonal(top):
+        raise ValueError("the inverter's output current does not change sign along its diagonal")
+    return brentq(diagonal, 0.0, top, xtol=1e-6)
+
+
+def upset_level(trip, early):
+    """RBL level below which a read-1 is lost: the higher trip point, since the early detector alone turns the
+    accelerator on.
+    """
+    return max(trip, early)
+
+
+def sense_trip(column):
+    return trip_point(column.v_rbl, column.v_out, column.sense)
+
+
+def early_trip(column):
+    return trip_point(column.v_rbl, column.v_out, column.detect)
+
+
+# READ-0
+
+@dataclass
+class Read:
+    rbl_s: float             # RWL to RBL at the trip point: stage 1
+    so_s: float              # trip point to SO at the latch threshold: stage 2
+    end: tuple               # RBL, VFT, SO and detector levels where the run stopped (V)
+
+    @property
+    def delay_s(self):
+        return self.rbl_s + self.so_s
+
+
+def _slope(column, strength, shift):
+    port, limit, accel = column.tables["port"], column.tables["limit"], column.tables["accel"]
+    keep, sense, detect = column.tables["keep"], column.tables["sense"], column.tables["detect"]
+
+    def slope(_, state):
+        rbl, vft, so, det = state
+        into_vft = strength * port(rbl, vft) + accel(rbl, det, vft)
+        return [(keep(rbl, so) - into_vft) / column.c_rbl,
+                (into_vft - limit(rbl, vft)) / column.c_vft,
+                sense(rbl - shift, so) / column.c_so,
+                detect(rbl, det) / column.c_det]
+
+    return slope
+
+
+def read(column, strength=1.0, shift=0.0, until=200e-9):
+    """Integrates a read-0 from RWL's rise until SO reaches the latch threshold, or until `until`.
+
+    A stage that is not reached within `until` is infinite.
+    """
+    trip = sense_trip(column) + shift
+
+    def at_trip(_, state):
+        return state[0] - trip
+
+    def at_latch(_, state):
+        return state[2] - column.v_latch
+
+    at_latch.terminal = True
+    at_trip.direction = -1
+    at_latch.direction = 1
+    solution = solve_ivp(_slope(column, strength, shift), (0.0, until), [column.vdd, 0.0, 0.0, 0.0],
+                         method="LSODA", events=(at_trip, at_latch), rtol=1e-5, atol=1e-6)
+    if solution.status < 0:
+        raise RuntimeError(f"integration failed: {solution.message}")
+    crossed, latched = solution.t_events
+    rbl_s = float(crossed[0]) if crossed.size else math.inf
+    so_s = float(latched[0]) - rbl_s if latched.size and crossed.size else math.inf
+    return Read(rbl_s, so_s, tuple(float(v) for v in solution.y[:, -1]))
+
+
+def levels(column, pulse, strength=1.0, shift=0.0):
+    """RBL, VFT, SO and detector levels at the end of a read-0 pulse."""
+    solution = solve_ivp(_slope(column, strength, shift), (0.0, pulse), [column.vdd, 0.0, 0.0, 0.0],
+                         method="LSODA", rtol=1e-5, atol=1e-6)
+    if solution.status < 0:
+        raise RuntimeError(f"integration failed: {solution.message}")
+    return tuple(float(v) for v in solution.y[:, -1])
+
+
+def read_energy(column, pulse):
+    """Energy drawn from VDD by one column's read-0 of length `pulse`: RBL recharged from where the pulse left
+    it, and SO and the detector charged. VFT is charged from RBL, and the sense stage's crowbar current is not
+    counted.
+    """
+    rbl, _, so, det = levels(column, pulse)
+    return column.vdd * (column.c_rbl * (column.vdd - rbl) + column.c_so * so + column.c_det * det)
+
+
+# READ-1
+
+def droop_time(column, leakage, threshold):
+    """Time for `leakage` (A at VDD, following one cell's leak curve) less the keeper to take RBL from VDD down
+    to `threshold`: C_rbl times the integral of dV over the net current. Infinite where the keeper holds.
+    """
+    if threshold >= column.vdd:
+        return 0.0
+    keep, leak = column.tables["keep"], column.tables["leak"]
+    scale = leakage / column.leak[-1]
+
+    def net(v):
+        return scale * leak(v) - keep(v, 0.0)
+
+    if min(net(v) for v in np.linspace(threshold, column.vdd, 200)) <= 0:
+        return math.inf
+    seconds, _ = quad(lambda v: column.c_rbl / net(v), threshold, column.vdd, limit=200)
+    return seconds
+
+
+def sum_lognormal(count, mu, sigma):
+    """Fenton-Wilkinson: the lognormal with the mean and variance of a sum of `count` independent lognormals."""
+    mean = count * math.exp(mu + sigma**2 / 2)
+    variance = count * math.expm1(sigma**2) * math.exp(2 * mu + sigma**2)
+    spread = math.log1p(variance / mean**2)
+    return math.log(mean) - spread / 2, math.sqrt(spread)
+
+
+# FITS
+
+@dataclass
+class Spread:
+    """Mismatch of one column's parts, each fitted as a normal distribution (mean, sigma)."""
+    strength: tuple          # ln of a cell's read port current at the reference level
+    leakage: tuple           # ln of an unselected cell's current at VDD
+    margin: tuple            # a read path's trip point less its clamp (V)
+    upset: tuple             # a read path's higher trip point, sense stage or early detector (V)
+    reference: float         # ln of the base column's read port current at the reference level
+
+
+def fit(values, name):
+    values = np.asarray(values, dtype=float)
+    if values.size < 8 or not np.all(np.isfinite(values)):
+        raise ValueError(f"{name}: need at least 8 finite values to fit, got {values.size}")
+    return float(np.mean(values)), float(np.std(values, ddof=1))
+
+
+def reference_level(column):
+    """RBL level at which the read port is compared: halfway between VDD and the trip point, VFT low."""
+    return (column.vdd + sense_trip(column)) / 2
+
+
+def port_current(column, port, level):
+    return Table(port, column.v_rbl, column.v_out)(level, 0.0)
+
+
+# FAILURE PROBABILITY
+
+def _weights():
+    weights = norm.pdf(SIGMAS)
+    return weights / weights.sum()
+
+
+def read0_delays(column, spread, until):
+    """Read-0 delay over a grid of the margin (rows) and the cell's strength (columns), in sigmas of their fits."""
+    mu_s, sigma_s = spread.strength
+    mu_m, sigma_m = spread.margin
+    delays = np.empty((SIGMAS.size, SIGMAS.size))
+    for i, z_m in enumerate(SIGMAS):
+        for j, z_s in enumerate(SIGMAS):
+            strength = math.exp(mu_s + z_s * sigma_s - spread.reference)
+            delays[i, j] = read(column, strength, z_m * sigma_m, until).delay_s
+    return delays
+
+
+def slow_cells(delays, pulse):
+    """Share of cells too slow for `pulse` along one row of read0_delays: the normal tail below the strength
+    at which the delay crosses the pulse. The delay falls as the strength rises.
+    """
+    slow = delays > pulse
+    if not slow.any():
+        return norm.cdf(SIGMAS[0])
+    if slow.all():
+        return 1.0
+    last = int(np.nonzero(slow)[0].max())
+    if last + 1 == SIGMAS.size:
+        return 1.0
+    below, above = delays[last], delays[last + 1]
+    if math.isinf(below):
+        z = SIGMAS[last]
+    else:
+        z = SIGMAS[last] + (SIGMAS[last + 1] - SIGMAS[last]) * (below - pulse) / (below - above)
+    return float(norm.cdf(z))
+
+
+def read0_failure(delays, pulse):
+    """Probability that a column's read-0 has not latched by the end of `pulse`: over the read path's margin,
+    the chance that at least one of 16 cells is too slow.
+    """
+    total = 0.0
+    for weight, row in zip(_weights(), delays):
+        cell = slow_cells(row, pulse)
+        total += weight * (1.0 if cell >= 1 else -math.expm1(CELLS * math.log1p(-cell)))
+    return total
+
+
+def worst_failure(*failures):
+    """A mode's failure probability: the worse of its pulse widths."""
+    return max(failures)
+
+
+def read1_failure(column, spread, pulse):
+    """Probability that 15 unselected cells' leakage takes RBL through the upset level within `pulse`."""
+    mu_sum, sigma_sum = sum_lognormal(LEAKERS, *spread.leakage)
+    mu_u, sigma_u = spread.upset
+    total = 0.0
+    for weight, z in zip(_weights(), SIGMAS):
+        threshold = mu_u + z * sigma_u
+
+        def excess(log_leakage):
+            return pulse - droop_time(column, math.exp(log_leakage), threshold)
+
+        low, high = mu_sum - 40 * sigma_sum, mu_sum + 40 * sigma_sum
+        if excess(high) < 0:
+            critical = high
+        elif excess(low) >= 0:
+            critical = low
+        else:
+            critical = brentq(excess, low, high, xtol=1e-4)
+        total += weight * norm.sf((critical - mu_sum) / sigma_sum)
+    return total

@@ -1,0 +1,201 @@
+import importlib.util
+import json
+import math
+import sys
+from pathlib import Path
+
+import numpy as np
+import pytest
+from scipy.stats import norm
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import column as model  # noqa: E402
+
+spec = importlib.util.spec_from_file_location("model_bench", ROOT / "benches" / "model.py")
+bench = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(bench)
+
+VDD = 0.9
+C_RBL = 20e-15
+CURRENT = 10e-6              # constant read port current
+TRIP = 0.45
+GAIN = 40e-6                 # sense stage, A per volt below its trip point
+C_SO = 5e-15
+
+
+def synthetic(**changes):
+    """A column whose read port is a constant current, whose limiter pins VFT near ground, and whose sense
+    stage a transconductor of GAIN below TRIP that holds its output low above it, so its read has a closed
+    form.
+    """
+    v_rbl = np.linspace(0, VDD, 91)
+    v_out = np.linspace(0, VDD, 37)
+    v_accel = np.linspace(0, VDD / 2, 10)
+    rbl, out = np.meshgrid(v_rbl, v_out, indexing="ij")
+    parameters = dict(
+        vdd=VDD, c_rbl=C_RBL, c_vft=10e-15, c_so=C_SO, c_det=1e-15,
+        v_rbl=v_rbl, v_out=v_out, v_accel=v_accel,
+        port=np.full(rbl.shape, CURRENT),
+        limit=1e-2 * out,
+        keep=np.zeros(rbl.shape),
+        sense=GAIN * (np.maximum(TRIP - rbl, 0) - np.maximum(rbl - TRIP, 0) * out / VDD),
+        detect=GAIN * (np.maximum(TRIP - rbl, 0) - np.maximum(rbl - TRIP, 0) * out / VDD),
+        accel=np.zeros(rbl.shape + (10,)),
+        leak=np.full(v_rbl.shape, 1e-12),
+    )
+    parameters.update(changes)
+    return model.Column(**parameters)
+
+
+# KNOWN ANSWERS
+
+def test_first_stage_is_charge_over_current():
+    read = model.read(synthetic())
+    assert read.rbl_s == pytest.approx(C_RBL * (VDD - TRIP) / CURRENT, rel=0.01)
+
+
+def test_second_stage_is_a_ramp_into_a_transconductor():
+    # RBL falls on at CURRENT/C_RBL past the trip, so SO rises as a parabola to the latch threshold
+    slope = CURRENT / C_RBL
+    expected = math.sqrt(2 * (VDD / 2) * C_SO / (GAIN * slope))
+    assert model.read(synthetic()).so_s == pytest.approx(expected, rel=0.01)
+
+
+def test_stronger_port_reads_faster_and_higher_trip_earlier():
+    column = synthetic()
+    base = model.read(column)
+    assert model.read(column, strength=2.0).rbl_s == pytest.approx(base.rbl_s / 2, rel=0.01)
+    assert model.read(column, shift=0.1).rbl_s < base.rbl_s
+
+
+def test_trip_point_of_a_linear_inverter():
+    column = synthetic()
+    assert model.sense_trip(column) == pytest.approx(TRIP, abs=1e-4)
+
+
+def test_energy_is_the_charge_restored():
+    column = synthetic()
+    rbl, _, so, det = model.levels(column, 0.5e-9)
+    assert rbl == pytest.approx(VDD - CURRENT * 0.5e-9 / C_RBL, abs=1e-3)
+    expected = VDD * (C_RBL * (VDD - rbl) + C_SO * so + 1e-15 * det)
+    assert model.read_energy(column, 0.5e-9) == pytest.approx(expected, rel=1e-3)
+
+
+def test_droop_is_charge_over_leakage():
+    column = synthetic()
+    leakage = 1e-9
+    assert model.droop_time(column, leakage, 0.5) == pytest.approx(C_RBL * (VDD - 0.5) / leakage, rel=0.01)
+
+
+def test_keeper_that_outruns_the_leakage_holds_rbl():
+    column = synthetic(keep=np.full((91, 37), 2e-9))
+    assert math.isinf(model.droop_time(column, 1e-9, 0.5))
+
+
+def test_gaussian_tail_at_three_sigma():
+    # the delay crosses the pulse exactly three sigmas below the mean strength, at every margin
+    delays = np.tile(10e-9 - model.SIGMAS * 1e-9, (model.SIGMAS.size, 1))
+    cell = norm.cdf(-3.0)
+    expected = 1 - (1 - cell) ** 16
+    assert model.read0_failure(delays, 13e-9) == pytest.approx(expected, rel=0.01)
+
+
+def test_read1_tail_at_a_known_sigma():
+    # with no spread of the upset level, the failing leakage sits at a chosen distance from the sum's mean
+    column = synthetic()
+    mu, sigma = math.log(1e-12), 0.5
+    mu_sum, sigma_sum = model.sum_lognormal(model.LEAKERS, mu, sigma)
+    pulse = C_RBL * (VDD - 0.5) / math.exp(mu_sum + 4 * sigma_sum)
+    spread = model.Spread(strength=(0, 0.1), leakage=(mu, sigma), margin=(0.1, 0.01), upset=(0.5, 1e-9),
+                          reference=0.0)
+    assert model.read1_failure(column, spread, pulse) == pytest.approx(norm.sf(4.0), rel=0.02)
+
+
+def test_sum_of_lognormals():
+    assert model.sum_lognormal(1, -2.0, 0.3) == pytest.approx((-2.0, 0.3))
+    mu, sigma = model.sum_lognormal(15, 0.0, 1e-6)
+    assert math.exp(mu) == pytest.approx(15, rel=1e-6)
+
+
+# WORST CASES
+
+def test_upset_takes_the_higher_trip_either_way():
+    assert model.upset_level(0.40, 0.45) == 0.45
+    assert model.upset_level(0.45, 0.40) == 0.45
+
+
+def test_mode_failure_takes_the_worse_pulse_either_way():
+    assert model.worst_failure(1e-12, 3e-10) == 3e-10
+    assert model.worst_failure(3e-10, 1e-12) == 3e-10
+
+
+def test_slowest_cells_set_the_failure_either_way_round():
+    # a row that is slow only at low strength fails more than one that passes everywhere, in either order
+    slow = 10e-9 - model.SIGMAS * 1e-9
+    fast = np.full(model.SIGMAS.size, 1e-9)
+    one = model.read0_failure(np.array([slow if i % 2 else fast for i in range(model.SIGMAS.size)]), 13e-9)
+    two = model.read0_failure(np.array([fast if i % 2 else slow for i in range(model.SIGMAS.size)]), 13e-9)
+    assert one > 1e-3 and two > 1e-3
+    assert model.read0_failure(np.tile(fast, (model.SIGMAS.size, 1)), 13e-9) < 1e-10
+
+
+# BAD PARAMETERS
+
+def test_missing_parameter_fails(tmp_path):
+    path = tmp_path / "column.json"
+    model.save(synthetic(), path)
+    data = json.loads(path.read_text())
+    del data["c_rbl"]
+    path.write_text(json.dumps(data))
+    with pytest.raises(ValueError, match="c_rbl"):
+        model.load(path)
+
+
+@pytest.mark.parametrize("name, value", [
+    ("c_rbl", "29f"), ("c_rbl", -1e-15), ("c_so", float("nan")), ("vdd", True),
+])
+def test_garbled_scalar_fails(name, value):
+    with pytest.raises(ValueError, match=name):
+        synthetic(**{name: value})
+
+
+def test_garbled_table_fails():
+    port = np.full((91, 37), CURRENT)
+    port[5, 5] = np.nan
+    with pytest.raises(ValueError, match="port"):
+        synthetic(port=port)
+    with pytest.raises(ValueError, match="sense"):
+        synthetic(sense=np.zeros((90, 37)))
+
+
+def test_round_trip(tmp_path):
+    path = tmp_path / "column.json"
+    model.save(synthetic(), path)
+    assert model.read(model.load(path)).rbl_s == pytest.approx(model.read(synthetic()).rbl_s)
+
+
+def test_too_few_values_to_fit():
+    with pytest.raises(ValueError):
+        model.fit([1.0, 2.0], "strength")
+    with pytest.raises(ValueError):
+        model.fit([1.0] * 9 + [float("inf")], "strength")
+
+
+# BENCH FILES
+
+def test_wrdata_columns(tmp_path):
+    path = tmp_path / "port.txt"
+    path.write_text("0 1e-6 0 2e-6\n0.1 3e-6 0.1 4e-6\n")
+    assert bench.read_columns(path, 2, 2).tolist() == [[1e-6, 2e-6], [3e-6, 4e-6]]
+
+
+def test_short_or_garbled_wrdata_fails(tmp_path):
+    path = tmp_path / "port.txt"
+    path.write_text("0 1e-6 0 2e-6\n")
+    with pytest.raises(ValueError):
+        bench.read_columns(path, 2, 2)
+    path.write_text("0 1e-6 0 2e-6\n0.1 x 0.1 4e-6\n")
+    with pytest.raises(ValueError):
+        bench.read_columns(path, 2, 2)
