@@ -85,8 +85,8 @@ plots: build layout
 # sample each, plotted into doc/failure.png.
 model: build layout
 	signoff sim signoff/tusvel.toml model --corner ss_cold --at vdd=0.855
-	signoff sim signoff/tusvel.toml model_fail --corner ss_cold --samples 1 --out build/model/ss_cold
-	signoff sim signoff/tusvel.toml model_fail --corner tt --samples 1 --out build/model/tt
+	signoff sim signoff/tusvel.toml model_fail --corner ss_cold --samples 2 --out build/model/ss_cold
+	signoff sim signoff/tusvel.toml model_fail --corner tt --samples 2 --out build/model/tt
 	$(PYTHON) scripts/plot.py failure
 
 # CROSSINGS

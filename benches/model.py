@@ -34,6 +34,7 @@ COPIES = 48                  # read ports, limiters and sense stages in one mism
 PERIOD_FAST = 10e-9          # 100 MHz: the shortest pulses
 PERIOD_SLOW = 200e-9         # 5 MHz: the longest pulses
 PULSES = np.geomspace(1e-9, 1e-6, 61)
+TARGET = 1e-9                # failure probability a column, about six sigma
 
 
 # DECKS
@@ -401,10 +402,12 @@ def fail_bench():
         base, own = characterised[mode]
         spread, trip = spread_of(base, own, short)
         delays = model.read0_delays(base, spread, PULSES[-1])
-        rows = ["pulse_s,read0,read1"]
+        rows, shortest = ["pulse_s,read0,read1"], math.inf
         for pulse in PULSES:
-            rows.append(f"{pulse:.6g},{model.read0_failure(delays, pulse):.6g},"
-                        f"{model.read1_failure(base, spread, pulse):.6g}")
+            read0, read1 = model.read0_failure(delays, pulse), model.read1_failure(base, spread, pulse)
+            rows.append(f"{pulse:.6g},{read0:.6g},{read1:.6g}")
+            if read0 + read1 <= TARGET:
+                shortest = min(shortest, pulse)
         (folder / f"failure_{mode}.csv").write_text("\n".join(rows) + "\n")
 
         # the shortest pulse is the read-0's worst case and the longest the read-1's
@@ -419,6 +422,9 @@ def fail_bench():
         print(f"{mode}_margin_sigma_mv = {spread.margin[1] * 1e3:.2f}")
         print(f"{mode}_trip_mv = {trip * 1e3:.1f}")
         print(f"{mode}_short_ns = {short * 1e9:g}")
+        # the shortest pulse of the curve's grid that keeps the column under the target
+        if math.isfinite(shortest):
+            print(f"{mode}_pulse_at_target_ns = {shortest * 1e9:.3g}")
         print(f"{mode}_long_ns = {long * 1e9:g}")
         print(f"{mode}_failure_short = {at_short:.3g}")
         print(f"{mode}_failure_long = {at_long:.3g}")

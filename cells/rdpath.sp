@@ -18,9 +18,11 @@ xda1 rbl det nda vss sg13_lv_nmos w=0.30u l=0.13u
 xda2 nda dal vft vss sg13_lv_nmos w=0.30u l=0.13u
 
 * SENSE
-* 0.35u PMOS for a lower threshold, so SO still rises briskly at 0.855 V, slow and cold.
-xsp so rbl vdd vdd sg13_lv_pmos w=1.00u l=0.35u
-xsn so rbl vss vss sg13_lv_nmos w=0.15u l=0.13u
+* 0.35u PMOS for a lower threshold, so SO still rises briskly at 0.855 V, slow and cold. Both devices
+* are twice the width that the trip point needs: at 0.15u the NMOS's mismatch spread the trip point so
+* far that the model's slowest read paths missed a 15 ns low-energy pulse at ss, -40 C.
+xsp so rbl vdd vdd sg13_lv_pmos w=2.00u l=0.35u
+xsn so rbl vss vss sg13_lv_nmos w=0.30u l=0.13u
 
 * KEEPER
 * The long series device, gated on all the time, sets the keeper current and keeps its gate load off so.

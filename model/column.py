@@ -20,7 +20,8 @@ from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
-from scipy.integrate import quad, solve_ivp
+from scipy.integrate import solve_ivp
+from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
 from scipy.stats import norm
 
@@ -29,7 +30,8 @@ GRIDS = ("v_rbl", "v_out", "v_accel")
 TABLES = ("port", "limit", "keep", "sense", "detect", "accel", "leak")
 LEAKERS = 15                 # unselected cells of a column on a read-1
 CELLS = 16                   # cells that a read-0 may select
-SIGMAS = np.linspace(-7.0, 7.0, 29)
+SIGMAS = np.linspace(-8.0, 8.0, 33)
+FINE = np.linspace(-8.0, 8.0, 321)      # the delay grid interpolated, so the failing edge is not quantised
 
 
 class Table:
@@ -238,16 +240,13 @@ def droop_time(column, leakage, threshold):
     """
     if threshold >= column.vdd:
         return 0.0
-    keep, leak = column.tables["keep"], column.tables["leak"]
-    scale = leakage / column.leak[-1]
-
-    def net(v):
-        return scale * leak(v) - keep(v, 0.0)
-
-    if min(net(v) for v in np.linspace(threshold, column.vdd, 200)) <= 0:
+    levels = np.linspace(threshold, column.vdd, 401)
+    shape = np.interp(levels, column.v_rbl, column.leak / column.leak[-1])
+    keeper = np.interp(levels, column.v_rbl, column.keep[:, 0])
+    net = leakage * shape - keeper
+    if np.any(net <= 0):
         return math.inf
-    seconds, _ = quad(lambda v: column.c_rbl / net(v), threshold, column.vdd, limit=200)
-    return seconds
+    return float(column.c_rbl * np.trapezoid(1.0 / net, levels))
 
 
 def sum_lognormal(count, mu, sigma):
@@ -305,32 +304,36 @@ def read0_delays(column, spread, until):
     return delays
 
 
-def slow_cells(delays, pulse):
-    """Share of cells too slow for `pulse` along one row of read0_delays: the normal tail below the strength
-    at which the delay crosses the pulse. The delay falls as the strength rises.
+def slow_cells(rates, pulse):
+    """Share of cells too slow for `pulse` along one margin of the fine grid: the normal tail below the strength
+    at which the read rate (one over the delay) crosses one over the pulse. The rate rises with the strength.
     """
-    slow = delays > pulse
+    need = 1.0 / pulse
+    slow = rates < need
     if not slow.any():
-        return norm.cdf(SIGMAS[0])
+        return float(norm.cdf(FINE[0]))
     if slow.all():
         return 1.0
     last = int(np.nonzero(slow)[0].max())
-    if last + 1 == SIGMAS.size:
+    if last + 1 == FINE.size:
         return 1.0
-    below, above = delays[last], delays[last + 1]
-    if math.isinf(below):
-        z = SIGMAS[last]
-    else:
-        z = SIGMAS[last] + (SIGMAS[last + 1] - SIGMAS[last]) * (below - pulse) / (below - above)
+    below, above = rates[last], rates[last + 1]
+    z = FINE[last] + (FINE[last + 1] - FINE[last]) * (need - below) / (above - below)
     return float(norm.cdf(z))
 
 
 def read0_failure(delays, pulse):
     """Probability that a column's read-0 has not latched by the end of `pulse`: over the read path's margin,
-    the chance that at least one of 16 cells is too slow.
+    the chance that at least one of 16 cells is too slow. The read rate is interpolated from the delay grid
+    onto a finer one, and a read that never latches has rate zero.
     """
+    rates = RegularGridInterpolator((SIGMAS, SIGMAS), 1.0 / np.asarray(delays))
+    margin, strength = np.meshgrid(FINE, FINE, indexing="ij")
+    fine = rates(np.stack([margin, strength], axis=-1))
+    weights = norm.pdf(FINE)
+    weights /= weights.sum()
     total = 0.0
-    for weight, row in zip(_weights(), delays):
+    for weight, row in zip(weights, fine):
         cell = slow_cells(row, pulse)
         total += weight * (1.0 if cell >= 1 else -math.expm1(CELLS * math.log1p(-cell)))
     return total

@@ -11,8 +11,12 @@ import matplotlib
 matplotlib.use("Agg")
 import matplotlib.pyplot as plt
 import numpy as np
+from scipy.stats import norm
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from model import column  # noqa: E402
 RUNS = ROOT / "build" / "signoff"
 
 # Budget of the low-energy read at 0.9 V, by supply pin of the macro (pJ).
@@ -63,7 +67,10 @@ def energy_breakdown(log, output):
 
 
 def failure_curves(runs, output):
-    """Column failure probability against the RWL pulse width, one panel a mode, one curve a corner."""
+    """Column failure probability against the RWL pulse width, one panel a mode, one curve a corner. The grey
+    line is the model's floor, 16 cells beyond the edge of its grid of sigmas, and the red one the row's limit.
+    """
+    floor = column.CELLS * norm.cdf(column.SIGMAS[0])
     figure, axes = plt.subplots(1, 2, figsize=(7.5, 3.2), dpi=100, sharey=True)
     for axis, (mode, title, pulses) in zip(axes, (("fast", "Fast mode, vdd", (5, 100)),
                                                  ("le", "Low-energy mode, vdd_le", (15, 300)))):
@@ -72,15 +79,16 @@ def failure_curves(runs, output):
             if not found:
                 raise FileNotFoundError(f"no failure_{mode}.csv under {runs / corner}")
             data = np.genfromtxt(found[0], delimiter=",", names=True)
-            total = np.clip(data["read0"] + data["read1"], 1e-30, 1)
+            total = np.clip(data["read0"] + data["read1"], 1e-16, 1)
             axis.loglog(data["pulse_s"] * 1e9, total, style, label=corner)
         for pulse in pulses:
             axis.axvline(pulse, color="grey", lw=0.8, ls=":")
         axis.axhline(1e-9, color="red", lw=0.8)
+        axis.axhline(floor, color="grey", lw=0.8, ls="--")
         axis.set_title(title, fontsize=9)
         axis.set_xlabel("RWL pulse width (ns)")
         axis.grid(alpha=0.3, which="both")
-        axis.set_ylim(1e-30, 2)
+        axis.set_ylim(1e-16, 3)
     axes[0].set_ylabel("failure probability, one column")
     axes[0].legend(fontsize=8)
     figure.suptitle("Read column model, read-0 and read-1 together, one mismatch sample", fontsize=9)
