@@ -105,18 +105,21 @@ fast supply and the second at the low-energy supply.
 
 The sense bench places the read column, and the technique bench places it twice. In the bypassed copy VFT
 is tied to VSS by its flattened name (``xbyp.vft``), because VFT is not a port of rdcol. The technique
-bench prints the charge through that tie (``tie_fc``, 27 to 33 fC in these runs), which shows that the
+bench prints the charge through that tie (``tie_fc``, 30 to 36 fC in these runs), which shows that the
 bypassed read runs through it.
 
 Runs
 ----
 
-The figures below come from ``make crossings CROSSING_JOBS=2`` on commit ebd1493. It runs
+The figures below come from ``make crossings CROSSING_JOBS=3`` on commit e961b07, with the sense stage
+at its present width. It runs
 ``signoff sim crossings/crossings.toml BENCH --corner CROSSING --samples 0`` for every pair, two at a
 time, and lists the figures from each run's log. A run that leaves no figure counts as failed. The hnm
 and wm benches run at 0.855 V at every crossing. Every run is nominal, with no mismatch samples. The
 sense and technique benches simulate the read column extracted from its drawn layout (capacitance only),
-and every other bench simulates the schematic. The 56 runs took 11 minutes of wall time.
+and every other bench simulates the schematic. The 56 runs took about 9 minutes of wall time. Against
+the run on commit ebd1493, before the sense stage was widened, only the sense and technique figures
+changed.
 
 .. list-table::
    :header-rows: 1
@@ -183,59 +186,59 @@ and every other bench simulates the schematic. The 56 runs took 11 minutes of wa
      - none
    * - sense
      - ss_hot
-     - margin 282 mV, read-1 margin 377 mV
+     - margin 286 mV, read-1 margin 369 mV
      - none
    * - sense
      - ff_cold
-     - margin 280 mV, read-1 margin 457 mV
+     - margin 305 mV, read-1 margin 429 mV
      - none
    * - sense
      - sf_hot
-     - margin 315 mV, read-1 margin 368 mV
+     - margin 326 mV, read-1 margin 352 mV
      - none
    * - sense
      - fs_cold
-     - margin 197 mV, read-1 margin 428 mV
+     - margin 208 mV, read-1 margin 413 mV
      - none
    * - sense
      - ff_hot_low
-     - margin 335 mV, read-1 margin 417 mV
+     - margin 362 mV, read-1 margin 386 mV
      - none
    * - sense
      - ff_wcs
-     - margin 375 mV, read-1 margin 467 mV
+     - margin 408 mV, read-1 margin 430 mV
      - listed: repeats ff_hot
    * - sense
      - ss_bcs
-     - margin 179 mV, read-1 margin 384 mV
+     - margin 180 mV, read-1 margin 376 mV
      - listed: repeats ss_cold
    * - technique
      - ss_hot
-     - saving 13.6 %, overhead 31.3 %
+     - saving 14.5 %, overhead 27.7 %
      - none
    * - technique
      - ff_cold
-     - saving 11.9 %, overhead 23.1 %
+     - saving 12.8 %, overhead 20.6 %
      - none
    * - technique
      - sf_hot
-     - saving 11.2 %, overhead 24.2 %
+     - saving 11.9 %, overhead 22.4 %
      - none
    * - technique
      - fs_cold
-     - saving 15.8 %, overhead 43.4 %
+     - saving 16.9 %, overhead 36.4 %
      - none
    * - technique
      - ff_hot_low
-     - saving 4.4 %, overhead 24.4 %
+     - saving 5.0 %, overhead 22.7 %
      - none
    * - technique
      - ff_wcs
-     - saving 3.4 %, overhead 24.2 %
+     - saving 3.7 %, overhead 22.7 %
      - listed: repeats ff_hot
    * - technique
      - ss_bcs
-     - saving 19.6 %, overhead 86.7 %
+     - saving 21.5 %, overhead 69.8 %
      - listed: repeats ss_cold
    * - tb_rowdec
      - ss_hot
@@ -356,10 +359,10 @@ lies above its bound, so no block was mended and no case was added as a row.
 - The lowest nominal hold margin is 322 mV (ff, 85 C) and the lowest nominal write margin is 225 mV
   (ss_bcs). The targets apply to the worst of 100 mismatch samples, which the locked rows run at the
   locked corners.
-- The smallest sense margin is 179 mV at ss_bcs, followed by 197 mV at fs_cold.
-- The limiter saves least at fast and hot: 4.4 % at ff_hot_low and 3.4 % at ff_wcs. It still draws less
+- The smallest sense margin is 180 mV at ss_bcs, followed by 208 mV at fs_cold.
+- The limiter saves least at fast and hot: 5.0 % at ff_hot_low and 3.7 % at ff_wcs. It still draws less
   read-0 energy than the bypassed column at every crossing. Its delay overhead is largest at ss_bcs
-  (86.7 %), within the 100 % that the technique_overhead row allows at ss_cold.
+  (69.8 %), within the 100 % that the technique_overhead row allows at ss_cold.
 - The hnm and wm benches place no wire, so ff_wcs gives the same figures as ff_hot_low at 0.855 V.
 
 Listed cases
@@ -368,8 +371,9 @@ Listed cases
 - **No wire crossing for the read column.** The extracted column's capacitance does not follow the wire
   corner, and the sense and technique benches place no other wire. Their runs at ff_wcs and ss_bcs
   therefore repeat ff_hot and ss_cold. ``signoff sim signoff/tusvel.toml technique --corner ff_hot`` and
-  ``signoff sim signoff/tusvel.toml sense --corner ss_cold --samples 0`` print the same figures to the
-  last digit (saving 3.3538 %, overhead 24.18 %, margin 178.71 mV, read-1 margin 384.12 mV). The crossing
+  ``signoff sim signoff/tusvel.toml sense --corner ss_cold --samples 0`` printed the same figures to the
+  last digit on commit ebd1493 (saving 3.3538 %, overhead 24.18 %, margin 178.71 mV, read-1 margin
+  384.12 mV), and were not run again with the wider sense stage. The crossing
   of wires against transistors is not covered for the read column.
 
 Technique on the drawn column
@@ -398,3 +402,6 @@ and on ebd1493 after it).
      - 73.3 %
      - 86.7 %
      - at most 100 %
+
+With the sense stage widened (commit e961b07), the same two runs give 13.4 % at tt and 69.8 % at ss_cold
+on the extracted column.

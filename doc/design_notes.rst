@@ -193,3 +193,45 @@ Whole macro
   low-energy writes themselves are unchanged (bitcell, write driver, row decoder). func and walk keep
   their tolerances and run in two halves for their time, and func's four rows are judged at all five
   corners.
+
+Read column model
+-----------------
+
+- **Second stage too slow with VFT held at its DC level.** The first model took the read port's current
+  from a DC sweep of one bitcell with VFT loaded by the limiter, so VFT sat at its DC level for every RBL
+  level. Stage 1 (RWL to RBL at the trip point) came out at 1.59 ns against the column's 1.64 ns, but the
+  whole RWL-to-SO delay of 5.93 ns was 33% above the extracted column's 4.47 ns at ss_cold,
+  0.855 V. In the column VFT carries about 17 fF and rises only slowly (56 mV when RBL passes 0.44 V), so
+  the read port keeps more of its current while RBL nears the clamp, and RBL reaches the level at which
+  SO moves about 1 ns earlier. VFT is now a node of the model with its own capacitance, charged by the
+  read port and the accelerator and drained by the limiter, from tables with VFT forced. The error fell
+  to 1.7% (model bench, hand run on the schematic blocks and the extracted column).
+- **A narrower read port in the schematic did not move the model enough.** The first planted fault for
+  model_agreement narrowed both read-port devices of the bitcell's schematic to 0.15u. The model's read
+  current fell only from 9.27 to 8.23 uA, and the error rose only to 7.6%, because the minimum-width
+  device has a lower threshold in this kit. At 0.20u the error was 15.6%, too close to the 15% limit to
+  be a fault that is always caught. A 0.20u channel length in the schematic gives the schematic's read
+  port about 50% more current (13.9 uA) than the drawn one and 25% error, and is now the planted fault.
+- **Sense stage mismatch made slow reads.** The first model_fail runs gave a column failure probability
+  of 8e-7 at ss_cold for a 15 ns low-energy pulse, against the 1e-9 of our own row (signoff sim
+  model_fail at ss_cold, two samples). The nominal read takes 4.5 ns, but the sense stage's trip point
+  spreads with a sigma of 14 to 17 mV, mostly from the 0.15/0.13 um NMOS, and the delay grows steeply as
+  the trip point moves down towards the level at which RBL stalls before SO rises: 9.3 ns at 3 sigma and
+  no read within 1 us at 7 sigma. Four sense stages were run through model_fail on one mismatch draw
+  (seed 3, schematic tables, extracted capacitances of the old column):
+
+  - N 0.30/0.26 um: the trip point fell from 478 to 423 mV and its sigma to 9.8 mV, 1.6e-10.
+  - N 0.60/0.52 um: trip 388 mV, sigma 6.9 mV, 5.7e-8, because the trip point now sat near the stall.
+  - P 1.40/0.35 um with N 0.30/0.26 um: trip 428 mV, under the grid's floor of 1e-14.
+  - P 2.00/0.35 um with N 0.30/0.13 um: trip 474 mV as before, sigma 12.1 mV, under the floor, and the
+    model's nominal low-energy delay fell from 4.49 to 3.55 ns.
+
+  The last one keeps the trip point, so it was kept. The drawn column passed DRC and LVS with it at once,
+  the sense margin at ss_cold went from 180.4 to 176.0 mV, RBL's capacitance from 29.7 to 31.3 fF, the
+  extracted column's RWL-to-SO delay at ss_cold, 0.855 V from 4.47 to 4.10 ns, and
+  the technique rows improved to 13.4% saving at tt and 69.8% overhead at ss_cold (signoff sim on the
+  extracted column).
+- **Quantised failure probability.** Both samples of the first run printed exactly 8e-7, because the
+  read-0 failure summed whole rows of a delay grid in steps of half a sigma of the margin. The read rate
+  (one over the delay) is now interpolated onto a grid twenty times finer before the failing edge is
+  found.

@@ -91,7 +91,7 @@ corner unless the column says otherwise, and name the bench that printed them.
      - minor
      - Nothing times the controller at 0.855 V.
      - The flow times the controller at a 5 ns period.
-     - flow_period and the slack rows (not built yet, listed in signoff/pending).
+     - flow_period and the slack rows (flow bench); the datasheet calls the 0.855 V figure a derived one.
    * - DR12
      - minor
      - A 10% precharge residue and the read-1 droop together use up the read-1 headroom.
@@ -170,18 +170,22 @@ corner unless the column says otherwise, and name the bench that printed them.
    * - R7
      - serious
      - The model's delay stopped at the trip point and took the read-port current with VFT at ground.
-     - The model takes SO's rise as a second stage and the read-port current with VFT loaded.
-     - model_agreement; the model is not built yet and its rows stand in signoff/pending.
+     - The model integrates RBL, VFT, SO and the detector output as four charged nodes, so SO's rise is its
+       second stage and the read port's current is taken with VFT loaded by the limiter.
+     - model_agreement at ss_cold, 0.855 V; the planted fault read_port_long.patch.
    * - R8
      - serious
      - A row with no samples gets no mismatch models, so the model's failure probability would be a step.
-     - A second command bench, model_fail, with a row of our own that has samples.
-     - Not built yet; listed in signoff/pending with the model.
+     - A second command bench, model_fail, holds 48 read ports, limiters and sense stages in every run,
+       with a row of our own (model_failure) that has three samples at ss_cold. Its first runs found the
+       sense stage's trip-point spread too wide, and the sense stage was doubled in width.
+     - model_failure; make model for the curves at ss_cold and tt.
    * - R9
      - minor
      - The plan timed the controller at two periods and misstated RWLE in a low-energy read.
      - The flow runs at 5 ns, and the README's timing table follows the controller (RWLE stays high).
-     - flow_period, not built yet; the timing table in the README.
+     - flow_period and the slack rows (flow bench); ctrl_bench against a cycle model written from the
+       timing table.
 
 Status of the covering runs
 ---------------------------
