@@ -209,9 +209,10 @@ Read column model
 - **A narrower read port in the schematic did not move the model enough.** The first planted fault for
   model_agreement narrowed both read-port devices of the bitcell's schematic to 0.15u. The model's read
   current fell only from 9.27 to 8.23 uA, and the error rose only to 7.6%, because the minimum-width
-  device has a lower threshold in this kit. At 0.20u the error was 15.6%, too close to the 15% limit to
-  be a fault that is always caught. A 0.20u channel length in the schematic gives the schematic's read
-  port about 50% more current (13.9 uA) than the drawn one and 25% error, and is now the planted fault.
+  device carries much more current per micron in this kit. At 0.20u the error was 15.6%, too close to
+  the 15% limit to be a fault that is always caught. A 0.20u channel length in the schematic gives the schematic's read
+  port 40% more current (12.97 uA) than the drawn one, and the error 23.0% with the present sense stage
+  (signoff sim model on a patched copy). It is now the planted fault.
 - **Sense stage mismatch made slow reads.** The first model_fail runs gave a column failure probability
   of 8e-7 at ss_cold for a 15 ns low-energy pulse, against the 1e-9 of our own row (signoff sim
   model_fail at ss_cold, two samples). The nominal read takes 4.5 ns, but the sense stage's trip point
@@ -226,12 +227,63 @@ Read column model
   - P 2.00/0.35 um with N 0.30/0.13 um: trip 474 mV as before, sigma 12.1 mV, under the floor, and the
     model's nominal low-energy delay fell from 4.49 to 3.55 ns.
 
-  The last one keeps the trip point, so it was kept. The drawn column passed DRC and LVS with it at once,
-  the sense margin at ss_cold went from 180.4 to 176.0 mV, RBL's capacitance from 29.7 to 31.3 fF, the
-  extracted column's RWL-to-SO delay at ss_cold, 0.855 V from 4.47 to 4.10 ns, and
-  the technique rows improved to 13.4% saving at tt and 69.8% overhead at ss_cold (signoff sim on the
-  extracted column).
+  The last one keeps the trip point, so it was kept. The drawn column passed DRC and LVS with it at once.
+  On the extracted column the sense margin at ss_cold went from 180.4 to 176.0 mV, RBL's capacitance
+  from 29.7 to 31.3 fF and the RWL-to-SO delay at ss_cold, 0.855 V from 4.47 to 4.10 ns, and the
+  technique rows improved to 13.4% saving at tt and 69.8% overhead at ss_cold (signoff sim). The price is
+  read energy. The energy bench at tt, 0.9 V gave 0.948 pJ against 0.894 pJ before, with the array pin
+  at 0.507 pJ against 0.458 pJ (``make plots``, extracted column), from RBL's and SO's larger capacitance
+  and the wider stage's crowbar current.
 - **Quantised failure probability.** Both samples of the first run printed exactly 8e-7, because the
   read-0 failure summed whole rows of a delay grid in steps of half a sigma of the margin. The read rate
   (one over the delay) is now interpolated onto a grid twenty times finer before the failing edge is
   found.
+
+Stretch rows
+------------
+
+Both stretch rows are printed as missed. The limiter sets both, because a shorter or narrower RBAL raises
+the clamp, which cuts the RBL swing and the array's share of the read energy. Four limiters were run on
+the wide sense stage of commit e961b07 with the column's schematic (no extracted wiring, so the energy
+is about 0.09 pJ under the extracted figure): swing at tt, 0.9 V (nominal), sense margin at ss_cold and
+the energy bench at tt, 0.9 V, each through ``signoff sim ... --schematic``.
+
+.. list-table::
+   :header-rows: 1
+
+   * - RBAL (um)
+     - Swing
+     - Energy
+     - Sense margin at ss_cold
+   * - 1.80/0.50, kept
+     - 79.0 %
+     - 0.806 pJ
+     - 179 mV
+   * - 1.80/0.35
+     - 77.7 %
+     - 0.774 pJ
+     - 166 mV
+   * - 1.80/0.25
+     - 75.5 %
+     - 0.747 pJ
+     - 129 mV
+   * - 0.90/0.25
+     - 72.4 %
+     - 0.714 pJ
+     - 83 mV
+
+The last one was then drawn and extracted. The energy bench gave 0.843 pJ, still above 0.8 pJ, while the
+RWL-to-SO delay at ss_cold, 0.855 V grew to 12.8 ns, 553 % over the bypassed column against the
+technique_overhead bound of 100 %, because RBL now stalls close to the trip point before SO rises. It
+was not kept.
+
+- **read_energy_stretch (0.8 pJ).** The attempts on record are the move of the per-column timing logic
+  into coltime (the array pin from 0.607 to 0.458 pJ), and the limiters above. The periphery alone (row,
+  line and output pins) draws about 0.46 pJ, and 16 RBL swings of 31 fF from 0.9 V to a clamp near
+  0.2 V another 0.3 pJ, so 0.8 pJ needs a smaller swing than a limiter that keeps the ss_cold delay can
+  give.
+- **rbl_swing_stretch (55 %).** The attempts on record are the limiter sizing of the first cut (RBAL
+  0.3/0.5 um clamped at the trip point and never read), and the four limiters above, of which the
+  highest clamp still swings 72 %. A clamp near 0.4 V at tt rises to 0.5 to 0.6 V at ss_cold, above what
+  a skewed inverter trips at there (design review, R4), so the row needs a sense reference that tracks
+  the limiter's threshold.
