@@ -21,11 +21,10 @@ import numpy as np
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
+sys.path.append(str(ROOT / "benches"))
 
+from func import figures as read_log  # noqa: E402
 from model import column as model  # noqa: E402
-
-FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)")
-FAILURE = re.compile(r"(?i)(^\s*error\b|\berror:|timestep too small|doanalyses|failed|aborted|not found)")
 RBL_STEPS = 90
 OUT_STEPS = 36
 ACCEL_LEVELS = 10
@@ -233,14 +232,7 @@ def collect(folder, runs):
     found, failed = {}, []
     for (label, name), process in runs.items():
         status = process.wait()
-        log = folder / label / f"{name}.log"
-        figures, failures = {}, []
-        for line in log.read_text(errors="replace").splitlines():
-            match = FIGURE.match(line.strip())
-            if match:
-                figures[match.group(1)] = float(match.group(2))
-            elif FAILURE.search(line):
-                failures.append(line.strip())
+        figures, failures = read_log(folder / label / f"{name}.log")
         missing = [figure for figure in WANTED[name] if figure not in figures]
         if status or failures or missing:
             failed.append(f"{label}/{name}: exit {status}, missing {' '.join(missing) or 'nothing'}; "
