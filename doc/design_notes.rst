@@ -33,9 +33,11 @@ Read path
   at ss_cold, and a 0.15/4 um one put about 7 fF on SO. The keeper is now a minimum device gated by SO
   in series with an always-on 0.15/2 um PMOS that sets its current.
 - **Slow SO after the trip at ss_cold.** Near the clamp the sense PMOS is still close to its threshold,
-  so SO creeps up after RBL crosses the trip point. RWL to SO is 1.38 ns in fast mode and 5.89 ns in
-  low-energy mode at ss_cold against stage budgets of 0.9 and 3.0 ns. This is open. The access rows
-  (5 and 30 ns) are judged on the whole macro.
+  so SO creeps up after RBL crosses the trip point. RWL to SO was 1.38 ns in fast mode and 5.89 ns in
+  low-energy mode at ss_cold against stage budgets of 0.9 and 3.0 ns. With the shared column timing,
+  the early detector and the wider sense stage it is 4.10 ns in low-energy mode on the extracted column
+  (model bench, CI run on commit 5e71f29). This stage budget is still open. The access rows (5 and 30 ns)
+  are judged on the whole macro.
 - **Measures printed as figures.** ngspice's control-block ``meas`` prints ``name = value``, which the
   sign-off reads as a figure. The sense bench writes its intermediate values to ``details.log`` in its
   run folder and prints only its two figures.

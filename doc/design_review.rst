@@ -190,25 +190,31 @@ corner unless the column says otherwise, and name the bench that printed them.
 Status of the covering runs
 ---------------------------
 
-Figures below come from the run of .ci/run on a clean clone of commit 743e40c, with the extracted read
-column in all 16 places of the whole-macro benches, unless a line names another run.
+Figures below come from the run of .ci/run on a clean clone of commit 5e71f29, with the extracted read
+column in all 16 places of the whole-macro benches, unless a line names another run. Both configurations
+ended SIGNOFF PASS.
 
 - DR1, DR2, DR3, DR7, DR9, DR12, DR13 and S1 are covered by func, which gave 0 bit errors in 1024 bits,
   0 order errors and 0 ns of wordline overlap at all five corners. DR2's case first failed at ss_cold,
   where the moved address passed the input latches; CLK itself now closes them (design notes).
-- DR4: read1_margin_mv is 467.4 mV at ff_hot (sense bench). make walk gives 0 errors in 1024 bits at tt
-  in both modes (doc/walk.log, signoff sim walk).
-- DR5 and R3: read energy 0.894 pJ at tt, 0.9 V, against the plan's 0.83 pJ budget and the 1.2 pJ limit.
-  The array pin takes 0.458 pJ (0.607 pJ before the column timing moved into coltime) and the line
-  drivers, now with coltime, 0.186 pJ.
-- DR6: 1.007 uA at ff_hot, array 0.424 uA and periphery 0.583 uA.
-- DR14: access_fast 3.07 ns at ss_cold.
-- S2 and R4: sense_margin 178.7 mV at ss_cold with nominal devices (180.4 mV in signoff/rdcol.toml),
-  and sense_margin_mc 158.3 mV, the worst of 30 samples at ss_cold. The swing stretch row is 78.2%,
+- DR4: read1_margin_mv is 430.1 mV at ff_hot (sense bench). make walk gives the result recorded in the
+  README.
+- DR5 and R3: read energy 0.948 pJ at tt, 0.9 V, against the plan's 0.83 pJ budget and the 1.2 pJ limit.
+  The array pin takes 0.507 pJ (0.607 pJ before the column timing moved into coltime, 0.458 pJ before
+  the sense stage was widened) and the line drivers, with coltime, 0.188 pJ.
+- DR6: 1.013 uA at ff_hot, array 0.430 uA and periphery 0.583 uA.
+- DR14: access_fast 2.99 ns at ss_cold.
+- S2 and R4: sense_margin 180.3 mV at ss_cold with nominal devices (176.0 mV in signoff/rdcol.toml),
+  and sense_margin_mc 156.2 mV, the worst of 30 samples at ss_cold. The swing stretch row is 77.6%,
   printed as missed.
-- R1: func at all five corners as above, and walk at tt. R2 and R5: technique_saving 12.6% at tt and
-  technique_overhead 86.7% at ss_cold; the saving lies between 3.4% and 19.6% at the seven crossing
-  corners (doc/crossings.rst). R6: func, access, energy, standby and swing ran on the extracted column.
-- DR8: the energy bench ran, and S1's order check covers the precharge against RWL. DR10: func's two
-  halves took 15.7 minutes of wall time at tt alone, and all five corners finished within 28 minutes of
-  the 29.5-minute CI run. DR11, R7, R8 and R9's flow: not built yet.
+- R1: func at all five corners as above. R2 and R5: technique_saving 13.4% at tt and technique_overhead
+  69.8% at ss_cold; the saving lies between 3.7% and 21.5% at the seven crossing corners (Crossing runs).
+  R6: func, access, energy, standby and swing ran on the extracted column.
+- R7: model_agreement 2.81% at ss_cold, 0.855 V (model 3.98 ns, column 4.10 ns), and the planted fault
+  read_port_long.patch gives 22.95%, caught.
+- R8: model_failure 6.9e-12 at most over three samples at ss_cold, after the sense stage was doubled in
+  width; before, two samples gave 8e-7 (design notes).
+- DR8: the energy bench ran, and S1's order check covers the precharge against RWL. DR10: the whole CI
+  run took 32.1 minutes. DR11 and R9: the flow met a 5 ns period with 0.379 ns of setup slack at the slow
+  library and 0.192 ns of hold slack at the fast one, with no routing violation; ctrl_bench found 0
+  mismatches in 510 accesses and its planted fault dae_early.patch 488.

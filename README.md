@@ -10,7 +10,10 @@ only, and a SystemVerilog timing controller is co-simulated with it in ngspice.
 
 The read column (16 cells and their read path) is drawn by one KLayout script, extracted with Magic and
 simulated in all 16 places of every whole-macro bench. The other blocks are simulated from their
-schematics. Each figure below says which it comes from.
+schematics. A Python model of the read column (model/column.py) gives its delay, energy and failure
+probability from block simulations made at the same corner, and the controller goes through the kit's
+stock OpenROAD flow. doc/datasheet.rst is the macro's datasheet. Each figure below says which source it
+comes from.
 
 ## Block diagram
 
@@ -42,51 +45,63 @@ schematics. Each figure below says which it comes from.
 
 ## Results
 
-The figures below were printed by `signoff run` in a run of .ci/run on a clean clone of commit 743e40c
-with an empty HOME, which took 29.5 minutes on the 8-core machine and ended SIGNOFF PASS for
-signoff/rdcol.toml and SIGNOFF OPEN for signoff/tusvel.toml, with only the rows of signoff/pending open.
-The later commits change documents, the bench generators and benches/func.py, whose benches and
-decks come out byte-identical; pytest was run on them, CI was not run again. Corners are
-tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold and fs_hot, with the
-low-energy supply at 0.9, 0.855 and 0.945 V. "Extracted" means the drawn column in all 16 places with
-the other blocks from their schematics; "schematic" means a block bench on schematics only.
+The figures below were printed by `signoff run` in a run of .ci/run on a clean clone of commit 5e71f29
+with an empty HOME, which took 32.1 minutes on the 8-core machine and ended SIGNOFF PASS for both
+signoff/rdcol.toml and signoff/tusvel.toml. The later commits change documents and the way
+benches/model.py reads its logs, whose model bench printed the same figures (`signoff sim
+signoff/tusvel.toml model --corner ss_cold --at vdd=0.855`); pytest was run on them, CI was not run
+again. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold and fs_hot,
+with the low-energy supply at 0.9, 0.855 and 0.945 V. "Extracted" means the drawn column in all 16 places
+with the other blocks from their schematics, "schematic" a block bench on schematics only, "model" the
+read column's model, "RTL" the controller in Icarus and "flow" the controller through OpenROAD.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
 | function_tt: bit errors, both patterns, both modes | 0 | 0 of 1024 | tt | extracted |
 | function: bit errors | 0 at every corner | 0 at all five corners | every corner | extracted |
 | function_bits: bits compared | at least 1024 | 1024 at all five corners | every corner | extracted |
-| access_fast: CLK to last Q, fast mode | at most 5 ns | 3.07 ns | ss_cold | extracted |
-| access_le: CLK to last Q, low-energy mode | at most 30 ns | 9.89 ns | ss_cold, 0.855 V | extracted |
-| read_energy: 16-bit low-energy read | at most 1.2 pJ | 0.894 pJ | tt, 0.9 V | extracted |
-| read_energy_stretch | at most 0.8 pJ | 0.894 pJ, missed (stretch) | tt, 0.9 V | extracted |
-| standby_leakage | at most 2 uA | 1.007 uA (array 0.424, periphery 0.583) | ff_hot | extracted |
+| access_fast: CLK to last Q, fast mode | at most 5 ns | 2.99 ns | ss_cold | extracted |
+| access_le: CLK to last Q, low-energy mode | at most 30 ns | 9.29 ns | ss_cold, 0.855 V | extracted |
+| read_energy: 16-bit low-energy read | at most 1.2 pJ | 0.948 pJ | tt, 0.9 V | extracted |
+| read_energy_stretch | at most 0.8 pJ | 0.948 pJ, missed (stretch) | tt, 0.9 V | extracted |
+| standby_leakage | at most 2 uA | 1.013 uA (array 0.430, periphery 0.583) | ff_hot | extracted |
 | hold_margin, worst of 100 mismatch samples | at least 120 mV | 281.2 mV | worst at ff_hot, 0.855 V | schematic (bitcell) |
 | write_margin, worst of 100 mismatch samples | at least 100 mV | 186.7 mV | worst at ss_cold, 0.855 V | schematic (bitcell) |
-| sense_margin: trip point above the clamp, both modes | at least 0 | 178.7 mV (180.4 mV in signoff/rdcol.toml) | worst at ss_cold | extracted |
-| rbl_swing_stretch, mean of 30 samples | at most 55% | 78.2%, missed (stretch) | tt, 0.9 V | extracted |
-| read1_hold (own row): RBL above the trip in a 5 MHz read-1 | at least 0 | 467.4 mV | ff_hot | extracted |
-| sense_margin_mc (own row), worst of 30 samples | at least 0 | 158.3 mV | ss_cold | extracted |
+| sense_margin: trip point above the clamp, both modes | at least 0 | 180.3 mV (176.0 mV in signoff/rdcol.toml) | worst at ss_cold | extracted |
+| rbl_swing_stretch, mean of 30 samples | at most 55% | 77.6%, missed (stretch) | tt, 0.9 V | extracted |
+| model_agreement: RWL-to-SO delay, model against column | at most 15% | 2.81% (model 3.98 ns, column 4.10 ns) | ss_cold, 0.855 V | model and extracted |
+| ctrl_bench: mismatches against the cycle model | 0 | 0 | one run | RTL |
+| ctrl_bench_checks: accesses compared | at least 64 | 510 (287 fast, 223 low energy) | one run | RTL |
+| ctrl_reset: outputs unknown after reset | 0 | 0 of 14 | one run | RTL |
+| flow_route: routing violations | 0 | 0 | one run | flow |
+| flow_period: clock period timed | at most 10 ns | 5 ns | one run | flow |
+| flow_setup_slow, flow_hold_slow | at least 0 | 0.379 ns, 0.461 ns | slow library, 5% derate | flow |
+| flow_setup_fast, flow_hold_fast | at least 0 | 0.753 ns, 0.192 ns | fast library, 5% derate | flow |
+| read1_hold (own row): RBL above the trip in a 5 MHz read-1 | at least 0 | 430.1 mV | ff_hot | extracted |
+| sense_margin_mc (own row), worst of 30 samples | at least 0 | 156.2 mV | ss_cold | extracted |
 | edge_order (own row): end-of-evaluation and write-release order | 0 | 0 at all five corners | every corner | extracted |
 | wordline_overlap (own row) | 0 ns | 0 ns at all five corners | every corner | extracted |
-| technique_saving (own row): read-0 energy below the bypassed column | at least 10% | 12.6% | tt, 0.9 V | extracted |
-| technique_overhead (own row): RWL-to-SO delay beyond the bypassed column | at most 100% | 86.7% | ss_cold, 0.855 V | extracted |
+| technique_saving (own row): read-0 energy below the bypassed column | at least 10% | 13.4% | tt, 0.9 V | extracted |
+| technique_overhead (own row): RWL-to-SO delay beyond the bypassed column | at most 100% | 69.8% | ss_cold, 0.855 V | extracted |
+| model_failure (own row): column failure probability, both modes, 5 and 100 MHz | at most 1e-9 | 6.9e-12, worst of 3 samples | ss_cold | model |
 
 signoff/rdcol.toml passed drc, lvs (138 devices, 39 ports), pex and its two planted faults, with
-sense_margin from 180.4 mV (ss_cold) to 374.7 mV (ff_hot). The sense margin of the 30-sample run keeps
-the plan's 60 mV target with 98 mV to spare. The technique rows compare one column with itself with VFT
-tied to VSS and the DA off, a wiring of the bench. Its saving at the seven crossing corners lies
-between 3.4% and 19.6% (doc/crossings.rst).
+sense_margin from 176.0 mV (ss_cold) to 407.7 mV (ff_hot). The technique rows compare one column with
+itself with VFT tied to VSS and the DA off, a wiring of the bench. Its saving at the seven crossing
+corners lies between 3.7% and 21.5% (doc/crossings.rst).
 
-func runs its fast-mode and low-energy halves as two ngspice processes side by side. At tt alone
-they took 15.7 minutes of wall time and 28.8 CPU minutes (`signoff sim signoff/tusvel.toml func
---corner tt`), and in the CI run above all five corners finished within 28 minutes. Before the split the
-one run took 47 CPU minutes on the schematic. `make walk` gives 0 errors in 1024 bits at tt in both
-modes (doc/walk.log). The design notes record the time step that stopped func at fs_hot and walk at tt
-in the first low-energy writes, and what was run to find it again.
+The sense stage is twice as wide as in the run before (commit 743e40c), because the model's failure
+probability showed that its trip-point mismatch made the slowest low-energy reads miss a 15 ns pulse at
+ss_cold. That cost 0.054 pJ of read energy (0.894 pJ before) and gave faster reads (access_le 9.89 ns
+before). The design notes give the runs.
 
-The rows on the model, the controller's bench, reset test and flow are not built yet, and stand with
-their two planted faults in signoff/pending. The two stretch rows are printed and gate nothing.
+The two stretch rows are printed and gate nothing. They stand in signoff/pending with their best figures,
+and the design notes record the attempts on them.
+
+func runs its fast-mode and low-energy halves as two ngspice processes side by side. At tt alone they
+took 15.7 minutes of wall time and 28.8 CPU minutes (`signoff sim signoff/tusvel.toml func --corner tt`
+on commit 743e40c), and the spec check of the CI run above, with every bench side by side, took 29.8
+minutes.
 
 ## Blocks
 
@@ -101,6 +116,7 @@ their two planted faults in signoff/pending. The two stretch rows are printed an
 | cells/outlat.sp | local latch enable QLF, output latch, Q driver | so clk qle rwlh qlf q vdd vss |
 | cells/linebuf.sp | two-stage driver of a control line across the 16 columns | a y vdd vss |
 | cells/tusvel.sp | analog top: the blocks above, row and line wires | macro pins, controller outputs, five supplies |
+| model/column.py | read column model: RBL, VFT, SO and detector as charged nodes, read-0 and read-1 failure | parameters from benches/model.py |
 | rtl/tusvel_ctrl.sv | timing controller | clk rst_n mode ce we rwle rwlh wwle pche dae qle wde |
 
 Ports added to the plan's:
@@ -123,13 +139,13 @@ layout/rdcol.py draws one read column from the kit's SG13_dev PCells and writes 
 mirrored in pairs so that neighbours share their rails and taps, with rdpath below the array. RBL, VFT,
 WBL and WBLB run up the column on Metal2, the wordlines cross it on Metal3, and every cell pair has a
 substrate and an n-well tie. The limiter and the sense NMOS sit side by side in the same orientation.
-The column is 10.01 um by 50.93 um (509.8 um2).
+The column is 10.01 um by 51.93 um (519.8 um2).
 
 ![The drawn read column](doc/rdcol_layout.png)
 
 signoff/rdcol.toml judges the column alone: DRC, LVS against cells/rdcol.sp, extraction with Magic
 (capacitance only), and the sense margin of the extracted column at the five corners. Extraction puts
-11.8 fF on RBL, 10.1 fF on VFT, 7.7 fF on WBL and 9.9 fF on WBLB. scripts/rules.py (`make rules`)
+12.0 fF on RBL, 10.1 fF on VFT, 7.7 fF on WBL and 9.9 fF on WBLB. scripts/rules.py (`make rules`)
 measures two rules of the kit on the GDS that we check ourselves: N+ active outside NWell within 20 um of
 a substrate tie (LU.b), and the space beside wide lines on Metal1 to Metal5 and TopMetal2.
 
@@ -161,6 +177,44 @@ write, WWL falls, then WWLD, and only then do the write drivers release and the 
 | MODE | changed only after two cycles with CE low; the supply moves only with CE low |
 | Q | valid t_access after the rise, held until the next read |
 
+## Read column model
+
+model/column.py writes the read column as four charged nodes, RBL, VFT, SO and the early detector's
+output, with the currents of the read port, limiter, accelerator, keeper, sense stage and detector taken
+from DC tables. benches/model.py makes those tables from the schematic bitcell and rdpath through
+`$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and the capacitances from the extracted column, each by the
+charge drawn over two ramps of different length. Two command benches use it:
+
+- **model** (nominal devices): the model's RWL-to-SO delay in two stages (RBL to the trip point, SO to
+  half the supply) and its read energy, against the extracted column's own read-0 at the same corner.
+  model_agreement holds the delay error at ss_cold, 0.855 V.
+- **model_fail**: 48 read ports, limiters and sense stages in one run, each with the kit's mismatch
+  draw, at each mode's supply. Normal fits of the read port's strength, the leakage, the trip point less
+  the clamp and the upset level give the failure probability of a column against the RWL pulse width,
+  extrapolated to 8 sigma. The row model_failure (three samples at ss_cold) holds the worst of both modes
+  at 5 and 100 MHz under 1e-9.
+
+tests/test_model.py checks the equations against closed forms (a constant current into a known
+capacitance, a ramp into a transconductor, a Gaussian tail at 3 and 4 sigma), the worst-case picks in
+both orders, and that a missing or garbled parameter fails. `make model` runs both benches and plots the
+failure curves at ss_cold and tt into doc/failure.png.
+
+## Timing controller
+
+benches/ctrl_bench.sv checks rtl/tusvel_ctrl.sv in Icarus against a cycle model written from the timing
+table above: 871 cycles from a fixed seed at five clock periods, with reads, writes, idle cycles,
+back-to-back accesses and mode changes after two cycles with CE low, every output compared twice in
+every half cycle. benches/ctrl_reset.sv holds RST_N low from time zero in one controller in each mode
+and counts every output that is x or z until six cycles after the release. Both compile the RTL from
+source (benches/ctrl.sh, `make ctrl`).
+
+flow/run.sh takes the controller through the stock OpenROAD flow on sg13g2_stdcell (`make flow` writes
+into build/flow) with CORNERS slow and fast, a 5% derate and a 5 ns clock, then times the routed design
+one corner at a time with the flow's parasitics. It has 36 cells (6 flip-flops) with 551.6 um2 of cell
+area on a 95 by 95 um die, sized by the stock power grid. The slow library stops at 1.08 V, and the gates
+at 0.855 V, slow and cold are about 1.7 times slower, which still fits the 10 ns cycle of 100 MHz, so
+the controller's low-energy timing is a derived figure. No output of the flow is committed.
+
 ## Use
 
 On a fresh machine with the tools below, two commands do all the set-up:
@@ -172,26 +226,26 @@ make test    # draws the column, runs the unit tests and make rules, then signof
 ```
 
 `make walk` runs walking-one and walking-zero over every word in both modes at typical and records the
-result in doc/walk.log. `make generate` types out the generated netlists and benches again.
+result in doc/walk.log. `make model` runs the model benches and plots doc/failure.png, `make ctrl` the
+controller's two Icarus benches, and `make flow` the OpenROAD flow. `make generate` types out the generated netlists and benches again.
 `make crossings` runs each block's shortest bench once at the corners between the locked ones, outside
 CI and two runs at a time, and lists the figures of every run.
 
 The project needs ngspice 45 with the XSPICE d_cosim model and its Icarus library (ivlng), Icarus
-Verilog, KLayout with its Python module, Magic, Netgen, the IHP SG13G2 kit under `$PDK_ROOT`, and
+Verilog, KLayout with its Python module, Magic, Netgen, Yosys and OpenROAD with the OpenROAD flow scripts
+under `$FLOW_HOME`, the IHP SG13G2 kit under `$PDK_ROOT`, and
 `signoff`, the project's sign-off command. Only a run whose last line is SIGNOFF PASS is signed off.
 SIGNOFF OPEN means that every failure is listed in signoff/pending, which CI prints.
 
 ## Planted faults
 
-Each fault is a patch in tests/faults. The faults check of signoff/rdcol.toml applies it to a copy of the
-project, runs `make layout` there, and expects the named check to fail where the clean column passes.
+Each fault is a patch in tests/faults whose first lines say that it is a deliberate test bug. The faults
+check applies it to a copy of the project, runs the build named with it there, and expects the named
+check to fail where the clean project passes. The results come from the CI run above.
 
-| Patch | Slip | Caught by | Result |
-|---|---|---|---|
-| rbl_via.patch | Via1 between the precharge and keeper drains and the RBL strap left out | lvs | the two drains form a net of their own (93 nets in the layout, 92 in the schematic) |
-| limiter_tenfold.patch | xrbal at 18.0u by 5.00u in place of 1.80u by 0.50u, in the schematic and the layout | spec:sense_margin | -360.9 mV (sf_cold) to -404.8 mV (fs_hot), negative at every corner |
-
-Both results come from `signoff run signoff/rdcol.toml --only lvs,faults` on the extracted column. Under
-limiter_tenfold the column still passes drc, lvs and pex
-(`signoff run signoff/rdcol.toml --only drc,lvs,pex` on a patched copy). The clean column gives 180.4 mV
-(ss_cold) to 374.7 mV (ff_hot) in `signoff sim signoff/rdcol.toml sense`, also extracted.
+| Patch | Configuration | Slip | Caught by | Result |
+|---|---|---|---|---|
+| rbl_via.patch | signoff/rdcol.toml | Via1 between the precharge and keeper drains and the RBL strap left out | lvs | the two drains form a net of their own (93 nets in the layout, 92 in the schematic) |
+| limiter_tenfold.patch | signoff/rdcol.toml | xrbal at 18.0u by 5.00u in place of 1.80u by 0.50u, in the schematic and the layout | spec:sense_margin | -373.8 mV (ss_cold) to -338.5 mV, negative at every corner |
+| read_port_long.patch | signoff/tusvel.toml | the bitcell's read port at a 0.20u channel in the schematic alone, while the drawn column keeps 0.13u | spec:model_agreement | 22.95%: the model takes the schematic's stronger read port (3.16 ns against the column's 4.10 ns in `signoff sim` on a patched copy) |
+| dae_early.patch | signoff/tusvel.toml | the controller's end-of-evaluation flag set by every read (its !mode term left out), so DAE and QLE fall on the first falling edge of a low-energy read | spec:ctrl_bench | 488 mismatches in 510 accesses |
