@@ -442,7 +442,9 @@ first write.
      - 0
      - 0 ns
 
-@WALK@
+``make walk`` runs walking one and walking zero over every word in both modes at tt. On commit 11477a3,
+with the extracted column, it gave 0 bit errors in 1024 bits, 0 order errors and 0 ns of wordline
+overlap (the walk log in doc/).
 
 Open items
 ----------

@@ -197,8 +197,8 @@ ended SIGNOFF PASS.
 - DR1, DR2, DR3, DR7, DR9, DR12, DR13 and S1 are covered by func, which gave 0 bit errors in 1024 bits,
   0 order errors and 0 ns of wordline overlap at all five corners. DR2's case first failed at ss_cold,
   where the moved address passed the input latches; CLK itself now closes them (design notes).
-- DR4: read1_margin_mv is 430.1 mV at ff_hot (sense bench). make walk gives the result recorded in the
-  README.
+- DR4: read1_margin_mv is 430.1 mV at ff_hot (sense bench). make walk gives 0 errors in 1024 bits at tt
+  in both modes (signoff sim walk on commit 11477a3, extracted column).
 - DR5 and R3: read energy 0.948 pJ at tt, 0.9 V, against the plan's 0.83 pJ budget and the 1.2 pJ limit.
   The array pin takes 0.507 pJ (0.607 pJ before the column timing moved into coltime, 0.458 pJ before
   the sense stage was widened) and the line drivers, with coltime, 0.188 pJ.

@@ -101,7 +101,7 @@ and the design notes record the attempts on them.
 func runs its fast-mode and low-energy halves as two ngspice processes side by side. At tt alone they
 took 15.7 minutes of wall time and 28.8 CPU minutes (`signoff sim signoff/tusvel.toml func --corner tt`
 on commit 743e40c), and the spec check of the CI run above, with every bench side by side, took 29.8
-minutes.
+minutes. `make walk` gives 0 errors in 1024 bits at tt in both modes on commit 11477a3 (doc/walk.log).
 
 ## Blocks
 
