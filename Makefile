@@ -81,8 +81,8 @@ plots: build layout
 	$(PYTHON) scripts/plot.py
 
 # READ COLUMN MODEL
-# The model against the extracted column, then its failure curves at slow-cold and typical from one mismatch
-# sample each, plotted into doc/failure.png.
+# The model against the extracted column, then its failure curves at slow-cold and typical from two mismatch
+# samples each (signoff sim takes two or more), of which doc/failure.png draws the first.
 model: build layout
 	signoff sim signoff/tusvel.toml model --corner ss_cold --at vdd=0.855
 	signoff sim signoff/tusvel.toml model_fail --corner ss_cold --samples 2 --out build/model/ss_cold

@@ -34,6 +34,11 @@ def deck(bench, mode, header, netlist, flat):
     return "\n".join([title, f".include {header}", f".include {netlist}", body])
 
 
+def extracted(netlist):
+    """Whether the netlist holds the extracted column, which is flat, so its cells' nodes are named xcell3_q."""
+    return re.search(r"(?m)^\S+\s.*\bxcell0_q\b", netlist.read_text()) is not None
+
+
 def figures(log):
     found, failures = {}, []
     for line in log.read_text(errors="replace").splitlines():
@@ -55,7 +60,7 @@ def main():
     header = Path(os.environ["SIGNOFF_HEADER"])
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     folder.mkdir(parents=True, exist_ok=True)
-    flat = re.search(r"(?m)^\S+\s.*\bxcell0_q\b", netlist.read_text()) is not None
+    flat = extracted(netlist)
     for mode in MODES:
         (folder / f"{args.bench}_{mode}.sp").write_text(deck(args.bench, mode, header, netlist, flat))
     if args.decks:

@@ -12,7 +12,6 @@ Both simulate through $SIGNOFF_HEADER and $SIGNOFF_NETLIST in $SIGNOFF_DIR, and 
 import argparse
 import math
 import os
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -23,8 +22,9 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 sys.path.append(str(ROOT / "benches"))
 
-from func import figures as read_log  # noqa: E402
+from func import extracted, figures as read_log  # noqa: E402
 from model import column as model  # noqa: E402
+
 RBL_STEPS = 90
 OUT_STEPS = 36
 ACCEL_LEVELS = 10
@@ -288,8 +288,7 @@ def environment():
     netlist = Path(os.environ["SIGNOFF_NETLIST"])
     folder = Path(os.environ["SIGNOFF_DIR"])
     folder.mkdir(parents=True, exist_ok=True)
-    flat = re.search(r"(?m)^\S+\s.*\bxcell0_q\b", netlist.read_text()) is not None
-    return header, netlist, folder, flat
+    return header, netlist, folder, extracted(netlist)
 
 
 def characterise(folder, header, netlist, flat, supplies, copies):
@@ -298,7 +297,7 @@ def characterise(folder, header, netlist, flat, supplies, copies):
     the base's accelerator.
     """
     accel_copies = min(copies, ACCEL_COPIES)
-    runs, wanted = {}, {}
+    runs = {}
     for label, vdd in supplies.items():
         sub = folder / label
         sub.mkdir(exist_ok=True)

@@ -166,7 +166,6 @@ def early_trip(column):
 class Read:
     rbl_s: float             # RWL to RBL at the trip point: stage 1
     so_s: float              # trip point to SO at the latch threshold: stage 2
-    end: tuple               # RBL, VFT, SO and detector levels where the run stopped (V)
 
     @property
     def delay_s(self):
@@ -211,7 +210,7 @@ def read(column, strength=1.0, shift=0.0, until=200e-9):
     crossed, latched = solution.t_events
     rbl_s = float(crossed[0]) if crossed.size else math.inf
     so_s = float(latched[0]) - rbl_s if latched.size and crossed.size else math.inf
-    return Read(rbl_s, so_s, tuple(float(v) for v in solution.y[:, -1]))
+    return Read(rbl_s, so_s)
 
 
 def levels(column, pulse, strength=1.0, shift=0.0):
@@ -240,13 +239,13 @@ def droop_time(column, leakage, threshold):
     """
     if threshold >= column.vdd:
         return 0.0
-    levels = np.linspace(threshold, column.vdd, 401)
-    shape = np.interp(levels, column.v_rbl, column.leak / column.leak[-1])
-    keeper = np.interp(levels, column.v_rbl, column.keep[:, 0])
+    rbl = np.linspace(threshold, column.vdd, 401)
+    shape = np.interp(rbl, column.v_rbl, column.leak / column.leak[-1])
+    keeper = np.interp(rbl, column.v_rbl, column.keep[:, 0])
     net = leakage * shape - keeper
     if np.any(net <= 0):
         return math.inf
-    return float(column.c_rbl * np.trapezoid(1.0 / net, levels))
+    return float(column.c_rbl * np.trapezoid(1.0 / net, rbl))
 
 
 def sum_lognormal(count, mu, sigma):
@@ -287,8 +286,9 @@ def port_current(column, port, level):
 
 # FAILURE PROBABILITY
 
-def _weights():
-    weights = norm.pdf(SIGMAS)
+def _weights(sigmas):
+    """Normal weights of a grid of sigmas, summing to one."""
+    weights = norm.pdf(sigmas)
     return weights / weights.sum()
 
 
@@ -330,10 +330,8 @@ def read0_failure(delays, pulse):
     rates = RegularGridInterpolator((SIGMAS, SIGMAS), 1.0 / np.asarray(delays))
     margin, strength = np.meshgrid(FINE, FINE, indexing="ij")
     fine = rates(np.stack([margin, strength], axis=-1))
-    weights = norm.pdf(FINE)
-    weights /= weights.sum()
     total = 0.0
-    for weight, row in zip(weights, fine):
+    for weight, row in zip(_weights(FINE), fine):
         cell = slow_cells(row, pulse)
         total += weight * (1.0 if cell >= 1 else -math.expm1(CELLS * math.log1p(-cell)))
     return total
@@ -349,7 +347,7 @@ def read1_failure(column, spread, pulse):
     mu_sum, sigma_sum = sum_lognormal(LEAKERS, *spread.leakage)
     mu_u, sigma_u = spread.upset
     total = 0.0
-    for weight, z in zip(_weights(), SIGMAS):
+    for weight, z in zip(_weights(SIGMAS), SIGMAS):
         threshold = mu_u + z * sigma_u
 
         def excess(log_leakage):

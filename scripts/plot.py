@@ -17,6 +17,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from model import column  # noqa: E402
+
 RUNS = ROOT / "build" / "signoff"
 
 # Budget of the low-energy read at 0.9 V, by supply pin of the macro (pJ).
