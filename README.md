@@ -47,10 +47,12 @@ comes from.
 
 The figures below were printed by `signoff run` in a run of .ci/run on a clean clone of commit 5e71f29
 with an empty HOME, which took 32.1 minutes on the 8-core machine and ended SIGNOFF PASS for both
-signoff/rdcol.toml and signoff/tusvel.toml. The later commits change documents and the way
-benches/model.py reads its logs, whose model bench printed the same figures (`signoff sim
-signoff/tusvel.toml model --corner ss_cold --at vdd=0.855`); pytest was run on them, CI was not run
-again. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold and fs_hot,
+signoff/rdcol.toml and signoff/tusvel.toml. The later commits change documents, the way
+benches/model.py reads its logs and finds the extracted column (now through benches/func.py), and small
+clean-ups of model/column.py. On the last of them the model bench and two samples of model_fail printed
+the CI run's figures (`signoff sim signoff/tusvel.toml model --corner ss_cold --at vdd=0.855` and
+`model_fail --corner ss_cold --samples 2`), func's decks came out byte-identical, and pytest passed. CI
+was not run again. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold and fs_hot,
 with the low-energy supply at 0.9, 0.855 and 0.945 V. "Extracted" means the drawn column in all 16 places
 with the other blocks from their schematics, "schematic" a block bench on schematics only, "model" the
 read column's model, "RTL" the controller in Icarus and "flow" the controller through OpenROAD.
