@@ -12,6 +12,7 @@ Sense margin and read-1 hold of the read column
 .csparam tend={t0+tev+2n}
 .csparam vhalf={vs/2}
 .csparam tclose={t0+tev+0.1n}
+.csparam tfall={t0+tev}
 
 * SUPPLIES
 * The precharge-gate driver has a supply of its own, which the trip-point sweep moves.
@@ -54,6 +55,9 @@ tran 10p $&tend
 meas tran clamp_fast find v(xcol.rbl) at=$&tclose >> details.log
 set clamp_fast = "$&clamp_fast"
 meas tran delay_fast trig v(rwl) val=$&vhalf rise=1 targ v(so) val=$&vhalf rise=1 >> details.log
+meas tran so_fast when v(so)=$&vhalf rise=1 >> details.log
+let slack_fast = $&tfall - so_fast
+set slack_fast = "$&slack_fast"
 
 * read-0, low-energy mode, 100 MHz
 alterparam le=1
@@ -62,6 +66,9 @@ tran 10p $&tend
 meas tran clamp_le find v(xcol.rbl) at=$&tclose >> details.log
 set clamp_le = "$&clamp_le"
 meas tran delay_le trig v(rwl) val=$&vhalf rise=1 targ v(so) val=$&vhalf rise=1 >> details.log
+meas tran so_le when v(so)=$&vhalf rise=1 >> details.log
+let slack_le = $&tfall - so_le
+set slack_le = "$&slack_le"
 
 * read-1, fast mode, 5 MHz
 alterparam le=0
@@ -109,6 +116,8 @@ let u_le = $trip_le gt $early_le ? $trip_le : $early_le
 let h_fast = $low_fast - u_fast
 let h_le = $low_le - u_le
 let read1_margin_mv = 1000*(h_fast lt h_le ? h_fast : h_le)
-print margin_mv read1_margin_mv
+* The evaluation ends at the clock edge that closes the output latch, so SO must be up by then.
+let slack_ns = 1e9*($slack_fast lt $slack_le ? $slack_fast : $slack_le)
+print margin_mv read1_margin_mv slack_ns
 .endc
 .end
