@@ -2,19 +2,26 @@ import os
 
 import pya
 
-# RDPATH SIZES
-# Width and length in um, as in cells/rdpath.sp.
+# RDPATH
+# Width and length in um and the nets on drain, gate and source, as in cells/rdpath.sp.
 RDPATH = {
-    "xpre": ("pmos", 0.80, 0.13),
-    "xrbal": ("nmos", 1.80, 0.50),
-    "xdp": ("pmos", 0.30, 1.00),
-    "xdn": ("nmos", 0.15, 0.13),
-    "xda1": ("nmos", 0.30, 0.13),
-    "xda2": ("nmos", 0.30, 0.13),
-    "xsp": ("pmos", 2.00, 0.35),
-    "xsn": ("nmos", 0.30, 0.13),
-    "xkeep": ("pmos", 0.15, 0.13),
-    "xkres": ("pmos", 0.15, 2.00),
+    "xpre": ("pmos", 0.80, 0.13, "rbl", "pg", "vdd"),
+    "xrbal": ("nmos", 1.80, 0.50, "vft", "rbl", "vss"),
+    "xdp": ("pmos", 0.30, 1.00, "det", "rbl", "vdd"),
+    "xdn": ("nmos", 0.15, 0.13, "det", "rbl", "vss"),
+    "xda1": ("nmos", 0.30, 0.13, "rbl", "det", "nda"),
+    "xda2": ("nmos", 0.30, 0.13, "nda", "dal", "vft"),
+    "xsp": ("pmos", 2.00, 0.35, "so", "rbl", "vdd"),
+    "xsn": ("nmos", 0.30, 0.13, "so", "rbl", "vss"),
+    "xkeep": ("pmos", 0.15, 0.13, "rbl", "so", "nk"),
+    "xkres": ("pmos", 0.15, 2.00, "nk", "vss", "vdd"),
+}
+
+# Rows from the array down, each listed left to right. A name ending in "<" has its source on the right.
+PLACEMENT = {
+    "nmos": ["xsn", "xrbal", "xda2", "xda1", "xdn<"],
+    "pmos": ["xsp", "xkeep", "xpre<", "xdp<"],
+    "tail": ["xkres"],
 }
 
 # BITCELL SIZES
@@ -66,6 +73,16 @@ def via1(cell, x, y):
     square(cell, "via1", x, y, 0.19)
     square(cell, "metal1", x, y, 0.30, 0.31)
     square(cell, "metal2", x, y, 0.22, 0.29)
+
+
+def via1_pair(cell, x, y, along="x"):
+    """Two Via1 cuts centred on (x, y), side by side along x or y."""
+    step = (0.205, 0) if along == "x" else (0, 0.205)
+    for sign in (-1, 1):
+        square(cell, "via1", x + sign * step[0], y + sign * step[1], 0.19)
+    size = (0.70, 0.22) if along == "x" else (0.22, 0.70)
+    square(cell, "metal1", x, y, *size)
+    square(cell, "metal2", x, y, *size)
 
 
 def via2(cell, x, y):
@@ -194,9 +211,13 @@ def draw_bitcell():
     rect(cell, "nwell", c - 1.30, PMOS_Y - 0.46, c + 1.30, CELL_HEIGHT)
 
     # BITLINES
+    # The pairs on VFT and RBL stand above the device row, clear of the rail and the qb track.
     for x in (WBL_X, WBLB_X, VFT_X, RBL_X):
         rect(cell, "metal2", x - BITLINE / 2, 0, x + BITLINE / 2, CELL_HEIGHT)
+    for x in (WBL_X, WBLB_X):
         via1(cell, x, NMOS_Y)
+    for x in (VFT_X, RBL_X):
+        via1_pair(cell, x, NMOS_Y + 0.155, along="y")
     rect(cell, "metal1", WBL_X, NMOS_Y - 0.20, wa_t.source.x, NMOS_Y + 0.20)
     rect(cell, "metal1", wa_c.source.x, NMOS_Y - 0.20, WBLB_X, NMOS_Y + 0.20)
     rect(cell, "metal1", ra.drain.x - 0.08, NMOS_Y - 0.155, RBL_X, NMOS_Y + 0.155)
@@ -220,166 +241,184 @@ def tap(cell, kind, x, y):
 
 
 # RDPATH
-# Below the array and mirrored like it: the shared VSS rail, the NMOS row, a channel and the PMOS row
-# over its own VDD rail. From the top, the channel holds the dal and det gate contacts (upper), the
-# poly bus of the rbl gates under its Metal1 track (bus), the so, pg and vss gate contacts (lower),
-# and the nk track. Devices are placed left to right from their sizes, with the sense and early-detect
-# inverters on common gate lines.
+# From the array down: the VSS rail of the first cell, the NMOS row, a channel, the PMOS row, the VDD
+# rail, the tail row (PMOS, mirrored) and a second VSS rail. The channel holds three tracks: the other
+# NMOS gates' contacts (upper), the poly bus of every gate on RBL under its Metal2 strap (bus) and the
+# other PMOS gates' contacts (lower). A net with a gate on a track takes its drains there on straight
+# Metal1 strips, RBL and VFT reach their Metal2 lines through pairs of Via1 cuts, and a net between the
+# PMOS rows crosses the VDD rail on Metal2.
+BUS_END = 0.25                     # the bus's left contact
+LEFT = 0.45                        # rows start clear of its Via1 pair
 GAP = 0.30                         # between active areas in a row
+PITCH = 0.50                       # between channel tracks
+SUPPLY = {"nmos": "vss", "pmos": "vdd", "tail": "vdd"}
+VFT_STEP = -0.36                   # clear of the ends of WBL and WBLB
 
 
 def bar(cell, left, right, y):
     rect(cell, "metal1", left.x - 0.08, y - 0.155, right.x + 0.08, y + 0.155)
 
 
-def strip(cell, top, bottom, y):
-    """Drain to drain across the channel, with its jog at y."""
-    rect(cell, "metal1", top.x - 0.08, y - 0.08, top.x + 0.08, top.y)
-    rect(cell, "metal1", min(top.x, bottom.x) - 0.08, y - 0.08, max(top.x, bottom.x) + 0.08, y + 0.08)
-    rect(cell, "metal1", bottom.x - 0.08, bottom.y, bottom.x + 0.08, y + 0.08)
+def finger(device):
+    """Left and right edge of a gate's poly where it leaves the device, at most 0.3 um apart."""
+    half = min(device.gate.width(), 0.30) / 2
+    return device.gate.center().x - half, device.gate.center().x + half
 
 
-def extend(cell, device, y, x=None):
-    """Carries a gate's poly on to y, whole or as a 0.3 um finger at x."""
-    x1, x2 = (device.gate.left, device.gate.right) if x is None else (x - 0.15, x + 0.15)
-    rect(cell, "poly", x1, min(y, device.gate.bottom), x2, max(y, device.gate.top))
+def extend(cell, device, y):
+    """Carries a gate's poly on to y."""
+    left, right = finger(device)
+    rect(cell, "poly", left, device.gate.top if y > device.y else device.gate.bottom, right, y)
+
+
+def bus_contact(cell, x, y, inward):
+    """An end of the poly bus: its contact at x under the outer cut of a Via1 pair up to the RBL strap."""
+    poly_contact(cell, x, y)
+    via1_pair(cell, x + 0.205 * inward, y)
 
 
 def draw_rdpath():
     cell = layout.create_cell("rdpath")
-    pmos_half = max(max(size[1] for size in RDPATH.values() if size[0] == "pmos") / 2, 0.15)
-    nmos_half = max(max(size[1] for size in RDPATH.values() if size[0] == "nmos") / 2, 0.15)
-    nmos_y = -0.70 - nmos_half         # room for the VFT step above, and clear of the taps' pSD (pSD.j)
-    upper_y = nmos_y - nmos_half - 0.35
-    bus_y = upper_y - 0.50
-    lower_y = bus_y - 0.50
-    nk_y = lower_y - 0.42
-    pmos_y = nk_y - 0.28 - pmos_half
-    vdd_y = pmos_y - pmos_half - 0.70  # the well tap's nSD clear of the PMOS pSD
+    rows = {row: [(name.rstrip("<"), name.endswith("<")) for name in names] for row, names in PLACEMENT.items()}
+    half = {row: max([0.15] + [RDPATH[name][1] / 2 for name, _ in entries]) for row, entries in rows.items()}
+
+    # HEIGHTS
+    # A short row keeps room for a Via1 pair across it.
+    nmos_y = -0.35 - max(half["nmos"] + 0.35, 0.70)  # the VFT step above, and clear of the taps' pSD (pSD.j)
+    upper_y = nmos_y - max(half["nmos"] + 0.35, 0.70)
+    bus_y = upper_y - PITCH
+    lower_y = bus_y - PITCH
+    pmos_y = lower_y - max(half["pmos"] + 0.35, 0.70)
+    vdd_y = pmos_y - half["pmos"] - 0.70   # the well tap's nSD clear of the PMOS pSD
+    tail_y = vdd_y - 0.70 - half["tail"]
+    foot_y = tail_y - half["tail"] - 0.35
+    centre = {"nmos": nmos_y, "pmos": pmos_y, "tail": tail_y}
+    track = {"nmos": upper_y, "pmos": lower_y, "tail": foot_y}
+    rail = {"nmos": 0, "pmos": vdd_y, "tail": vdd_y}
 
     # PLACEMENT
-    # Each row runs left to right from its sizes. The sense NMOS takes the sense PMOS's gate line, the
-    # early-detect inverter goes past the longer row, and the whole is centred under the array.
-    pmos_row = [("xsp", False), ("xkeep", False), ("xpre", True), ("xkres", True)]
-    nmos_row = [("xsn", False), ("xrbal", False), ("xda2", False), ("xda1", False)]
-    gates, edge = {}, 0
-    for name, flip in pmos_row:
-        width, offset = span(*RDPATH[name], flip)
-        gates[name] = edge + offset
-        edge += width + GAP
-    pmos_edge = edge
-    edge = gates["xsp"] - span(*RDPATH["xsn"])[1]
-    for name, flip in nmos_row:
-        width, offset = span(*RDPATH[name], flip)
-        gates[name] = edge + offset
-        edge += width + GAP
-    gates["xdn"] = gates["xdp"] = max(pmos_edge + span(*RDPATH["xdp"], True)[1], edge + span(*RDPATH["xdn"], True)[1])
-
-    # The det strip runs down from xdp's drain past the RBL via pad on xda1's drain. When the NMOS row
-    # is the longer one, push the early detect right so that the strip keeps Metal1 spacing from the pad.
-    _, _, a1_drain, a1_gate, _ = transistor(*RDPATH["xda1"])
-    _, _, dp_drain, dp_gate, _ = transistor(*RDPATH["xdp"])
-    pad_x = gates["xda1"] + a1_drain - a1_gate.center().x
-    strip_clear = pad_x + 0.15 + 0.18 + 0.08 + dp_drain - dp_gate.center().x
-    gates["xdn"] = gates["xdp"] = max(gates["xdp"], strip_clear)
-    flips = dict(pmos_row + nmos_row, xdp=True, xdn=True)
-    edges = [(gates[name] - span(*RDPATH[name], flips[name])[1], span(*RDPATH[name])[0]) for name in RDPATH]
-    low, high = min(start for start, _ in edges), max(start + width for start, width in edges)
-    shift = round((CELL_WIDTH - low - high) / 2 / 0.005) * 0.005
-    _, _, drain, gate, _ = transistor(*RDPATH["xda1"])
-    offset = RBL_X - (gates["xda1"] + shift + drain - gate.center().x)
-    if abs(offset) < 0.50:
-        shift += offset                # too short a step for two Via2 pads
-    rows = {"pmos": pmos_y, "nmos": nmos_y}
-    mos = {name: Device(cell, *size, gates[name] + shift, rows[size[0]], flips[name]) for name, size in RDPATH.items()}
+    mos = {}
+    for row, entries in rows.items():
+        edge = LEFT
+        for name, flip in entries:
+            kind, width, length, drain, gate, source = RDPATH[name]
+            size, offset = span(kind, width, length, flip)
+            device = Device(cell, kind, width, length, edge + offset, centre[row], flip)
+            device.row, device.gate_net = row, gate
+            device.ends = [(device.source, source), (device.drain, drain)]
+            device.ends.sort(key=lambda end: end[0].x)
+            mos[name] = device
+            edge += size + GAP
+    assert max(device.activ.right for device in mos.values()) <= CELL_WIDTH - 0.15, "rdpath wider than the cell"
 
     # SUPPLIES
-    left = min(min(device.activ.left for device in mos.values()) - 0.50, WBL_X - 0.60)
-    right = max(device.activ.right for device in mos.values()) + 0.30
-    rect(cell, "metal1", left, -RAIL / 2, right, RAIL / 2)
-    rect(cell, "metal1", left, vdd_y - RAIL / 2, right, vdd_y + RAIL / 2)
-    for name in ("xsn", "xrbal", "xdn"):
-        rect(cell, "metal1", mos[name].source.x - 0.08, nmos_y, mos[name].source.x + 0.08, 0)
-    for name in ("xsp", "xpre", "xkres", "xdp"):
-        rect(cell, "metal1", mos[name].source.x - 0.08, vdd_y, mos[name].source.x + 0.08, pmos_y)
-    tap(cell, "ntap1", mos["xkres"].x, vdd_y)
-    pmos = [device for name, device in mos.items() if RDPATH[name][0] == "pmos"]
-    rect(cell, "nwell", min(device.activ.left for device in pmos) - 0.31, vdd_y - 0.50,
-         max(device.activ.right for device in pmos) + 0.31, pmos_y + pmos_half + 0.31)
+    for y in (0, vdd_y, foot_y):
+        rect(cell, "metal1", 0, y - RAIL / 2, CELL_WIDTH, y + RAIL / 2)
+    for device in mos.values():
+        for point, net in device.ends:
+            if net == SUPPLY[device.row]:
+                rect(cell, "metal1", point.x - 0.08, min(point.y, rail[device.row]), point.x + 0.08,
+                     max(point.y, rail[device.row]))
+    tap(cell, "ntap1", CENTRE, vdd_y)
+    pmos = [device for device in mos.values() if device.row != "nmos"]
+    rect(cell, "nwell", min(device.activ.left for device in pmos) - 0.31, tail_y - half["tail"] - 0.31,
+         max(device.activ.right for device in pmos) + 0.31, pmos_y + half["pmos"] + 0.31)
 
-    # NMOS ROW
-    bar(cell, mos["xrbal"].drain, mos["xda2"].source, nmos_y)
-    bar(cell, mos["xda2"].drain, mos["xda1"].source, nmos_y)
-    vft_x = (mos["xrbal"].drain.x + mos["xda2"].source.x) / 2
-    drop = mos["xda1"].drain.x
-    via1(cell, vft_x, nmos_y)
-    via1(cell, drop, nmos_y)
+    # ROW BARS
+    # Neighbours whose facing ends share a net are joined by a bar. Every other end that is no supply
+    # is a site of its own net.
+    sites = {}
+    for row, entries in rows.items():
+        ends = [end for name, _ in entries for end in mos[name].ends]
+        joined = set()
+        for k in range(1, len(ends) - 1, 2):
+            (left, net), (right, other) = ends[k], ends[k + 1]
+            if net == other:
+                bar(cell, left, right, centre[row])
+                joined.update((k, k + 1))
+                sites.setdefault(net, []).append((pya.DPoint((left.x + right.x) / 2, centre[row]), row, True))
+        for k, (point, net) in enumerate(ends):
+            if k not in joined and net != SUPPLY[row]:
+                sites.setdefault(net, []).append((point, row, False))
 
-    # UPPER CONTACTS
-    for name in ("xda2", "xda1"):
-        extend(cell, mos[name], upper_y)
-    poly_contact(cell, mos["xda2"].x, upper_y, pad=True)
-    poly_contact(cell, mos["xda1"].x, upper_y)
-    rect(cell, "metal1", mos["xda1"].x, upper_y - 0.08, mos["xdn"].drain.x, upper_y + 0.08)
-    strip(cell, mos["xdn"].drain, mos["xdp"].drain, upper_y)
+    # GATES
+    # Every gate on RBL reaches the bus. The tail row's gate on VSS takes its contact on the foot rail.
+    contacts = {}
+    for device in mos.values():
+        net = device.gate_net
+        if net == "rbl":
+            extend(cell, device, bus_y)
+        elif net in ("vss", "vdd"):
+            assert device.row == "tail" and net == "vss", f"no tie for a gate on {net} in the {device.row} row"
+            extend(cell, device, foot_y)
+            poly_contact(cell, device.x, foot_y)
+        else:
+            extend(cell, device, track[device.row])
+            contacts.setdefault(net, []).append(pya.DPoint(device.x, track[device.row]))
 
-    # RBL BUS
-    for name in ("xsn", "xrbal", "xdn", "xsp", "xdp"):
-        extend(cell, mos[name], bus_y)
-    rect(cell, "poly", mos["xsn"].gate.left, bus_y - 0.08, mos["xdn"].gate.right, bus_y + 0.08)
-    rbl_x = (mos["xkeep"].drain.x + mos["xpre"].drain.x) / 2
-    rect(cell, "metal1", rbl_x, bus_y - 0.08, drop, bus_y + 0.08)
-    poly_contact(cell, drop, bus_y)
-    via1(cell, drop, bus_y)
-    via1(cell, rbl_x, bus_y)
-    bar(cell, mos["xkeep"].drain, mos["xpre"].drain, pmos_y)
-    via1(cell, rbl_x, pmos_y)
-    rect(cell, "metal2", rbl_x - BITLINE / 2, pmos_y, rbl_x + BITLINE / 2, bus_y)
+    # RBL
+    # The strap comes down from the array at RBL_X, runs along the bus and drops to every site. The
+    # poly bus has a contact at each end.
+    fingers = [finger(device) for device in mos.values() if device.gate_net == "rbl"]
+    assert min(left for left, _ in fingers) >= BUS_END + 0.33 and max(right for _, right in fingers) <= RBL_X - 0.33, \
+        "RBL gate at a bus contact (Gat.b)"
+    rect(cell, "poly", BUS_END, bus_y - 0.08, RBL_X, bus_y + 0.08)
+    bus_contact(cell, BUS_END, bus_y, 1)
+    bus_contact(cell, RBL_X, bus_y, -1)
+    half_line = BITLINE / 2
+    rect(cell, "metal2", BUS_END, bus_y - half_line, RBL_X + half_line, bus_y + half_line)
+    rect(cell, "metal2", RBL_X - half_line, bus_y, RBL_X + half_line, 0)
+    for point, row, on_bar in sites.pop("rbl"):
+        via1_pair(cell, point.x, point.y, along="x" if on_bar else "y")
+        rect(cell, "metal2", point.x - half_line, min(point.y, bus_y), point.x + half_line, max(point.y, bus_y))
 
-    # LOWER CONTACTS
-    for name in ("xkeep", "xpre"):
-        extend(cell, mos[name], lower_y)
-    poly_contact(cell, mos["xkeep"].x, lower_y)
-    poly_contact(cell, mos["xpre"].x, lower_y, pad=True)
-    strip(cell, mos["xsn"].drain, mos["xsp"].drain, lower_y)
-    rect(cell, "metal1", mos["xsn"].drain.x, lower_y - 0.08, mos["xkeep"].x, lower_y + 0.08)
+    # VFT
+    # Steps over from VFT_X to its sites just under the array.
+    for point, row, on_bar in sites.pop("vft"):
+        assert row == "nmos" and max(point.x, VFT_X) + 0.43 <= RBL_X, "VFT crosses RBL"
+        via1_pair(cell, point.x, point.y, along="x" if on_bar else "y")
+        rect(cell, "metal2", point.x - half_line, point.y, point.x + half_line, VFT_STEP)
+        rect(cell, "metal2", min(point.x, VFT_X) - half_line, VFT_STEP - half_line, max(point.x, VFT_X) + half_line,
+             VFT_STEP + half_line)
+    rect(cell, "metal2", VFT_X - half_line, VFT_STEP, VFT_X + half_line, 0)
 
-    # COLUMN LINES
-    # VFT steps over to the bar between xrbal and xda2 on Metal2 just under the array, and RBL to
-    # xda1's drain on Metal3 below that, so that rdpath can sit centred under the array.
-    vft_y = -0.36                      # clear of the ends of WBL and WBLB
-    rbl_y = vft_y - 0.47
-    assert max(VFT_X, vft_x) + 0.43 <= RBL_X and abs(RBL_X - vft_x) >= 0.43, "VFT and RBL cross"
-    half = BITLINE / 2
-    rect(cell, "metal2", VFT_X - half, vft_y - half, VFT_X + half, 0)
-    rect(cell, "metal2", min(VFT_X, vft_x) - half, vft_y - half, max(VFT_X, vft_x) + half, vft_y + half)
-    rect(cell, "metal2", vft_x - half, nmos_y, vft_x + half, vft_y)
-    rect(cell, "metal2", drop - BITLINE / 2, bus_y, drop + BITLINE / 2, 0 if drop == RBL_X else rbl_y)
-    if drop != RBL_X:
-        via2(cell, drop, rbl_y)
-        rect(cell, "metal3", drop, rbl_y - 0.15, RBL_X, rbl_y + 0.15)
-        via2(cell, RBL_X, rbl_y)
-        rect(cell, "metal2", RBL_X - BITLINE / 2, rbl_y, RBL_X + BITLINE / 2, 0)
+    # CHANNEL NETS
+    # An NMOS drain reaches down to its net's lowest track, and so does a PMOS drain, or up to the
+    # highest where no NMOS drain crosses. Each track runs between its strips and contacts, and a
+    # contact alone on its track takes a pad of the minimum Metal1 area.
+    ports = {}
+    for net, points in contacts.items():
+        tracks = sorted({point.y for point in points})
+        runs = {y: [point.x for point in points if point.y == y] for y in tracks}
+        drains = sites.pop(net, [])
+        crossed = any(row == "nmos" for _, row, _ in drains)
+        for point, row, _ in drains:
+            assert row != "tail", f"{net} has no way from the tail row to the channel"
+            end = tracks[0] if row == "nmos" or crossed else tracks[-1]
+            rect(cell, "metal1", point.x - 0.08, min(point.y, end), point.x + 0.08, max(point.y, end))
+            for y in tracks:
+                if min(point.y, end) <= y <= max(point.y, end):
+                    runs[y].append(point.x)
+        for point in points:
+            poly_contact(cell, point.x, point.y, pad=len(runs[point.y]) == 1)
+        for y, xs in runs.items():
+            rect(cell, "metal1", min(xs) - 0.08, y - 0.08, max(xs) + 0.08, y + 0.08)
+        ports[net] = (points[0].x, points[0].y)
 
-    # KEEPER
-    # xkres's gate reaches VSS on Metal3 past the lower contacts and up rdpath's left edge.
-    edge_x = left + 0.15
-    assert abs(mos["xkres"].x - rbl_x) >= 0.47 and edge_x <= WBL_X - 0.45, "no room for xkres's gate tie"
-    extend(cell, mos["xkres"], lower_y, x=mos["xkres"].x)
-    poly_contact(cell, mos["xkres"].x, lower_y, pad=True)
-    via1(cell, mos["xkres"].x, lower_y)
-    via1(cell, edge_x, 0)
-    for x in (mos["xkres"].x, edge_x):
-        square(cell, "metal2", x, lower_y - 0.13, 0.30, 0.55)
-        via2(cell, x, lower_y)
-    rect(cell, "metal3", edge_x - 0.145, lower_y - 0.15, mos["xkres"].x + 0.145, lower_y + 0.15)
-    rect(cell, "metal2", edge_x - BITLINE / 2, lower_y, edge_x + BITLINE / 2, 0)
-    for end in (mos["xkeep"].source, mos["xkres"].drain):
-        rect(cell, "metal1", end.x - 0.08, end.y, end.x + 0.08, nk_y)
-    rect(cell, "metal1", mos["xkeep"].source.x - 0.08, nk_y - 0.08, mos["xkres"].drain.x + 0.08, nk_y + 0.08)
-
-    ports = {"so": (mos["xsn"].drain.x, lower_y), "pg": (mos["xpre"].x, lower_y), "dal": (mos["xda2"].x, upper_y)}
-    return cell, left, right, vdd_y, ports
+    # TAIL NETS
+    # A net between the PMOS rows crosses the VDD rail on Metal2.
+    for net, points in list(sites.items()):
+        if {row for _, row, _ in points} != {"pmos", "tail"}:
+            continue
+        for point, row, _ in points:
+            via1(cell, point.x, point.y)
+            rect(cell, "metal2", point.x - half_line, min(point.y, vdd_y), point.x + half_line, max(point.y, vdd_y))
+        xs = [point.x for point, _, _ in points]
+        rect(cell, "metal2", min(xs) - half_line, vdd_y - half_line, max(xs) + half_line, vdd_y + half_line)
+        del sites[net]
+    unrouted = [net for net, points in sites.items() if len(points) > 1 or not points[0][2]]
+    assert not unrouted, f"no wiring for {', '.join(sorted(unrouted))}"
+    return cell, vdd_y, foot_y, ports
 
 
 # COLUMN
@@ -397,21 +436,19 @@ def draw_column():
         else:
             trans = pya.DTrans(pya.DTrans.R0, 0, row * CELL_HEIGHT)
         top.insert(pya.DCellInstArray(bitcell.cell_index(), trans))
-    rdpath, left, right, vdd_y, ports = draw_rdpath()
+    rdpath, vdd_y, foot_y, ports = draw_rdpath()
     top.insert(pya.DCellInstArray(rdpath.cell_index(), pya.DTrans()))
 
     # SUPPLY STRAPS
-    vss_x = min(0, left) - 0.18 - STRAP / 2
-    vdd_x = max(CELL_WIDTH, right) + 0.18 + STRAP / 2
+    vss_x = -0.18 - STRAP / 2
+    vdd_x = CELL_WIDTH + 0.18 + STRAP / 2
     height = ROWS * CELL_HEIGHT
-    rect(top, "metal1", vss_x - STRAP / 2, -RAIL / 2, vss_x + STRAP / 2, height + RAIL / 2)
+    rect(top, "metal1", vss_x - STRAP / 2, foot_y - RAIL / 2, vss_x + STRAP / 2, height + RAIL / 2)
     rect(top, "metal1", vdd_x - STRAP / 2, vdd_y - RAIL / 2, vdd_x + STRAP / 2, height - CELL_HEIGHT + RAIL / 2)
-    for row in range(0, ROWS + 1, 2):
-        rect(top, "metal1", vss_x, row * CELL_HEIGHT - RAIL / 2, 0, row * CELL_HEIGHT + RAIL / 2)
-    for row in range(1, ROWS, 2):
-        rect(top, "metal1", CELL_WIDTH, row * CELL_HEIGHT - RAIL / 2, vdd_x, row * CELL_HEIGHT + RAIL / 2)
-    rect(top, "metal1", vss_x, -RAIL / 2, left, RAIL / 2)
-    rect(top, "metal1", right, vdd_y - RAIL / 2, vdd_x, vdd_y + RAIL / 2)
+    for y in [row * CELL_HEIGHT for row in range(0, ROWS + 1, 2)] + [foot_y]:
+        rect(top, "metal1", vss_x, y - RAIL / 2, 0, y + RAIL / 2)
+    for y in [row * CELL_HEIGHT for row in range(1, ROWS, 2)] + [vdd_y]:
+        rect(top, "metal1", CELL_WIDTH, y - RAIL / 2, vdd_x, y + RAIL / 2)
 
     # PORTS
     for name, x in (("wbl", WBL_X), ("wblb", WBLB_X)):
@@ -420,7 +457,8 @@ def draw_column():
         for name, y in (("wwl", WWL_Y), ("rwl", RWL_Y)):
             y = (row + 1) * CELL_HEIGHT - y if row % 2 else row * CELL_HEIGHT + y
             pin(top, "metal3", f"{name}{row}", 0, y - 0.15, 0.40, y + 0.15)
-    for name, (x, y) in ports.items():
+    for name in ("so", "pg", "dal"):
+        x, y = ports[name]
         pin(top, "metal1", name, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
     pin(top, "metal1", "vss", vss_x - STRAP / 2, height - 0.40, vss_x + STRAP / 2, height)
     pin(top, "metal1", "vdd", vdd_x - STRAP / 2, height - CELL_HEIGHT - 0.40, vdd_x + STRAP / 2, height - CELL_HEIGHT)
