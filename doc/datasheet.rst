@@ -363,10 +363,13 @@ read1_hold row at ff_hot.
 Read column
 -----------
 
-One read column (16 cells and rdpath) is drawn by layout/rdcol.py from the kit's PCells. It is
-10.01 um wide and 51.93 um tall (519.8 um2) and passes DRC, LVS (138 devices, 39 ports) and
-extraction in signoff/rdcol.toml. Extraction puts 11.95 fF of wiring on RBL, 10.05 fF on VFT, 7.66 fF
-on WBL and 9.93 fF on WBLB. The whole array of 16 columns takes about 8,320 um2 without the periphery.
+One read column (16 cells and rdpath) is drawn by layout/rdcol.py from the kit's PCells, with rdpath
+under the bitcell's 6.40 um width. It is 7.28 um wide and 52.58 um tall (382.8 um2) and passes DRC,
+LVS (138 devices, 39 ports) and extraction in signoff/rdcol.toml, in a run on the redrawn column after
+the CI run. Extraction puts 13.27 fF of wiring on RBL, 10.58 fF on VFT, 8.76 fF on WBL and 9.94 fF on
+WBLB. The whole array of 16 columns takes about 6,120 um2 without the periphery. The limiter and the
+sense NMOS differ in size, so the matching of the clamp against the trip point rests on the mismatch
+runs, not on placement.
 
 .. image:: rdcol_layout.png
 

@@ -79,6 +79,35 @@ Read path
 - **Estimated wire loads kept after drawing.** The read column had kit wire loads on RBL, VFT, WBL and
   WBLB until it was drawn. They were removed from cells/rdcol.sp when the column got its layout, and
   the extraction gives RBL 11.1 fF and VFT 9.8 fF of wiring and junctions (signoff/rdcol.toml, pex).
+- **Poly notch at the bus's right contact.** In the narrow rdpath the early-detect NMOS's gate finger
+  came 0.005 um from the poly pad of the bus's right contact, a Gat.b notch. Each end contact now sits
+  under the outer cut of its Via1 pair, and layout/rdcol.py stops when an RBL gate comes within 0.18 um
+  of either pad. A limiter 0.18 um wide on a patched copy had shown that the first check, on the gate
+  centres alone, let the notch through.
+- **Metal1 notch between a strip and a contact pad.** The det strip from the detector PMOS ended on its
+  track 0.115 um beside the 0.31 um pad of the accelerator's gate contact, a notch of one net (M1.b).
+  A contact takes the minimum-area pad only when it is alone on its track, and otherwise the track's
+  0.16 um run.
+- **Two strips of one net side by side.** With the detector removed (a trial on a patched copy), SO had
+  tracks above and below the bus, and the sense NMOS and PMOS drains both ran the whole channel 0.06 um
+  apart (M1.b). A PMOS drain now stops at its net's lowest track when an NMOS drain crosses the channel.
+- **VFT step against an RBL pair across a short row.** With a 0.30 um limiter (a trial on a patched
+  copy) the NMOS row moved up, and the vertical Via1 pair on the accelerator's drain came 0.03 um under
+  the VFT step on Metal2 (M2.b). However short its devices are, the NMOS row's centre now stays 1.05 um
+  under the VSS rail, and a row's centre 0.70 um from its channel track.
+- **RBL wiring up after narrowing.** The redrawn column has 13.27 fF of wiring on RBL against 11.95 fF.
+  The VDD strap now runs 0.35 um beside RBL over the column's height, and with both straps moved 3 um
+  further out extraction gives 12.18 fF (WBL 7.61 fF against 8.76 fF, beside the VSS strap). A Via1
+  pair in the bitcell moved 0.14 um nearer the rail put RBL at 13.46 fF and was not kept.
+- **The planted limiter fault no longer fitted.** xrbal at 18.0u by 5.00u is 5.68 um long and does not
+  fit the NMOS row, nor does a fivefold or tenfold length. The slips that fit kept sense_margin positive
+  at some corner: the width tenfold (205.7 mV at ss_cold and 493.6 mV at ff_hot, extracted), because the
+  stronger limiter clamps lower and the accelerator still drains the added gate charge, the width a
+  tenth (74.9 mV at sf_cold, 323.4 mV at ff_hot), the sense NMOS ten times wider (114.4 mV at ss_cold),
+  the sense PMOS a tenth as wide and the keeper's long PMOS at a tenth of its length (338.6 and 388.9 mV
+  at ff_hot on the schematic). A tenfold length gave 207.0 mV at ff_hot on the schematic. The fault is
+  now the width's decimal point dropped (180u), whose hundredfold gate area leaves RBL above the trip
+  point in both modes, -376.5 mV (ss_cold) to -293.2 mV (ff_hot) on the extracted column.
 
 Periphery
 ---------

@@ -15,7 +15,7 @@ view.set_config("background-color", "#ffffff")
 view.set_config("grid-visible", "false")
 view.set_config("text-visible", "false")
 view.zoom_fit()
-view.save_image(PNG, 400, 1900)
+view.save_image(PNG, 280, 1900)
 
 # GENERATED NOTE
 # A tEXt chunk right after the 33-byte signature and IHDR.

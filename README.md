@@ -140,16 +140,54 @@ layout/rdcol.py draws one read column from the kit's SG13_dev PCells and writes 
 (`make layout`; no GDS is committed). One bitcell is drawn as a cell of its own and placed 16 times,
 mirrored in pairs so that neighbours share their rails and taps, with rdpath below the array. RBL, VFT,
 WBL and WBLB run up the column on Metal2, the wordlines cross it on Metal3, and every cell pair has a
-substrate and an n-well tie. The limiter and the sense NMOS sit side by side in the same orientation.
-The column is 10.01 um by 51.93 um (519.8 um2).
+substrate and an n-well tie. The rails reach a VSS strap on the left and a VDD strap on the right, both
+on Metal1. The column is 7.28 um by 52.58 um (382.8 um2): the cell's 6.40 um and a strap with its space
+on each side.
+
+rdpath fits under the bitcell's width in rows of devices with straight wires. From the array down there
+are the NMOS row, a channel, the PMOS row, the VDD rail and a tail row that holds the keeper's long PMOS
+under a second VSS rail. The channel holds the contacts of the other NMOS gates, the poly bus of the five
+gates on RBL and the contacts of the other PMOS gates. The script takes each device's sizes and nets from
+one table and its place from one list of rows, so a new size or a device added or removed is an edit of
+those two. Every Via1 on RBL and VFT has two cuts, in the bitcells as well as in rdpath, and the poly bus
+has a contact at each end, each joined to the RBL strap through its own pair of cuts. A device contact
+on RBL or VFT has a single cut where the active area is only 0.30 um wide.
+
+The limiter and the sense NMOS differ in size (1.80/0.50 um against 0.30/0.13 um), so the matching of
+the clamp against the trip point rests on the mismatch runs (sense_margin_mc and model_fail), not on
+placement.
 
 ![The drawn read column](doc/rdcol_layout.png)
 
 signoff/rdcol.toml judges the column alone: DRC, LVS against cells/rdcol.sp, extraction with Magic
-(capacitance only), and the sense margin of the extracted column at the five corners. Extraction puts
-12.0 fF on RBL, 10.1 fF on VFT, 7.7 fF on WBL and 9.9 fF on WBLB. scripts/rules.py (`make rules`)
-measures two rules of the kit on the GDS that we check ourselves: N+ active outside NWell within 20 um of
-a substrate tie (LU.b), and the space beside wide lines on Metal1 to Metal5 and TopMetal2.
+(capacitance only), and the sense margin of the extracted column at the five corners. scripts/rules.py
+(`make rules`) measures two rules of the kit on the GDS that we check ourselves: N+ active outside NWell
+within 20 um of a substrate tie (LU.b), and the space beside wide lines on Metal1 to Metal5 and TopMetal2.
+
+The column was redrawn after the CI run above. On the redrawn column `signoff run signoff/rdcol.toml`
+ended SIGNOFF PASS: drc, lvs (138 devices, 39 ports), pex, sense_margin and both planted faults, and
+`make rules` found no violation. The figures below compare it with the column of the CI run, both
+extracted. The sense margins of both come from `signoff sim signoff/rdcol.toml sense` at each corner.
+
+| Figure | Before | Redrawn |
+|---|---|---|
+| Width by height | 10.01 by 51.93 um | 7.28 by 52.58 um |
+| Area | 519.8 um2 | 382.8 um2 |
+| Wiring on RBL | 11.95 fF | 13.27 fF |
+| Wiring on VFT | 10.05 fF | 10.58 fF |
+| Wiring on WBL | 7.66 fF | 8.76 fF |
+| Wiring on WBLB | 9.93 fF | 9.94 fF |
+| sense_margin, tt | 294.8 mV | 293.7 mV |
+| sense_margin, ss_cold | 176.0 mV | 180.9 mV |
+| sense_margin, ff_hot | 407.8 mV | 406.2 mV |
+| sense_margin, sf_cold | 220.6 mV | 220.2 mV |
+| sense_margin, fs_hot | 316.9 mV | 315.4 mV |
+
+Most of the added wiring on RBL and WBL is the supply straps, which now run 0.35 um beside RBL and WBL
+over the column's height. With both straps moved 3 um further out, extraction gives 12.18 fF on RBL and
+7.61 fF on WBL. The whole-macro bench `signoff sim signoff/tusvel.toml access_fast --corner tt`, with the
+redrawn column extracted in all 16 places, gives 1.744 ns against 1.724 ns with the column before. The
+other rows above were not run again on the redrawn column.
 
 ## Timing
 
@@ -243,11 +281,20 @@ SIGNOFF OPEN means that every failure is listed in signoff/pending, which CI pri
 
 Each fault is a patch in tests/faults whose first lines say that it is a deliberate test bug. The faults
 check applies it to a copy of the project, runs the build named with it there, and expects the named
-check to fail where the clean project passes. The results come from the CI run above.
+check to fail where the clean project passes. The results of the two faults of signoff/rdcol.toml come
+from its run on the redrawn column (Drawn column), the others from the CI run above.
 
 | Patch | Configuration | Slip | Caught by | Result |
 |---|---|---|---|---|
-| rbl_via.patch | signoff/rdcol.toml | Via1 between the precharge and keeper drains and the RBL strap left out | lvs | the two drains form a net of their own (93 nets in the layout, 92 in the schematic) |
-| limiter_tenfold.patch | signoff/rdcol.toml | xrbal at 18.0u by 5.00u in place of 1.80u by 0.50u, in the schematic and the layout | spec:sense_margin | -373.8 mV (ss_cold) to -338.5 mV, negative at every corner |
+| rbl_via.patch | signoff/rdcol.toml | the Via1 pair, both cuts, between the bar of the precharge and keeper drains and the RBL strap left out | lvs | the two drains form a net of their own (93 nets in the layout, 92 in the schematic) |
+| limiter_hundredfold.patch | signoff/rdcol.toml | xrbal at 180u wide in place of 1.80u (its decimal point dropped), in the schematic and the layout | spec:sense_margin | -376.5 mV (ss_cold) to -293.2 mV (ff_hot), negative at every corner |
 | read_port_long.patch | signoff/tusvel.toml | the bitcell's read port at a 0.20u channel in the schematic alone, while the drawn column keeps 0.13u | spec:model_agreement | 22.95%: the model takes the schematic's stronger read port (3.16 ns against the column's 4.10 ns in `signoff sim` on a patched copy) |
 | dae_early.patch | signoff/tusvel.toml | the controller's end-of-evaluation flag set by every read (its !mode term left out), so DAE and QLE fall on the first falling edge of a low-energy read | spec:ctrl_bench | 488 mismatches in 510 accesses |
+
+The limiter fault was xrbal at 18.0u by 5.00u before the column was redrawn. Its 5.68 um long active
+area no longer fits the NMOS row beside the other four devices, and neither does a fivefold or tenfold
+length. Slips that fit were tried on a patched copy and none of them took the margin below zero at
+every corner: the width tenfold (205.7 mV at ss_cold, 493.6 mV at ff_hot, extracted), the width a tenth,
+the sense NMOS ten times wider and the keeper's long PMOS at a tenth of its length. A tenfold length did
+not either (207.0 mV at ff_hot on the schematic). The dropped decimal point gives the hundredfold gate
+area of the old fault in a row 180 um tall.
