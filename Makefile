@@ -32,7 +32,10 @@ generate: setup
 
 # LAYOUT
 # Batch mode (-b) would skip the kit's autorun macros, which register the SG13_dev PCells.
-KLAYOUT := KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -nc -r
+# The kit's PCell library writes a module under one fixed name in the temporary folder and deletes it
+# after loading, so two layout builds at once (the planted faults) can collide. Each checkout uses
+# its own temporary folder.
+KLAYOUT := mkdir -p build/tmp && TMPDIR=$(CURDIR)/build/tmp KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout klayout -zz -nc -r
 
 build/gds/rdcol.gds: layout/rdcol.py
 	$(KLAYOUT) layout/rdcol.py

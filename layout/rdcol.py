@@ -34,8 +34,8 @@ ROWS = 16
 OUTPUT = "build/gds/rdcol.gds"
 
 LAYERS = {"activ": (1, 0), "poly": (5, 0), "cont": (6, 0), "metal1": (8, 0), "via1": (19, 0), "metal2": (10, 0),
-          "via2": (29, 0), "metal3": (30, 0), "nwell": (31, 0)}
-PIN_LAYERS = {"metal1": 8, "metal2": 10, "metal3": 30}
+          "via2": (29, 0), "metal3": (30, 0), "nwell": (31, 0), "via3": (49, 0), "metal4": (50, 0)}
+PIN_LAYERS = {"metal1": 8, "metal2": 10, "metal3": 30, "metal4": 50}
 
 layout = pya.Layout()
 layout.dbu = 0.001
@@ -154,11 +154,13 @@ PMOS_Y = 1.86
 WWL_Y = 1.90
 RWL_Y = 1.15
 RAIL = 0.26
+RAIL_FROM = CENTRE - 0.85          # rails stop short of every bitline
+RAIL_TO = CENTRE + 0.85
 WBL_X = CENTRE - 1.855
 WBLB_X = CENTRE + 1.855
 VFT_X = CENTRE + 2.75
 RBL_X = CENTRE + 4.07
-BITLINE = 0.22
+BITLINE = 0.20                     # minimum Metal2 width
 
 
 def draw_bitcell():
@@ -202,8 +204,8 @@ def draw_bitcell():
     poly_contact(cell, rb.x, CROSS_QB)
 
     # RAILS AND TAPS
-    rect(cell, "metal1", 0, -RAIL / 2, CELL_WIDTH, RAIL / 2)
-    rect(cell, "metal1", 0, CELL_HEIGHT - RAIL / 2, CELL_WIDTH, CELL_HEIGHT + RAIL / 2)
+    rect(cell, "metal1", RAIL_FROM, -RAIL / 2, RAIL_TO, RAIL / 2)
+    rect(cell, "metal1", RAIL_FROM, CELL_HEIGHT - RAIL / 2, RAIL_TO, CELL_HEIGHT + RAIL / 2)
     rect(cell, "metal1", c - 0.08, 0, c + 0.08, NMOS_Y)
     rect(cell, "metal1", c - 0.08, PMOS_Y, c + 0.08, CELL_HEIGHT)
     tap(cell, "ptap1", c, 0)
@@ -422,9 +424,24 @@ def draw_rdpath():
 
 
 # COLUMN
-# Every second cell is mirrored, so neighbours share a rail and its tap. The rails reach vertical
-# Metal1 straps beyond both edges: VSS on the left, VDD on the right.
-STRAP = 0.26
+# Every second cell is mirrored, so neighbours share a rail and its tap. Each rail rises to a Metal4
+# strap over the middle of the cell, VDD on the left and VSS on the right, so no supply metal runs
+# beside a bitline. The column is wider than the cell by a margin on each side that only the
+# wordlines cross, which keeps the next column's WBL as far from RBL as VFT is.
+STRAP = 0.30
+VDD_X = 1.40                       # clear of the keeper's tail net where it crosses the VDD rail
+VSS_X = 2.30                       # clear of the VFT step under the first rail
+MARGIN = 0.44
+
+
+def supply_stack(cell, x, y, along="y"):
+    """A rail up to its Metal4 strap at one point. The rail itself encloses the Via1 cut."""
+    size = (0.30, 0.50) if along == "y" else (0.50, 0.30)
+    square(cell, "via1", x, y, 0.19)
+    square(cell, "metal2", x, y, *size)
+    square(cell, "via2", x, y, 0.19)
+    square(cell, "metal3", x, y, *size)
+    square(cell, "via3", x, y, 0.19)
 
 
 def draw_column():
@@ -440,28 +457,33 @@ def draw_column():
     top.insert(pya.DCellInstArray(rdpath.cell_index(), pya.DTrans()))
 
     # SUPPLY STRAPS
-    vss_x = -0.18 - STRAP / 2
-    vdd_x = CELL_WIDTH + 0.18 + STRAP / 2
     height = ROWS * CELL_HEIGHT
-    rect(top, "metal1", vss_x - STRAP / 2, foot_y - RAIL / 2, vss_x + STRAP / 2, height + RAIL / 2)
-    rect(top, "metal1", vdd_x - STRAP / 2, vdd_y - RAIL / 2, vdd_x + STRAP / 2, height - CELL_HEIGHT + RAIL / 2)
-    for y in [row * CELL_HEIGHT for row in range(0, ROWS + 1, 2)] + [foot_y]:
-        rect(top, "metal1", vss_x, y - RAIL / 2, 0, y + RAIL / 2)
-    for y in [row * CELL_HEIGHT for row in range(1, ROWS, 2)] + [vdd_y]:
-        rect(top, "metal1", CELL_WIDTH, y - RAIL / 2, vdd_x, y + RAIL / 2)
+    vss_rails = [row * CELL_HEIGHT for row in range(0, ROWS + 1, 2)] + [foot_y]
+    vdd_rails = [row * CELL_HEIGHT for row in range(1, ROWS, 2)] + [vdd_y]
+    for x, rails in ((VSS_X, vss_rails), (VDD_X, vdd_rails)):
+        # The stacks on the column's first and last rail lie along the rail, within its height.
+        for y in rails:
+            supply_stack(top, x, y, "x" if y in (foot_y, height) else "y")
+        rect(top, "metal4", x - STRAP / 2, min(rails) - 0.15, x + STRAP / 2, max(rails) + 0.15)
+
+    # WORDLINES
+    # Carried across the margins, so that columns placed side by side join their wordlines.
+    left, right = -MARGIN, CELL_WIDTH + MARGIN
+    for row in range(ROWS):
+        for name, y in (("wwl", WWL_Y), ("rwl", RWL_Y)):
+            y = (row + 1) * CELL_HEIGHT - y if row % 2 else row * CELL_HEIGHT + y
+            rect(top, "metal3", left, y - 0.15, 0, y + 0.15)
+            rect(top, "metal3", CELL_WIDTH, y - 0.15, right, y + 0.15)
+            pin(top, "metal3", f"{name}{row}", left, y - 0.15, left + 0.40, y + 0.15)
 
     # PORTS
     for name, x in (("wbl", WBL_X), ("wblb", WBLB_X)):
         pin(top, "metal2", name, x - BITLINE / 2, height - 0.40, x + BITLINE / 2, height)
-    for row in range(ROWS):
-        for name, y in (("wwl", WWL_Y), ("rwl", RWL_Y)):
-            y = (row + 1) * CELL_HEIGHT - y if row % 2 else row * CELL_HEIGHT + y
-            pin(top, "metal3", f"{name}{row}", 0, y - 0.15, 0.40, y + 0.15)
     for name in ("so", "pg", "dal"):
         x, y = ports[name]
         pin(top, "metal1", name, x - 0.08, y - 0.08, x + 0.08, y + 0.08)
-    pin(top, "metal1", "vss", vss_x - STRAP / 2, height - 0.40, vss_x + STRAP / 2, height)
-    pin(top, "metal1", "vdd", vdd_x - STRAP / 2, height - CELL_HEIGHT - 0.40, vdd_x + STRAP / 2, height - CELL_HEIGHT)
+    pin(top, "metal4", "vss", VSS_X - STRAP / 2, height - 0.40, VSS_X + STRAP / 2, height)
+    pin(top, "metal4", "vdd", VDD_X - STRAP / 2, height - CELL_HEIGHT - 0.40, VDD_X + STRAP / 2, height - CELL_HEIGHT)
     return top
 
 
