@@ -366,10 +366,11 @@ Read column
 One read column (16 cells and rdpath) is drawn by layout/rdcol.py from the kit's PCells, with rdpath
 under the bitcell's 6.40 um width. It is 7.28 um wide and 52.58 um tall (382.8 um2) and passes DRC,
 LVS (138 devices, 39 ports) and extraction in signoff/rdcol.toml, in a run on the redrawn column after
-the CI run. Extraction puts 13.27 fF of wiring on RBL, 10.58 fF on VFT, 8.76 fF on WBL and 9.94 fF on
-WBLB. The whole array of 16 columns takes about 6,120 um2 without the periphery. The limiter and the
-sense NMOS differ in size, so the matching of the clamp against the trip point rests on the mismatch
-runs, not on placement.
+the CI run. Its supply straps run on Metal4 over the middle of the cell, clear of every bitline.
+Extraction puts 11.31 fF of wiring on RBL, 9.88 fF on VFT, 6.79 fF on WBL and 8.92 fF on WBLB. The
+whole array of 16 columns takes about 6,120 um2 without the periphery. The limiter and the sense NMOS
+differ in size, so the matching of the clamp against the trip point rests on the mismatch runs, not on
+placement.
 
 .. image:: rdcol_layout.png
 

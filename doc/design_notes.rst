@@ -99,6 +99,40 @@ Read path
   The VDD strap now runs 0.35 um beside RBL over the column's height, and with both straps moved 3 um
   further out extraction gives 12.18 fF (WBL 7.61 fF against 8.76 fF, beside the VSS strap). A Via1
   pair in the bitcell moved 0.14 um nearer the rail put RBL at 13.46 fF and was not kept.
+- **Supply metal beside and under the bitlines.** On a copy of the column's GDS, removing the VDD strap
+  took 1.07 fF off RBL, and cutting the Metal1 rails where they crossed under RBL another 0.78 fF. The
+  straps now run on Metal4 over the middle of the cell, where no bitline runs below, and each rail spans
+  only the 1.70 um between its tap and its via stack. With the bitlines at the minimum 0.20 um width,
+  extraction gives RBL 11.31 fF, VFT 9.88 fF, WBL 6.79 fF and WBLB 8.92 fF at the same 7.28 um width,
+  and the sign-off run passes (sense_margin 182.5 mV at ss_cold). The Metal1 straps had also made the
+  column impossible to place unmirrored, since the VDD strap of one column would touch the VSS strap
+  of the next, and the wordlines stopped at the cell's edge. They now cross the margins.
+- **Margins kept for the next column.** One column's extraction does not see its neighbour. Three
+  columns extracted together give RBL 11.95 fF in the middle one at a 7.28 um pitch, 12.94 fF at 6.84 um
+  and 18.36 fF at 6.40 um, where the next column's WBL comes within 0.28 um, so the column keeps
+  0.44 um on each side. The column with Metal1 straps gave 13.86 fF in the same set-up, mirrored.
+- **Read wordline raised next to the write wordline.** Raising the RWL contact stack by 0.24 um, as far
+  from the RBL via pair as the WWL track allowed, took 0.27 fF off RBL, but put RWL 0.21 um from WWL on
+  Metal3. RWL then carried 2.43 fF a column against 1.50 fF, and access_fast at tt rose from 1.742 ns to
+  1.872 ns (`signoff sim signoff/tusvel.toml access_fast --corner tt`), so RWL stays at its old height.
+- **Other trials not kept.** VFT moved 0.10 um towards WBLB took 0.10 fF off RBL but added 0.48 fF to
+  WBLB and 0.29 fF to VFT. A channel pitch of 0.70 um in rdpath raised RBL by 0.11 fF (longer gate
+  fingers) and the area to 385.7 um2.
+- **Notches at the supply stacks.** The first stacks had a Metal1 pad wider than the rail, which left a
+  0.02 um notch beside the centre strip of the inverter sources (M1.b). The rail alone now encloses the
+  Via1 cut. A stack laid along the rail at the VDD rail of rdpath came within 0.17 um of the keeper's
+  tail net on Metal2 (M2.b). Only the column's first and last rail take a stack along the rail.
+- **Two layout builds at once.** The faults check builds both faulted copies at the same time, and the
+  kit's PCell library writes a module under one fixed name in the temporary folder and deletes it after
+  loading. One build failed with "No such file or directory: '/tmp/NoFillerStack_code_pre.py'", and the
+  faults check reported an error. Each checkout's layout build now uses its own temporary folder
+  (build/tmp), and the next sign-off run passed.
+- **Trip-point sweep at ss_cold depends on its start.** With one intermediate layout the low-energy DC
+  sweep of the sense bench found its first point only through ngspice's transient fallback, and its
+  trip point came out 2.3 mV lower (475.2 against 477.5 mV) with the same devices. Nothing holds the 15
+  unselected cells in that sweep: on the column with Metal1 straps they drift to their metastable point
+  (0.43 V on both nodes) from a precharge supply of about 0.5 V onwards. The final layout needs no
+  fallback and gives 477.5 mV.
 - **The planted limiter fault no longer fitted.** xrbal at 18.0u by 5.00u is 5.68 um long and does not
   fit the NMOS row, nor does a fivefold or tenfold length. The slips that fit kept sense_margin positive
   at some corner: the width tenfold (205.7 mV at ss_cold and 493.6 mV at ff_hot, extracted), because the

@@ -140,9 +140,12 @@ layout/rdcol.py draws one read column from the kit's SG13_dev PCells and writes 
 (`make layout`; no GDS is committed). One bitcell is drawn as a cell of its own and placed 16 times,
 mirrored in pairs so that neighbours share their rails and taps, with rdpath below the array. RBL, VFT,
 WBL and WBLB run up the column on Metal2, the wordlines cross it on Metal3, and every cell pair has a
-substrate and an n-well tie. The rails reach a VSS strap on the left and a VDD strap on the right, both
-on Metal1. The column is 7.28 um by 52.58 um (382.8 um2): the cell's 6.40 um and a strap with its space
-on each side.
+substrate and an n-well tie. Each Metal1 rail runs only 1.70 um across the middle of the cell, where
+it meets its tap and rises through a via stack to a Metal4 strap over the cell: VDD at 1.40 um and VSS
+at 2.30 um from the cell's left edge, where no bitline runs below. No supply metal runs beside or under
+a bitline in the array. The column is 7.28 um by 52.58 um (382.8 um2): the cell's 6.40 um and a margin
+of 0.44 um on each side that only the wordlines cross, so columns placed side by side, mirrored or not,
+join their wordlines and keep the next column's WBL about as far from RBL (1.16 um) as VFT is (1.12 um).
 
 rdpath fits under the bitcell's width in rows of devices with straight wires. From the array down there
 are the NMOS row, a channel, the PMOS row, the VDD rail and a tail row that holds the keeper's long PMOS
@@ -164,30 +167,41 @@ signoff/rdcol.toml judges the column alone: DRC, LVS against cells/rdcol.sp, ext
 (`make rules`) measures two rules of the kit on the GDS that we check ourselves: N+ active outside NWell
 within 20 um of a substrate tie (LU.b), and the space beside wide lines on Metal1 to Metal5 and TopMetal2.
 
-The column was redrawn after the CI run above. On the redrawn column `signoff run signoff/rdcol.toml`
-ended SIGNOFF PASS: drc, lvs (138 devices, 39 ports), pex, sense_margin and both planted faults, and
-`make rules` found no violation. The figures below compare it with the column of the CI run, both
-extracted. The sense margins of both come from `signoff sim signoff/rdcol.toml sense` at each corner.
+The column was redrawn after the CI run above, first with Metal1 supply straps beside the cell and then
+with the straps on Metal4 as described above. On the column with Metal4 straps `signoff run
+signoff/rdcol.toml` ended SIGNOFF PASS: drc, lvs (138 devices, 39 ports), pex, sense_margin and both
+planted faults, and `make rules` found no violation. The figures below compare the three columns, all
+extracted. The sense margins come from `signoff sim signoff/rdcol.toml sense` at each corner for the
+first two and from the sign-off run for the last.
 
-| Figure | Before | Redrawn |
-|---|---|---|
-| Width by height | 10.01 by 51.93 um | 7.28 by 52.58 um |
-| Area | 519.8 um2 | 382.8 um2 |
-| Wiring on RBL | 11.95 fF | 13.27 fF |
-| Wiring on VFT | 10.05 fF | 10.58 fF |
-| Wiring on WBL | 7.66 fF | 8.76 fF |
-| Wiring on WBLB | 9.93 fF | 9.94 fF |
-| sense_margin, tt | 294.8 mV | 293.7 mV |
-| sense_margin, ss_cold | 176.0 mV | 180.9 mV |
-| sense_margin, ff_hot | 407.8 mV | 406.2 mV |
-| sense_margin, sf_cold | 220.6 mV | 220.2 mV |
-| sense_margin, fs_hot | 316.9 mV | 315.4 mV |
+| Figure | Before | Metal1 straps | Metal4 straps |
+|---|---|---|---|
+| Width by height | 10.01 by 51.93 um | 7.28 by 52.58 um | 7.28 by 52.58 um |
+| Area | 519.8 um2 | 382.8 um2 | 382.8 um2 |
+| Wiring on RBL | 11.95 fF | 13.27 fF | 11.31 fF |
+| Wiring on VFT | 10.05 fF | 10.58 fF | 9.88 fF |
+| Wiring on WBL | 7.66 fF | 8.76 fF | 6.79 fF |
+| Wiring on WBLB | 9.93 fF | 9.94 fF | 8.92 fF |
+| sense_margin, tt | 294.8 mV | 293.7 mV | 295.6 mV |
+| sense_margin, ss_cold | 176.0 mV | 180.9 mV | 182.5 mV |
+| sense_margin, ff_hot | 407.8 mV | 406.2 mV | 408.6 mV |
+| sense_margin, sf_cold | 220.6 mV | 220.2 mV | 221.2 mV |
+| sense_margin, fs_hot | 316.9 mV | 315.4 mV | 317.8 mV |
 
-Most of the added wiring on RBL and WBL is the supply straps, which now run 0.35 um beside RBL and WBL
-over the column's height. With both straps moved 3 um further out, extraction gives 12.18 fF on RBL and
-7.61 fF on WBL. The whole-macro bench `signoff sim signoff/tusvel.toml access_fast --corner tt`, with the
-redrawn column extracted in all 16 places, gives 1.744 ns against 1.724 ns with the column before. The
-other rows above were not run again on the redrawn column.
+Of the 1.96 fF taken off RBL, the VDD strap that ran 0.35 um beside it was 1.07 fF and the rails that
+crossed under it about 0.8 fF, and drawing the bitlines at the minimum Metal2 width of 0.20 um saved
+0.1 fF. The single column's extraction cannot see the next column. With three columns placed side by
+side at the 7.28 um pitch and extracted together (Magic with the sign-off's extraction commands, in a
+scratch run outside the project), the middle column's RBL carries 11.95 fF unmirrored and 11.86 fF
+mirrored, against 13.86 fF for the column with Metal1 straps, which can only be placed mirrored, since
+its VDD strap would touch the next column's VSS strap. At a 6.84 um pitch the unmirrored figure is
+12.94 fF, and at 6.40 um 18.36 fF, which is why the column keeps its margins. Of the remaining 11.31 fF,
+3.6 fF lie in rdpath. In the array the wordlines add 2.5 fF, VFT beside RBL 1.5 fF, and the substrate
+most of the rest.
+
+The whole-macro bench `signoff sim signoff/tusvel.toml access_fast --corner tt`, with the column
+extracted in all 16 places, gives 1.742 ns, against 1.744 ns with Metal1 straps and 1.724 ns with
+the column before. The other rows above were not run again on the redrawn column.
 
 ## Timing
 
@@ -282,12 +296,12 @@ SIGNOFF OPEN means that every failure is listed in signoff/pending, which CI pri
 Each fault is a patch in tests/faults whose first lines say that it is a deliberate test bug. The faults
 check applies it to a copy of the project, runs the build named with it there, and expects the named
 check to fail where the clean project passes. The results of the two faults of signoff/rdcol.toml come
-from its run on the redrawn column (Drawn column), the others from the CI run above.
+from its run on the column with Metal4 straps (Drawn column), the others from the CI run above.
 
 | Patch | Configuration | Slip | Caught by | Result |
 |---|---|---|---|---|
 | rbl_via.patch | signoff/rdcol.toml | the Via1 pair, both cuts, between the bar of the precharge and keeper drains and the RBL strap left out | lvs | the two drains form a net of their own (93 nets in the layout, 92 in the schematic) |
-| limiter_hundredfold.patch | signoff/rdcol.toml | xrbal at 180u wide in place of 1.80u (its decimal point dropped), in the schematic and the layout | spec:sense_margin | -376.5 mV (ss_cold) to -293.2 mV (ff_hot), negative at every corner |
+| limiter_hundredfold.patch | signoff/rdcol.toml | xrbal at 180u wide in place of 1.80u (its decimal point dropped), in the schematic and the layout | spec:sense_margin | SO never rises, so the sense bench prints no figure at any corner (its read-0 slack has no SO edge); the clamp and trip points in its details.log give -376.2 mV (ss_cold) to -292.4 mV (ff_hot) |
 | read_port_long.patch | signoff/tusvel.toml | the bitcell's read port at a 0.20u channel in the schematic alone, while the drawn column keeps 0.13u | spec:model_agreement | 22.95%: the model takes the schematic's stronger read port (3.16 ns against the column's 4.10 ns in `signoff sim` on a patched copy) |
 | dae_early.patch | signoff/tusvel.toml | the controller's end-of-evaluation flag set by every read (its !mode term left out), so DAE and QLE fall on the first falling edge of a low-energy read | spec:ctrl_bench | 488 mismatches in 510 accesses |
 
