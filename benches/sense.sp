@@ -13,6 +13,7 @@ Sense margin and read-1 hold of the read column
 .csparam vhalf={vs/2}
 .csparam tclose={t0+tev+0.1n}
 .csparam tfall={t0+tev}
+.csparam vguard={vs/(2*(t0+tev+1n))}
 
 * SUPPLIES
 * The precharge-gate driver has a supply of its own, which the trip-point sweep moves.
@@ -55,7 +56,11 @@ tran 10p $&tend
 meas tran clamp_fast find v(xcol.rbl) at=$&tclose >> details.log
 set clamp_fast = "$&clamp_fast"
 meas tran delay_fast trig v(rwl) val=$&vhalf rise=1 targ v(so) val=$&vhalf rise=1 >> details.log
-meas tran so_fast when v(so)=$&vhalf rise=1 >> details.log
+* The evaluation ends at the clock edge that closes the output latch, so SO must be up by then. SO is
+* measured through a guard ramp that crosses half the supply 1 ns after that edge, so a read whose SO
+* never rises prints a slack of -1 ns instead of voiding the run.
+let so_guard = v(so) + (time*$&vguard - v(so))*(time*$&vguard gt v(so))
+meas tran so_fast when so_guard=$&vhalf rise=1 >> details.log
 let slack_fast = $&tfall - so_fast
 set slack_fast = "$&slack_fast"
 
@@ -66,7 +71,8 @@ tran 10p $&tend
 meas tran clamp_le find v(xcol.rbl) at=$&tclose >> details.log
 set clamp_le = "$&clamp_le"
 meas tran delay_le trig v(rwl) val=$&vhalf rise=1 targ v(so) val=$&vhalf rise=1 >> details.log
-meas tran so_le when v(so)=$&vhalf rise=1 >> details.log
+let so_guard = v(so) + (time*$&vguard - v(so))*(time*$&vguard gt v(so))
+meas tran so_le when so_guard=$&vhalf rise=1 >> details.log
 let slack_le = $&tfall - so_le
 set slack_le = "$&slack_le"
 
@@ -116,7 +122,6 @@ let u_le = $trip_le gt $early_le ? $trip_le : $early_le
 let h_fast = $low_fast - u_fast
 let h_le = $low_le - u_le
 let read1_margin_mv = 1000*(h_fast lt h_le ? h_fast : h_le)
-* The evaluation ends at the clock edge that closes the output latch, so SO must be up by then.
 let slack_ns = 1e9*($slack_fast lt $slack_le ? $slack_fast : $slack_le)
 print margin_mv read1_margin_mv slack_ns
 .endc

@@ -24,7 +24,7 @@ xread rbl pg so vdd vss plainpath
 
 * WIRING
 * The drawn column's extracted wiring on its bitlines (signoff/rdcol.toml, pex).
-xwrbl rbl vss cparasitic c=12.0f
-xwwbl wbl vss cparasitic c=7.7f
-xwwblb wblb vss cparasitic c=9.9f
+xwrbl rbl vss cparasitic c=11.31f
+xwwbl wbl vss cparasitic c=6.79f
+xwwblb wblb vss cparasitic c=8.92f
 .ends
