@@ -11,7 +11,7 @@ FIGURES = {
     "hnm": ["hnm_mv"],
     "wm": ["wm_mv"],
     "sense": ["margin_mv", "read1_margin_mv"],
-    "technique": ["saving_pct", "overhead_pct"],
+    "technique": ["saving_pct", "overhead_pct", "saving_plain_pct", "overhead_plain_pct"],
     "tb_rowdec": ["decode_errors_vdd", "decode_errors_vdd_le", "lines_high_max_vdd", "lines_high_max_vdd_le",
                   "wwl_to_wwld_vdd_ns", "wwl_to_wwld_vdd_le_ns"],
     "tb_wrdrv": ["write_errors_vdd", "write_errors_vdd_le", "wwl_release_vdd_ns", "wwl_release_vdd_le_ns"],
