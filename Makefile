@@ -5,7 +5,7 @@ CONTROLLER := build/rtl/tusvel_ctrl.vvp
 CONFIGS := $(wildcard signoff/*.toml)
 CONFIGS := $(filter-out %.limits.toml,$(CONFIGS))
 
-.PHONY: setup build func ctrl model test walk generate plots clean rules layout layout-png crossings flow
+.PHONY: setup build func ctrl model test walk generate plots clean rules layout layout-png crossings flow sweep
 
 # SET-UP
 $(VENV)/ready: requirements.txt
@@ -88,6 +88,13 @@ model: build layout
 	signoff sim signoff/tusvel.toml model_fail --corner ss_cold --samples 2 --out build/model/ss_cold
 	signoff sim signoff/tusvel.toml model_fail --corner tt --samples 2 --out build/model/tt
 	$(PYTHON) scripts/plot.py failure
+
+# READ-PATH SWEEP
+# The read-path candidates of scripts/sweep_points.csv against the plain column, on the column's schematic with
+# the drawn column's wiring, outside CI and two runs at a time. A point's finished runs are kept until one of
+# its inputs changes. The table goes to build/sweep/table.txt and the plot to doc/limiter_sweep.png.
+sweep: $(VENV)/ready
+	$(PYTHON) scripts/sweep.py --check-best --plot
 
 # CROSSINGS
 # Each block's shortest bench at the corners that cross the locked ones, outside CI. sense and technique

@@ -34,6 +34,9 @@ PERIOD_FAST = 10e-9          # 100 MHz: the shortest pulses
 PERIOD_SLOW = 200e-9         # 5 MHz: the longest pulses
 PULSES = np.geomspace(1e-9, 1e-6, 61)
 TARGET = 1e-9                # failure probability a column, about six sigma
+RUNNING = []
+JOBS = 0                     # ngspice runs at once; 0 starts every run of a phase together
+GATE = "det"                 # the accelerator's gate: the early detector, or SO in a read path without one
 
 
 # DECKS
@@ -74,11 +77,26 @@ def tables_deck(header, netlist, vdd, copies, part):
             f"vpath{k} rbl path{k} 0",
             f"vlimit{k} vft limit{k} 0",
             f"vsense{k} so so{k} 0",
-            f"vdetect{k} det xread{k}.det 0",
         ]
+        if GATE == "det":
+            lines.append(f"vdetect{k} det xread{k}.det 0")
     vectors = lambda name: " ".join(f"i(v{name}{k})" for k in range(copies))
     lines += ["", ".control"]
-    if part == "accel":
+    if part == "accel" and GATE == "so":
+        # SO also turns the keeper on, so each sweep is repeated with the accelerator disabled and the
+        # difference taken
+        lines += ["* accelerator at each VFT level, SO forced"]
+        for level, volts in enumerate(vft_levels(vdd)):
+            lines += [
+                f"alter vvft dc={volts:.6g}",
+                f"alter vdal dc={vdd}",
+                f"dc {sweep('vrbl', vdd, RBL_STEPS)} {sweep('vso', vdd, OUT_STEPS)}",
+                f"wrdata accel{level}.txt {vectors('path')}",
+                "alter vdal dc=0",
+                f"dc {sweep('vrbl', vdd, RBL_STEPS)} {sweep('vso', vdd, OUT_STEPS)}",
+                f"wrdata idle{level}.txt {vectors('path')}",
+            ]
+    elif part == "accel":
         lines += ["* accelerator at each VFT level, detector forced: keeper off", f"alter vdal dc={vdd}"]
         for level, volts in enumerate(vft_levels(vdd)):
             lines += [
@@ -97,10 +115,15 @@ def tables_deck(header, netlist, vdd, copies, part):
             f"dc {sweep('vrbl', vdd, RBL_STEPS)} {sweep('vso', vdd, OUT_STEPS)}",
             f"wrdata sense.txt {vectors('sense')}",
             f"wrdata keep.txt {vectors('path')}",
-            "* detector: keeper off",
-            f"alter vso dc={vdd}",
-            f"dc {sweep('vrbl', vdd, RBL_STEPS)} {sweep('vdet', vdd, OUT_STEPS)}",
-            f"wrdata detect.txt {vectors('detect')}",
+        ]
+        if GATE == "det":
+            lines += [
+                "* detector: keeper off",
+                f"alter vso dc={vdd}",
+                f"dc {sweep('vrbl', vdd, RBL_STEPS)} {sweep('vdet', vdd, OUT_STEPS)}",
+                f"wrdata detect.txt {vectors('detect')}",
+            ]
+        lines += [
             "* row off, SO low: an unselected cell holding the discharging value",
             "alter vso dc=0",
             "alter vrwl dc=0",
@@ -169,7 +192,8 @@ def capacitance_deck(header, netlist, vdd, trip, flat):
         f"let c_rbl = (2*rbl_one - rbl_two)/{vdd - trip:.6g}",
         f"let c_vft = -(2*vft_one - vft_two)/{tail:.6g}",
         f"let c_so = -(2*so_one - so_two)/{latch:.6g}",
-        f"let c_det = -(2*det_one - det_two)/{latch:.6g}",
+        # without a detector the model's detector node follows SO, through SO's own table and capacitance
+        f"let c_det = -(2*det_one - det_two)/{latch:.6g}" if GATE == "det" else "let c_det = c_so",
         "print c_rbl c_vft c_so c_det",
         ".endc",
         ".end",
@@ -216,9 +240,13 @@ def column_deck(header, netlist, vdd, trip, flat):
 # RUNS
 
 def run(folder, name, text):
+    while JOBS and sum(process.poll() is None for process in RUNNING) >= JOBS:
+        next(process for process in RUNNING if process.poll() is None).wait()
     (folder / f"{name}.sp").write_text(text)
     log = (folder / f"{name}.log").open("w")
-    return subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    process = subprocess.Popen(["ngspice", "-b", f"{name}.sp"], cwd=folder, stdout=log, stderr=subprocess.STDOUT)
+    RUNNING.append(process)
+    return process
 
 
 WANTED = {"tables": ["tables"], "accel": ["accel"], "capacitance": ["c_rbl", "c_vft", "c_so", "c_det"],
@@ -275,9 +303,12 @@ def tables(folder, copies, accel_copies):
     sense = -shaped("sense.txt")
     path = shaped("keep.txt")
     keep = -(path - path[:, :, -1:])
-    detect = -shaped("detect.txt")
+    detect = -shaped("detect.txt") if GATE == "det" else sense
     leak = read_columns(folder / "leak.txt", copies, rbl_points).T
-    accel = np.stack([shaped(f"accel{level}.txt", accel_copies) for level in range(ACCEL_LEVELS)], axis=-1)
+    accel = [shaped(f"accel{level}.txt", accel_copies) for level in range(ACCEL_LEVELS)]
+    if GATE == "so":
+        accel = [on - shaped(f"idle{level}.txt", accel_copies) for level, on in enumerate(accel)]
+    accel = np.stack(accel, axis=-1)
     own = [dict(port=port[k], limit=limit[k], keep=keep[k], sense=sense[k], detect=detect[k], leak=leak[k])
            for k in range(copies)]
     return own, accel.mean(axis=0)
@@ -381,7 +412,10 @@ def spread_of(base, own, pulse):
                         reference=math.log(model.port_current(base, base.port, level))), trip
 
 
-def fail_bench():
+def fail_bench(strobes):
+    """`strobes` gives a mode the time after RWL's rise by which a read-0 must have latched, where it is taken
+    earlier than the end of the shortest evaluation. The clamp's spread is still taken at that end.
+    """
     header, netlist, folder, flat = environment()
     modes = {
         "fast": (float(os.environ["SIGNOFF_VDD"]), PERIOD_FAST / 2, PERIOD_SLOW / 2),
@@ -392,6 +426,7 @@ def fail_bench():
     for mode, (vdd, short, long) in modes.items():
         base, own = characterised[mode]
         spread, trip = spread_of(base, own, short)
+        deadline = strobes.get(mode, short)
         delays = model.read0_delays(base, spread, PULSES[-1])
         rows, shortest = ["pulse_s,read0,read1"], math.inf
         for pulse in PULSES:
@@ -402,7 +437,7 @@ def fail_bench():
         (folder / f"failure_{mode}.csv").write_text("\n".join(rows) + "\n")
 
         # the shortest pulse is the read-0's worst case and the longest the read-1's
-        at_short = model.read0_failure(delays, short) + model.read1_failure(base, spread, short)
+        at_short = model.read0_failure(delays, deadline) + model.read1_failure(base, spread, short)
         at_long = model.read0_failure(delays, long) + model.read1_failure(base, spread, long)
         failure = model.worst_failure(at_short, at_long)
         worst = model.worst_failure(worst, failure)
@@ -413,6 +448,8 @@ def fail_bench():
         print(f"{mode}_margin_sigma_mv = {spread.margin[1] * 1e3:.2f}")
         print(f"{mode}_trip_mv = {trip * 1e3:.1f}")
         print(f"{mode}_short_ns = {short * 1e9:g}")
+        if mode in strobes:
+            print(f"{mode}_strobe_ns = {deadline * 1e9:g}")
         # the shortest pulse of the curve's grid that keeps the column under the target
         if math.isfinite(shortest):
             print(f"{mode}_pulse_at_target_ns = {shortest * 1e9:.3g}")
@@ -427,9 +464,17 @@ def fail_bench():
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=("delay", "fail"))
+    parser.add_argument("--fast-strobe-ns", type=float,
+                        help="fail: a fast-mode read-0 must latch this long after RWL rises (a replica strobe)")
+    parser.add_argument("--jobs", type=int, default=0, help="ngspice runs at once (default: a whole phase)")
+    parser.add_argument("--accel-gate", choices=("det", "so"), default="det",
+                        help="so: the read path has no early detector and SO gates the accelerator")
     args = parser.parse_args()
+    global JOBS, GATE
+    JOBS, GATE = args.jobs, args.accel_gate
+    strobes = {} if args.fast_strobe_ns is None else {"fast": args.fast_strobe_ns * 1e-9}
     try:
-        return delay_bench() if args.bench == "delay" else fail_bench()
+        return delay_bench() if args.bench == "delay" else fail_bench(strobes)
     except (RuntimeError, ValueError, OSError) as error:
         print(f"model bench failed: {error}")
         return 1

@@ -289,3 +289,154 @@ was not kept.
   highest clamp still swings 72 %. A clamp near 0.4 V at tt rises to 0.5 to 0.6 V at ss_cold, above what
   a skewed inverter trips at there (design review, R4), so the row needs a sense reference that tracks
   the limiter's threshold.
+
+Read path against the plain column
+----------------------------------
+
+The technique bench now places a plain 8T column beside the column and its bypassed copy, each on a
+supply source of its own. The plain column (cells/plaincol.sp) has the same 16 cells, precharge, sense
+stage and keeper, with the read ports' sources on VSS, no limiter, detector, accelerator or VFT, and the
+drawn column's extracted bitline wiring as kit wire loads. The case is a read-0 of cell 3 with the other
+15 cells at 1, in low-energy mode at 100 MHz and again at 5 MHz. Energy is the charge from a column's
+own supply over the read and its precharge, two periods from the launch, times the supply. Delay is RWL
+to SO at half the supply. These figures come from ``signoff sim signoff/tusvel.toml technique`` on the
+extracted column (the plain column from its schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 0.9 V
+     - ss_cold, 0.855 V
+     - ff_hot, 0.945 V
+   * - Read-0 energy, column, plain column (fJ)
+     - 32.4, 27.3
+     - 25.5, 25.1
+     - 42.8, 30.5
+   * - Saving against the plain column, 100 MHz
+     - -19.0 %
+     - -1.6 %
+     - -40.4 %
+   * - Saving against the plain column, 5 MHz
+     - -29.3 %
+     - -8.8 %
+     - -42.7 %
+   * - RWL to SO, column, plain column (ns)
+     - 1.48, 0.88
+     - 4.10, 1.92
+     - 0.92, 0.53
+   * - Overhead against the plain column
+     - 68.1 %
+     - 113.7 %
+     - 72.4 %
+   * - Saving and overhead against the bypassed column, 100 MHz
+     - 13.4 %, 25.1 %
+     - 21.5 %, 69.8 %
+     - 3.7 %, 22.6 %
+   * - Saving against the bypassed column, 5 MHz
+     - 5.9 %
+     - 16.0 %
+     - -2.5 %
+
+Three rows of our own hold the column against the plain one: technique_plain_saving (at least 10 % at tt),
+technique_plain_saving_all (at least 0 at every corner) and technique_plain_overhead (at most 100 % at
+ss_cold). All three are missed. technique_saving and technique_overhead keep the bypassed column, which
+still carries the limiter's gate, the detector's gates and the accelerator's drain on RBL.
+
+The read path was then swept against the plain column (``make sweep``, scripts/sweep.py, candidate points
+in scripts/sweep_points.csv). Each point is a variant of rdpath, with the same sense stage in plainpath,
+simulated on the column's schematic with the drawn column's extracted wiring (RBL 12.0 fF, VFT 10.1 fF,
+WBL 7.7 fF, WBLB 9.9 fF) through a configuration of its own under build/sweep. The readpath bench gives
+the energy at tt, 0.9 V (100 and 5 MHz) and the delay at ss_cold in both modes. The sense bench gives
+the trip point less the clamp at ss_cold. model_fail (two samples, worst kept) gives the failure
+probability at ss_cold, with the fast-mode read-0 due 2.1 ns after RWL (the replica strobe of the budget)
+and the low-energy read-0 at the end of the 15 ns evaluation. On the present size the schematic with
+drawn wiring reads 4.27 ns and 123 % against the extracted column's 4.10 ns and 114 %, and saves -18.5 %
+against -19.0 %, so the sweep's overheads run about 9 points high.
+
+We ran 32 points: 15 limiters with the present detector and sense stage, three wider or longer limiters,
+the detector small (PMOS 0.15/0.50 um) or removed with the accelerator gated by SO, and a sense stage
+whose NMOS is a stack of two (with the present PMOS or a 1.40/0.35 um one). No point passed both the
+delay and the energy screen, so model_fail ran on the present size and the ends of the front.
+
+   =========  ====================  ======================  ======  =====  ========  ========  ==========  =========  ========
+   RBAL       Detector              Sense stage             Saving  5 MHz  LE delay  Overhead  Fast delay  Margin LE  Failure
+   =========  ====================  ======================  ======  =====  ========  ========  ==========  =========  ========
+   1.80/0.50  0.30/1.00, 0.15/0.13  2.00/0.35, 0.30/0.13    -18.5   -29.9  4.27      123       1.18        185        <1e-14
+   0.30/0.13  0.30/1.00, 0.15/0.13  2.00/0.35, 0.30/0.13    -9.4    -75.7  no read   no read   no read     none       -
+   0.60/0.13  0.30/1.00, 0.15/0.13  2.00/0.35, 0.30/0.13    3.8     -31.1  no read   no read   2.20        none       -
+   0.90/0.13  0.30/1.00, 0.15/0.13  2.00/0.35, 0.30/0.13    6.7     -18.8  no read   no read   1.62        none       -
+   1.20/0.13  0.30/1.00, 0.15/0.13  2.00/0.35, 0.30/0.13    7.1     -14.1  no read   no read   1.40        none       -
+   1.80/0.13  0.30/1.00, 0.15/0.13  2.00/0.35, 0.30/0.13    5.4     -11.7  no read   no read   1.22        none       -
+   0.30/0.25  0.30/1.00, 0.15/0.13  2.00/0.35, 0.30/0.13    6.8     -9.6   no read   no read   2.09        none       -
+   0.60/0.25  0.30/1.00, 0.15/0.13  2.00/0.35, 0.30/0.13    6.3     -7.4   no read   no read   1.39        18         -
+   0.90/0.25  0.30/1.00, 0.15/0.13  2.00/0.35, 0.30/0.13    4.0     -8.7   12.03     528       1.20        87         -
+   1.20/0.25  0.30/1.00, 0.15/0.13  2.00/0.35, 0.30/0.13    1.3     -10.8  8.11      323       1.12        98         -
+   1.80/0.25  0.30/1.00, 0.15/0.13  2.00/0.35, 0.30/0.13    -4.0    -15.8  5.58      192       1.06        131        -
+   0.30/0.50  0.30/1.00, 0.15/0.13  2.00/0.35, 0.30/0.13    2.9     -11.5  no read   no read   2.06        19         -
+   0.60/0.50  0.30/1.00, 0.15/0.13  2.00/0.35, 0.30/0.13    -0.2    -12.7  7.96      316       1.42        116        -
+   0.90/0.50  0.30/1.00, 0.15/0.13  2.00/0.35, 0.30/0.13    -4.7    -16.7  5.70      197       1.26        150        -
+   1.20/0.50  0.30/1.00, 0.15/0.13  2.00/0.35, 0.30/0.13    -9.3    -21.1  4.88      155       1.20        167        -
+   2.40/0.50  0.30/1.00, 0.15/0.13  2.00/0.35, 0.30/0.13    -27.6   -39.0  4.09      114       1.21        197        -
+   3.00/0.50  0.30/1.00, 0.15/0.13  2.00/0.35, 0.30/0.13    -36.7   -48.1  4.07      113       1.25        187        -
+   1.80/0.70  0.30/1.00, 0.15/0.13  2.00/0.35, 0.30/0.13    -28.4   -40.1  4.49      135       1.32        194        -
+   1.80/0.50  0.15/0.50, 0.15/0.13  2.00/0.35, 0.30/0.13    -13.7   -24.2  4.16      117       1.16        183        -
+   2.40/0.50  0.15/0.50, 0.15/0.13  2.00/0.35, 0.30/0.13    -22.7   -33.1  4.00      109       1.19        188        <1e-14
+   1.80/0.50  none                  2.00/0.35, 0.30/0.13    -10.3   -20.3  4.22      121       1.16        186        <1e-14
+   2.40/0.50  none                  2.00/0.35, 0.30/0.13    -19.3   -29.3  4.05      112       1.19        190        -
+   1.80/0.25  none                  2.00/0.35, 0.30/0.13    3.9     -6.0   5.53      189       1.04        143        -
+   1.20/0.25  none                  2.00/0.35, 0.30/0.13    9.3     -0.8   8.11      324       1.09        109        0.07
+   1.80/0.50  0.30/1.00, 0.15/0.13  2.00/0.35, 0.15/0.13x2  -18.4   -29.9  4.26      123       1.18        188        -
+   2.40/0.50  0.30/1.00, 0.15/0.13  2.00/0.35, 0.15/0.13x2  -27.5   -39.2  4.08      114       1.20        192        -
+   1.80/0.50  0.30/1.00, 0.15/0.13  1.40/0.35, 0.15/0.13x2  -22.4   -33.8  4.36      132       1.19        200        -
+   1.80/0.50  none                  2.00/0.35, 0.15/0.13x2  -10.2   -20.2  4.22      121       1.16        194        -
+   2.40/0.50  none                  2.00/0.35, 0.15/0.13x2  -19.3   -29.3  4.04      112       1.19        215        -
+   3.00/0.50  0.15/0.50, 0.15/0.13  2.00/0.35, 0.30/0.13    -31.7   -42.2  3.99      108       1.23        208        <1e-14
+   2.40/0.50  0.15/0.50, 0.15/0.13  2.00/0.35, 0.15/0.13x2  -22.6   -33.3  3.99      109       1.18        195        <1e-14
+   0.90/0.25  none                  2.00/0.35, 0.30/0.13    12.0    1.7    12.25     540       1.17        89         0.34
+   =========  ====================  ======================  ======  =====  ========  ========  ==========  =========  ========
+
+Saving and overhead are against the plain column, at tt and 0.9 V and at ss_cold and 0.855 V. Delays are
+in ns at ss_cold. "no read" is a read-0 whose SO did not rise within the 15 ns evaluation, and "none" a
+clamp that never reaches the trip point. The failure is the worse mode, and under 1e-14 is the floor of
+the model's grid.
+
+- No point meets the delay row. The overhead falls with the limiter's width and levels off at 108 % to
+  114 % from 2.4 um on (L 0.50 um). A longer limiter (0.70 um) or a shorter one (0.25 um) is slower.
+- Only RBAL 0.90/0.25 um without the detector meets the energy row (12.0 %), at 540 % overhead, 12.3 ns
+  and a failure probability of 0.34 in low-energy mode. Of the points run through model_fail,
+  the best under 1e-9 saves -10.3 % (1.80/0.50 um without the detector).
+- Removing the detector saves about 8 points of energy at no cost in delay (121 % against 123 %). The
+  small detector saves about 5 points and takes 6 points off the overhead.
+- The stacked sense NMOS raises the stage's trip point by about 20 mV in a DC run of the stage alone, and
+  the column's fast-mode margin by 17 to 18 mV, but changes neither energy nor delay, since the plain
+  column gets the same stage. With the smaller PMOS both columns draw less, and the saving falls.
+- The stage budgets (0.9 ns fast, 3.0 ns low energy) are met by no point. The best figures are 1.04 ns
+  (1.80/0.25 um, no detector) and 3.99 ns.
+
+The choice takes the failure, then the stage budgets, then the delay row, then the energy row, each first
+by whether it is met and then by how far it is missed. It ranks RBAL 2.40/0.50 um with the small detector
+and the stacked sense NMOS first and the same point with the present sense stage second, 14 ps apart. The
+first lost one of its 30 sense_margin_mc samples (below), so we recommend the second: RBAL 2.40/0.50 um,
+detector PMOS 0.15/0.50 um and NMOS 0.15/0.13 um, the present sense stage. Against the present size it
+takes the overhead from 123 % to 109 % and the delay from 4.27 to 4.00 ns, and costs 1.2 fJ (saving
+-22.7 % against -18.5 %). Its sense_margin is 188.1 mV at ss_cold (worst of the five corners), its
+sense_margin_mc 174.1 mV (worst of 30 at ss_cold) and its read1_hold 430.2 mV at ff_hot. Its failure
+probability is under 1e-14 in both modes. technique_plain_saving, technique_plain_saving_all and
+technique_plain_overhead stay pending, with the limiter pass, the detector pass and the sense-stage pass
+above as their three attempts.
+
+- **model_fail without a detector.** The tables deck forces each copy's detector output and sweeps the
+  accelerator's gate through it, so on a read path whose accelerator is gated by SO it would have swept a
+  node that does not exist and left the accelerator fully on. ``benches/model.py fail --accel-gate so``
+  sweeps SO instead, takes the keeper's share off by repeating each sweep with the accelerator disabled,
+  and lets the model's detector node follow SO through SO's own table and capacitance. The detector node
+  then ignores the sense stage's mismatch shift. On 1.80/0.50 um without the detector the model gave
+  4.07 to 4.11 ns against 4.22 ns from the readpath bench.
+- **The sense bench needs a detector.** It saves and measures ``xcol.xread.det``, so on a read path
+  without one it stops with "no such vector". The sweep takes the trip points and clamps from its
+  details.log, but read1_margin_mv is lost. If the detector is removed, the bench must change with it.
+- **A sense_margin_mc sample lost at the chosen point.** Sample 25 of the stacked sense stage at
+  ss_cold stopped in the trip-point sweep at vpgs = 0.28 V ("timestep too small" on the precharge
+  buffer's internal node, after gmin and source stepping failed), so its fast-mode trip point was not
+  found. Its low-energy margin was 202 mV, and the other 29 samples gave 178.6 mV at worst.

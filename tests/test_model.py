@@ -199,3 +199,49 @@ def test_short_or_garbled_wrdata_fails(tmp_path):
     path.write_text("0 1e-6 0 2e-6\n0.1 x 0.1 4e-6\n")
     with pytest.raises(ValueError):
         bench.read_columns(path, 2, 2)
+
+
+# READ PATH WITHOUT A DETECTOR
+
+def write_tables(folder, copies, accel_copies, value):
+    """wrdata files of the tables deck, each copy's current a known constant: value(file, copy)."""
+    points = (bench.RBL_STEPS + 1) * (bench.OUT_STEPS + 1)
+    names = ["port", "limit", "sense", "keep", "detect"] + [f"accel{n}" for n in range(bench.ACCEL_LEVELS)] \
+        + [f"idle{n}" for n in range(bench.ACCEL_LEVELS)]
+    for name in names:
+        count = accel_copies if name.startswith(("accel", "idle")) else copies
+        data = np.zeros((points, 2 * count))
+        data[:, 1::2] = [value(name, k) for k in range(count)]
+        np.savetxt(folder / f"{name}.txt", data)
+    leak = np.zeros((bench.RBL_STEPS + 1, 2 * copies))
+    leak[:, 1::2] = [value("leak", k) for k in range(copies)]
+    np.savetxt(folder / "leak.txt", leak)
+
+
+@pytest.mark.parametrize("gate", ["det", "so"])
+def test_accelerator_and_detector_tables_by_gate(tmp_path, monkeypatch, gate):
+    monkeypatch.setattr(bench, "GATE", gate)
+    currents = {"sense": 2e-6, "detect": 5e-6, "accel0": 7e-6, "idle0": 3e-6}
+    write_tables(tmp_path, 2, 2, lambda name, k: currents.get(name, 1e-6) * (k + 1))
+    own, accel = bench.tables(tmp_path, 2, 2)
+    # the copies' tables carry the model's signs: current out of SO and the detector output is negative
+    assert own[1]["sense"][0, 0] == pytest.approx(-4e-6)
+    if gate == "det":
+        assert own[1]["detect"][0, 0] == pytest.approx(-10e-6)
+        assert accel[0, 0, 0] == pytest.approx(7e-6 * 1.5)
+    else:
+        assert own[1]["detect"][0, 0] == pytest.approx(-4e-6)
+        assert accel[0, 0, 0] == pytest.approx((7e-6 - 3e-6) * 1.5)
+
+
+def test_decks_without_a_detector(monkeypatch):
+    monkeypatch.setattr(bench, "GATE", "so")
+    tables = bench.tables_deck("h", "n", 0.9, 2, "tables")
+    accel = bench.tables_deck("h", "n", 0.9, 2, "accel")
+    assert "xread0.det" not in tables and "detect.txt" not in tables
+    assert "vso" in accel.split("wrdata accel0.txt")[0].splitlines()[-1]
+    assert "wrdata idle9.txt" in accel and "alter vdal dc=0" in accel
+    assert "let c_det = c_so" in bench.capacitance_deck("h", "n", 0.9, 0.45, False)
+    monkeypatch.setattr(bench, "GATE", "det")
+    assert "xread0.det" in bench.tables_deck("h", "n", 0.9, 2, "tables")
+    assert "idle" not in bench.tables_deck("h", "n", 0.9, 2, "accel")

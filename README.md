@@ -92,6 +92,14 @@ sense_margin from 176.0 mV (ss_cold) to 407.7 mV (ff_hot). The technique rows co
 itself with VFT tied to VSS and the DA off, a wiring of the bench. Its saving at the seven crossing
 corners lies between 3.7% and 21.5% (doc/crossings.rst).
 
+The technique bench also places a plain 8T column (cells/plaincol.sp: the same cells, precharge, sense
+stage and keeper with the read ports on VSS and the drawn column's bitline wiring). After the CI run,
+`signoff sim signoff/tusvel.toml technique` on the extracted column gave -19.0% saving against it at tt,
+0.9 V, -1.6% at ss_cold and -40.4% at ff_hot, and 113.7% more RWL-to-SO delay at ss_cold, 0.855 V (1.92 ns
+for the plain column). The rows technique_plain_saving (at least 10% at tt), technique_plain_saving_all
+(at least 0 at every corner) and technique_plain_overhead (at most 100% at ss_cold) are missed. The
+read-path sweep (`make sweep`, doc/limiter_sweep.png) bounds them, and the design notes give its table.
+
 The sense stage is twice as wide as in the run before (commit 743e40c), because the model's failure
 probability showed that its trip-point mismatch made the slowest low-energy reads miss a 15 ns pulse at
 ss_cold. That cost 0.054 pJ of read energy (0.894 pJ before) and gave faster reads (access_le 9.89 ns
@@ -231,7 +239,9 @@ make test    # draws the column, runs the unit tests and make rules, then signof
 result in doc/walk.log. `make model` runs the model benches and plots doc/failure.png, `make ctrl` the
 controller's two Icarus benches, and `make flow` the OpenROAD flow. `make generate` types out the generated netlists and benches again.
 `make crossings` runs each block's shortest bench once at the corners between the locked ones, outside
-CI and two runs at a time, and lists the figures of every run.
+CI and two runs at a time, and lists the figures of every run. `make sweep` runs the read-path candidates
+of scripts/sweep_points.csv against the plain column, two runs at a time, and writes its table to
+build/sweep/table.txt and its plot to doc/limiter_sweep.png.
 
 The project needs ngspice 45 with the XSPICE d_cosim model and its Icarus library (ivlng), Icarus
 Verilog, KLayout with its Python module, Magic, Netgen, Yosys and OpenROAD with the OpenROAD flow scripts
