@@ -24,7 +24,7 @@ xread rbl pg so vdd vss plainpath
 
 * WIRING
 * The drawn column's extracted wiring on its bitlines (signoff/rdcol.toml, pex).
-xwrbl rbl vss cparasitic c=11.31f
+xwrbl rbl vss cparasitic c=11.40f
 xwwbl wbl vss cparasitic c=6.79f
 xwwblb wblb vss cparasitic c=8.92f
 .ends

@@ -3,14 +3,16 @@
 xpre rbl pg vdd vdd sg13_lv_pmos w=0.80u l=0.13u
 
 * LIMITER
-* Wide for a fast pull to the clamp once the accelerator is on, and 0.5u long for a clamp low
-* enough at ss, -40 C, 0.855 V. Its gate is about 8 fF of RBL.
-xrbal vft rbl vss vss sg13_lv_nmos w=1.80u l=0.50u
+* Sized by the read-path sweep for the shortest RWL-to-SO delay at ss, -40 C, 0.855 V: wider ones gain
+* no delay, and 0.5u is long enough for a clamp under the trip point there. Its gate is about 11 fF of
+* RBL, so the column draws more read-0 energy than a plain 8T column.
+xrbal vft rbl vss vss sg13_lv_nmos w=2.40u l=0.50u
 
 * EARLY DETECT
 * A small copy of the sense stage gates the accelerator, so SO carries no accelerator gate.
-* The long PMOS has the lower threshold, so det follows SO closely at 0.855 V, slow and cold.
-xdp det rbl vdd vdd sg13_lv_pmos w=0.30u l=1.00u
+* The long PMOS has the lower threshold, so det follows SO closely at 0.855 V, slow and cold. Half
+* the earlier 0.30/1.00 um keeps its gate a small share of RBL.
+xdp det rbl vdd vdd sg13_lv_pmos w=0.15u l=0.50u
 xdn det rbl vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * ACCELERATOR
