@@ -97,7 +97,7 @@ model: build layout
 # the drawn column's wiring, outside CI and two runs at a time. A point's finished runs are kept until one of
 # its inputs changes. The table goes to build/sweep/table.txt and the plot to doc/limiter_sweep.png.
 sweep: $(VENV)/ready
-	$(PYTHON) scripts/sweep.py --check-best --plot
+	$(PYTHON) scripts/sweep.py --check-best --plot --mark w270l050_ds
 
 # CROSSINGS
 # Each block's shortest bench at the corners that cross the locked ones, outside CI. sense and technique

@@ -564,6 +564,7 @@ def main():
     parser.add_argument("--slots", type=int, default=2, help="ngspice runs at once")
     parser.add_argument("--table", action="store_true", help="print the table of finished runs and stop")
     parser.add_argument("--plot", action="store_true", help="also draw doc/limiter_sweep.png")
+    parser.add_argument("--mark", help="star this point in the plot in place of the chosen one")
     args = parser.parse_args()
 
     try:
@@ -616,7 +617,11 @@ def main():
     (OUT / "table.txt").write_text(text + "\n")
     print(text)
     if args.plot:
-        plot(points, rows, next(row for row in rows if row["point"] == (recommended or chosen["point"])), PLOT)
+        starred = args.mark or recommended or chosen["point"]
+        marked = [row for row in rows if row["point"] == starred]
+        if not marked:
+            sys.exit(f"sweep: no finished run of point {starred} to mark")
+        plot(points, rows, marked[0], PLOT)
     return 0
 
 
