@@ -3,10 +3,10 @@
 xpre rbl pg vdd vdd sg13_lv_pmos w=0.80u l=0.13u
 
 * LIMITER
-* Sized by the read-path sweep for the shortest RWL-to-SO delay at ss, -40 C, 0.855 V: wider ones gain
-* no delay, and 0.5u is long enough for a clamp under the trip point there. Its gate is about 11 fF of
-* RBL, so the column draws more read-0 energy than a plain 8T column.
-xrbal vft rbl vss vss sg13_lv_nmos w=2.40u l=0.50u
+* Sized for the shortest RWL-to-SO delay at ss, -40 C, 0.855 V (the read-path sweep, then 2.40u to 3.00u
+* on the extracted column, all within 0.7% of each other). 0.5u keeps the clamp under the trip point
+* there. Its gate is about 12 fF of RBL, so the column draws more read-0 energy than a plain 8T column.
+xrbal vft rbl vss vss sg13_lv_nmos w=2.70u l=0.50u
 
 * EARLY DETECT
 * A small copy of the sense stage gates the accelerator, so SO carries no accelerator gate.

@@ -6,7 +6,7 @@ import pya
 # Width and length in um and the nets on drain, gate and source, as in cells/rdpath.sp.
 RDPATH = {
     "xpre": ("pmos", 0.80, 0.13, "rbl", "pg", "vdd"),
-    "xrbal": ("nmos", 2.40, 0.50, "vft", "rbl", "vss"),
+    "xrbal": ("nmos", 2.70, 0.50, "vft", "rbl", "vss"),
     "xdp": ("pmos", 0.15, 0.50, "det", "rbl", "vdd"),
     "xdn": ("nmos", 0.15, 0.13, "det", "rbl", "vss"),
     "xda1": ("nmos", 0.30, 0.13, "rbl", "det", "nda"),
