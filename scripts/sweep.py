@@ -509,7 +509,7 @@ def plot(points, rows, chosen, path):
     mark = next(point for point in points if point.name == chosen["point"])
     for axis, key in ((top, "saving_pct@tt"), (bottom, "overhead_le_pct@ss_cold")):
         if key in by_name.get(present.name, {}):
-            axis.plot([present.rbal[0]], [by_name[present.name][key]], "kx", markersize=9, label="present size")
+            axis.plot([present.rbal[0]], [by_name[present.name][key]], "kx", markersize=9, label="size before the sweep")
         if key in chosen:
             axis.plot([mark.rbal[0]], [chosen[key]], "k*", markersize=13,
                       label=f"chosen, {mark.label[0]} um, detector {mark.label[1]}")
