@@ -2,6 +2,7 @@ Read access of the whole macro, fast mode, both data values after the opposite o
 .include ../cells/bitcell.sp
 .include ../cells/rdpath.sp
 .include ../cells/rdcol.sp
+.include ../cells/replica.sp
 .include ../cells/coltime.sp
 .include ../cells/wrdrv.sp
 .include ../cells/rowdec.sp
@@ -96,14 +97,19 @@ xbpche pche pchel vdd_line 0 linebuf
 xbwde wde wdel vdd_line 0 linebuf
 
 * COLUMN TIMING
-* One driver for the precharge gates and accelerator enables of all 16 columns, released by the far column.
-xtime gclk pchel dael qlf15 pg dal vdd_line 0 coltime
+* One driver for the precharge gates, accelerator enables and output latch lines of all 16 columns.
+xtime gclk pchel dael qlel rwlhl mode rso pg dal opn_n stb
++ vdd_line 0 coltime
+
+* REPLICA COLUMN
+* Times the fast-mode read-1 strobe.
+xrep rrwl pg dal rso vdd_array 0 replica
 
 * ROW DECODER
-xrow a0 a1 a2 a3 ce we clkl rwle rwlhl wwle
+xrow a0 a1 a2 a3 ce we mode clkl rwle rwlhl wwle
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
-+ wwld gclk wclk vdd_row 0 rowdec
++ wwld gclk wclk rrwl vdd_row 0 rowdec
 
 * ROW AND LINE WIRES
 xwrwl0 rwl0 0 cparasitic c=12f
@@ -138,6 +144,7 @@ xwrwl14 rwl14 0 cparasitic c=12f
 xwwwl14 wwl14 0 cparasitic c=12f
 xwrwl15 rwl15 0 cparasitic c=12f
 xwwwl15 wwl15 0 cparasitic c=12f
+xwrrwl rrwl 0 cparasitic c=12f
 xwgclk gclk 0 cparasitic c=12f
 xwwclk wclk 0 cparasitic c=12f
 xwrwlhl rwlhl 0 cparasitic c=12f
@@ -147,6 +154,8 @@ xwpchel pchel 0 cparasitic c=12f
 xwwdel wdel 0 cparasitic c=12f
 xwpg pg 0 cparasitic c=12f
 xwdal dal 0 cparasitic c=12f
+xwopn_n opn_n 0 cparasitic c=12f
+xwstb stb 0 cparasitic c=12f
 
 * COLUMNS
 xcol0 wbl0 wblb0
@@ -154,97 +163,97 @@ xcol0 wbl0 wblb0
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + pg dal so0 vdd_array 0 rdcol
 xwd0 d0 wclk wdel wwld wbl0 wblb0 vdd_write 0 wrdrv
-xol0 so0 gclk qlel rwlhl qlf0 q0 vdd_out 0 outlat
+xol0 so0 opn_n stb q0 vdd_out 0 outlat
 xcol1 wbl1 wblb1
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + pg dal so1 vdd_array 0 rdcol
 xwd1 d1 wclk wdel wwld wbl1 wblb1 vdd_write 0 wrdrv
-xol1 so1 gclk qlel rwlhl qlf1 q1 vdd_out 0 outlat
+xol1 so1 opn_n stb q1 vdd_out 0 outlat
 xcol2 wbl2 wblb2
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + pg dal so2 vdd_array 0 rdcol
 xwd2 d2 wclk wdel wwld wbl2 wblb2 vdd_write 0 wrdrv
-xol2 so2 gclk qlel rwlhl qlf2 q2 vdd_out 0 outlat
+xol2 so2 opn_n stb q2 vdd_out 0 outlat
 xcol3 wbl3 wblb3
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + pg dal so3 vdd_array 0 rdcol
 xwd3 d3 wclk wdel wwld wbl3 wblb3 vdd_write 0 wrdrv
-xol3 so3 gclk qlel rwlhl qlf3 q3 vdd_out 0 outlat
+xol3 so3 opn_n stb q3 vdd_out 0 outlat
 xcol4 wbl4 wblb4
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + pg dal so4 vdd_array 0 rdcol
 xwd4 d4 wclk wdel wwld wbl4 wblb4 vdd_write 0 wrdrv
-xol4 so4 gclk qlel rwlhl qlf4 q4 vdd_out 0 outlat
+xol4 so4 opn_n stb q4 vdd_out 0 outlat
 xcol5 wbl5 wblb5
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + pg dal so5 vdd_array 0 rdcol
 xwd5 d5 wclk wdel wwld wbl5 wblb5 vdd_write 0 wrdrv
-xol5 so5 gclk qlel rwlhl qlf5 q5 vdd_out 0 outlat
+xol5 so5 opn_n stb q5 vdd_out 0 outlat
 xcol6 wbl6 wblb6
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + pg dal so6 vdd_array 0 rdcol
 xwd6 d6 wclk wdel wwld wbl6 wblb6 vdd_write 0 wrdrv
-xol6 so6 gclk qlel rwlhl qlf6 q6 vdd_out 0 outlat
+xol6 so6 opn_n stb q6 vdd_out 0 outlat
 xcol7 wbl7 wblb7
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + pg dal so7 vdd_array 0 rdcol
 xwd7 d7 wclk wdel wwld wbl7 wblb7 vdd_write 0 wrdrv
-xol7 so7 gclk qlel rwlhl qlf7 q7 vdd_out 0 outlat
+xol7 so7 opn_n stb q7 vdd_out 0 outlat
 xcol8 wbl8 wblb8
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + pg dal so8 vdd_array 0 rdcol
 xwd8 d8 wclk wdel wwld wbl8 wblb8 vdd_write 0 wrdrv
-xol8 so8 gclk qlel rwlhl qlf8 q8 vdd_out 0 outlat
+xol8 so8 opn_n stb q8 vdd_out 0 outlat
 xcol9 wbl9 wblb9
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + pg dal so9 vdd_array 0 rdcol
 xwd9 d9 wclk wdel wwld wbl9 wblb9 vdd_write 0 wrdrv
-xol9 so9 gclk qlel rwlhl qlf9 q9 vdd_out 0 outlat
+xol9 so9 opn_n stb q9 vdd_out 0 outlat
 xcol10 wbl10 wblb10
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + pg dal so10 vdd_array 0 rdcol
 xwd10 d10 wclk wdel wwld wbl10 wblb10 vdd_write 0 wrdrv
-xol10 so10 gclk qlel rwlhl qlf10 q10 vdd_out 0 outlat
+xol10 so10 opn_n stb q10 vdd_out 0 outlat
 xcol11 wbl11 wblb11
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + pg dal so11 vdd_array 0 rdcol
 xwd11 d11 wclk wdel wwld wbl11 wblb11 vdd_write 0 wrdrv
-xol11 so11 gclk qlel rwlhl qlf11 q11 vdd_out 0 outlat
+xol11 so11 opn_n stb q11 vdd_out 0 outlat
 xcol12 wbl12 wblb12
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + pg dal so12 vdd_array 0 rdcol
 xwd12 d12 wclk wdel wwld wbl12 wblb12 vdd_write 0 wrdrv
-xol12 so12 gclk qlel rwlhl qlf12 q12 vdd_out 0 outlat
+xol12 so12 opn_n stb q12 vdd_out 0 outlat
 xcol13 wbl13 wblb13
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + pg dal so13 vdd_array 0 rdcol
 xwd13 d13 wclk wdel wwld wbl13 wblb13 vdd_write 0 wrdrv
-xol13 so13 gclk qlel rwlhl qlf13 q13 vdd_out 0 outlat
+xol13 so13 opn_n stb q13 vdd_out 0 outlat
 xcol14 wbl14 wblb14
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + pg dal so14 vdd_array 0 rdcol
 xwd14 d14 wclk wdel wwld wbl14 wblb14 vdd_write 0 wrdrv
-xol14 so14 gclk qlel rwlhl qlf14 q14 vdd_out 0 outlat
+xol14 so14 opn_n stb q14 vdd_out 0 outlat
 xcol15 wbl15 wblb15
 + wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15
 + rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15
 + pg dal so15 vdd_array 0 rdcol
 xwd15 d15 wclk wdel wwld wbl15 wblb15 vdd_write 0 wrdrv
-xol15 so15 gclk qlel rwlhl qlf15 q15 vdd_out 0 outlat
+xol15 so15 opn_n stb q15 vdd_out 0 outlat
 
 * Q LOADS
 xql0 ql0 q0 vdd_bench 0 sg13g2_buf_1

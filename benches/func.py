@@ -6,6 +6,7 @@ the two decks for the configured netlist.
 """
 
 import argparse
+import bisect
 import os
 import re
 import subprocess
@@ -15,9 +16,13 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 MODES = ("fast", "low")
 SUMMED = ("errors", "bits_read", "order_errors", "wl_overlap_ns")
+BITS = 16
 FIGURE = re.compile(r"^(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
 # Any of these in a log voids the run, as it would a plain deck under signoff.
 FAILURE = re.compile(r"(?i)(^\s*error\b|\berror:|timestep too small|doanalyses|failed|aborted)")
+WINDOW = re.compile(r"^\* window (\d+) (\S+)n (\S+)n$")
+WAVES = re.compile(r"^wrdata (\S+) ")
+READ = re.compile(r"^meas tran vq_\d+ ")
 
 
 def deck(bench, mode, header, netlist, flat):
@@ -50,6 +55,74 @@ def figures(log):
     return found, failures
 
 
+def read_windows(text):
+    """Each read's window in seconds from the deck's comment lines; there must be one for every read."""
+    windows, reads = [], 0
+    for line in text.splitlines():
+        match = WINDOW.match(line)
+        if match:
+            if int(match.group(1)) != len(windows):
+                raise ValueError(f"read window {match.group(1)} out of order")
+            start, stop = float(match.group(2)) * 1e-9, float(match.group(3)) * 1e-9
+            if stop <= start:
+                raise ValueError(f"read window {match.group(1)} is empty")
+            windows.append((start, stop))
+        reads += READ.match(line) is not None
+    if not windows or len(windows) != reads:
+        raise ValueError(f"{len(windows)} read windows for {reads} reads")
+    return windows
+
+
+def waves_file(text):
+    """The file that the deck's wrdata writes."""
+    names = [match.group(1) for match in map(WAVES.match, text.splitlines()) if match]
+    if len(names) != 1:
+        raise ValueError(f"{len(names)} wrdata lines in the deck")
+    return names[0]
+
+
+def load_waves(path):
+    """Time, supply and the 16 Q columns of a wrdata file written with one time column and vector names."""
+    expected = ["time", "v(vdd_array)", *(f"v(q{b})" for b in range(BITS))]
+    with open(path) as lines:
+        header = next(lines, "").split()
+        if header != expected:
+            raise ValueError(f"{path}: columns {' '.join(header) or 'none'}")
+        columns = [[] for _ in expected]
+        for number, line in enumerate(lines, start=2):
+            fields = line.split()
+            if len(fields) != len(expected):
+                raise ValueError(f"{path}, line {number}: {len(fields)} fields")
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise ValueError(f"{path}, line {number}: not a number") from None
+            if columns[0] and values[0] < columns[0][-1]:
+                raise ValueError(f"{path}, line {number}: time runs back")
+            for column, value in zip(columns, values):
+                column.append(value)
+    if len(columns[0]) < 2:
+        raise ValueError(f"{path}: no waveform")
+    return columns[0], columns[1], columns[2:]
+
+
+def q_glitches(times, supply, outputs, windows):
+    """Crossings of half the supply beyond the first, in every window and every output."""
+    count = 0
+    for number, (start, stop) in enumerate(windows):
+        if start < times[0] or stop > times[-1]:
+            raise ValueError(f"read window {number} ({start:.4g} to {stop:.4g} s) is not in the waves, "
+                             f"which run from {times[0]:.4g} to {times[-1]:.4g} s")
+        points = range(bisect.bisect_left(times, start), bisect.bisect_right(times, stop))
+        if len(points) < 2:
+            raise ValueError(f"read window {number} holds {len(points)} time points")
+        for output in outputs:
+            levels = [output[k] > supply[k] / 2 for k in points]
+            crossings = sum(1 for before, after in zip(levels, levels[1:]) if before != after)
+            count += max(0, crossings - 1)
+    return count
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=("func", "walk"))
@@ -76,7 +149,7 @@ def main():
 
     # FIGURES
     failed = False
-    totals = dict.fromkeys(SUMMED, 0.0)
+    totals = dict.fromkeys((*SUMMED, "q_glitches"), 0.0)
     for mode in MODES:
         found, failures = figures(folder / f"{args.bench}_{mode}.log")
         missing = [name for name in SUMMED if name not in found]
@@ -86,12 +159,19 @@ def main():
             for line in failures[:5]:
                 print(f"  {line}")
             continue
-        for name in SUMMED:
+        text = (folder / f"{args.bench}_{mode}.sp").read_text()
+        try:
+            found["q_glitches"] = q_glitches(*load_waves(folder / waves_file(text)), read_windows(text))
+        except (OSError, ValueError) as problem:
+            failed = True
+            print(f"{mode} mode failed: Q transitions not counted: {problem}")
+            continue
+        for name in totals:
             totals[name] += found[name]
             print(f"{name}_{mode} = {found[name]:g}")
     if failed:
         return 1
-    for name in SUMMED:
+    for name in totals:
         print(f"{name} = {totals[name]:g}")
     return 0
 

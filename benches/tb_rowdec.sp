@@ -24,10 +24,12 @@ vrwle_f rwle_src_f 0 pwl(0 {vdd})
 xbuf_rwle_f rwle_f rwle_src_f vdd_f 0 sg13g2_buf_1
 vwwle_f wwle_src_f 0 pwl(0 {vdd})
 xbuf_wwle_f wwle_f wwle_src_f vdd_f 0 sg13g2_buf_1
+vmode_f mode_src_f 0 pwl(0 0)
+xbuf_mode_f mode_f mode_src_f vdd_f 0 sg13g2_buf_1
 
 * VDD DECODER AND LOADS
 vdut_f vdut_f 0 {vdd}
-xdut_f a0_f a1_f a2_f a3_f ce_f we_f clk_f rwle_f rwlh_f wwle_f rwl0_f rwl1_f rwl2_f rwl3_f rwl4_f rwl5_f rwl6_f rwl7_f rwl8_f rwl9_f rwl10_f rwl11_f rwl12_f rwl13_f rwl14_f rwl15_f wwl0_f wwl1_f wwl2_f wwl3_f wwl4_f wwl5_f wwl6_f wwl7_f wwl8_f wwl9_f wwl10_f wwl11_f wwl12_f wwl13_f wwl14_f wwl15_f wwld_f gclk_f wclk_f vdut_f 0 rowdec
+xdut_f a0_f a1_f a2_f a3_f ce_f we_f mode_f clk_f rwle_f rwlh_f wwle_f rwl0_f rwl1_f rwl2_f rwl3_f rwl4_f rwl5_f rwl6_f rwl7_f rwl8_f rwl9_f rwl10_f rwl11_f rwl12_f rwl13_f rwl14_f rwl15_f wwl0_f wwl1_f wwl2_f wwl3_f wwl4_f wwl5_f wwl6_f wwl7_f wwl8_f wwl9_f wwl10_f wwl11_f wwl12_f wwl13_f wwl14_f wwl15_f wwld_f gclk_f wclk_f rrwl_f vdut_f 0 rowdec
 * Each line carries one gate as wide as its 16 read or 32 write access devices.
 xgr0_f 0 rwl0_f 0 0 sg13_lv_nmos w=4.8u l=0.13u
 xcr0_f rwl0_f 0 cparasitic c=12f
@@ -93,6 +95,8 @@ xgw14_f 0 wwl14_f 0 0 sg13_lv_nmos w=6.4u l=0.13u
 xcw14_f wwl14_f 0 cparasitic c=12f
 xgw15_f 0 wwl15_f 0 0 sg13_lv_nmos w=6.4u l=0.13u
 xcw15_f wwl15_f 0 cparasitic c=12f
+xgrr_f 0 rrwl_f 0 0 sg13_lv_nmos w=5.1u l=0.13u   ; the replica's 17 read ports
+xcrr_f rrwl_f 0 cparasitic c=12f
 xgwd_f 0 wwld_f 0 0 sg13_lv_nmos w=6.4u l=0.13u
 xcwd_f wwld_f 0 cparasitic c=12f
 xcg_f gclk_f 0 cparasitic c=47f   ; 32 column clock inputs and wire
@@ -120,10 +124,12 @@ vrwle_le rwle_src_le 0 pwl(0 {vdd_le})
 xbuf_rwle_le rwle_le rwle_src_le vdd_le 0 sg13g2_buf_1
 vwwle_le wwle_src_le 0 pwl(0 {vdd_le})
 xbuf_wwle_le wwle_le wwle_src_le vdd_le 0 sg13g2_buf_1
+vmode_le mode_src_le 0 pwl(0 {vdd_le})
+xbuf_mode_le mode_le mode_src_le vdd_le 0 sg13g2_buf_1
 
 * VDD_LE DECODER AND LOADS
 vdut_le vdut_le 0 {vdd_le}
-xdut_le a0_le a1_le a2_le a3_le ce_le we_le clk_le rwle_le rwlh_le wwle_le rwl0_le rwl1_le rwl2_le rwl3_le rwl4_le rwl5_le rwl6_le rwl7_le rwl8_le rwl9_le rwl10_le rwl11_le rwl12_le rwl13_le rwl14_le rwl15_le wwl0_le wwl1_le wwl2_le wwl3_le wwl4_le wwl5_le wwl6_le wwl7_le wwl8_le wwl9_le wwl10_le wwl11_le wwl12_le wwl13_le wwl14_le wwl15_le wwld_le gclk_le wclk_le vdut_le 0 rowdec
+xdut_le a0_le a1_le a2_le a3_le ce_le we_le mode_le clk_le rwle_le rwlh_le wwle_le rwl0_le rwl1_le rwl2_le rwl3_le rwl4_le rwl5_le rwl6_le rwl7_le rwl8_le rwl9_le rwl10_le rwl11_le rwl12_le rwl13_le rwl14_le rwl15_le wwl0_le wwl1_le wwl2_le wwl3_le wwl4_le wwl5_le wwl6_le wwl7_le wwl8_le wwl9_le wwl10_le wwl11_le wwl12_le wwl13_le wwl14_le wwl15_le wwld_le gclk_le wclk_le rrwl_le vdut_le 0 rowdec
 * Each line carries one gate as wide as its 16 read or 32 write access devices.
 xgr0_le 0 rwl0_le 0 0 sg13_lv_nmos w=4.8u l=0.13u
 xcr0_le rwl0_le 0 cparasitic c=12f
@@ -189,6 +195,8 @@ xgw14_le 0 wwl14_le 0 0 sg13_lv_nmos w=6.4u l=0.13u
 xcw14_le wwl14_le 0 cparasitic c=12f
 xgw15_le 0 wwl15_le 0 0 sg13_lv_nmos w=6.4u l=0.13u
 xcw15_le wwl15_le 0 cparasitic c=12f
+xgrr_le 0 rrwl_le 0 0 sg13_lv_nmos w=5.1u l=0.13u   ; the replica's 17 read ports
+xcrr_le rrwl_le 0 cparasitic c=12f
 xgwd_le 0 wwld_le 0 0 sg13_lv_nmos w=6.4u l=0.13u
 xcwd_le wwld_le 0 cparasitic c=12f
 xcg_le gclk_le 0 cparasitic c=47f   ; 32 column clock inputs and wire
@@ -196,7 +204,7 @@ xcwc_le wclk_le 0 cparasitic c=63f   ; 16 write drivers at 3 fF and wire
 
 * MEASURES
 .tran 10p 95n
-.save i(vdut_f) i(vdut_le) v(rwl0_f) v(rwl1_f) v(rwl2_f) v(rwl3_f) v(rwl4_f) v(rwl5_f) v(rwl6_f) v(rwl7_f) v(rwl8_f) v(rwl9_f) v(rwl10_f) v(rwl11_f) v(rwl12_f) v(rwl13_f) v(rwl14_f) v(rwl15_f) v(wwl0_f) v(wwl1_f) v(wwl2_f) v(wwl3_f) v(wwl4_f) v(wwl5_f) v(wwl6_f) v(wwl7_f) v(wwl8_f) v(wwl9_f) v(wwl10_f) v(wwl11_f) v(wwl12_f) v(wwl13_f) v(wwl14_f) v(wwl15_f) v(clk_f) v(wwld_f) v(gclk_f) v(wclk_f) v(count_f) v(rwl0_le) v(rwl1_le) v(rwl2_le) v(rwl3_le) v(rwl4_le) v(rwl5_le) v(rwl6_le) v(rwl7_le) v(rwl8_le) v(rwl9_le) v(rwl10_le) v(rwl11_le) v(rwl12_le) v(rwl13_le) v(rwl14_le) v(rwl15_le) v(wwl0_le) v(wwl1_le) v(wwl2_le) v(wwl3_le) v(wwl4_le) v(wwl5_le) v(wwl6_le) v(wwl7_le) v(wwl8_le) v(wwl9_le) v(wwl10_le) v(wwl11_le) v(wwl12_le) v(wwl13_le) v(wwl14_le) v(wwl15_le) v(clk_le) v(wwld_le) v(gclk_le) v(wclk_le) v(count_le)
+.save i(vdut_f) i(vdut_le) v(rwl0_f) v(rwl1_f) v(rwl2_f) v(rwl3_f) v(rwl4_f) v(rwl5_f) v(rwl6_f) v(rwl7_f) v(rwl8_f) v(rwl9_f) v(rwl10_f) v(rwl11_f) v(rwl12_f) v(rwl13_f) v(rwl14_f) v(rwl15_f) v(wwl0_f) v(wwl1_f) v(wwl2_f) v(wwl3_f) v(wwl4_f) v(wwl5_f) v(wwl6_f) v(wwl7_f) v(wwl8_f) v(wwl9_f) v(wwl10_f) v(wwl11_f) v(wwl12_f) v(wwl13_f) v(wwl14_f) v(wwl15_f) v(clk_f) v(wwld_f) v(gclk_f) v(wclk_f) v(rrwl_f) v(count_f) v(rwl0_le) v(rwl1_le) v(rwl2_le) v(rwl3_le) v(rwl4_le) v(rwl5_le) v(rwl6_le) v(rwl7_le) v(rwl8_le) v(rwl9_le) v(rwl10_le) v(rwl11_le) v(rwl12_le) v(rwl13_le) v(rwl14_le) v(rwl15_le) v(wwl0_le) v(wwl1_le) v(wwl2_le) v(wwl3_le) v(wwl4_le) v(wwl5_le) v(wwl6_le) v(wwl7_le) v(wwl8_le) v(wwl9_le) v(wwl10_le) v(wwl11_le) v(wwl12_le) v(wwl13_le) v(wwl14_le) v(wwl15_le) v(clk_le) v(wwld_le) v(gclk_le) v(wclk_le) v(rrwl_le) v(count_le)
 * VDD
 .meas tran clk_rwl_f trig v(clk_f) val={vdd/2} rise=1 targ v(rwl5_f) val={vdd/2} rise=1
 .meas tran clk_rwl_lemode_f trig v(clk_f) val={vdd/2} rise=3 targ v(rwl15_f) val={vdd/2} rise=1
@@ -227,7 +235,15 @@ xcwc_le wclk_le 0 cparasitic c=63f   ; 16 write drivers at 3 fF and wire
 .meas tran wwl_to_wwld_vdd_ns param='wwl_wwld_f*1e9'
 .meas tran charge_f integ i(vdut_f) from=74n to=94n
 .meas tran e_lemode_read_vdd_pj param='-charge_f*vdd*1e12'
-.meas tran decode_errors_vdd param='(on0_f < 0.9*vdd) + (on1_f < 0.9*vdd) + (on2_f < 0.9*vdd) + (on3_f < 0.9*vdd) + (on4_f < 0.9*vdd) + (on6_f < 0.9*vdd) + (on8_f < 0.9*vdd) + (on9_f < 0.9*vdd) + (on10_f < 0.9*vdd) + (on11_f < 0.9*vdd) + (le_hold_f < 0.9*vdd) + (gclk_off_f > 0.1*vdd) + (wclk_off_f > 0.1*vdd)'
+.meas tran rwl_rrwl_f trig v(rwl5_f) val={vdd/2} rise=1 targ v(rrwl_f) val={vdd/2} rise=1
+.meas tran rwl_to_rrwl_vdd_ns param='rwl_rrwl_f*1e9'
+.meas tran rr0_f find v(rrwl_f) at=8n
+.meas tran rr1_f find v(rrwl_f) at=18n
+.meas tran rr2_f find v(rrwl_f) at=28n
+.meas tran rr3_f find v(rrwl_f) at=58n
+.meas tran rr4_f find v(rrwl_f) at=68n
+.meas tran rr5_f find v(rrwl_f) at=78n
+.meas tran decode_errors_vdd param='(on0_f < 0.9*vdd) + (on1_f < 0.9*vdd) + (on2_f < 0.9*vdd) + (on3_f < 0.9*vdd) + (on4_f < 0.9*vdd) + (on6_f < 0.9*vdd) + (on8_f < 0.9*vdd) + (on9_f < 0.9*vdd) + (on10_f < 0.9*vdd) + (on11_f < 0.9*vdd) + (rr0_f < 0.9*vdd) + (rr1_f > 0.1*vdd) + (rr2_f < 0.9*vdd) + (rr3_f > 0.1*vdd) + (rr4_f < 0.9*vdd) + (rr5_f < 0.9*vdd) + (le_hold_f < 0.9*vdd) + (gclk_off_f > 0.1*vdd) + (wclk_off_f > 0.1*vdd)'
 * VDD_LE
 .meas tran clk_rwl_le trig v(clk_le) val={vdd_le/2} rise=1 targ v(rwl5_le) val={vdd_le/2} rise=1
 .meas tran clk_rwl_lemode_le trig v(clk_le) val={vdd_le/2} rise=3 targ v(rwl15_le) val={vdd_le/2} rise=1
@@ -258,7 +274,8 @@ xcwc_le wclk_le 0 cparasitic c=63f   ; 16 write drivers at 3 fF and wire
 .meas tran wwl_to_wwld_vdd_le_ns param='wwl_wwld_le*1e9'
 .meas tran charge_le integ i(vdut_le) from=74n to=94n
 .meas tran e_lemode_read_vdd_le_pj param='-charge_le*vdd_le*1e12'
-.meas tran decode_errors_vdd_le param='(on0_le < 0.9*vdd_le) + (on1_le < 0.9*vdd_le) + (on2_le < 0.9*vdd_le) + (on3_le < 0.9*vdd_le) + (on4_le < 0.9*vdd_le) + (on6_le < 0.9*vdd_le) + (on8_le < 0.9*vdd_le) + (on9_le < 0.9*vdd_le) + (on10_le < 0.9*vdd_le) + (on11_le < 0.9*vdd_le) + (le_hold_le < 0.9*vdd_le) + (gclk_off_le > 0.1*vdd_le) + (wclk_off_le > 0.1*vdd_le)'
+.meas tran rr_max_le max v(rrwl_le) from=1n to=95n
+.meas tran decode_errors_vdd_le param='(on0_le < 0.9*vdd_le) + (on1_le < 0.9*vdd_le) + (on2_le < 0.9*vdd_le) + (on3_le < 0.9*vdd_le) + (on4_le < 0.9*vdd_le) + (on6_le < 0.9*vdd_le) + (on8_le < 0.9*vdd_le) + (on9_le < 0.9*vdd_le) + (on10_le < 0.9*vdd_le) + (on11_le < 0.9*vdd_le) + (rr_max_le > 0.1*vdd_le) + (le_hold_le < 0.9*vdd_le) + (gclk_off_le > 0.1*vdd_le) + (wclk_off_le > 0.1*vdd_le)'
 
 * WORDLINE OVERLAP
 * Counts lines above a tenth of the supply at every time point, so a glitch counts too.

@@ -1,21 +1,27 @@
-.subckt outlat so clk qle rwlh qlf q vdd vss
-* LATCH CLOCK
-xnlc1 qlf_n clk lc_n vss sg13_lv_nmos w=0.3u l=0.13u   ; small clock input, GCLK fans out to 32 gates
-xnlc2 lc_n qle vss vss sg13_lv_nmos w=0.3u l=0.13u
-xnlc3 qlf_n rwlh vss vss sg13_lv_nmos w=0.15u l=0.13u
-xplc1 lc_p clk vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xplc2 lc_p qle vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xplc3 qlf_n rwlh lc_p vdd sg13_lv_pmos w=0.6u l=0.13u
-xpqlf qlf qlf_n vdd vdd sg13_lv_pmos w=0.45u l=0.13u
-xnqlf qlf qlf_n vss vss sg13_lv_nmos w=0.2u l=0.13u
+.subckt outlat so opn_n stb q vdd vss
+* SENSE OUTPUT INVERTER
+xpin son so vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xnin son so vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* LATCH
-xnpass so qlf mem vss sg13_lv_nmos w=0.3u l=0.13u
-xppass so qlf_n mem vdd sg13_lv_pmos w=0.3u l=0.13u
-xpfb1 fb_p q vdd vdd sg13_lv_pmos w=0.15u l=0.13u
-xpfb2 mem qlf fb_p vdd sg13_lv_pmos w=0.15u l=0.13u
-xnfb2 mem qlf_n fb_n vss sg13_lv_nmos w=0.15u l=0.13u
-xnfb1 fb_n q vss vss sg13_lv_nmos w=0.15u l=0.13u
+* CLOCKED INVERTER
+* A read-0 sets mem through the pull-up while OPN is open, a read-1 clears it through the pull-down
+* while STB is high. Both stacks hang on the one data gate son, so they never fight.
+xpdat pu son vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+xpopn mem opn_n pu vdd sg13_lv_pmos w=1.0u l=0.13u
+xnstb mem stb pd vss sg13_lv_nmos w=0.6u l=0.13u
+xndat pd son vss vss sg13_lv_nmos w=0.6u l=0.13u
+
+* KEEPER
+* Fed from a small inverter of its own rather than from Q, so a strobe flips the loop without waiting for
+* the Q driver. Minimum devices in series on both sides, so either stack overwrites it within a strobe at
+* 0.855 V, slow and cold, and with a fast NMOS against a slow PMOS.
+xpfb memb mem vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xnfb memb mem vss vss sg13_lv_nmos w=0.15u l=0.13u
+xpkeep1 mem memb pk vdd sg13_lv_pmos w=0.15u l=0.13u
+xpkeep2 pk memb vdd vdd sg13_lv_pmos w=0.15u l=0.13u
+xnkeep1 mem memb nk1 vss sg13_lv_nmos w=0.15u l=0.13u
+xnkeep2 nk1 memb nk2 vss sg13_lv_nmos w=0.15u l=0.13u
+xnkeep3 nk2 memb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
 * OUTPUT DRIVER
 xpq q mem vdd vdd sg13_lv_pmos w=0.6u l=0.13u

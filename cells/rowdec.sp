@@ -1,5 +1,5 @@
 * Written by scripts/gen_rowdec.py; edit the script, not this file.
-.subckt rowdec a0 a1 a2 a3 ce we clk rwle rwlh wwle rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wwld gclk wclk vdd vss
+.subckt rowdec a0 a1 a2 a3 ce we mode clk rwle rwlh wwle rwl0 rwl1 rwl2 rwl3 rwl4 rwl5 rwl6 rwl7 rwl8 rwl9 rwl10 rwl11 rwl12 rwl13 rwl14 rwl15 wwl0 wwl1 wwl2 wwl3 wwl4 wwl5 wwl6 wwl7 wwl8 wwl9 wwl10 wwl11 wwl12 wwl13 wwl14 wwl15 wwld gclk wclk rrwl vdd vss
 * DELAYED CLOCK
 * Timing lines and WWLD run four stages behind CLK, and the clock gates do not. So the precharge
 * is off before a row rises, and the output latches close before it falls. The input latches
@@ -361,6 +361,26 @@ xmnw14b wwl14 wtime3_n vss vss sg13_lv_nmos w=1.0u l=0.13u
 xmpw15 wwl15 sela3_n wtime3 vdd sg13_lv_pmos w=1.5u l=0.13u
 xmnw15a wwl15 sela3_n vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmnw15b wwl15 wtime3_n vss vss sg13_lv_nmos w=1.0u l=0.13u
+
+* REPLICA READ WORDLINE
+* Rises with any read row in fast mode, through the stages and the load of a row, and starts the
+* replica column that times the read-1 strobe.
+xmprr1 rrsel ce_c rr_p1 vdd sg13_lv_pmos w=0.6u l=0.13u   ; any read in fast mode: not (ce_c or we_t or mode)
+xmprr2 rr_p1 we_t rr_p2 vdd sg13_lv_pmos w=0.6u l=0.13u
+xmprr3 rr_p2 mode vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmnrr1 rrsel ce_c vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmnrr2 rrsel we_t vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmnrr3 rrsel mode vss vss sg13_lv_nmos w=0.15u l=0.13u
+xmnrxa rrtime_n clkd rrt_n1 vss sg13_lv_nmos w=0.8u l=0.13u
+xmnrxb rrt_n1 rwle rrt_n2 vss sg13_lv_nmos w=0.8u l=0.13u
+xmnrxd rrt_n2 rrsel vss vss sg13_lv_nmos w=0.8u l=0.13u
+xmprxa rrtime_n clkd vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xmprxb rrtime_n rwle vdd vdd sg13_lv_pmos w=0.8u l=0.13u
+xmprxd rrtime_n rrsel vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xmprxo rrtime rrtime_n vdd vdd sg13_lv_pmos w=1.0u l=0.13u
+xmnrxo rrtime rrtime_n vss vss sg13_lv_nmos w=0.4u l=0.13u
+xmprxw rrwl vss rrtime vdd sg13_lv_pmos w=1.5u l=0.13u   ; always on, as a selected row's driver
+xmnrxw rrwl rrtime_n vss vss sg13_lv_nmos w=1.0u l=0.13u
 
 * WRITE ENABLE
 xmpwe1 wen_n ce_t vdd vdd sg13_lv_pmos w=0.3u l=0.13u

@@ -196,6 +196,38 @@ Whole macro
   their tolerances and run in two halves for their time, and func's four rows are judged at all five
   corners.
 
+Output latch and read-1 strobe
+------------------------------
+
+- **Every Q rose and fell again in a read-0 after a read-0.** The output latch was transparent while its
+  local enable QLF was high, from the launch on, and SO still showed the precharged RBL then, so Q went
+  to 1 and back in every read-0 after a read-0 (design review, R11). The latch is now a clocked inverter
+  onto its storage node: its pull-up, enabled by the shared line OPN_N, takes a read-0 as soon as SO
+  rises, and its pull-down, enabled by the shared strobe STB, takes a read-1. coltime makes the window
+  and both lines once for the 16 columns, so the eight MOS of each column's QLF logic are gone.
+- **The end-of-evaluation strobe never rose.** The first strobe was a pulse from GCLK's fall five
+  minimum inverters long, 80 ps at tt and 1.2 V, too short to lift the STB line (tb_coltime at tt). Three
+  inverters of 0.15/1.00 um made it 1.3 ns at 1.2 V and 2.1 ns at 0.9 V, which delays the precharge, and
+  0.15/0.50 um gives 0.56 ns at 1.08 V and 0.98 ns at 0.855 V at ss_cold (tb_coltime).
+- **No strobe when QLE fell ahead of GCLK.** The strobe was qualified by the clock term of the window
+  five short stages late. In tb_coltime a read whose QLE falls 0.2 ns before GCLK, about ten stages at
+  1.2 V, got no strobe at all, and the controller's QLE and the macro's GCLK reach coltime through a
+  similar number of stages. The strobe is now qualified by the whole window three long stages late and
+  holds itself once up, and that read is strobed.
+- **The latch never flipped at 0.855 V, slow and cold.** With a keeper of a 0.15/0.50 um PMOS and a
+  0.15/0.50 um NMOS fed from Q, no read reached Q in low-energy mode at ss_cold (tb_outlat, tb_replica):
+  the long NMOS has the low threshold in this kit and held the storage node against the PMOS stack, and
+  a 0.6 ns strobe ended before the heavily loaded Q had moved, so the keeper pulled the node back. The
+  keeper is now fed from a small inverter of its own and is two minimum PMOS and three minimum NMOS in
+  series, and the stacks are 1.0 um (pull-up) and 0.6 um (pull-down). A 0.4 um pull-down took 1.5 ns from
+  STB to Q at ss_cold, 0.855 V against 0.67 ns at 0.6 um.
+- **The strobe reached only 0.45 V in the macro.** access_le at ss_cold, 0.855 V found no Q crossing in
+  any read: the end strobe, sized for the line in tb_coltime, rose to 0.45 V under the 16 latches'
+  pull-down gates and the wire, and the read-1 never reached Q. The STB and OPN_N drivers are now 2.4/1.2
+  um, their AOI 0.8 um, and the block benches carry the latches' real gate loads.
+- **tb_replica found no operating point at ss_cold.** The default solver's gmin and source stepping
+  both failed on a kit input buffer. The bench now sets KLU, as the whole-macro benches do.
+
 Read column model
 -----------------
 

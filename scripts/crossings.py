@@ -16,8 +16,8 @@ FIGURES = {
                   "wwl_to_wwld_vdd_ns", "wwl_to_wwld_vdd_le_ns"],
     "tb_wrdrv": ["write_errors_vdd", "write_errors_vdd_le", "wwl_release_vdd_ns", "wwl_release_vdd_le_ns"],
     "tb_outlat": ["hold_errors_vdd", "hold_errors_vdd_le", "so_q_vdd_ns", "so_q_vdd_le_ns"],
-    "tb_coltime": ["pg_errors_vdd", "pg_errors_vdd_le", "dal_errors_vdd", "dal_errors_vdd_le",
-                   "clk_pg_vdd_ns", "clk_pg_vdd_le_ns", "qlf_pg_gap_vdd_ns", "qlf_pg_gap_vdd_le_ns"],
+    "tb_coltime": ["timing_errors_vdd", "timing_errors_vdd_le", "clk_pg_vdd_ns", "clk_pg_vdd_le_ns",
+                   "stb_width_vdd_ns", "stb_width_vdd_le_ns", "stb_pg_gap_vdd_ns", "stb_pg_gap_vdd_le_ns"],
 }
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 

@@ -16,6 +16,7 @@ EDGE = 50e-12
 CHECKERBOARD = 0x5555
 MACRO_SUPPLIES = tuple(pin for pin in gen_tusvel.SUPPLIES if pin != "vss")
 CONTROL = gen_tusvel.CONTROL
+PLAIN = ("plainpath", "plaincol")
 ROOT = Path(__file__).resolve().parent.parent
 
 
@@ -155,16 +156,18 @@ def power_up(content, suffix=""):
     return [".ic " + " ".join(nodes[n:n + 8]) for n in range(0, len(nodes), 8)]
 
 
-def circuit(title, stimulus, macros=None):
+def circuit(title, stimulus, macros=None, column="rdcol"):
     """Title, supplies, drivers, controller, macros and loads: the common part of every whole-macro bench.
 
     macros maps a name suffix to the content that the macro powers up with. The macro's contents are placed
-    at the deck's top level, so that probes and .ic lines reach the extracted columns.
+    at the deck's top level, so that probes and .ic lines reach the extracted columns. column is the
+    subcircuit placed in the 16 columns.
     """
     macros = macros or {"": lambda bit, word: 1}
     lines = [
         title,
         *(f".include ../cells/{name}.sp" for name in gen_tusvel.INCLUDES),
+        *(f".include ../cells/{name}.sp" for name in PLAIN if column == "plaincol"),
         "",
         "* SUPPLIES",
         f"vctrl vdd_ctrl 0 {stimulus.supply.pwl()}",
@@ -196,7 +199,7 @@ def circuit(title, stimulus, macros=None):
         ports = {pin: pin + macro for pin in MACRO_SUPPLIES}
         ports.update({f"q{b}": f"q{macro}{b}" for b in range(BITS)})
         ports["vss"] = "0"
-        lines += gen_tusvel.body(macro, ports)
+        lines += gen_tusvel.body(macro, ports, column)
         lines += ["", f"* Q LOADS {macro.upper()}".rstrip()]
         for b in range(BITS):
             lines.append(f"xql{macro}{b} ql{macro}{b} q{macro}{b} vdd_bench 0 sg13g2_buf_1")
@@ -236,9 +239,14 @@ def running_max(name, terms):
 
 
 def func(pattern=pattern, title="Checkerboard and inverse through the whole macro, fast mode then low-energy mode",
-         modes=("fast", "low")):
+         modes=("fast", "low"), waves="q_waves.txt"):
     """Both patterns written to every word and read back in each of modes. The low-energy part always
-    starts in fast mode at vdd and changes mode and supply with CE low."""
+    starts in fast mode at vdd and changes mode and supply with CE low.
+
+    The deck writes the supply and every Q into the file waves, and lists each read's window, from its
+    launching edge to the edge that launches the next access, in comment lines that benches/func.py reads
+    to count the Q transitions.
+    """
     period, setup_fast, setup_low = 10e-9, 1e-9, 2e-9
     s = Stimulus(period)
     s.reset()
@@ -268,7 +276,7 @@ def func(pattern=pattern, title="Checkerboard and inverse through the whole macr
 
     save = [f"v(q{b})" for b in range(BITS)] + ["v(vdd_array)"]
     save += [f"v(rwl{k})" for k in range(WORDS)] + [f"v(wwl{k})" for k in range(WORDS)]
-    save += ["v(wwld)", "v(qlf0)", "v(wbl0)", "v(wblb0)", "v(xcol0.rbl)", "v(pg)"]
+    save += ["v(wwld)", "v(opn_n)", "v(stb)", "v(wbl0)", "v(wblb0)", "v(xcol0.rbl)", "v(pg)"]
 
     # BITS READ
     measures = ["let bit_errors = 0", "let bits_read = 0"]
@@ -281,16 +289,21 @@ def func(pattern=pattern, title="Checkerboard and inverse through the whole macr
             measures.append("let bits_read = bits_read + 1")
 
     # END OF EVALUATION ON COLUMN 0
+    # OPN closes, then RWL falls, then the precharge turns on. The strobe has risen before the precharge
+    # turns on and is down again when it does, and RBL is precharged at each launch.
     measures.append("let order_errors = 0")
     for r, (launch, compare, word, expected, level) in enumerate(s.reads):
         start = ns(s.edges[launch][0])
         measures += [
             f"let half = vq_{r}/2",
-            f"meas tran tq_{r} when v(qlf0)=$&half fall=1 td={start}",
+            f"meas tran tq_{r} when v(opn_n)=$&half rise=1 td={start}",
             f"meas tran tr_{r} when v(rwl{word})=$&half fall=1 td={start}",
             f"meas tran tp_{r} when v(pg)=$&half fall=1 td={start}",
+            f"meas tran ts_{r} when v(stb)=$&half rise=1 td={start}",
+            f"meas tran sp_{r} find v(stb) when v(pg)=$&half fall=1 td={start}",
             f"meas tran rbl_{r} find v(xcol0.rbl) at={start}",
-            f"let order_errors = order_errors + (tr_{r} lt tq_{r}) + (tp_{r} lt tr_{r}) + (rbl_{r} lt 0.98*vq_{r})",
+            f"let order_errors = order_errors + (tr_{r} lt tq_{r}) + (tp_{r} lt tr_{r}) + (tp_{r} lt ts_{r})",
+            f"let order_errors = order_errors + (sp_{r} gt 0.1*vq_{r}) + (rbl_{r} lt 0.98*vq_{r})",
         ]
 
     # WRITE RELEASE ON COLUMN 0
@@ -316,10 +329,19 @@ def func(pattern=pattern, title="Checkerboard and inverse through the whole macr
         "let wl_overlap_ns = overlap*1e9",
         "let errors = bit_errors",
         "print errors bits_read order_errors wl_overlap_ns",
+        "",
+        "* Q WAVES",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        "set numdgt=6",
+        f"wrdata {waves} v(vdd_array) " + " ".join(f"v(q{b})" for b in range(BITS)),
     ]
     # Every cell flips on the first write.
     contents = {"": lambda bit, word: not pattern(word) >> bit & 1}
-    return "\n".join(circuit(title, s, contents) + run(stop, save, measures, shunt=True)) + "\n"
+    windows = ["", "* READ WINDOWS"]
+    for r, (launch, compare, word, expected, level) in enumerate(s.reads):
+        windows.append(f"* window {r} {ns(s.edges[launch][0])} {ns(s.edges[compare][0] if compare < len(s.edges) else stop)}")
+    return "\n".join(circuit(title, s, contents) + windows + run(stop, save, measures, shunt=True)) + "\n"
 
 
 def access(low_energy):
@@ -349,29 +371,56 @@ def access(low_energy):
     return "\n".join(circuit(title, s) + run(stop, save, measures)) + "\n"
 
 
-def energy():
-    """One low-energy read of the word that discharges every RBL, after a read of its inverse."""
+# The four transitions of every bit, in the order read, each from a word of its own. Every address differs
+# from the one before in two bits.
+ENERGY_READS = ((0, 0xFFFF, None), (3, 0x0000, "0_after_1"), (5, 0x0000, "0_after_0"), (6, 0xFFFF, "1_after_0"),
+                (10, 0xFFFF, "1_after_1"), (12, 0x0000, None))
+
+
+def energy(column="rdcol", figure="e_read_pj",
+           title="Energy of a low-energy 16-bit read, worst of the four transitions of every bit, macro supplies only"):
+    """Back-to-back low-energy reads at 100 MHz, each integrated over the macro's supplies from its address
+    change to the next. The first read sets Q and the last one ends the window before it."""
     period, setup = 10e-9, 2e-9
     s = Stimulus(period)
     s.waves["mode"].set(period / 4, s.level)
     s.reset()
-    s.write(5, 0x0000, setup)
-    s.write(10, 0xFFFF, setup)
-    s.read(10, 0xFFFF, setup, low_energy=True)
-    s.read(5, 0x0000, setup, low_energy=True)
+    for word, data, case in ENERGY_READS:
+        s.write(word, data, setup)
+    for word, data, case in ENERGY_READS:
+        s.read(word, data, setup, low_energy=True)
     stop = s.end(setup)
 
-    launch = s.edges[s.reads[-1][0]][0]
-    window = f"from={ns(launch)} to={ns(launch + 2 * period)}"
-    measures = [f"meas tran vsupply find v(vdd_array) at={ns(launch)}"]
-    for pin in MACRO_SUPPLIES:
-        measures.append(f"meas tran charge_{pin} integ i(v{pin}) {window}")
-        measures.append(f"let e_{pin}_pj = -charge_{pin}*vsupply*1e12")
-    measures.append("let e_read_pj = " + " + ".join(f"e_{pin}_pj" for pin in MACRO_SUPPLIES))
-    measures.append("print e_read_pj " + " ".join(f"e_{pin}_pj" for pin in MACRO_SUPPLIES))
-    title = "Energy of one low-energy 16-bit read, every Q toggling, macro supplies only"
+    changes = [s.edges[launch][0] - setup for launch, *rest in s.reads]
+    measures = [f"meas tran vsupply find v(vdd_array) at={ns(changes[0])}"]
+    cases = []
+    for r, (word, data, case) in enumerate(ENERGY_READS):
+        if case is None:
+            continue
+        cases.append(case)
+        window = f"from={ns(changes[r])} to={ns(changes[r + 1])}"
+        for pin in MACRO_SUPPLIES:
+            measures.append(f"meas tran charge_{pin}_{case} integ i(v{pin}) {window}")
+            measures.append(f"let e_{pin}_{case} = -charge_{pin}_{case}*vsupply*1e12")
+        measures.append(f"let e_{case}_pj = " + " + ".join(f"e_{pin}_{case}" for pin in MACRO_SUPPLIES))
+
+    # WORST TRANSITION
+    # A later case replaces the worst only when it is larger, and brings its split by supply pin along.
+    first = cases[0]
+    measures += [f"let {figure} = e_{first}_pj", "let worst_case = 1"]
+    measures += [f"let e_{pin}_pj = e_{pin}_{first}" for pin in MACRO_SUPPLIES]
+    for k, case in enumerate(cases[1:], start=2):
+        measures.append(f"let larger = e_{case}_pj gt {figure}")
+        measures.append(f"let {figure} = {figure} + (e_{case}_pj - {figure})*larger")
+        measures.append(f"let worst_case = worst_case + ({k} - worst_case)*larger")
+        measures += [f"let e_{pin}_pj = e_{pin}_pj + (e_{pin}_{case} - e_{pin}_pj)*larger" for pin in MACRO_SUPPLIES]
+    for k, case in enumerate(cases, start=1):
+        measures += [f"if worst_case eq {k}", f"  echo worst transition: {case.replace('_', ' ')}", "end"]
+    measures.append(f"print {figure} " + " ".join(f"e_{case}_pj" for case in cases))
+    measures.append("print " + " ".join(f"e_{pin}_pj" for pin in MACRO_SUPPLIES))
     save = [f"i(v{pin})" for pin in MACRO_SUPPLIES] + ["v(vdd_array)"]
-    return "\n".join(circuit(title, s) + run(stop, save, measures)) + "\n"
+    contents = {"": lambda bit, word: 1}
+    return "\n".join(circuit(title, s, contents, column) + run(stop, save, measures)) + "\n"
 
 
 def standby():
@@ -404,12 +453,17 @@ def main():
     # func and walk run their two modes as two ngspice processes (benches/func.py).
     for mode, name in (("fast", "fast mode"), ("low", "low-energy mode after the change from fast mode")):
         (benches / f"func_{mode}.sp").write_text(
-            func(title=f"Checkerboard and inverse through the whole macro, {name}", modes=(mode,)))
+            func(title=f"Checkerboard and inverse through the whole macro, {name}", modes=(mode,),
+                 waves=f"func_{mode}_q.txt"))
         (benches / f"walk_{mode}.sp").write_text(
-            func(walking, f"Walking one and walking zero through the whole macro, {name}", modes=(mode,)))
+            func(walking, f"Walking one and walking zero through the whole macro, {name}", modes=(mode,),
+                 waves=f"walk_{mode}_q.txt"))
     (benches / "access_fast.sp").write_text(access(low_energy=False))
     (benches / "access_le.sp").write_text(access(low_energy=True))
     (benches / "energy.sp").write_text(energy())
+    (benches / "energy_plain.sp").write_text(
+        energy("plaincol", "e_plain_pj", "Energy of a low-energy 16-bit read of the macro with plain 8T columns, "
+               "worst of the four transitions of every bit, macro supplies only"))
     (benches / "standby.sp").write_text(standby())
 
 

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the periphery block benches tb_rowdec, tb_wrdrv, tb_outlat and tb_coltime, each run at {vdd} and {vdd_le}."""
+"""Types out the periphery block benches tb_rowdec, tb_wrdrv, tb_outlat, tb_coltime and tb_replica, each run at {vdd} and {vdd_le}."""
 
 from pathlib import Path
 
@@ -66,10 +66,11 @@ def rowdec():
         signals = {f"a{bit}": wave(lambda word, ce, we, bit=bit: (word >> bit) & 1) for bit in range(4)}
         signals["ce"] = wave(lambda word, ce, we: ce)
         signals["we"] = wave(lambda word, ce, we: we)
-        signals.update(clk=(0, clock(9)), rwlh=(0, rwlh), rwle=(1, []), wwle=(1, []))
+        signals.update(clk=(0, clock(9)), rwlh=(0, rwlh), rwle=(1, []), wwle=(1, []), mode=(int(suffix == "le"), []))
         lines += drivers(signals, suffix, supply, strong=("clk",))
         lines += ["", f"* {supply.upper()} DECODER AND LOADS"]
-        ports = ["a0", "a1", "a2", "a3", "ce", "we", "clk", "rwle", "rwlh", "wwle", *wordlines, "wwld", "gclk", "wclk"]
+        ports = ["a0", "a1", "a2", "a3", "ce", "we", "mode", "clk", "rwle", "rwlh", "wwle", *wordlines, "wwld", "gclk",
+                 "wclk", "rrwl"]
         lines.append(f"vdut_{suffix} vdut_{suffix} 0 {{{supply}}}")
         lines.append(f"xdut_{suffix} " + " ".join(f"{port}_{suffix}" for port in ports) + f" vdut_{suffix} 0 rowdec")
         lines.append("* Each line carries one gate as wide as its 16 read or 32 write access devices.")
@@ -79,6 +80,8 @@ def rowdec():
         for row in range(16):
             lines.append(f"xgw{row}_{suffix} 0 wwl{row}_{suffix} 0 0 sg13_lv_nmos w=6.4u l=0.13u")
             lines.append(f"xcw{row}_{suffix} wwl{row}_{suffix} 0 cparasitic c=12f")
+        lines.append(f"xgrr_{suffix} 0 rrwl_{suffix} 0 0 sg13_lv_nmos w=5.1u l=0.13u   ; the replica's 17 read ports")
+        lines.append(f"xcrr_{suffix} rrwl_{suffix} 0 cparasitic c=12f")
         lines.append(f"xgwd_{suffix} 0 wwld_{suffix} 0 0 sg13_lv_nmos w=6.4u l=0.13u")
         lines.append(f"xcwd_{suffix} wwld_{suffix} 0 cparasitic c=12f")
         lines.append(f"xcg_{suffix} gclk_{suffix} 0 cparasitic c=47f   ; 32 column clock inputs and wire")
@@ -86,8 +89,11 @@ def rowdec():
         lines.append("")
     checks = [(8, "rwl5"), (18, "wwl10"), (28, "rwl15"), (33, "rwl15"), (38, "rwl15"), (43, None), (48, "wwl0"),
               (58, None), (68, "rwl3"), (78, "rwl6"), (83, "rwl6"), (88, "rwl6"), (93, None)]
+    # The replica wordline at vdd, where the row decoder is in fast mode (RWLH still holds rows here).
+    replica = [(8, 1), (18, 0), (28, 1), (58, 0), (68, 1), (78, 1)]
     lines += ["* MEASURES", ".tran 10p 95n"]
-    saved = [f"v({net}_{suffix})" for suffix in ("f", "le") for net in wordlines + ["clk", "wwld", "gclk", "wclk", "count"]]
+    saved = [f"v({net}_{suffix})" for suffix in ("f", "le")
+             for net in wordlines + ["clk", "wwld", "gclk", "wclk", "rrwl", "count"]]
     lines.append(".save i(vdut_f) i(vdut_le) " + " ".join(saved))
     for suffix, supply in SUPPLIES:
         half = f"{{{supply}/2}}"
@@ -112,7 +118,21 @@ def rowdec():
         lines.append(f".meas tran wwl_to_wwld_{supply}_ns param='wwl_wwld_{suffix}*1e9'")
         lines.append(f".meas tran charge_{suffix} integ i(vdut_{suffix}) from=74n to=94n")
         lines.append(f".meas tran e_lemode_read_{supply}_pj param='-charge_{suffix}*{supply}*1e12'")
+        # The replica wordline follows the fast-mode reads and stays low in low-energy mode.
+        if suffix == "f":
+            lines.append(f".meas tran rwl_rrwl_{suffix} trig v(rwl5_{suffix}) val={half} rise=1 "
+                         f"targ v(rrwl_{suffix}) val={half} rise=1")
+            lines.append(f".meas tran rwl_to_rrwl_{supply}_ns param='rwl_rrwl_{suffix}*1e9'")
+            for k, (time, level) in enumerate(replica):
+                lines.append(f".meas tran rr{k}_{suffix} find v(rrwl_{suffix}) at={time}n")
+        else:
+            lines.append(f".meas tran rr_max_{suffix} max v(rrwl_{suffix}) from=1n to=95n")
         terms = [f"(on{k}_{suffix} < 0.9*{supply})" for k, (time, line) in enumerate(checks) if line]
+        if suffix == "f":
+            terms += [f"(rr{k}_{suffix} {'<' if level else '>'} {0.9 if level else 0.1}*{supply})"
+                      for k, (time, level) in enumerate(replica)]
+        else:
+            terms.append(f"(rr_max_{suffix} > 0.1*{supply})")
         terms += [f"(le_hold_{suffix} < 0.9*{supply})", f"(gclk_off_{suffix} > 0.1*{supply})", f"(wclk_off_{suffix} > 0.1*{supply})"]
         lines.append(f".meas tran decode_errors_{supply} param='" + " + ".join(terms) + "'")
     lines += ["", "* WORDLINE OVERLAP", "* Counts lines above a tenth of the supply at every time point, so a glitch counts too."]
@@ -171,106 +191,251 @@ def wrdrv():
 
 
 def outlat():
-    waves = [("clk", clock(5)),
-             ("qle", [(5.3, 1), (10.3, 0), (15.3, 1), (20.3, 0), (25.3, 1), (40.3, 0)]),
-             ("rwlh", [(25.3, 1), (35.3, 0)]),
-             ("so", [(6.5, 1), (11, 0), (22, 1), (23, 0), (32, 1), (41, 0)])]
-    lines = ["Output latch capture and hold at both supplies", HEADER, ".include ../cells/outlat.sp", ""]
+    # Reads with a window (OPN open) and a strobe each: read-1 after nothing, read-0, read-0 again, read-1,
+    # a read-0 that is late for its strobe, a fast-mode read-0 whose strobe closes the window, and a write
+    # cycle in which SO moves with both lines shut.
+    windows = [(5.3, 10.3), (15.3, 20.3), (25.3, 30.3), (35.3, 40.3), (45.3, 50.3), (55.3, 57.5)]
+    strobes = [(10.4, 11.0), (20.4, 21.0), (30.4, 31.0), (40.4, 41.0), (50.4, 51.0), (57.5, 61.0)]
+    opn_n = [edge for start, stop in windows for edge in ((start, 0), (stop, 1))]
+    stb = [edge for start, stop in strobes for edge in ((start, 1), (stop, 0))]
+    so = [(16.5, 1), (22, 0), (26.5, 1), (32, 0), (50.7, 1), (52, 0), (56.5, 1), (62, 0), (66, 1), (68, 0)]
+    waves = [("opn_n", (1, opn_n)), ("stb", (0, stb)), ("so", (0, so))]
+    # (time in ns, expected Q) after each read and inside the write cycle
+    held = [(14, 1), (24, 0), (34, 0), (44, 1), (54, 1), (64, 0), (67, 0), (69, 0)]
+    # (from, to, level) spans in which Q must not move: two reads that keep it, and the write cycle
+    steady = [(18.5, 40, 0), (44, 56, 1), (58, 70, 0)]
+    lines = ["Output latch: read-0 through the window, read-1 at the strobe, at both supplies", HEADER,
+             ".include ../cells/outlat.sp", ""]
     for suffix, supply in SUPPLIES:
         lines.append(f"* {'FAST' if suffix == 'f' else 'LOW-ENERGY'} SUPPLY")
         lines.append(f"vsup_{suffix} vdd_{suffix} 0 {{{supply}}}")
-        lines += drivers({name: (0, edges) for name, edges in waves}, suffix, supply)
+        lines += drivers(dict(waves), suffix, supply, strong=("opn_n", "stb"))
         lines.append(f"vdut_{suffix} vdut_{suffix} 0 {{{supply}}}")
-        lines.append(f"xdut_{suffix} so_{suffix} clk_{suffix} qle_{suffix} rwlh_{suffix} qlf_{suffix} q_{suffix} vdut_{suffix} 0 outlat")
-        lines.append(f"xcol_{suffix} qlf_{suffix} 0 cparasitic c=5f   ; rdpath gates and column wire")
+        lines.append(f"xdut_{suffix} so_{suffix} opn_n_{suffix} stb_{suffix} q_{suffix} vdut_{suffix} 0 outlat")
+        lines.append(f"xwopn_{suffix} opn_n_{suffix} 0 cparasitic c=35f   ; 16 latches and the line")
+        lines.append(f"xwstb_{suffix} stb_{suffix} 0 cparasitic c=25f")
         lines.append(f"xnext_{suffix} q_next_{suffix} q_{suffix} vdd_{suffix} 0 sg13g2_buf_1")
         lines.append(f"xwire_{suffix} q_{suffix} 0 cparasitic c=10f")
         lines.append("")
-    lines += ["* MEASURES", ".tran 5p 45n",
-              ".save i(vdut_f) i(vdut_le) v(so_f) v(q_f) v(clk_f) v(qlf_f) v(so_le) v(q_le) v(clk_le) v(qlf_le)"]
+    lines += ["* MEASURES", ".tran 5p 70n",
+              ".save i(vdut_f) i(vdut_le) " + " ".join(f"v({net}_{suffix})" for suffix in ("f", "le")
+                                                       for net in ("so", "q", "opn_n", "stb"))]
     for suffix, supply in SUPPLIES:
         half = f"{{{supply}/2}}"
         lines.append(f"* {supply.upper()}")
-        lines.append(f".meas tran so_q_{suffix} trig v(so_{suffix}) val={half} rise=1 targ v(q_{suffix}) val={half} fall=1")
-        lines.append(f".meas tran so_q_lemode_{suffix} trig v(so_{suffix}) val={half} rise=3 targ v(q_{suffix}) val={half} fall=2")
-        lines.append(f".meas tran gclk_qlf_{suffix} trig v(clk_{suffix}) val={half} fall=1 targ v(qlf_{suffix}) val={half} fall=1")
-        lines.append(f".meas tran held0_{suffix} find v(q_{suffix}) at=12n")
-        lines.append(f".meas tran held1_{suffix} find v(q_{suffix}) at=23n")
-        lines.append(f".meas tran held0_lemode_{suffix} find v(q_{suffix}) at=43n")
+        lines.append(f".meas tran so_q_{suffix} trig v(so_{suffix}) val={half} rise=1 targ v(q_{suffix}) val={half} fall=1 td=15n")
+        lines.append(f".meas tran stb_q_{suffix} trig v(stb_{suffix}) val={half} rise=4 targ v(q_{suffix}) val={half} rise=1 td=35n")
+        lines.append(f".meas tran fast_so_q_{suffix} trig v(so_{suffix}) val={half} rise=4 targ v(q_{suffix}) val={half} fall=1 td=55n")
+        for k, (time, value) in enumerate(held):
+            lines.append(f".meas tran held{k}_{suffix} find v(q_{suffix}) at={time}n")
+        for k, (start, stop, level) in enumerate(steady):
+            lines.append(f".meas tran steady{k}_{suffix} {'min' if level else 'max'} v(q_{suffix}) from={start}n to={stop}n")
         lines.append(f".meas tran so_q_{supply}_ns param='so_q_{suffix}*1e9'")
-        lines.append(f".meas tran so_q_lemode_{supply}_ns param='so_q_lemode_{suffix}*1e9'")
-        lines.append(f".meas tran gclk_qlf_{supply}_ns param='gclk_qlf_{suffix}*1e9'")
-        lines.append(f".meas tran charge_{suffix} integ i(vdut_{suffix}) from=24n to=44n")
-        lines.append(f".meas tran e_lemode_read_q_fall_{supply}_fj param='-charge_{suffix}*{supply}*1e15'")
-        lines.append(f".meas tran charge1_{suffix} integ i(vdut_{suffix}) from=14n to=24n")
-        lines.append(f".meas tran e_read_q_rise_{supply}_fj param='-charge1_{suffix}*{supply}*1e15'")
-        lines.append(f".meas tran hold_errors_{supply} param='(held0_{suffix} > {supply}/2) + (held1_{suffix} < {supply}/2) + "
-                     f"(held0_lemode_{suffix} > {supply}/2)'")
+        lines.append(f".meas tran stb_q_{supply}_ns param='stb_q_{suffix}*1e9'")
+        lines.append(f".meas tran fast_so_q_{supply}_ns param='fast_so_q_{suffix}*1e9'")
+        lines.append(f".meas tran charge0_{suffix} integ i(vdut_{suffix}) from=25n to=35n")
+        lines.append(f".meas tran e_read0_after0_{supply}_fj param='-charge0_{suffix}*{supply}*1e15'")
+        lines.append(f".meas tran charge1_{suffix} integ i(vdut_{suffix}) from=35n to=45n")
+        lines.append(f".meas tran e_read1_after0_{supply}_fj param='-charge1_{suffix}*{supply}*1e15'")
+        terms = [f"(held{k}_{suffix} {'<' if value else '>'} {supply}/2)" for k, (time, value) in enumerate(held)]
+        terms += [f"(steady{k}_{suffix} {'< 0.9' if level else '> 0.1'}*{supply})" for k, (start, stop, level) in enumerate(steady)]
+        lines.append(f".meas tran hold_errors_{supply} param='" + " + ".join(terms) + "'")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
 def coltime():
-    # A fast read, a low-energy read, a write, then DAE alone and QLF alone, which only test the AND.
-    waves = [("clk", clock(6)),
-             ("pche", [(1, 1)]),
-             ("dae", [(5.3, 1), (10.3, 0), (15.3, 1), (30.3, 0), (45.3, 1), (50.3, 0)]),
-             ("qlf", [(5.5, 1), (10.2, 0), (15.5, 1), (30.2, 0), (55.5, 1), (60.2, 0)])]
+    # Fast mode at {vdd}: a read whose replica fires, a write, a read whose replica never fires, a read whose
+    # QLE falls ahead of GCLK, and DAE alone. Low-energy mode at {vdd_le}: a read with a stray replica
+    # output, a read whose RWLH falls ahead of its second rising edge, and a write.
+    fast = {"clk": (0, clock(6)), "pche": (0, [(1, 1)]), "mode": (0, []),
+            "dae": (0, [(5.3, 1), (10.3, 0), (25.3, 1), (30.3, 0), (35.3, 1), (40.3, 0), (45.3, 1), (50.3, 0)]),
+            "qle": (0, [(5.3, 1), (10.3, 0), (25.3, 1), (30.3, 0), (35.3, 1), (39.8, 0)]),
+            "rwlh": (0, []),
+            "rso": (0, [(7, 1), (12, 0)])}
+    low = {"clk": (0, clock(6)), "pche": (0, [(1, 1)]), "mode": (1, []),
+           "dae": (0, [(5.3, 1), (20.3, 0), (25.3, 1), (40.3, 0)]),
+           "qle": (0, [(5.3, 1), (20.3, 0), (25.3, 1), (40.3, 0)]),
+           "rwlh": (0, [(5.3, 1), (15.3, 0), (25.3, 1), (34.8, 0)]),
+           "rso": (0, [(8, 1), (23, 0)])}
+    stimulus = {"f": fast, "le": low}
     # The precharge must be off before RWL rises, so PG gets the CLK-to-RWL stage of the access budget.
     budget = {"vdd": 0.7, "vdd_le": 2.0}
-    pg_high = (8, 18, 22.5, 28, 38, 48, 58)
-    pg_low = (12.5, 33, 42.5, 52.5, 63)
-    dal_high = (8, 18, 22.5, 28)
-    dal_low = (12.5, 33, 38, 48, 58, 63)
-    lines = ["Column timing driver: precharge gate and accelerator enable at both supplies", HEADER,
+    rises = {"f": (1, 2, 3, 4, 5, 6), "le": (1, 3, 5)}
+    # (time in ns, net, expected level)
+    checks = {
+        "f": [(6.5, "opn_n", 0), (8.5, "opn_n", 1), (8.5, "stb", 1), (8.5, "pg", 1), (8.5, "dal", 1),
+              (13, "stb", 0), (13, "pg", 0), (13, "dal", 0), (13, "opn_n", 1),
+              (18, "stb", 0), (18, "opn_n", 1), (18, "pg", 1), (18, "dal", 0), (23, "pg", 0),
+              (28, "opn_n", 0), (28, "stb", 0), (28, "pg", 1), (33, "stb", 0), (33, "pg", 0), (33, "opn_n", 1),
+              (48, "dal", 0), (48, "opn_n", 1), (48, "stb", 0), (53, "pg", 0)],
+        "le": [(9, "stb", 0), (9, "opn_n", 0), (12.5, "pg", 1), (12.5, "opn_n", 0), (12.5, "stb", 0),
+               (18, "stb", 0), (18, "opn_n", 0), (23.5, "pg", 0), (23.5, "stb", 0), (23.5, "opn_n", 1),
+               (32.5, "pg", 1), (38, "opn_n", 0), (43.5, "pg", 0), (43.5, "stb", 0), (48, "pg", 1), (48, "stb", 0),
+               (48, "opn_n", 1), (53, "pg", 0)],
+    }
+    # Reads as (CLK fall that ends the evaluation, whether the strobe starts at that fall)
+    reads = {"f": [(10, False), (30, True), (40, True)], "le": [(20, True), (40, True)]}
+    lines = ["Column timing driver: precharge gate, accelerator enable, open and strobe lines at both supplies", HEADER,
              ".include ../cells/coltime.sp", ""]
     for suffix, supply in SUPPLIES:
         lines.append(f"* {supply.upper()} STIMULUS")
         lines.append(f"vsup_{suffix} vdd_{suffix} 0 {{{supply}}}")
-        lines += drivers({name: (0, edges) for name, edges in waves}, suffix, supply, strong=("clk",))
+        lines += drivers(stimulus[suffix], suffix, supply, strong=("clk",))
         lines += ["", f"* {supply.upper()} DRIVER AND LOADS"]
-        lines.append(f"xdut_{suffix} clk_{suffix} pche_{suffix} dae_{suffix} qlf_{suffix} pg_{suffix} dal_{suffix} vdd_{suffix} 0 coltime")
-        for column in range(16):
+        ports = ["clk", "pche", "dae", "qle", "rwlh", "mode", "rso", "pg", "dal", "opn_n", "stb"]
+        lines.append(f"xdut_{suffix} " + " ".join(f"{port}_{suffix}" for port in ports) + f" vdd_{suffix} 0 coltime")
+        for column in range(17):
             lines.append(f"xgp{column}_{suffix} vdd_{suffix} pg_{suffix} vdd_{suffix} vdd_{suffix} sg13_lv_pmos w=0.8u l=0.13u")
             lines.append(f"xgd{column}_{suffix} 0 dal_{suffix} 0 0 sg13_lv_nmos w=0.3u l=0.13u")
-        lines.append(f"xwpg_{suffix} pg_{suffix} 0 cparasitic c=12f")
-        lines.append(f"xwdal_{suffix} dal_{suffix} 0 cparasitic c=12f")
+        for column in range(16):
+            lines.append(f"xgo{column}_{suffix} vdd_{suffix} opn_n_{suffix} vdd_{suffix} vdd_{suffix} sg13_lv_pmos w=1.0u l=0.13u")
+            lines.append(f"xgs{column}_{suffix} 0 stb_{suffix} 0 0 sg13_lv_nmos w=0.6u l=0.13u")
+        for net in ("pg", "dal", "opn_n", "stb"):
+            lines.append(f"xw{net}_{suffix} {net}_{suffix} 0 cparasitic c=12f")
         lines.append("")
     lines += ["* MEASURES", ".tran 5p 65n",
-              ".save " + " ".join(f"v({net}_{suffix})" for suffix in ("f", "le") for net in ("clk", "qlf", "pg", "dal"))]
+              ".save " + " ".join(f"v({net}_{suffix})" for suffix in ("f", "le")
+                                  for net in ("clk", "qle", "rwlh", "rso", "pg", "dal", "opn_n", "stb"))]
     for suffix, supply in SUPPLIES:
         half = f"{{{supply}/2}}"
         lines.append(f"* {supply.upper()}")
-        # PG rises with CLK's first, second, fourth, fifth and sixth rise; the third finds it still high.
-        for k, edge in enumerate((1, 2, 4, 5, 6), 1):
+        for k, edge in enumerate(rises[suffix], 1):
             lines.append(f".meas tran pg_rise{k}_{suffix} trig v(clk_{suffix}) val={half} rise={edge} "
                          f"targ v(pg_{suffix}) val={half} rise={k}")
-        for k, (qlf_edge, pg_edge) in enumerate(((1, 1), (2, 2), (3, 5)), 1):
-            lines.append(f".meas tran pg_gap{k}_{suffix} trig v(qlf_{suffix}) val={half} fall={qlf_edge} "
-                         f"targ v(pg_{suffix}) val={half} fall={pg_edge}")
-        checks = [("pgh", "pg", time) for time in pg_high] + [("pgl", "pg", time) for time in pg_low]
-        checks += [("dalh", "dal", time) for time in dal_high] + [("dall", "dal", time) for time in dal_low]
-        for k, (label, net, time) in enumerate(checks):
-            lines.append(f".meas tran {label}{k}_{suffix} find v({net}_{suffix}) at={time}n")
-        rises = [f"pg_rise{k}_{suffix}" for k in range(1, 6)]
-        gaps = [f"pg_gap{k}_{suffix}" for k in range(1, 4)]
-        lines.append(f".meas tran clk_pg_{supply}_ns param='1e9*{nested('max', rises)}'")
-        lines.append(f".meas tran qlf_pg_gap_{supply}_ns param='1e9*{nested('min', gaps)}'")
-        pg_terms = [f"(pg_rise{k}_{suffix} > {budget[supply]}e-9)" for k in range(1, 6)]
-        pg_terms += [f"(pg_gap{k}_{suffix} <= 0)" for k in range(1, 4)]
-        dal_terms = []
-        for k, (label, net, time) in enumerate(checks):
-            term = f"({label}{k}_{suffix} < 0.9*{supply})" if label.endswith("h") else f"({label}{k}_{suffix} > 0.1*{supply})"
-            (pg_terms if net == "pg" else dal_terms).append(term)
-        lines.append(f".meas tran pg_errors_{supply} param='" + " + ".join(pg_terms) + "'")
-        lines.append(f".meas tran dal_errors_{supply} param='" + " + ".join(dal_terms) + "'")
+        for k, (end, from_fall) in enumerate(reads[suffix], 1):
+            after = f"td={end - 4}n"
+            lines.append(f".meas tran stb_off{k}_{suffix} when v(stb_{suffix})={half} fall=1 {after}")
+            lines.append(f".meas tran opn_off{k}_{suffix} when v(opn_n_{suffix})={half} rise=1 {after}")
+            lines.append(f".meas tran pg_off{k}_{suffix} when v(pg_{suffix})={half} fall=1 {after}")
+            if from_fall:
+                lines.append(f".meas tran stb_on{k}_{suffix} when v(stb_{suffix})={half} rise=1 {after}")
+                lines.append(f".meas tran clk_stb{k}_{suffix} trig v(clk_{suffix}) val={half} fall=1 td={end - 1}n "
+                             f"targ v(stb_{suffix}) val={half} rise=1 {after}")
+                lines.append(f".meas tran stb_width{k}_{suffix} param='stb_off{k}_{suffix} - stb_on{k}_{suffix}'")
+        if suffix == "f":
+            lines.append(f".meas tran rso_stb_{suffix} trig v(rso_{suffix}) val={half} rise=1 "
+                         f"targ v(stb_{suffix}) val={half} rise=1")
+            lines.append(f".meas tran rso_stb_{supply}_ns param='rso_stb_{suffix}*1e9'")
+        else:
+            # RWLH falls ahead of the second rising edge: no strobe before the evaluation's end.
+            lines.append(f".meas tran stb_race_{suffix} max v(stb_{suffix}) from=33n to=40n")
+        for k, (time, net, level) in enumerate(checks[suffix]):
+            lines.append(f".meas tran {net}{k}_{suffix} find v({net}_{suffix}) at={time}n")
+        numbered = list(enumerate(reads[suffix], 1))
+        pg_rises = [f"pg_rise{k}_{suffix}" for k in range(1, len(rises[suffix]) + 1)]
+        strobed = [k for k, (end, from_fall) in numbered if from_fall]
+        gaps = [f"(pg_off{k}_{suffix} - stb_off{k}_{suffix})" for k, read in numbered]
+        gaps += [f"(pg_off{k}_{suffix} - opn_off{k}_{suffix})" for k, read in numbered]
+        lines.append(f".meas tran clk_pg_{supply}_ns param='1e9*{nested('max', pg_rises)}'")
+        lines.append(f".meas tran clkfall_stb_{supply}_ns param='1e9*{nested('max', [f'clk_stb{k}_{suffix}' for k in strobed])}'")
+        lines.append(f".meas tran stb_width_{supply}_ns param='1e9*{nested('min', [f'stb_width{k}_{suffix}' for k in strobed])}'")
+        lines.append(f".meas tran stb_pg_gap_{supply}_ns param='1e9*{nested('min', gaps)}'")
+        terms = [f"(pg_rise{k}_{suffix} > {budget[supply]}e-9)" for k in range(1, len(rises[suffix]) + 1)]
+        terms += [f"({gap} <= 0)" for gap in gaps]
+        for k, (time, net, level) in enumerate(checks[suffix]):
+            terms.append(f"({net}{k}_{suffix} < 0.9*{supply})" if level else f"({net}{k}_{suffix} > 0.1*{supply})")
+        if suffix == "le":
+            terms.append(f"(stb_race_{suffix} > 0.1*{supply})")
+        lines.append(f".meas tran timing_errors_{supply} param='" + " + ".join(terms) + "'")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
+def replica():
+    # Row 5 read every cycle by two columns, one holding 0 and one holding 1, with the row decoder, the
+    # replica column, the column timing driver and two output latches. Fast mode at {vdd}, low-energy mode
+    # at {vdd_le}, where the replica must stay idle.
+    word = 5
+    fast = {"clk": (0, clock(3)), "qle": (0, [(t + 0.3, level) for t, level in clock(3)]), "rwlh": (0, []), "mode": (0, [])}
+    low_clock = clock(4)
+    low = {"clk": (0, low_clock), "qle": (0, [(5.3, 1), (20.3, 0), (25.3, 1), (40.3, 0)]),
+           "rwlh": (0, [(5.3, 1), (15.3, 0), (25.3, 1), (35.3, 0)]), "mode": (1, [])}
+    stimulus = {"f": fast, "le": low}
+    rwl = [f"rwl{row}" for row in range(16)]
+    wwl = [f"wwl{row}" for row in range(16)]
+    lines = ["Replica column and read-1 strobe: two read columns, row decoder, column timing and output latches",
+             HEADER, *(f".include ../cells/{name}.sp" for name in ("bitcell", "rdpath", "rdcol", "replica", "coltime",
+                                                                   "rowdec", "outlat")), ""]
+    ics = []
+    for suffix, supply in SUPPLIES:
+        lines.append(f"* {supply.upper()} STIMULUS")
+        lines.append(f"vsup_{suffix} vdd_{suffix} 0 {{{supply}}}")
+        signals = {f"a{bit}": (word >> bit & 1, []) for bit in range(4)}
+        signals.update(ce=(1, []), we=(0, []), rwle=(1, []), wwle=(1, []), pche=(1, []))
+        signals.update(stimulus[suffix])
+        signals["dae"] = signals["qle"]
+        lines += drivers(signals, suffix, supply, strong=("clk",))
+        n = lambda net: f"{net}_{suffix}"
+        lines += ["", f"* {supply.upper()} ROW DECODER, TIMING AND REPLICA"]
+        ports = ["a0", "a1", "a2", "a3", "ce", "we", "mode", "clk", "rwle", "rwlh", "wwle", *rwl, *wwl, "wwld", "gclk",
+                 "wclk", "rrwl"]
+        lines.append(f"xrow_{suffix} " + " ".join(map(n, ports)) + f" vdd_{suffix} 0 rowdec")
+        ports = ["gclk", "pche", "dae", "qle", "rwlh", "mode", "rso", "pg", "dal", "opn_n", "stb"]
+        lines.append(f"xtime_{suffix} " + " ".join(map(n, ports)) + f" vdd_{suffix} 0 coltime")
+        lines.append(f"xrep_{suffix} {n('rrwl')} {n('pg')} {n('dal')} {n('rso')} vdd_{suffix} 0 replica")
+        lines += ["", f"* {supply.upper()} COLUMNS AND LATCHES"]
+        for bit in range(2):
+            lines.append(f"xcol{bit}_{suffix} vdd_{suffix} vdd_{suffix} " + " ".join(map(n, wwl + rwl))
+                         + f" {n('pg')} {n('dal')} {n(f'so{bit}')} vdd_{suffix} 0 rdcol")
+            lines.append(f"xol{bit}_{suffix} {n(f'so{bit}')} {n('opn_n')} {n('stb')} {n(f'q{bit}')} vdd_{suffix} 0 outlat")
+            lines.append(f"xql{bit}_{suffix} {n(f'ql{bit}')} {n(f'q{bit}')} vdd_{suffix} 0 sg13g2_buf_1")
+            lines.append(f"xcq{bit}_{suffix} {n(f'q{bit}')} 0 cparasitic c=10f")
+            for row in range(16):
+                one = bit == 1 or row != word
+                ics += [f"v(xcol{bit}_{suffix}.xcell{row}.q)={{{supply}}}" if one else f"v(xcol{bit}_{suffix}.xcell{row}.q)=0",
+                        f"v(xcol{bit}_{suffix}.xcell{row}.qb)=0" if one else f"v(xcol{bit}_{suffix}.xcell{row}.qb)={{{supply}}}"]
+            ics.append(f"v(xol{bit}_{suffix}.mem)={{{supply}}}" if bit else f"v(xol{bit}_{suffix}.mem)=0")
+        lines += ["", f"* {supply.upper()} LOADS OF THE OTHER 14 COLUMNS AND THE WIRES"]
+        lines.append(f"xgrow_{suffix} 0 {n(f'rwl{word}')} 0 0 sg13_lv_nmos w=4.2u l=0.13u")
+        lines.append(f"xgpg_{suffix} vdd_{suffix} {n('pg')} vdd_{suffix} vdd_{suffix} sg13_lv_pmos w=11.2u l=0.13u")
+        lines.append(f"xgdal_{suffix} 0 {n('dal')} 0 0 sg13_lv_nmos w=4.2u l=0.13u")
+        lines.append(f"xgopn_{suffix} vdd_{suffix} {n('opn_n')} vdd_{suffix} vdd_{suffix} sg13_lv_pmos w=14.0u l=0.13u")
+        lines.append(f"xgstb_{suffix} 0 {n('stb')} 0 0 sg13_lv_nmos w=8.4u l=0.13u")
+        for net in (*rwl, "rrwl", "gclk", "pg", "dal", "opn_n", "stb"):
+            lines.append(f"xw{net}_{suffix} {n(net)} 0 cparasitic c=12f")
+        lines.append("")
+    lines += ["* POWER-UP STATE", *(".ic " + " ".join(ics[k:k + 6]) for k in range(0, len(ics), 6)), ""]
+    lines += ["* MEASURES",
+              "* The default solver finds no operating point at ss, -40 C; KLU does.",
+              ".options klu", ".tran 5p 50n",
+              ".save " + " ".join(f"v({net}_{suffix})" for suffix in ("f", "le")
+                                  for net in ("clk", f"rwl{word}", "rrwl", "rso", "so0", "stb", "opn_n", "q0", "q1"))]
+    for suffix, supply in SUPPLIES:
+        half = f"{{{supply}/2}}"
+        lines.append(f"* {supply.upper()}")
+        lines.append(f".meas tran rwl_so_{suffix} trig v(rwl{word}_{suffix}) val={half} rise=1 targ v(so0_{suffix}) val={half} rise=1")
+        lines.append(f".meas tran clk_q0_{suffix} trig v(clk_{suffix}) val={half} rise=1 targ v(q0_{suffix}) val={half} fall=1")
+        lines.append(f".meas tran clk_q1_{suffix} trig v(clk_{suffix}) val={half} rise=1 targ v(q1_{suffix}) val={half} rise=1")
+        lines.append(f".meas tran rwl_so_{supply}_ns param='rwl_so_{suffix}*1e9'")
+        lines.append(f".meas tran clk_q0_{supply}_ns param='clk_q0_{suffix}*1e9'")
+        lines.append(f".meas tran clk_q1_{supply}_ns param='clk_q1_{suffix}*1e9'")
+        # Q0 falls once and Q1 rises once; the later reads of the same row leave them there.
+        lines.append(f".meas tran q0_max_{suffix} max v(q0_{suffix}) from={12 if suffix == 'f' else 16}n to=50n")
+        lines.append(f".meas tran q1_min_{suffix} min v(q1_{suffix}) from={12 if suffix == 'f' else 24}n to=50n")
+        terms = [f"(q0_max_{suffix} > 0.1*{supply})", f"(q1_min_{suffix} < 0.9*{supply})"]
+        if suffix == "f":
+            lines.append(f".meas tran rrwl_stb_{suffix} trig v(rrwl_{suffix}) val={half} rise=1 targ v(stb_{suffix}) val={half} rise=1")
+            lines.append(f".meas tran rwl_stb_{suffix} trig v(rwl{word}_{suffix}) val={half} rise=1 targ v(stb_{suffix}) val={half} rise=1")
+            lines.append(f".meas tran stb_q_{suffix} trig v(stb_{suffix}) val={half} rise=1 targ v(q1_{suffix}) val={half} rise=1")
+            lines.append(f".meas tran rrwl_stb_{supply}_ns param='rrwl_stb_{suffix}*1e9'")
+            lines.append(f".meas tran rwl_stb_{supply}_ns param='rwl_stb_{suffix}*1e9'")
+            lines.append(f".meas tran stb_q_{supply}_ns param='stb_q_{suffix}*1e9'")
+            lines.append(f".meas tran strobe_over_read0 param='rwl_stb_{suffix}/rwl_so_{suffix}'")
+            # The strobe must come from the replica, well before CLK falls.
+            terms.append(f"(rwl_stb_{suffix} > 4e-9)")
+        else:
+            lines.append(f".meas tran rso_max_{suffix} max v(rso_{suffix}) from=1n to=50n")
+            lines.append(f".meas tran stb_early_{suffix} max v(stb_{suffix}) from=1n to=20n")
+            terms += [f"(rso_max_{suffix} > 0.1*{supply})", f"(stb_early_{suffix} > 0.1*{supply})"]
+        lines.append(f".meas tran strobe_errors_{supply} param='" + " + ".join(terms) + "'")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 
 
 def main():
     for name, text in (("tb_rowdec", rowdec()), ("tb_wrdrv", wrdrv()), ("tb_outlat", outlat()),
-                         ("tb_coltime", coltime())):
+                       ("tb_coltime", coltime()), ("tb_replica", replica())):
         (BENCHES / f"{name}.sp").write_text(text)
 
 

@@ -20,7 +20,7 @@ def netlist():
 
     rwl = " ".join(f"rwl{row}" for row in range(16))
     wwl = " ".join(f"wwl{row}" for row in range(16))
-    lines.append(f".subckt rowdec a0 a1 a2 a3 ce we clk rwle rwlh wwle {rwl} {wwl} wwld gclk wclk vdd vss")
+    lines.append(f".subckt rowdec a0 a1 a2 a3 ce we mode clk rwle rwlh wwle {rwl} {wwl} wwld gclk wclk rrwl vdd vss")
 
     # DELAYED CLOCK
     lines.append("* DELAYED CLOCK")
@@ -127,6 +127,27 @@ def netlist():
         mos(f"mpw{row}", f"wwl{row}", f"sela{low}_n", f"wtime{high}", PMOS, 1.5)
         mos(f"mnw{row}a", f"wwl{row}", f"sela{low}_n", "vss", NMOS, 0.3)
         mos(f"mnw{row}b", f"wwl{row}", f"wtime{high}_n", "vss", NMOS, 1.0)
+
+    # REPLICA WORDLINE
+    section("REPLICA READ WORDLINE",
+            "Rises with any read row in fast mode, through the stages and the load of a row, and starts the",
+            "replica column that times the read-1 strobe.")
+    mos("mprr1", "rrsel", "ce_c", "rr_p1", PMOS, 0.6, "any read in fast mode: not (ce_c or we_t or mode)")
+    mos("mprr2", "rr_p1", "we_t", "rr_p2", PMOS, 0.6)
+    mos("mprr3", "rr_p2", "mode", "vdd", PMOS, 0.6)
+    mos("mnrr1", "rrsel", "ce_c", "vss", NMOS, 0.15)
+    mos("mnrr2", "rrsel", "we_t", "vss", NMOS, 0.15)
+    mos("mnrr3", "rrsel", "mode", "vss", NMOS, 0.15)
+    mos("mnrxa", "rrtime_n", "clkd", "rrt_n1", NMOS, 0.8)
+    mos("mnrxb", "rrt_n1", "rwle", "rrt_n2", NMOS, 0.8)
+    mos("mnrxd", "rrt_n2", "rrsel", "vss", NMOS, 0.8)
+    mos("mprxa", "rrtime_n", "clkd", "vdd", PMOS, 0.8)
+    mos("mprxb", "rrtime_n", "rwle", "vdd", PMOS, 0.8)
+    mos("mprxd", "rrtime_n", "rrsel", "vdd", PMOS, 0.3)
+    mos("mprxo", "rrtime", "rrtime_n", "vdd", PMOS, 1.0)
+    mos("mnrxo", "rrtime", "rrtime_n", "vss", NMOS, 0.4)
+    mos("mprxw", "rrwl", "vss", "rrtime", PMOS, 1.5, "always on, as a selected row's driver")
+    mos("mnrxw", "rrwl", "rrtime_n", "vss", NMOS, 1.0)
 
     # WRITE ENABLE AND DUMMY WORDLINE
     section("WRITE ENABLE")

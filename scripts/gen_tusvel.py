@@ -14,13 +14,16 @@ LINE_WIRE_FF = 12
 
 CONTROL = ("rwle", "rwlh", "wwle", "pche", "dae", "qle", "wde")
 SUPPLIES = ("vdd_array", "vdd_row", "vdd_write", "vdd_out", "vdd_line", "vss")
-PORTS = ("clk", "ce", "we", *(f"a{n}" for n in range(4)), *(f"d{b}" for b in range(BITS)),
+PORTS = ("clk", "mode", "ce", "we", *(f"a{n}" for n in range(4)), *(f"d{b}" for b in range(BITS)),
          *(f"q{b}" for b in range(BITS)), *CONTROL, *SUPPLIES)
-INCLUDES = ("bitcell", "rdpath", "rdcol", "coltime", "wrdrv", "rowdec", "outlat", "linebuf")
+INCLUDES = ("bitcell", "rdpath", "rdcol", "replica", "coltime", "wrdrv", "rowdec", "outlat", "linebuf")
 
 
-def body(suffix="", ports=None):
-    """Instances and wires of the macro. Ports map through ports; every inner net and instance takes suffix."""
+def body(suffix="", ports=None, column="rdcol"):
+    """Instances and wires of the macro. Ports map through ports; every inner net and instance takes suffix.
+
+    column names the subcircuit placed in the 16 columns, which must have rdcol's ports.
+    """
     ports = ports or {}
 
     def n(name):
@@ -40,21 +43,27 @@ def body(suffix="", ports=None):
     lines += [
         "",
         "* COLUMN TIMING",
-        "* One driver for the precharge gates and accelerator enables of all 16 columns, released by the far column.",
-        f"{x('xtime')} {nets(['gclk', 'pchel', 'dael', f'qlf{BITS - 1}', 'pg', 'dal', 'vdd_line', 'vss'])} coltime",
+        "* One driver for the precharge gates, accelerator enables and output latch lines of all 16 columns.",
+        f"{x('xtime')} {nets(['gclk', 'pchel', 'dael', 'qlel', 'rwlhl', 'mode', 'rso', 'pg', 'dal', 'opn_n', 'stb'])}",
+        f"+ {nets(['vdd_line', 'vss'])} coltime",
+        "",
+        "* REPLICA COLUMN",
+        "* Times the fast-mode read-1 strobe.",
+        f"{x('xrep')} {nets(['rrwl', 'pg', 'dal', 'rso', 'vdd_array', 'vss'])} replica",
         "",
         "* ROW DECODER",
-        f"{x('xrow')} {nets(['a0', 'a1', 'a2', 'a3', 'ce', 'we', 'clkl', 'rwle', 'rwlhl', 'wwle'])}",
+        f"{x('xrow')} {nets(['a0', 'a1', 'a2', 'a3', 'ce', 'we', 'mode', 'clkl', 'rwle', 'rwlhl', 'wwle'])}",
         f"+ {nets(rwl)}",
         f"+ {nets(wwl)}",
-        f"+ {nets(['wwld', 'gclk', 'wclk', 'vdd_row', 'vss'])} rowdec",
+        f"+ {nets(['wwld', 'gclk', 'wclk', 'rrwl', 'vdd_row', 'vss'])} rowdec",
         "",
         "* ROW AND LINE WIRES",
     ]
     for k in range(WORDS):
         lines.append(f"{x(f'xwrwl{k}')} {n(f'rwl{k}')} {n('vss')} cparasitic c={ROW_WIRE_FF}f")
         lines.append(f"{x(f'xwwwl{k}')} {n(f'wwl{k}')} {n('vss')} cparasitic c={ROW_WIRE_FF}f")
-    for net in ("gclk", "wclk", "rwlhl", "dael", "qlel", "pchel", "wdel", "pg", "dal"):
+    lines.append(f"{x('xwrrwl')} {n('rrwl')} {n('vss')} cparasitic c={ROW_WIRE_FF}f")
+    for net in ("gclk", "wclk", "rwlhl", "dael", "qlel", "pchel", "wdel", "pg", "dal", "opn_n", "stb"):
         lines.append(f"{x('xw' + net)} {n(net)} {n('vss')} cparasitic c={LINE_WIRE_FF}f")
     lines += ["", "* COLUMNS"]
     for b in range(BITS):
@@ -62,9 +71,9 @@ def body(suffix="", ports=None):
             f"{x(f'xcol{b}')} {nets([f'wbl{b}', f'wblb{b}'])}",
             f"+ {nets(wwl)}",
             f"+ {nets(rwl)}",
-            f"+ {nets(['pg', 'dal', f'so{b}', 'vdd_array', 'vss'])} rdcol",
+            f"+ {nets(['pg', 'dal', f'so{b}', 'vdd_array', 'vss'])} {column}",
             f"{x(f'xwd{b}')} {nets([f'd{b}', 'wclk', 'wdel', 'wwld', f'wbl{b}', f'wblb{b}', 'vdd_write', 'vss'])} wrdrv",
-            f"{x(f'xol{b}')} {nets([f'so{b}', 'gclk', 'qlel', 'rwlhl', f'qlf{b}', f'q{b}', 'vdd_out', 'vss'])} outlat",
+            f"{x(f'xol{b}')} {nets([f'so{b}', 'opn_n', 'stb', f'q{b}', 'vdd_out', 'vss'])} outlat",
         ]
     return lines
 
@@ -74,10 +83,10 @@ def netlist():
         "* Written by scripts/gen_tusvel.py; edit the script, not this file.",
         *(f".include {name}.sp" for name in INCLUDES),
         "",
-        ".subckt tusvel " + " ".join(PORTS[:7]),
-        "+ " + " ".join(PORTS[7:7 + BITS]),
-        "+ " + " ".join(PORTS[7 + BITS:7 + 2 * BITS]),
-        "+ " + " ".join(PORTS[7 + 2 * BITS:]),
+        ".subckt tusvel " + " ".join(PORTS[:8]),
+        "+ " + " ".join(PORTS[8:8 + BITS]),
+        "+ " + " ".join(PORTS[8 + BITS:8 + 2 * BITS]),
+        "+ " + " ".join(PORTS[8 + 2 * BITS:]),
         "",
         *body(),
         ".ends",

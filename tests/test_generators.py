@@ -15,7 +15,7 @@ def test_top_netlist_is_current():
 
 
 @pytest.mark.parametrize("name", ["func_fast", "func_low", "walk_fast", "walk_low", "access_fast", "access_le",
-                                  "energy", "standby"])
+                                  "energy", "energy_plain", "standby"])
 def test_bench_is_current(name, tmp_path, monkeypatch):
     monkeypatch.setattr(gen_benches, "ROOT", tmp_path)
     (tmp_path / "benches").mkdir()
@@ -117,7 +117,67 @@ def test_row_decoder_is_current():
     assert (ROOT / "cells" / "rowdec.sp").read_text() == gen_rowdec.netlist()
 
 
-@pytest.mark.parametrize("name", ["tb_rowdec", "tb_wrdrv", "tb_outlat", "tb_coltime"])
+@pytest.mark.parametrize("name", ["tb_rowdec", "tb_wrdrv", "tb_outlat", "tb_coltime", "tb_replica"])
 def test_block_bench_is_current(name):
     import gen_block_benches
     assert (ROOT / "benches" / f"{name}.sp").read_text() == getattr(gen_block_benches, name[3:])()
+
+
+# ENERGY
+def energy_scope(text, energies):
+    """Runs the deck's let lines that pick the worst transition, with the given totals and a split by pin
+    that is ten times the case's number, and returns the names they leave."""
+    scope = {}
+    for number, (case, total) in enumerate(energies.items(), start=1):
+        scope[f"e_{case}_pj"] = total
+        for pin in gen_benches.MACRO_SUPPLIES:
+            scope[f"e_{pin}_{case}"] = 10.0 * number
+    picking = False
+    for line in text.splitlines():
+        picking = picking or line.startswith("let e_read_pj = ") or line.startswith("let e_plain_pj = ")
+        if picking and line.startswith("let "):
+            name, expression = line[4:].split(" = ")
+            scope[name] = eval(expression.replace(" gt ", " > "), {}, scope)
+    return scope
+
+
+@pytest.mark.parametrize("order", [(1.0, 2.0, 3.0, 4.0), (4.0, 3.0, 2.0, 1.0), (2.0, 4.0, 1.0, 3.0)])
+def test_energy_takes_the_worst_transition_with_its_split(order):
+    text = (ROOT / "benches" / "energy.sp").read_text()
+    cases = ["0_after_1", "0_after_0", "1_after_0", "1_after_1"]
+    scope = energy_scope(text, dict(zip(cases, order)))
+    worst = order.index(4.0) + 1
+    assert scope["e_read_pj"] == 4.0
+    assert scope["worst_case"] == worst
+    assert scope["e_vdd_out_pj"] == 10.0 * worst
+    assert f"if worst_case eq {worst}\n  echo worst transition: {cases[worst - 1].replace('_', ' ')}" in text
+
+
+def test_energy_reads_cover_every_transition_from_new_addresses():
+    reads = gen_benches.ENERGY_READS
+    pairs = {(before[1] & 1, after[1] & 1) for before, after in zip(reads, reads[1:]) if after[2]}
+    assert pairs == {(0, 0), (0, 1), (1, 0), (1, 1)}
+    assert all(after[0] != before[0] for before, after in zip(reads, reads[1:]))
+    assert all(data in (0x0000, 0xFFFF) for word, data, case in reads)
+
+
+def test_energy_windows_run_from_address_change_to_address_change():
+    text = (ROOT / "benches" / "energy.sp").read_text()
+    windows = re.findall(r"(?m)^meas tran charge_vdd_array_(\w+) integ i\(vvdd_array\) from=([\d.]+)n to=([\d.]+)n", text)
+    assert [case for case, start, stop in windows] == ["0_after_1", "0_after_0", "1_after_0", "1_after_1"]
+    for (case, start, stop), (_, next_start, _) in zip(windows, windows[1:]):
+        assert float(stop) == float(next_start)
+    changes = set()
+    for pin in range(4):
+        address = re.search(rf"(?m)^vsa{pin} sa{pin} 0 pwl\((.*)\)", text).group(1).split()
+        changes |= {float(time.rstrip("n")) for time in address[0::2][1:]}
+    for case, start, stop in windows:
+        assert float(start) in changes and float(stop) - float(start) == pytest.approx(20.0)
+        # two nanoseconds of set-up before a launching edge
+        assert (float(start) + 2.0) % 10.0 == pytest.approx(0.0)
+
+
+def test_plain_energy_bench_places_plain_columns():
+    text = (ROOT / "benches" / "energy_plain.sp").read_text()
+    assert len(re.findall(r"(?m)^\+ pg dal so\d+ vdd_array 0 plaincol$", text)) == 16
+    assert " rdcol" not in text and "e_plain_pj" in text

@@ -26,21 +26,24 @@ comes from.
    | kit buffers  |            | predecode, drivers|-------->| WBL drive   |
    +--------------+            | clock gates       |         +-------------+
      | PCHE DAE QLE WDE        +-------------------+               |
-     v  (linebuf x6)             RWL[15:0] WWL[15:0] GCLK     WBL  WBLB
-   +-------------+  PG DAL
-   | coltime     |-------------------------------------------------------+
-   | one driver  |<-- QLF15                                              v
-   +-------------+
-   +----------------------------------------------------------------------+
-   | 16 x rdcol (drawn): 16 bitcells on RBL, VFT, WBL, WBLB, one rdpath   |
-   | rdpath: precharge PMOS, RBAL (gate RBL, drain VFT), early detector,  |
-   |         DA (detector and DAL), skewed sense inverter, weak keeper    |
-   +----------------------------------------------------------------------+
-     | SO[15:0]                            ^ QLF[15:0]
-     v                                     |
-   +---------------------------------------+
-   | outlat x16, closed by the CLK edge    |----> Q[15:0]
-   +---------------------------------------+
+     v  (linebuf x6)             RWL[15:0] WWL[15:0] GCLK RRWL     WBL  WBLB
+   +-------------+  PG DAL                           |     |           |
+   | coltime     |-------------------------------------------------+   |
+   | window,     |       +-------------------------+ |     |       |   |
+   | OPN_N, STB, |<------| replica: two read ports | |     |       |   |
+   | PG, DAL     |  RSO  | in series, rdpath       |<------+       |   |
+   +-------------+       +-------------------------+ |             v   v
+     | OPN_N STB   +----------------------------------------------------------+
+     |             | 16 x rdcol (drawn): 16 bitcells on RBL, VFT, WBL, WBLB,  |
+     |             | one rdpath: precharge PMOS, RBAL (gate RBL, drain VFT),  |
+     |             | early detector, DA, skewed sense inverter, weak keeper   |
+     |             +----------------------------------------------------------+
+     |               | SO[15:0]
+     v               v
+   +----------------------------------------+
+   | outlat x16: read-0 while OPN is open,  |----> Q[15:0]
+   | read-1 while STB is high               |
+   +----------------------------------------+
 ```
 
 ## Results
@@ -112,24 +115,31 @@ minutes. `make walk` gives 0 errors in 1024 bits at tt in both modes on commit 1
 | cells/bitcell.sp | 8T cell from two half cells (inverter and write access) and the read port, whose buffer is on QB | wbl wblb rbl wwl rwl vft vdd vss |
 | cells/rdpath.sp | precharge PMOS, RBAL, early detector, DA, skewed sense inverter, keeper | rbl vft pg dal so vdd vss |
 | cells/rdcol.sp | 16 bitcells and one rdpath; drawn by layout/rdcol.py | wbl wblb wwl0..15 rwl0..15 pg dal so vdd vss |
-| cells/coltime.sp | one precharge-gate and DA-enable driver for the 16 columns, released by the far column's QLF | clk pche dae qlf pg dal vdd vss |
+| cells/coltime.sp | read window, output latch lines OPN_N and STB, precharge gate and DA enable, one driver for the 16 columns | gclk pche dae qle rwlh mode rso pg dal opn_n stb vdd vss |
+| cells/replica.sp | replica column: two read ports in series on a bitline with 16 ports' load and the column's wiring, one rdpath | rwl pg dal so vdd vss |
 | cells/wrdrv.sp | data latch and bitline drivers, released after WWLD falls | d clk wde wwld wbl wblb vdd vss |
-| cells/rowdec.sp | A, CE and WE latches, 2+2 predecode, 16 RWL and 16 WWL drivers, WWLD, clock gates | a0..a3 ce we clk rwle rwlh wwle rwl0..15 wwl0..15 wwld gclk wclk vdd vss |
-| cells/outlat.sp | local latch enable QLF, output latch, Q driver | so clk qle rwlh qlf q vdd vss |
+| cells/rowdec.sp | A, CE and WE latches, 2+2 predecode, 16 RWL and 16 WWL drivers, WWLD, replica wordline RRWL, clock gates | a0..a3 ce we mode clk rwle rwlh wwle rwl0..15 wwl0..15 wwld gclk wclk rrwl vdd vss |
+| cells/outlat.sp | SO inverter, clocked inverter onto the storage node (pull-up enabled by OPN_N, pull-down by STB), keeper, Q driver | so opn_n stb q vdd vss |
 | cells/linebuf.sp | two-stage driver of a control line across the 16 columns | a y vdd vss |
 | cells/tusvel.sp | analog top: the blocks above, row and line wires | macro pins, controller outputs, five supplies |
 | model/column.py | read column model: RBL, VFT, SO and detector as charged nodes, read-0 and read-1 failure | parameters from benches/model.py |
 | rtl/tusvel_ctrl.sv | timing controller | clk rst_n mode ce we rwle rwlh wwle pche dae qle wde |
 
 Ports added to the plan's:
-- rowdec drives GCLK (CLK gated by the latched CE, the clock of rdpath and outlat) and WCLK (CLK gated by
-  the latched CE and WE, the clock of wrdrv). The gate sits beside the latches that it uses.
+- rowdec drives GCLK (CLK gated by the latched CE, the clock of coltime) and WCLK (CLK gated by the
+  latched CE and WE, the clock of wrdrv). The gate sits beside the latches that it uses.
 - The analog top has five supply pins (array, rows, write drivers, output latches, lines), all tied to
   VDD in use, so that the energy and standby benches can split the macro's current by block.
 - linebuf is a leaf block of its own, so that every long control line is driven inside the macro.
 - coltime drives the precharge gate line PG and the accelerator enable line DAL of all 16 columns, which
-  replace each column's CLK, PCHE, DAE and QLF inputs. It is released by QLF of the far column (QLF15),
-  so every output latch has closed before the precharge turns on.
+  replace each column's CLK, PCHE, DAE and QLF inputs. It also makes the read window once from GCLK,
+  QLE and RWLH and drives the two output latch lines OPN_N and STB, so the columns carry no latch
+  enable logic of their own. PG stays high until the STB line is down and the window closed six stages
+  earlier.
+- MODE is a port of the analog top. It is static, so it may feed logic directly: rowdec qualifies the
+  replica wordline RRWL with fast mode, and coltime the replica's strobe.
+- The replica column (replica.sp) sits on vdd_array, its wordline RRWL comes from rowdec and its
+  sense output RSO goes to coltime.
 
 cells/tusvel.sp and cells/rowdec.sp are typed out by scripts/gen_tusvel.py and scripts/gen_rowdec.py.
 The other cells are hand-written.
@@ -166,9 +176,23 @@ CLK. The controller only sets levels that qualify those edges.
 | WDE | rises after a write's rise, falls after the next rise that is no write | same |
 
 A fast read evaluates while CLK is high. A low-energy read evaluates from the first rise to the second
-fall, with RWLH holding the row through the low half between, so CLK's second fall ends it. At the end of
-every evaluation the output latch closes (QLF falls), then RWL falls, then the precharge turns on. In a
+fall, with RWLH holding the row through the low half between, so CLK's second fall ends it. In a
 write, WWL falls, then WWLD, and only then do the write drivers release and the data latch reopen.
+
+Q changes at most once in a read. The output latch takes a read-0 as soon as SO rises, through its
+pull-up while OPN is open, and a read-1 through its pull-down while STB is high, and SO low at the strobe
+sets Q to 1 for good. OPN is open from the window's start (GCLK and QLE, or RWLH) until STB rises or the
+window closes. STB depends on the mode:
+
+- Fast mode: the replica column's sense output, which rises 2.57 ns after RWL at ss, -40 C, 1.08 V
+  (1.37 ns at tt, 1.04 ns at ff_hot, tb_replica). The model's slowest read-0 at a failure probability
+  of 1e-9 there is under 1.58 ns (model_fail).
+- Low-energy mode: GCLK's fall while RWLH is low, at the end of the evaluation. A fall of RWLH ahead
+  of GCLK at the second rising edge cannot start it, because the strobe needs GCLK to have been high
+  within the last three long-channel stages.
+
+Either strobe lasts until three long-channel stages after GCLK's fall. At the end of every evaluation
+OPN closes, then RWL falls, and the precharge turns on only once STB is down again.
 
 | Parameter | Value |
 |---|---|
