@@ -207,8 +207,7 @@ Output latch and read-1 strobe
   and both lines once for the 16 columns, so the eight MOS of each column's QLF logic are gone.
 - **The end-of-evaluation strobe never rose.** The first strobe was a pulse from GCLK's fall five
   minimum inverters long, 80 ps at tt and 1.2 V, too short to lift the STB line (tb_coltime at tt). Three
-  inverters of 0.15/1.00 um made it 1.3 ns at 1.2 V and 2.1 ns at 0.9 V, which delays the precharge, and
-  0.15/0.50 um gives 0.56 ns at 1.08 V and 0.98 ns at 0.855 V at ss_cold (tb_coltime).
+  inverters of 0.15/1.00 um made it 1.3 ns at 1.2 V and 2.1 ns at 0.9 V, which delays the precharge.
 - **No strobe when QLE fell ahead of GCLK.** The strobe was qualified by the clock term of the window
   five short stages late. In tb_coltime a read whose QLE falls 0.2 ns before GCLK, about ten stages at
   1.2 V, got no strobe at all, and the controller's QLE and the macro's GCLK reach coltime through a
@@ -223,10 +222,35 @@ Output latch and read-1 strobe
   STB to Q at ss_cold, 0.855 V against 0.67 ns at 0.6 um.
 - **The strobe reached only 0.45 V in the macro.** access_le at ss_cold, 0.855 V found no Q crossing in
   any read: the end strobe, sized for the line in tb_coltime, rose to 0.45 V under the 16 latches'
-  pull-down gates and the wire, and the read-1 never reached Q. The STB and OPN_N drivers are now 2.4/1.2
-  um, their AOI 0.8 um, and the block benches carry the latches' real gate loads.
+  pull-down gates and the wire, and the read-1 never reached Q. The STB and OPN_N drivers were made
+  larger and the block benches now carry the latches' real gate loads.
+- **The precharge started too late at 0.855 V, slow and cold.** With strobes of three 0.15/0.50 um
+  stages (0.98 ns wide at ss_cold, 0.855 V), PG fell 3.7 ns after CLK's fall in access_le at 100 MHz, and
+  RBL was at 96.7% of the supply at the next rising edge, under the 98% that func's edge_order asks for
+  (a scratch copy of access_le at ss_cold that saved RBL). With 0.15/0.30 um stages alone the strobe
+  vanished at 0.855 V, and 0.15/0.40 um left it too narrow to flip the latches in the macro. The strobe
+  path was then made faster instead: the STB driver is 3.6/1.8 um, its AOI 0.8 and 1.2 um, the clock-fall
+  NOR's PMOS 1.0 um, with 0.15/0.30 um delay stages, which gives 0.82 ns at ss_cold, 0.855 V and 0.33 ns
+  at tt, 1.2 V (tb_coltime). The same access_le copy then flipped every read-1 and had RBL back at the
+  supply by the next rising edge, with PG falling 3.2 ns after CLK's fall. The precharge's own
+  interlock waits for the STB line, so PG's driver NMOS went from 1.0 to 1.6 um.
 - **tb_replica found no operating point at ss_cold.** The default solver's gmin and source stepping
   both failed on a kit input buffer. The bench now sets KLU, as the whole-macro benches do.
+
+- **Time step collapsed in the first low-energy writes again.** With the new latch and column timing,
+  func's low-energy half at tt stopped with "timestep too small" at 182.4 ns (step 6.25e-22 s, named node
+  d0), in the eighth low-energy write, while the fast-mode half passed with 0 errors and 0 Q glitches.
+  The first 300 ns of that half ran through with a 0.2 ns step limit (6.8 minutes) and with reltol 5e-4
+  (7.5 minutes), against 4 minutes to the stop without either (scratch copies of the deck). func and walk
+  now take the 0.2 ns limit, and func at tt passed in 20 minutes of wall time. The cause is still not
+  understood.
+- **Energy of the worst word.** The energy bench now reads back-to-back low-energy words and takes the
+  worst of the four transitions of every bit. At tt, 0.9 V it gives 1.079 pJ for a read-0 after a
+  read-1, 1.028 pJ for a read-0 after a read-0, 0.733 pJ for a read-1 after a read-0 and 0.475 pJ for a
+  read-1 after a read-1 (signoff sim energy). The read-0 after a read-0 no longer carries a Q glitch. The
+  macro with plain columns gives 0.981 pJ on the same bench (energy_plain). With the first strobe, whose
+  precharge ended after the next address change, 0.997 pJ was read, because part of each read-0's
+  precharge fell into the next read's window.
 
 Read column model
 -----------------

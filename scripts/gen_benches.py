@@ -220,7 +220,8 @@ def run(stop, save, measures, step="50p", limit="0.5n", shunt=False):
         "* RUN",
         "* Looser charge and voltage tolerances than the configuration's halve the time steps of the macro,",
         "* whose 3,800 MOS make every step expensive.",
-        *(["* A 1 Tohm shunt on every node keeps the time step from collapsing on the long run."] if shunt else []),
+        *(["* A 1 Tohm shunt on every node and a 0.2 ns step limit keep the time step from collapsing on the",
+           "* long run."] if shunt else []),
         options,
         ".control",
         "save " + " ".join(save),
@@ -341,7 +342,7 @@ def func(pattern=pattern, title="Checkerboard and inverse through the whole macr
     windows = ["", "* READ WINDOWS"]
     for r, (launch, compare, word, expected, level) in enumerate(s.reads):
         windows.append(f"* window {r} {ns(s.edges[launch][0])} {ns(s.edges[compare][0] if compare < len(s.edges) else stop)}")
-    return "\n".join(circuit(title, s, contents) + windows + run(stop, save, measures, shunt=True)) + "\n"
+    return "\n".join(circuit(title, s, contents) + windows + run(stop, save, measures, limit="0.2n", shunt=True)) + "\n"
 
 
 def access(low_energy):

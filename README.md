@@ -180,19 +180,22 @@ fall, with RWLH holding the row through the low half between, so CLK's second fa
 write, WWL falls, then WWLD, and only then do the write drivers release and the data latch reopen.
 
 Q changes at most once in a read. The output latch takes a read-0 as soon as SO rises, through its
-pull-up while OPN is open, and a read-1 through its pull-down while STB is high, and SO low at the strobe
-sets Q to 1 for good. OPN is open from the window's start (GCLK and QLE, or RWLH) until STB rises or the
+pull-up while OPN is open, and a read-1 through its pull-down while STB is high. OPN closes when STB
+rises, so a read-0 whose SO is still low at the strobe reads as a 1 and moves Q no more. OPN is open from the window's start (GCLK and QLE, or RWLH) until STB rises or the
 window closes. STB depends on the mode:
 
-- Fast mode: the replica column's sense output, which rises 2.57 ns after RWL at ss, -40 C, 1.08 V
-  (1.37 ns at tt, 1.04 ns at ff_hot, tb_replica). The model's slowest read-0 at a failure probability
-  of 1e-9 there is under 1.58 ns (model_fail).
+- Fast mode: the replica column's sense output, which rises 2.60 ns after RWL at ss, -40 C, 1.08 V
+  (1.38 ns at tt, 1.04 ns at ff_hot, tb_replica). The model's slowest read-0 at a failure probability
+  of 1e-9 there takes at most 1.58 ns, and under 1 ns at tt and ff_hot (model_fail, two samples each).
 - Low-energy mode: GCLK's fall while RWLH is low, at the end of the evaluation. A fall of RWLH ahead
   of GCLK at the second rising edge cannot start it, because the strobe needs GCLK to have been high
   within the last three long-channel stages.
 
 Either strobe lasts until three long-channel stages after GCLK's fall. At the end of every evaluation
 OPN closes, then RWL falls, and the precharge turns on only once STB is down again.
+A low-energy read-1 is therefore valid one and a half periods and the strobe-to-Q delay after the
+launch (17.4 ns at 100 MHz, ss_cold, 0.855 V in access_le), and a fast read-1 CLK-to-RWL, RWL-to-STB and
+STB-to-Q after it (3.8 ns at ss_cold in access_fast).
 
 | Parameter | Value |
 |---|---|
