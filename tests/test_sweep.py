@@ -56,8 +56,8 @@ def test_stacked_sense_stage_is_a_series_chain():
     assert sweep.sense_lines(point)[1] in sweep.plainpath_text(point)
 
 
-def test_present_point_gives_the_product_read_path():
-    point = sweep.read_points(HEAD + PRESENT)[0]
+def test_drawn_point_gives_the_product_read_path():
+    point = next(point for point in sweep.read_points(sweep.POINTS.read_text()) if point.name == "w270l050_ds")
     drawn = (sweep.ROOT / "cells" / "rdpath.sp").read_text()
     devices = lambda text: sorted(line.split()[0:1] + line.split()[-2:] for line in text.splitlines()
                                   if line.startswith("x"))
