@@ -402,7 +402,10 @@ was not kept.
   into coltime (the array pin from 0.607 to 0.458 pJ), and the limiters above. The periphery alone (row,
   line and output pins) draws about 0.46 pJ, and 16 RBL swings of 31 fF from 0.9 V to a clamp near
   0.2 V another 0.3 pJ, so 0.8 pJ needs a smaller swing than a limiter that keeps the ss_cold delay can
-  give.
+  give. The figures above read one cheap transition. Since the energy bench takes the worst of the four
+  transitions of every bit over back-to-back words, the row reads 1.140 pJ (0 after 1, limiter
+  2.70/0.50 um), and the same macro with plain columns reads its worst word for about 0.98 pJ, so the
+  stretch row is out of reach of the limiter as built (read-path sweep below).
 - **rbl_swing_stretch (55 %).** The attempts on record are the limiter sizing of the first cut (RBAL
   0.3/0.5 um clamped at the trip point and never read), and the four limiters above, of which the
   highest clamp still swings 72 %. A clamp near 0.4 V at tt rises to 0.5 to 0.6 V at ss_cold, above what
@@ -544,6 +547,41 @@ sense_margin_mc 174.1 mV (worst of 30 at ss_cold) and its read1_hold 430.2 mV at
 probability is under 1e-14 in both modes. technique_plain_saving, technique_plain_saving_all and
 technique_plain_overhead stay pending, with the limiter pass, the detector pass and the sense-stage pass
 above as their three attempts.
+
+The recommended size was then drawn and extracted (RBAL 2.40/0.50 um, detector PMOS 0.15/0.50 um). On the
+extracted column its overhead at ss_cold, 0.855 V was 100.3 %, just over the row, so we ran the limiter's
+width on the extracted column with the small detector (technique bench at ss_cold, ``signoff sim`` on
+scratch copies, each column redrawn and extracted):
+
+.. list-table::
+   :header-rows: 1
+
+   * - RBAL (um)
+     - Overhead against the plain column, ss_cold
+     - Saving against the plain column, ss_cold
+   * - 2.40/0.50
+     - 100.3 %
+     - -6.6 %
+   * - 2.55/0.50
+     - 99.7 %
+     - -8.6 %
+   * - 2.70/0.50
+     - 99.6 %
+     - -10.5 %
+   * - 3.00/0.50
+     - 100.1 %
+     - -14.3 %
+
+The delay is flat within 0.7 % over these widths, so the extracted point is at its least. We drew
+2.70/0.50 um, which meets technique_plain_overhead (99.6 %) and is added to the sweep's table as the
+drawn point (the schematic gives 108 % and -27.2 %). It costs read energy: the worst word rose from
+1.079 pJ with the first limiter to 1.140 pJ (energy bench, tt, 0.9 V), under the 1.2 pJ limit. On the
+drawn column technique_plain_saving is -27.7 % at tt and -47.9 % at ff_hot, so both saving rows stay
+pending. Its sense_margin is 200.6 mV at ss_cold (signoff/rdcol.toml), sense_margin_mc 173.2 mV (worst of
+30 at ss_cold), read1_hold 430.5 mV at ff_hot, model_failure 9.95e-15 (the floor, two samples at
+ss_cold) and model_agreement 0.01 %. technique_saving against the bypassed column fell to 10.9 % at tt,
+because the bypassed column carries the wider limiter's gate as well. The sweep's wiring (RBL 12.0 fF)
+is the one extracted when it ran. The column drawn now carries 11.4 fF, which the plain column takes too.
 
 - **model_fail without a detector.** The tables deck forces each copy's detector output and sweeps the
   accelerator's gate through it, so on a read path whose accelerator is gated by SO it would have swept a
