@@ -16,9 +16,9 @@ Every figure names the run that made it and its source:
 - **RTL** and **flow**: the timing controller in Icarus, and through the OpenROAD flow on
   sg13g2_stdcell.
 
-Unless a line names another run, figures come from the run of .ci/run (``signoff run`` on
-signoff/rdcol.toml and signoff/tusvel.toml) on a clean clone of commit 5e71f29, with an empty HOME,
-which took 32.1 minutes on the 8-core machine and ended SIGNOFF PASS on both configurations.
+Unless a line names another run, figures come from ``signoff sim`` runs of each bench on the commits
+that set the read path's present size (limiter 2.70/0.50 um) and the output latch, and every row that
+they name was judged again by the run of .ci/run that the README's Results section names.
 
 Pins
 ----
@@ -94,7 +94,10 @@ Timing diagrams
 ---------------
 
 Fast read. ts and th are the set-up and hold of A, CE and WE, and t_access runs from CLK's rise to the
-last Q crossing half the supply.
+last Q crossing half the supply. Q changes at most once a read. A 0 reaches Q as soon as the column's
+sense output rises. A 1 is taken at the strobe, which a replica column (two read ports in series on a
+bitline loaded like a column's) fires about twice the time of a nominal read-0 after RWL, so a read-1
+sets t_access.
 
 .. code-block:: text
 
@@ -108,7 +111,9 @@ last Q crossing half the supply.
                          |<-t_acc->|
 
 Low-energy read. RWLH (BUSY) holds the row through the low half between the two rising edges, and the
-second rising edge launches nothing.
+second rising edge launches nothing. A 0 reaches Q as soon as the sense output rises. A 1 is taken at
+the second falling edge, which ends the evaluation, so a read-1 is valid one and a half periods plus
+the strobe-to-Q delay after the launch at any clock.
 
 .. code-block:: text
 
@@ -154,6 +159,10 @@ sweep.
 Characteristics
 ---------------
 
+Read access runs from CLK's rise to the last Q crossing half the supply, worst of both data values after
+the opposite one, every bit. A read-0 reaches Q as soon as its sense output rises, and a read-1 at the
+strobe of its mode, so the read-1 sets the access time.
+
 .. list-table::
    :header-rows: 1
 
@@ -162,29 +171,39 @@ Characteristics
      - Value
      - Limit
      - Source
-   * - Read access, CLK to last Q
+   * - Read access, CLK to last Q (read-1 / read-0)
      - fast mode, ss, 1.08 V, -40 C
-     - 2.99 ns
+     - 3.91 / 3.07 ns
      - 5 ns
      - extracted
-   * - Read access, CLK to last Q
-     - low-energy mode, ss, 0.855 V, -40 C
-     - 9.29 ns
+   * - Read access, CLK to last Q (read-1 / read-0)
+     - low-energy mode, 100 MHz, ss, 0.855 V, -40 C
+     - 17.36 / 8.69 ns
      - 30 ns
      - extracted
-   * - Read access, CLK to last Q
-     - tt, fast mode at 1.2 V / low-energy mode at 0.855 V (``signoff sim`` of access_fast and access_le at tt on commit 11477a3)
-     - 1.72 / 4.52 ns
+   * - Fast-mode strobe, RWL to STB / STB to Q
+     - ss, 1.08 V, -40 C
+     - 2.71 / 0.30 ns
      - 
-     - extracted
-   * - Energy of a 16-bit read, every Q toggling
-     - low-energy mode, tt, 0.9 V, 27 C
-     - 0.948 pJ
+     - schematic (tb_replica)
+   * - Energy of a 16-bit read, worst of the four transitions of every bit (0 after 1)
+     - low-energy mode, 100 MHz, tt, 0.9 V, 27 C
+     - 1.140 pJ
      - 1.2 pJ (stretch 0.8 pJ)
      - extracted
+   * - Same, 0 after 0 / 1 after 0 / 1 after 1
+     - same
+     - 1.061 / 0.734 / 0.476 pJ
+     - 
+     - extracted
+   * - Same macro with plain 8T columns, worst word
+     - same
+     - 0.975 pJ
+     - 
+     - schematic (plain column with the drawn wiring)
    * - Standby current, CE low, CLK low
      - ff, 1.32 V, 85 C, worst of all-zero and all-one contents
-     - 1.01 uA (array 0.43, periphery 0.58)
+     - STANDBY
      - 2 uA
      - extracted
    * - Hold noise margin, worst of 100 samples a corner
@@ -199,47 +218,90 @@ Characteristics
      - schematic
    * - Sense margin, trip point above the clamp
      - both modes, five corners, nominal devices
-     - 180 mV (ss_cold) to 408 mV (ff_hot); 176 mV in signoff/rdcol.toml
+     - 200.6 mV (ss_cold) to 428.6 mV (ff_hot)
      - 0
      - extracted
    * - Sense margin, worst of 30 samples
      - ss, -40 C, both modes
-     - 156 mV
+     - 173.2 mV
+     - 0
+     - extracted
+   * - Sense slack, end of the evaluation less SO's rise, read-0 at 100 MHz
+     - both modes, ss, -40 C, nominal / worst of 30 samples
+     - 3.35 / 3.22 ns
      - 0
      - extracted
    * - Read-1 margin at 5 MHz, other cells at the discharging value
      - ff, 1.32 and 0.945 V, 85 C
-     - 430 mV
+     - 430.5 mV
      - 0
      - extracted
    * - Mean RBL swing of a read-0, 30 samples
      - low-energy mode, tt, 0.9 V
-     - 77.6% of VDD
+     - 80.0% of VDD
      - 55% (stretch)
-     - extracted
-   * - Read-0 energy saved by the limiter, one column
-     - low-energy mode, tt, 0.9 V, 100 MHz
-     - 13.4%
-     - 10% (own target)
-     - extracted
-   * - RWL-to-SO delay added by the limiter, one column
-     - low-energy mode, ss, -40 C, 0.855 V
-     - 69.8%
-     - 100% (own target)
      - extracted
    * - RWL-to-SO delay, model against column
      - ss, -40 C, 0.855 V
-     - 2.81%
+     - 0.01%
      - 15%
      - model and extracted
-   * - Column failure probability, worst of both modes at 5 and 100 MHz
-     - ss, -40 C, three mismatch samples
-     - 6.9e-12 at most
+   * - Column failure probability, worst of both modes, read-0 at its strobe, read-1 at 5 MHz
+     - ss, -40 C, two mismatch samples
+     - under 1e-14
      - 1e-9 (own target)
      - model
 
-The energy of a read splits by supply pin as below (energy bench, extracted, same run). The budget
-counts the line drivers inside its parts, so the budget column groups them that way.
+The limiter against two references, one low-energy read-0 of one column (technique bench, extracted
+column, cell 3 read with the other 15 cells at 1). The plain column is what a designer would build
+without the technique: the same cells, precharge, sense stage and keeper with the read ports on VSS and
+the drawn column's 11.4 fF of RBL wiring. The bypassed column is the same drawn column with VFT tied to
+VSS and the DA off, which keeps the limiter's and detector's gates on RBL.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt, 0.9 V
+     - ss, -40 C, 0.855 V
+     - ff, 85 C, 0.945 V
+     - Own target
+   * - Read-0 energy, column / plain column, 100 MHz
+     - 34.2 / 26.8 fJ
+     - 27.1 / 24.6 fJ
+     - FF_ECOL / FF_EPLAIN fJ
+     - 
+   * - Energy saved against the plain column, 100 MHz / 5 MHz
+     - -27.7% / -36.9%
+     - -10.5% / -16.8%
+     - FF_SAVE / FF_SAVE5
+     - 10% at tt, 0 at every corner
+   * - RWL to SO, column / plain column
+     - 1.49 / 0.86 ns
+     - 3.74 / 1.88 ns
+     - FF_DCOL / FF_DPLAIN ns
+     - 
+   * - Delay added against the plain column
+     - 72.8%
+     - 99.6%
+     - FF_OVER
+     - 100% at ss_cold
+   * - Energy saved / delay added against the bypassed column, 100 MHz
+     - 10.9% / 16.2%
+     - 18.4% / 42.8%
+     - FF_BSAVE / FF_BOVER
+     - 10% at tt / 100% at ss_cold
+
+The limiter does not save energy against the plain column at any corner. Its gate and the detector's
+add more capacitance to RBL than the clamp saves in swing, and the width was set for the least delay at
+ss, -40 C (read-path sweep, doc/limiter_sweep.png): the delay against the plain column is flat within
+0.7% from 2.40 to 3.00 um on the extracted column, and the narrower limiters that save energy are two to
+six times slower there. technique_plain_overhead is met. technique_plain_saving and
+technique_plain_saving_all are missed and stay open.
+
+.. image:: limiter_sweep.png
+
+The energy of the worst word splits by supply pin as below (energy bench, extracted).
 
 .. list-table::
    :header-rows: 1
@@ -250,23 +312,24 @@ counts the line drivers inside its parts, so the budget column groups them that 
      - Budget
    * - vdd_array
      - 16 columns: RBL swings, precharge, RBAL, early detectors, DA, sense stages
-     - 0.507 pJ
+     - 0.515 pJ
      - 0.36 pJ
    * - vdd_row
      - input latches, predecode, one RWL, GCLK and WCLK gates
-     - 0.191 pJ
+     - 0.194 pJ
      - 0.18 pJ
    * - vdd_out
-     - 16 output latches with QLF, 16 Q drivers into their loads
-     - 0.062 pJ
+     - 16 output latches, 16 Q drivers into their loads
+     - 0.148 pJ
      - 0.29 pJ
    * - vdd_line
-     - clock and control line drivers (RWLH, DAE, QLE, PCHE, WDE), coltime and its PG and DAL lines
-     - 0.188 pJ
+     - clock and control line drivers (RWLH, DAE, QLE, PCHE, WDE), coltime with its window, strobe, PG and
+       DAL lines
+     - 0.282 pJ
      - in the parts above
    * - vdd_write
      - 16 write drivers
-     - 0.000 pJ
+     - 0.001 pJ
      - 0
 
 .. image:: energy.png
@@ -295,68 +358,54 @@ At ss, -40 C, 0.855 V the model bench (``model``, nominal devices) gives:
      - Model
      - Extracted column
    * - RWL to RBL at the trip point (stage 1)
-     - 1.66 ns
-     - 1.72 ns
+     - 1.75 ns
+     - 1.81 ns
    * - RWL to SO at half the supply
-     - 3.98 ns
-     - 4.10 ns
+     - 3.74 ns
+     - 3.74 ns
    * - Read-0 energy of one column, 15 ns pulse
-     - 20.5 fJ, crowbar not counted
-     - 25.5 fJ
+     - 22.7 fJ, crowbar not counted
+     - 27.2 fJ
 
-The model's parameters in that run: the read port carries 9.27 uA at 665 mV on RBL with VFT low, an
-unselected cell leaks 0.013 pA, the sense stage trips at 476 mV and the early detector at 454 mV, and
-RBL, VFT, SO and the detector output carry 31.3, 16.7, 5.17 and 1.69 fF. The error of 2.81% is the
-row model_agreement (limit 15%).
+The model's parameters in that run: the read port carries 9.27 uA with VFT low, an unselected cell
+leaks 0.013 pA, the sense stage trips at 476 mV and the early detector at 438 mV, and RBL, VFT, SO and
+the detector output carry 35.3, 17.5, 5.14 and 1.57 fF. The error of 0.01% is the row model_agreement
+(limit 15%). The agreement is that close partly by chance: the same bench gave 2.81% on the column with
+the 1.80/0.50 um limiter.
 
 The failure probability of one column comes from ``model_fail``, which holds 48 read ports, limiters
 and sense stages in each run under the kit's mismatch. It fits normal distributions to the read port's
 strength (log of its current), an unselected cell's leakage (log), the sense stage's trip point less the
 clamp, and the higher of the two trip points. A read-0 fails when the slowest of 16 cells has not brought
-SO to half the supply by the end of the RWL pulse, and a read-1 when the leakage of the 15 other cells
-(a Fenton-Wilkinson sum) takes RBL below the higher trip point within the pulse. The figures are
-extrapolated from those fits. The model's grid ends at 8 sigma, so 1e-14 (16 cells beyond 8 sigma) is
-its floor, and a value there means "below 1e-14".
+SO to half the supply by its mode's strobe: 2.6 ns after RWL in fast mode (the replica fires 2.71 ns after
+RWL at ss, -40 C), and the end of the evaluation in low-energy mode (15 ns at 100 MHz). A read-1 fails when
+the leakage of the 15 other cells (a Fenton-Wilkinson sum) takes RBL below the higher trip point within
+the evaluation at 5 MHz. The figures are extrapolated from those fits. The model's grid ends at 8 sigma,
+so 1e-14 (16 cells beyond 8 sigma) is its floor, and a value there means "below 1e-14".
 
 .. list-table::
    :header-rows: 1
 
-   * - Mode, clock
-     - RWL pulse
-     - ss, -40 C
-     - tt, 27 C
-   * - fast, 100 MHz
-     - 5 ns
+   * - Mode
+     - Read-0 due
+     - Failure, ss, -40 C
+     - Shortest RWL pulse under 1e-9
+   * - fast, 1.08 V
+     - 2.6 ns after RWL
      - under 1e-14
+     - 1.58 ns
+   * - low energy, 0.855 V
+     - 15 ns after RWL
      - under 1e-14
-   * - fast, 5 MHz
-     - 100 ns
-     - under 1e-14
-     - under 1e-14
-   * - low energy, 100 MHz
-     - 15 ns
-     - 1.3e-14 to 6.9e-12
-     - under 1e-14
-   * - low energy, 5 MHz
-     - 300 ns
-     - under 1e-14
-     - under 1e-14
-   * - fast, shortest pulse under 1e-9
-     - 
-     - 1.6 ns
-     - 1 ns or less
-   * - low energy, shortest pulse under 1e-9
-     - 
-     - 10 to 12.6 ns
-     - 2.0 to 2.2 ns
+     - 7.1 to 7.9 ns
 
-The ss, -40 C column comes from the three samples of the row model_failure in the CI run (fast mode at
-1.08 V, low-energy mode at 0.855 V). The tt column and the curves come from ``make model`` on commit
-e961b07, two samples a corner (the model's code was the same), and the shortest pulses from the curves'
-grid, 12% a step. At ss, -40 C the spreads fitted to the 48 copies of each CI sample are 0.054 to 0.119
-(log) for the read port's strength and 9.3 to 12.1 mV for the trip point less the clamp. No read-1 fails at these corners within 1 us, because the
-unselected cells leak only femtoamperes at -40 C and 27 C; the read-1 is held by the lowest clock and the
-read1_hold row at ff_hot.
+These figures come from two samples of model_fail at ss, -40 C on the present read path (``signoff sim``,
+the CI row model_failure takes three). At ss, -40 C the spreads fitted to the 48 copies are 0.060 to
+0.119 (log) for the read port's strength and 8.9 to 9.9 mV for the trip point less the clamp. No read-1
+fails at this corner within 1 us, because the unselected cells leak only femtoamperes at -40 C; the
+read-1 is held by the lowest clock and the read1_hold row at ff_hot. The curves below come from
+``make model`` on commit e961b07, on the read path of that time (limiter 1.80/0.50 um), and were not
+drawn again.
 
 .. image:: failure.png
 
@@ -364,13 +413,14 @@ Read column
 -----------
 
 One read column (16 cells and rdpath) is drawn by layout/rdcol.py from the kit's PCells, with rdpath
-under the bitcell's 6.40 um width. It is 7.28 um wide and 52.58 um tall (382.8 um2) and passes DRC,
-LVS (138 devices, 39 ports) and extraction in signoff/rdcol.toml, in a run on the redrawn column after
-the CI run. Its supply straps run on Metal4 over the middle of the cell, clear of every bitline.
-Extraction puts 11.31 fF of wiring on RBL, 9.88 fF on VFT, 6.79 fF on WBL and 8.92 fF on WBLB. The
-whole array of 16 columns takes about 6,120 um2 without the periphery. The limiter and the sense NMOS
-differ in size, so the matching of the clamp against the trip point rests on the mismatch runs, not on
-placement.
+under the bitcell's 6.40 um width. It is 7.28 um wide and 53.48 um tall (389.3 um2) with the limiter at
+2.70/0.50 um, and passes DRC, LVS (138 devices, 39 ports) and extraction in signoff/rdcol.toml. Every
+Via1 on RBL and VFT has two cuts, and the poly bus that carries RBL to the read path's gates has a
+contact at each end. Its supply straps run on Metal4 over the middle of the cell, clear of every
+bitline. Extraction puts 11.40 fF of wiring on RBL, 9.96 fF on VFT, 6.79 fF on WBL and 8.92 fF on WBLB.
+The whole array of 16 columns takes about 6,230 um2 without the periphery. The limiter and the sense
+NMOS differ in size, so the matching of the clamp against the trip point rests on the mismatch runs
+(sense_margin_mc, model_fail), not on placement.
 
 .. image:: rdcol_layout.png
 

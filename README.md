@@ -161,7 +161,7 @@ WBL and WBLB run up the column on Metal2, the wordlines cross it on Metal3, and 
 substrate and an n-well tie. Each Metal1 rail runs only 1.70 um across the middle of the cell, where
 it meets its tap and rises through a via stack to a Metal4 strap over the cell: VDD at 1.40 um and VSS
 at 2.30 um from the cell's left edge, where no bitline runs below. No supply metal runs beside or under
-a bitline in the array. The column is 7.28 um by 52.58 um (382.8 um2): the cell's 6.40 um and a margin
+a bitline in the array. The column is 7.28 um by 53.48 um (389.3 um2): the cell's 6.40 um and a margin
 of 0.44 um on each side that only the wordlines cross, so columns placed side by side, mirrored or not,
 join their wordlines and keep the next column's WBL about as far from RBL (1.16 um) as VFT is (1.12 um).
 
@@ -174,7 +174,7 @@ those two. Every Via1 on RBL and VFT has two cuts, in the bitcells as well as in
 has a contact at each end, each joined to the RBL strap through its own pair of cuts. A device contact
 on RBL or VFT has a single cut where the active area is only 0.30 um wide.
 
-The limiter and the sense NMOS differ in size (1.80/0.50 um against 0.30/0.13 um), so the matching of
+The limiter and the sense NMOS differ in size (2.70/0.50 um against 0.30/0.13 um), so the matching of
 the clamp against the trip point rests on the mismatch runs (sense_margin_mc and model_fail), not on
 placement.
 
@@ -185,41 +185,24 @@ signoff/rdcol.toml judges the column alone: DRC, LVS against cells/rdcol.sp, ext
 (`make rules`) measures two rules of the kit on the GDS that we check ourselves: N+ active outside NWell
 within 20 um of a substrate tie (LU.b), and the space beside wide lines on Metal1 to Metal5 and TopMetal2.
 
-The column was redrawn after the CI run above, first with Metal1 supply straps beside the cell and then
-with the straps on Metal4 as described above. On the column with Metal4 straps `signoff run
-signoff/rdcol.toml` ended SIGNOFF PASS: drc, lvs (138 devices, 39 ports), pex, sense_margin and both
-planted faults, and `make rules` found no violation. The figures below compare the three columns, all
-extracted. The sense margins come from `signoff sim signoff/rdcol.toml sense` at each corner for the
-first two and from the sign-off run for the last.
+The column was redrawn from 10.01 um to 7.28 um wide, first with Metal1 supply straps beside the cell and
+then with the straps on Metal4, and then took the limiter's present width. The figures below compare the
+columns, all extracted (pex of signoff/rdcol.toml; sense margins from `signoff sim signoff/rdcol.toml
+sense` at each corner for the first two columns and from `signoff run signoff/rdcol.toml` for the others).
 
-| Figure | Before | Metal1 straps | Metal4 straps |
-|---|---|---|---|
-| Width by height | 10.01 by 51.93 um | 7.28 by 52.58 um | 7.28 by 52.58 um |
-| Area | 519.8 um2 | 382.8 um2 | 382.8 um2 |
-| Wiring on RBL | 11.95 fF | 13.27 fF | 11.31 fF |
-| Wiring on VFT | 10.05 fF | 10.58 fF | 9.88 fF |
-| Wiring on WBL | 7.66 fF | 8.76 fF | 6.79 fF |
-| Wiring on WBLB | 9.93 fF | 9.94 fF | 8.92 fF |
-| sense_margin, tt | 294.8 mV | 293.7 mV | 295.6 mV |
-| sense_margin, ss_cold | 176.0 mV | 180.9 mV | 182.5 mV |
-| sense_margin, ff_hot | 407.8 mV | 406.2 mV | 408.6 mV |
-| sense_margin, sf_cold | 220.6 mV | 220.2 mV | 221.2 mV |
-| sense_margin, fs_hot | 316.9 mV | 315.4 mV | 317.8 mV |
+| Figure | First column | Metal1 straps | Metal4 straps | Limiter 2.70/0.50 um |
+|---|---|---|---|---|
+| Width by height | 10.01 by 51.93 um | 7.28 by 52.58 um | 7.28 by 52.58 um | 7.28 by 53.48 um |
+| Wiring on RBL / VFT | 11.95 / 10.05 fF | 13.27 / 10.58 fF | 11.31 / 9.88 fF | 11.40 / 9.96 fF |
+| Wiring on WBL / WBLB | 7.66 / 9.93 fF | 8.76 / 9.94 fF | 6.79 / 8.92 fF | 6.79 / 8.92 fF |
+| sense_margin, ss_cold / ff_hot | 176.0 / 407.8 mV | 180.9 / 406.2 mV | 182.5 / 408.6 mV | 200.6 / 428.6 mV |
 
-Of the 1.96 fF taken off RBL, the VDD strap that ran 0.35 um beside it was 1.07 fF and the rails that
-crossed under it about 0.8 fF, and drawing the bitlines at the minimum Metal2 width of 0.20 um saved
-0.1 fF. The single column's extraction cannot see the next column. With three columns placed side by
-side at the 7.28 um pitch and extracted together (Magic with the sign-off's extraction commands, in a
-scratch run outside the project), the middle column's RBL carries 11.95 fF unmirrored and 11.86 fF
-mirrored, against 13.86 fF for the column with Metal1 straps, which can only be placed mirrored, since
-its VDD strap would touch the next column's VSS strap. At a 6.84 um pitch the unmirrored figure is
-12.94 fF, and at 6.40 um 18.36 fF, which is why the column keeps its margins. Of the remaining 11.31 fF,
-3.6 fF lie in rdpath. In the array the wordlines add 2.5 fF, VFT beside RBL 1.5 fF, and the substrate
-most of the rest.
-
-The whole-macro bench `signoff sim signoff/tusvel.toml access_fast --corner tt`, with the column
-extracted in all 16 places, gives 1.742 ns, against 1.744 ns with Metal1 straps and 1.724 ns with
-the column before. The other rows above were not run again on the redrawn column.
+Of the 1.96 fF taken off RBL by the Metal4 straps, the VDD strap that ran 0.35 um beside it was 1.07 fF
+and the rails that crossed under it about 0.8 fF. A single column's extraction cannot see the next one.
+With three columns side by side at the 7.28 um pitch, extracted together in a scratch run, the middle
+RBL carries 11.95 fF (11.86 fF mirrored); at a 6.40 um pitch it would carry 18.36 fF, which is why the
+column keeps its 0.44 um margins. The plain reference column (cells/plaincol.sp) takes the drawn
+column's 11.40 fF of RBL wiring.
 
 ## Timing
 
@@ -241,11 +224,11 @@ write, WWL falls, then WWLD, and only then do the write drivers release and the 
 
 Q changes at most once in a read. The output latch takes a read-0 as soon as SO rises, through its
 pull-up while OPN is open, and a read-1 through its pull-down while STB is high. OPN closes when STB
-rises, so a read-0 whose SO is still low at the strobe reads as a 1 and moves Q no more. OPN is open from the window's start (GCLK and QLE, or RWLH) until STB rises or the
-window closes. STB depends on the mode:
+rises, so a read-0 whose SO is still low at the strobe reads as a 1 and moves Q no more. OPN is open
+from the window's start (GCLK and QLE, or RWLH) until STB rises or the window closes. STB depends on the mode:
 
-- Fast mode: the replica column's sense output, which rises 2.60 ns after RWL at ss, -40 C, 1.08 V
-  (1.38 ns at tt, 1.04 ns at ff_hot, tb_replica). The model's slowest read-0 at a failure probability
+- Fast mode: the replica column's sense output, which rises 2.71 ns after RWL at ss, -40 C, 1.08 V
+  (1.44 ns at tt, 1.08 ns at ff_hot, tb_replica), about twice the column's nominal read-0. The model's slowest read-0 at a failure probability
   of 1e-9 there takes at most 1.58 ns, and under 1 ns at tt and ff_hot (model_fail, two samples each).
 - Low-energy mode: GCLK's fall while RWLH is low, at the end of the evaluation. A fall of RWLH ahead
   of GCLK at the second rising edge cannot start it, because the strobe needs GCLK to have been high
@@ -254,8 +237,8 @@ window closes. STB depends on the mode:
 Either strobe lasts until three long-channel stages after GCLK's fall. At the end of every evaluation
 OPN closes, then RWL falls, and the precharge turns on only once STB is down again.
 A low-energy read-1 is therefore valid one and a half periods and the strobe-to-Q delay after the
-launch (17.4 ns at 100 MHz, ss_cold, 0.855 V in access_le), and a fast read-1 CLK-to-RWL, RWL-to-STB and
-STB-to-Q after it (3.8 ns at ss_cold in access_fast).
+launch (17.36 ns at 100 MHz, ss_cold, 0.855 V in access_le), and a fast read-1 CLK-to-RWL, RWL-to-STB and
+STB-to-Q after it (3.91 ns at ss_cold in access_fast).
 
 | Parameter | Value |
 |---|---|
@@ -280,8 +263,10 @@ charge drawn over two ramps of different length. Two command benches use it:
 - **model_fail**: 48 read ports, limiters and sense stages in one run, each with the kit's mismatch
   draw, at each mode's supply. Normal fits of the read port's strength, the leakage, the trip point less
   the clamp and the upset level give the failure probability of a column against the RWL pulse width,
-  extrapolated to 8 sigma. The row model_failure (three samples at ss_cold) holds the worst of both modes
-  at 5 and 100 MHz under 1e-9.
+  extrapolated to 8 sigma. A read-0 is due at its mode's strobe (2.6 ns after RWL in fast mode, for the
+  replica's 2.71 ns at ss_cold; the end of the 100 MHz evaluation in low-energy mode), and a read-1 is
+  held over the 5 MHz evaluation. The row model_failure (three samples at ss_cold) holds the worst of
+  both modes under 1e-9.
 
 tests/test_model.py checks the equations against closed forms (a constant current into a known
 capacitance, a ramp into a transconductor, a Gaussian tail at 3 and 4 sigma), the worst-case picks in
