@@ -203,7 +203,7 @@ strobe of its mode, so the read-1 sets the access time.
      - schematic (plain column with the drawn wiring)
    * - Standby current, CE low, CLK low
      - ff, 1.32 V, 85 C, worst of all-zero and all-one contents
-     - STANDBY
+     - 1.08 uA (array 0.47, periphery 0.61)
      - 2 uA
      - extracted
    * - Hold noise margin, worst of 100 samples a corner
@@ -269,27 +269,27 @@ VSS and the DA off, which keeps the limiter's and detector's gates on RBL.
    * - Read-0 energy, column / plain column, 100 MHz
      - 34.2 / 26.8 fJ
      - 27.1 / 24.6 fJ
-     - FF_ECOL / FF_EPLAIN fJ
+     - 44.3 / 30.0 fJ
      - 
    * - Energy saved against the plain column, 100 MHz / 5 MHz
      - -27.7% / -36.9%
      - -10.5% / -16.8%
-     - FF_SAVE / FF_SAVE5
+     - -47.9% / -47.0%
      - 10% at tt, 0 at every corner
    * - RWL to SO, column / plain column
      - 1.49 / 0.86 ns
      - 3.74 / 1.88 ns
-     - FF_DCOL / FF_DPLAIN ns
+     - 0.93 / 0.52 ns
      - 
    * - Delay added against the plain column
      - 72.8%
      - 99.6%
-     - FF_OVER
+     - 77.4%
      - 100% at ss_cold
    * - Energy saved / delay added against the bypassed column, 100 MHz
      - 10.9% / 16.2%
      - 18.4% / 42.8%
-     - FF_BSAVE / FF_BOVER
+     - 2.8% / 14.8%
      - 10% at tt / 100% at ss_cold
 
 The limiter does not save energy against the plain column at any corner. Its gate and the detector's

@@ -61,7 +61,7 @@ def energy_breakdown(log, output):
     axis.bar(place + 0.2, [measured[pin] for pin in BUDGET], 0.4, label="energy bench")
     axis.set_xticks(place, [pin.replace("vdd_", "") for pin in BUDGET])
     axis.set_ylabel("pJ per read")
-    axis.set_title(f"Worst low-energy read at 0.9 V, typical (extracted columns): {sum(measured.values()):.3f} pJ")
+    axis.set_title(f"Worst low-energy read, 0.9 V, typical, extracted: {sum(measured.values()):.3f} pJ")
     axis.legend(fontsize=8)
     figure.tight_layout()
     figure.savefig(output)

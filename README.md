@@ -323,7 +323,7 @@ from its run on the column with Metal4 straps (Drawn column), the others from th
 | Patch | Configuration | Slip | Caught by | Result |
 |---|---|---|---|---|
 | rbl_via.patch | signoff/rdcol.toml | the Via1 pair, both cuts, between the bar of the precharge and keeper drains and the RBL strap left out | lvs | the two drains form a net of their own (93 nets in the layout, 92 in the schematic) |
-| limiter_hundredfold.patch | signoff/rdcol.toml | xrbal at 180u wide in place of 1.80u (its decimal point dropped), in the schematic and the layout | spec:sense_margin | SO never rises, so sense_margin is negative (-322.8 mV at tt in `signoff sim` on a patched copy; -376.2 mV at ss_cold to -292.4 mV at ff_hot from the clamp and trip points of the faults check's runs) and slack_ns prints -1 ns |
+| limiter_hundredfold.patch | signoff/rdcol.toml | xrbal at 270u wide in place of 2.70u (its decimal point dropped), in the schematic and the layout | spec:sense_margin | SO never rises, so sense_margin is negative (-322.8 mV at tt in `signoff sim` on a patched copy; -376.2 mV at ss_cold to -292.4 mV at ff_hot from the clamp and trip points of the faults check's runs) and slack_ns prints -1 ns |
 | read_port_long.patch | signoff/tusvel.toml | the bitcell's read port at a 0.20u channel in the schematic alone, while the drawn column keeps 0.13u | spec:model_agreement | 22.95%: the model takes the schematic's stronger read port (3.16 ns against the column's 4.10 ns in `signoff sim` on a patched copy) |
 | dae_early.patch | signoff/tusvel.toml | the controller's end-of-evaluation flag set by every read (its !mode term left out), so DAE and QLE fall on the first falling edge of a low-energy read | spec:ctrl_bench | 488 mismatches in 510 accesses |
 
@@ -333,4 +333,4 @@ length. Slips that fit were tried on a patched copy and none of them took the ma
 every corner: the width tenfold (205.7 mV at ss_cold, 493.6 mV at ff_hot, extracted), the width a tenth,
 the sense NMOS ten times wider and the keeper's long PMOS at a tenth of its length. A tenfold length did
 not either (207.0 mV at ff_hot on the schematic). The dropped decimal point gives the hundredfold gate
-area of the old fault in a row 180 um tall.
+area of the old fault, in a row about 270 um tall.
