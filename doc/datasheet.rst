@@ -478,7 +478,9 @@ func writes the checkerboard and its inverse to all 16 words and reads them back
 corner's fast supply and then in low-energy mode at its low-energy supply, with inputs changing at the
 set-up time and the address moving 1 ns after each low-energy launch. Its two modes run as two ngspice
 processes, each from reset, and the low-energy half changes mode and supply with CE low before its
-first write.
+first write. Each half writes its Q waveforms, and benches/func.py counts every Q transition beyond the
+first in each read, from the read's launching edge to the edge that launches the next access
+(q_glitches).
 
 .. list-table::
    :header-rows: 1
@@ -489,27 +491,33 @@ first write.
      - Bits
      - Order errors
      - Wordline overlap
-   * - .ci/run on commit 5e71f29, all five corners
+     - Extra Q transitions
+   * - ``signoff sim`` of func at tt, ss_cold and fs_hot
      - extracted
      - 0
      - 1024
      - 0
      - 0 ns
+     - 0
 
-``make walk`` runs walking one and walking zero over every word in both modes at tt. On commit 11477a3,
-with the extracted column, it gave 0 bit errors in 1024 bits, 0 order errors and 0 ns of wordline
-overlap (the walk log in doc/).
+``make walk`` runs walking one and walking zero over every word in both modes at tt. With the extracted
+column it gave 0 bit errors in 1024 bits, 0 order errors, 0 ns of wordline overlap and 0 extra Q
+transitions (the walk log in doc/).
 
 Open items
 ----------
 
-Two stretch rows are printed as missed and gate nothing. The design notes record the attempts on both.
-
-- Energy of a read: 0.948 pJ against the stretch 0.8 pJ. The array's share grew by 0.05 pJ with the
-  wider sense stage that the failure probability needed.
-- Mean RBL swing: 77.6% against the stretch 55%. A clamp high enough for 55% lies above what a plain
+- The limiter does not save read-0 energy against a plain 8T column at any corner (-27.7% at tt,
+  -10.5% at ss_cold, -47.9% at ff_hot), so technique_plain_saving and technique_plain_saving_all are
+  missed and stand in signoff/pending. The read-path sweep, with the limiter, the detector and the sense
+  stage as its axes, is their record of attempts.
+- Energy of a read: 1.140 pJ on the worst word against the stretch 0.8 pJ. The same macro with plain
+  columns reads its worst word for 0.975 pJ.
+- Mean RBL swing: 80.0% against the stretch 55%. A clamp high enough for 55% lies above what a plain
   skewed inverter trips at in slow, cold silicon, so it needs a sense reference that tracks the
   limiter's threshold.
-
-The crossing of wire corners against transistor corners is not covered for the drawn column, because its
-extraction does not follow the wire corner (Crossing runs, Listed cases).
+- Not built yet: a bench of the low-energy hand-over at the second rising edge (RWL and PG in that half
+  cycle), the write margin through the write driver, the data latches gated by CE as well as WE, the
+  model's energy row and its read-1 at ff_hot. They stand in signoff/pending.
+- The crossing of wire corners against transistor corners is not covered for the drawn column, because
+  its extraction does not follow the wire corner (Crossing runs, Listed cases).

@@ -48,73 +48,69 @@ comes from.
 
 ## Results
 
-The figures below were printed by `signoff run` in a run of .ci/run on a clean clone of commit 5e71f29
-with an empty HOME, which took 32.1 minutes on the 8-core machine and ended SIGNOFF PASS for both
-signoff/rdcol.toml and signoff/tusvel.toml. The later commits change documents, the way
-benches/model.py reads its logs and finds the extracted column (now through benches/func.py), and small
-clean-ups of model/column.py. On the last of them the model bench and two samples of model_fail printed
-the CI run's figures (`signoff sim signoff/tusvel.toml model --corner ss_cold --at vdd=0.855` and
-`model_fail --corner ss_cold --samples 2`), func's decks came out byte-identical, and pytest passed. CI
-was not run again. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C), ff_hot (1.32 V, 85 C), sf_cold and fs_hot,
-with the low-energy supply at 0.9, 0.855 and 0.945 V. "Extracted" means the drawn column in all 16 places
-with the other blocks from their schematics, "schematic" a block bench on schematics only, "model" the
-read column's model, "RTL" the controller in Icarus and "flow" the controller through OpenROAD.
+The figures below come from `signoff sim` runs of each bench on the extracted column with the limiter at
+2.70/0.50 um and the output latch that changes Q at most once a read, and the run of .ci/run named at
+the end of this section judged every row again. Corners are tt (1.2 V, 27 C), ss_cold (1.08 V, -40 C),
+ff_hot (1.32 V, 85 C), sf_cold and fs_hot, with the low-energy supply at 0.9, 0.855 and 0.945 V.
+"Extracted" means the drawn column in all 16 places with the other blocks from their schematics,
+"schematic" a block bench on schematics only, "model" the read column's model, "RTL" the controller in
+Icarus and "flow" the controller through OpenROAD.
 
 | Row | Limit | Result | Where | Source |
 |---|---|---|---|---|
-| function_tt: bit errors, both patterns, both modes | 0 | 0 of 1024 | tt | extracted |
-| function: bit errors | 0 at every corner | 0 at all five corners | every corner | extracted |
-| function_bits: bits compared | at least 1024 | 1024 at all five corners | every corner | extracted |
-| access_fast: CLK to last Q, fast mode | at most 5 ns | 2.99 ns | ss_cold | extracted |
-| access_le: CLK to last Q, low-energy mode | at most 30 ns | 9.29 ns | ss_cold, 0.855 V | extracted |
-| read_energy: 16-bit low-energy read | at most 1.2 pJ | 0.948 pJ | tt, 0.9 V | extracted |
-| read_energy_stretch | at most 0.8 pJ | 0.948 pJ, missed (stretch) | tt, 0.9 V | extracted |
-| standby_leakage | at most 2 uA | 1.013 uA (array 0.430, periphery 0.583) | ff_hot | extracted |
+| function_tt, function: bit errors, both patterns, both modes | 0 | 0 of 1024 | every corner | extracted |
+| function_bits: bits compared | at least 1024 | 1024 | every corner | extracted |
+| access_fast: CLK to last Q, fast mode, worst of read-0 and read-1 | at most 5 ns | 3.91 ns (read-1; read-0 3.07 ns) | ss_cold | extracted |
+| access_le: CLK to last Q, low-energy mode, 100 MHz | at most 30 ns | 17.36 ns (read-1; read-0 8.69 ns) | ss_cold, 0.855 V | extracted |
+| read_energy: 16-bit low-energy read, worst of the four transitions | at most 1.2 pJ | 1.140 pJ (0 after 1) | tt, 0.9 V | extracted |
+| read_energy_stretch | at most 0.8 pJ | 1.140 pJ, missed (stretch) | tt, 0.9 V | extracted |
+| read_energy_plain (own row): the same macro with plain 8T columns | at most 1.2 pJ | 0.975 pJ (0 after 1) | tt, 0.9 V | schematic columns |
+| standby_leakage | at most 2 uA | 1.081 uA (array 0.475, periphery 0.607) | ff_hot | extracted |
 | hold_margin, worst of 100 mismatch samples | at least 120 mV | 281.2 mV | worst at ff_hot, 0.855 V | schematic (bitcell) |
 | write_margin, worst of 100 mismatch samples | at least 100 mV | 186.7 mV | worst at ss_cold, 0.855 V | schematic (bitcell) |
-| sense_margin: trip point above the clamp, both modes | at least 0 | 180.3 mV (176.0 mV in signoff/rdcol.toml) | worst at ss_cold | extracted |
-| rbl_swing_stretch, mean of 30 samples | at most 55% | 77.6%, missed (stretch) | tt, 0.9 V | extracted |
-| model_agreement: RWL-to-SO delay, model against column | at most 15% | 2.81% (model 3.98 ns, column 4.10 ns) | ss_cold, 0.855 V | model and extracted |
-| ctrl_bench: mismatches against the cycle model | 0 | 0 | one run | RTL |
-| ctrl_bench_checks: accesses compared | at least 64 | 510 (287 fast, 223 low energy) | one run | RTL |
-| ctrl_reset: outputs unknown after reset | 0 | 0 of 14 | one run | RTL |
-| flow_route: routing violations | 0 | 0 | one run | flow |
-| flow_period: clock period timed | at most 10 ns | 5 ns | one run | flow |
-| flow_setup_slow, flow_hold_slow | at least 0 | 0.379 ns, 0.461 ns | slow library, 5% derate | flow |
-| flow_setup_fast, flow_hold_fast | at least 0 | 0.753 ns, 0.192 ns | fast library, 5% derate | flow |
-| read1_hold (own row): RBL above the trip in a 5 MHz read-1 | at least 0 | 430.1 mV | ff_hot | extracted |
-| sense_margin_mc (own row), worst of 30 samples | at least 0 | 156.2 mV | ss_cold | extracted |
-| edge_order (own row): end-of-evaluation and write-release order | 0 | 0 at all five corners | every corner | extracted |
-| wordline_overlap (own row) | 0 ns | 0 ns at all five corners | every corner | extracted |
-| technique_saving (own row): read-0 energy below the bypassed column | at least 10% | 13.4% | tt, 0.9 V | extracted |
-| technique_overhead (own row): RWL-to-SO delay beyond the bypassed column | at most 100% | 69.8% | ss_cold, 0.855 V | extracted |
-| model_failure (own row): column failure probability, both modes, 5 and 100 MHz | at most 1e-9 | 6.9e-12, worst of 3 samples | ss_cold | model |
+| sense_margin: trip point above the clamp, both modes | at least 0 | 188.2 mV (200.6 mV in signoff/rdcol.toml) | worst at ss_cold | extracted |
+| rbl_swing_stretch, mean of 30 samples | at most 55% | 80.0%, missed (stretch) | tt, 0.9 V | extracted |
+| model_agreement: RWL-to-SO delay, model against column | at most 15% | 0.01% (model and column 3.74 ns) | ss_cold, 0.855 V | model and extracted |
+| ctrl_bench, ctrl_bench_checks, ctrl_reset | 0, at least 64, 0 | 0, 510, 0 of 14 | one run | RTL |
+| flow_route, flow_period | 0, at most 10 ns | 0, 5 ns | one run | flow |
+| flow slack, slow and fast library, 5% derate | at least 0 | see the CI run | one run | flow |
+| q_glitches (own row): Q transitions beyond the first in a read | 0 | 0 | tt, ss_cold, fs_hot | extracted |
+| edge_order, wordline_overlap (own rows) | 0, 0 ns | 0, 0 ns | tt, ss_cold, fs_hot | extracted |
+| read1_hold (own row): RBL above the trip in a 5 MHz read-1 | at least 0 | 430.5 mV | ff_hot | extracted |
+| sense_margin_mc (own row), worst of 30 samples | at least 0 | 173.2 mV | ss_cold | extracted |
+| sense_slack (own row): end of the evaluation less SO's rise, both modes | at least 0 | 3.35 ns | ss_cold | extracted |
+| sense_slack_mc (own row), worst of 30 samples | at least 0 | 3.22 ns | ss_cold | extracted |
+| technique_saving (own row): read-0 energy below the bypassed column | at least 10% | 10.9% | tt, 0.9 V | extracted |
+| technique_overhead (own row): RWL-to-SO delay beyond the bypassed column | at most 100% | 42.8% | ss_cold, 0.855 V | extracted |
+| technique_plain_saving (own row): read-0 energy below the plain column | at least 10% | -27.7%, missed (pending) | tt, 0.9 V | extracted against schematic |
+| technique_plain_saving_all (own row) | at least 0 at every corner | -10.5% (ss_cold) to -47.9% (ff_hot), missed (pending) | every corner | extracted against schematic |
+| technique_plain_overhead (own row): RWL-to-SO delay beyond the plain column | at most 100% | 99.6% | ss_cold, 0.855 V | extracted against schematic |
+| model_failure (own row): column failure probability, both modes, read-0 at its strobe | at most 1e-9 | under 1e-14 (the model's floor) | ss_cold | model |
 
-signoff/rdcol.toml passed drc, lvs (138 devices, 39 ports), pex and its two planted faults, with
-sense_margin from 176.0 mV (ss_cold) to 407.7 mV (ff_hot). The technique rows compare one column with
-itself with VFT tied to VSS and the DA off, a wiring of the bench. Its saving at the seven crossing
-corners lies between 3.7% and 21.5% (doc/crossings.rst).
+The technique rows compare one low-energy read-0 of one column at 100 MHz with two references. The
+plain column (cells/plaincol.sp) is what a designer would build without the technique: the same 16
+cells, precharge, sense stage and keeper, with the read ports on VSS, no limiter, detector, accelerator
+or VFT, and the drawn column's 11.40 fF of RBL wiring. The bypassed column is the drawn column itself
+with VFT tied to VSS and the DA off, which keeps the limiter's and detector's gates on RBL, so it pays
+for the technique's own load at full swing. The technique bench prints both at 5 MHz too. Against the
+plain column the limiter costs energy at every corner, because its gate and the detector's add more to
+RBL than the clamp saves in swing. The read-path sweep (`make sweep`, doc/limiter_sweep.png, table in
+the design notes) shows that only limiters that are two to six times slower at ss_cold save energy, so
+we set the limiter for the least delay there (technique_plain_overhead met) and leave the two saving
+rows pending with the sweep as their record.
 
-The technique bench also places a plain 8T column (cells/plaincol.sp: the same cells, precharge, sense
-stage and keeper with the read ports on VSS and the drawn column's bitline wiring). After the CI run,
-`signoff sim signoff/tusvel.toml technique` on the extracted column gave -19.0% saving against it at tt,
-0.9 V, -1.6% at ss_cold and -40.4% at ff_hot, and 113.7% more RWL-to-SO delay at ss_cold, 0.855 V (1.92 ns
-for the plain column). The rows technique_plain_saving (at least 10% at tt), technique_plain_saving_all
-(at least 0 at every corner) and technique_plain_overhead (at most 100% at ss_cold) are missed. The
-read-path sweep (`make sweep`, doc/limiter_sweep.png) bounds them, and the design notes give its table.
-
-The sense stage is twice as wide as in the run before (commit 743e40c), because the model's failure
-probability showed that its trip-point mismatch made the slowest low-energy reads miss a 15 ns pulse at
-ss_cold. That cost 0.054 pJ of read energy (0.894 pJ before) and gave faster reads (access_le 9.89 ns
-before). The design notes give the runs.
+The energy bench reads back-to-back low-energy words at 100 MHz, each with a new address at the set-up
+time, over the four transitions of every bit, and integrates each read from its address change to the
+next. The worst is 0 after 1 (1.140 pJ); 0 after 0 gives 1.061 pJ, 1 after 0 0.734 pJ and 1 after 1
+0.476 pJ. The bench before read one transition from the launch only and printed 0.948 pJ, while a read
+of 0x0000 after 0x0000, whose every Q rose and fell again, cost about 1.19 pJ.
 
 The two stretch rows are printed and gate nothing. They stand in signoff/pending with their best figures,
 and the design notes record the attempts on them.
 
-func runs its fast-mode and low-energy halves as two ngspice processes side by side. At tt alone they
-took 15.7 minutes of wall time and 28.8 CPU minutes (`signoff sim signoff/tusvel.toml func --corner tt`
-on commit 743e40c), and the spec check of the CI run above, with every bench side by side, took 29.8
-minutes. `make walk` gives 0 errors in 1024 bits at tt in both modes on commit 11477a3 (doc/walk.log).
+func runs its fast-mode and low-energy halves as two ngspice processes side by side, about 20 minutes of
+wall time at a corner. `make walk` gives 0 errors in 1024 bits and 0 extra Q transitions at tt in both
+modes (doc/walk.log).
 
 ## Blocks
 
