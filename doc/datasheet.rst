@@ -370,8 +370,8 @@ At ss, -40 C, 0.855 V the model bench (``model``, nominal devices) gives:
 The model's parameters in that run: the read port carries 9.27 uA with VFT low, an unselected cell
 leaks 0.013 pA, the sense stage trips at 476 mV and the early detector at 438 mV, and RBL, VFT, SO and
 the detector output carry 35.3, 17.5, 5.14 and 1.57 fF. The error of 0.01% is the row model_agreement
-(limit 15%). The agreement is that close partly by chance: the same bench gave 2.81% on the column with
-the 1.80/0.50 um limiter.
+(limit 15%). The same bench gave 2.81% on the column with the 1.80/0.50 um limiter, so this run's small
+error says no more than that the model is within the row.
 
 The failure probability of one column comes from ``model_fail``, which holds 48 read ports, limiters
 and sense stages in each run under the kit's mismatch. It fits normal distributions to the read port's

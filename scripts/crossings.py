@@ -18,6 +18,8 @@ FIGURES = {
     "tb_outlat": ["hold_errors_vdd", "hold_errors_vdd_le", "so_q_vdd_ns", "so_q_vdd_le_ns"],
     "tb_coltime": ["timing_errors_vdd", "timing_errors_vdd_le", "clk_pg_vdd_ns", "clk_pg_vdd_le_ns",
                    "stb_width_vdd_ns", "stb_width_vdd_le_ns", "stb_pg_gap_vdd_ns", "stb_pg_gap_vdd_le_ns"],
+    "tb_replica": ["strobe_errors_vdd", "strobe_errors_vdd_le", "rwl_stb_vdd_ns", "strobe_over_read0",
+                   "clk_q1_vdd_ns", "clk_q1_vdd_le_ns"],
 }
 FIGURE_LINE = re.compile(r"^\s*(\w+)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\b")
 
