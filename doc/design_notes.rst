@@ -314,6 +314,19 @@ Output latch and read-1 strobe
   macro with plain columns gives 0.981 pJ on the same bench (energy_plain). With the first strobe, whose
   precharge ended after the next address change, 0.997 pJ was read, because part of each read-0's
   precharge fell into the next read's window.
+- **The precharge turned on ahead of the strobe's fall at ff corners.** The crossing runs (make
+  crossings) gave tb_coltime one timing error in fast mode at ff_cold and at the crossing ff_wcs, and the
+  same bench at the locked ff_hot gave it too (no row reads tb_coltime, so CI had not run it there): in
+  the read whose QLE falls 0.2 ns ahead of GCLK, PG fell 0.22 to 0.26 ns before the STB line, so a
+  read-0's SO could fall under a strobe that was still high. Two causes were found. The precharge
+  gate's interlock took the STB line itself, and its 2.0 um PMOS overpowered the 0.30 um NMOS while the
+  line was still near 0.9 V at 1.32 V. And with the window closed early, the six-stage delayed window
+  released the precharge before the end-of-evaluation strobe had risen. The interlock now takes a copy of
+  the line through an inverter with a low trip point (stbl), and the fall pulse that starts the strobe
+  holds the precharge gate too, through two small stages that keep its load off the pulse (a first try
+  without them lost the low-energy strobe at ss_cold, 0.855 V). tb_coltime then passed at the five
+  locked corners and at ff_cold and ff_wcs, with the strobe down 0.29 to 0.68 ns before PG falls in fast
+  mode and 0.58 to 1.52 ns in low-energy mode.
 
 Read column model
 -----------------
