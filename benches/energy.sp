@@ -360,12 +360,13 @@ xcq15 q15 0 cparasitic c=10f
 * RUN
 * Looser charge and voltage tolerances than the configuration's halve the time steps of the macro,
 * whose 3,800 MOS make every step expensive.
+* A 0.2 ns step limit keeps the time step from collapsing in the writes, as in func.
 .options reltol=1e-3 chgtol=1e-13 vntol=1e-5 klu
 .control
 save i(vvdd_array) i(vvdd_row) i(vvdd_write) i(vvdd_out) i(vvdd_line) v(vdd_array)
-tran 50p 230.0000n 0 0.5n
+tran 50p 230.0000n 0 0.2n
 meas tran vsupply find v(vdd_array) at=98.0000n
-meas tran charge_vdd_array_0_after_1 integ i(vvdd_array) from=118.0000n to=138.0000n
+meas tran charge_vdd_array_0_after_1 integ i(vvdd_array) from=120.0000n to=140.0000n
 let e_vdd_array_0_after_1 = -charge_vdd_array_0_after_1*vsupply*1e12
 meas tran charge_vdd_row_0_after_1 integ i(vvdd_row) from=118.0000n to=138.0000n
 let e_vdd_row_0_after_1 = -charge_vdd_row_0_after_1*vsupply*1e12
@@ -376,7 +377,7 @@ let e_vdd_out_0_after_1 = -charge_vdd_out_0_after_1*vsupply*1e12
 meas tran charge_vdd_line_0_after_1 integ i(vvdd_line) from=118.0000n to=138.0000n
 let e_vdd_line_0_after_1 = -charge_vdd_line_0_after_1*vsupply*1e12
 let e_0_after_1_pj = e_vdd_array_0_after_1 + e_vdd_row_0_after_1 + e_vdd_write_0_after_1 + e_vdd_out_0_after_1 + e_vdd_line_0_after_1
-meas tran charge_vdd_array_0_after_0 integ i(vvdd_array) from=138.0000n to=158.0000n
+meas tran charge_vdd_array_0_after_0 integ i(vvdd_array) from=140.0000n to=160.0000n
 let e_vdd_array_0_after_0 = -charge_vdd_array_0_after_0*vsupply*1e12
 meas tran charge_vdd_row_0_after_0 integ i(vvdd_row) from=138.0000n to=158.0000n
 let e_vdd_row_0_after_0 = -charge_vdd_row_0_after_0*vsupply*1e12
@@ -387,7 +388,7 @@ let e_vdd_out_0_after_0 = -charge_vdd_out_0_after_0*vsupply*1e12
 meas tran charge_vdd_line_0_after_0 integ i(vvdd_line) from=138.0000n to=158.0000n
 let e_vdd_line_0_after_0 = -charge_vdd_line_0_after_0*vsupply*1e12
 let e_0_after_0_pj = e_vdd_array_0_after_0 + e_vdd_row_0_after_0 + e_vdd_write_0_after_0 + e_vdd_out_0_after_0 + e_vdd_line_0_after_0
-meas tran charge_vdd_array_1_after_0 integ i(vvdd_array) from=158.0000n to=178.0000n
+meas tran charge_vdd_array_1_after_0 integ i(vvdd_array) from=160.0000n to=180.0000n
 let e_vdd_array_1_after_0 = -charge_vdd_array_1_after_0*vsupply*1e12
 meas tran charge_vdd_row_1_after_0 integ i(vvdd_row) from=158.0000n to=178.0000n
 let e_vdd_row_1_after_0 = -charge_vdd_row_1_after_0*vsupply*1e12
@@ -398,7 +399,7 @@ let e_vdd_out_1_after_0 = -charge_vdd_out_1_after_0*vsupply*1e12
 meas tran charge_vdd_line_1_after_0 integ i(vvdd_line) from=158.0000n to=178.0000n
 let e_vdd_line_1_after_0 = -charge_vdd_line_1_after_0*vsupply*1e12
 let e_1_after_0_pj = e_vdd_array_1_after_0 + e_vdd_row_1_after_0 + e_vdd_write_1_after_0 + e_vdd_out_1_after_0 + e_vdd_line_1_after_0
-meas tran charge_vdd_array_1_after_1 integ i(vvdd_array) from=178.0000n to=198.0000n
+meas tran charge_vdd_array_1_after_1 integ i(vvdd_array) from=180.0000n to=200.0000n
 let e_vdd_array_1_after_1 = -charge_vdd_array_1_after_1*vsupply*1e12
 meas tran charge_vdd_row_1_after_1 integ i(vvdd_row) from=178.0000n to=198.0000n
 let e_vdd_row_1_after_1 = -charge_vdd_row_1_after_1*vsupply*1e12

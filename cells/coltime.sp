@@ -93,28 +93,22 @@ xnfd1 fallb fall vss vss sg13_lv_nmos w=0.15u l=0.13u
 xpfd2 falld fallb vdd vdd sg13_lv_pmos w=0.30u l=0.13u
 xnfd2 falld fallb vss vss sg13_lv_nmos w=0.15u l=0.13u
 
-* STROBE DOWN
-* stbl falls only once the strobe line is well below half the supply. Gated by the line itself, the
-* wide precharge-gate PMOS overpowered its small NMOS while the line was still at 0.9 V, so at ff, -40 C,
-* 1.32 V the precharge turned on 0.22 ns before the line had fallen (tb_coltime at the crossings).
-xpsl1 stbx stb vdd vdd sg13_lv_pmos w=0.15u l=0.50u   ; weak against the NMOS for a low trip point
-xnsl1 stbx stb vss vss sg13_lv_nmos w=0.60u l=0.13u
-xpsl2 stbl stbx vdd vdd sg13_lv_pmos w=0.30u l=0.13u
-xnsl2 stbl stbx vss vss sg13_lv_nmos w=0.15u l=0.13u
-
 * PRECHARGE GATE
-* pchb = not((gclk and pche) or wind or stbl or falld): the strobe line must be down before the precharge
+* pchb = not((gclk and pche) or wind or falld or stb): the strobe line must be down before the precharge
 * turns on. fall holds it too, because a window that closes ahead of GCLK's fall releases wind before
-* the end-of-evaluation strobe has risen (tb_coltime, QLE 0.2 ns early, at ff corners).
+* the end-of-evaluation strobe has risen (tb_coltime, QLE 0.2 ns early, at ff corners). The line's PMOS
+* sits next to pchb and its NMOS is wide, so pchb stays low until the line is nearly down; a 0.30 um
+* NMOS let the stack win with the line near 0.9 V at ff, -40 C, 1.32 V, and a low-trip inverter pair in
+* its place left a low-energy read at ss, -40 C, 0.855 V too little precharge before the next launch.
 xpc1 pu1 gclk vdd vdd sg13_lv_pmos w=2.00u l=0.13u
 xpc2 pu1 pche vdd vdd sg13_lv_pmos w=2.00u l=0.13u
 xpc3 pu2 wind pu1 vdd sg13_lv_pmos w=2.00u l=0.13u
-xpc4 pu3 stbl pu2 vdd sg13_lv_pmos w=2.00u l=0.13u
-xpc6 pchb falld pu3 vdd sg13_lv_pmos w=2.00u l=0.13u
+xpc6 pu3 falld pu2 vdd sg13_lv_pmos w=2.00u l=0.13u
+xpc4 pchb stb pu3 vdd sg13_lv_pmos w=2.00u l=0.13u
 xnc1 pchb gclk pd1 vss sg13_lv_nmos w=0.80u l=0.13u
 xnc2 pd1 pche vss vss sg13_lv_nmos w=0.80u l=0.13u
 xnc3 pchb wind vss vss sg13_lv_nmos w=0.30u l=0.13u
-xnc4 pchb stbl vss vss sg13_lv_nmos w=0.30u l=0.13u
+xnc4 pchb stb vss vss sg13_lv_nmos w=1.00u l=0.13u   ; holds pchb against the stack
 xnc6 pchb falld vss vss sg13_lv_nmos w=0.30u l=0.13u
 
 * PRECHARGE LINE DRIVER

@@ -208,7 +208,7 @@ def circuit(title, stimulus, macros=None, column="rdcol"):
     return lines
 
 
-def run(stop, save, measures, step="50p", limit="0.5n", shunt=False):
+def run(stop, save, measures, step="50p", limit="0.5n", shunt=False, note=()):
     """The control block. ngspice loads the co-simulated controller once, so the one analysis is made here.
 
     shunt puts 1 Tohm from every node to ground, for the long functional runs only: it keeps the step
@@ -222,6 +222,7 @@ def run(stop, save, measures, step="50p", limit="0.5n", shunt=False):
         "* whose 3,800 MOS make every step expensive.",
         *(["* A 1 Tohm shunt on every node and a 0.2 ns step limit keep the time step from collapsing on the",
            "* long run."] if shunt else []),
+        *(f"* {line}" for line in note),
         options,
         ".control",
         "save " + " ".join(save),
@@ -381,7 +382,12 @@ ENERGY_READS = ((0, 0xFFFF, None), (3, 0x0000, "0_after_1"), (5, 0x0000, "0_afte
 def energy(column="rdcol", figure="e_read_pj",
            title="Energy of a low-energy 16-bit read, worst of the four transitions of every bit, macro supplies only"):
     """Back-to-back low-energy reads at 100 MHz, each integrated over the macro's supplies from its address
-    change to the next. The first read sets Q and the last one ends the window before it."""
+    change to the next. The first read sets Q and the last one ends the window before it.
+
+    The array pin is integrated from the read's launch to the next launch instead. A read-0's bitlines
+    are still precharging when the next address arrives, and the next launch finds them precharged, so
+    this window holds the read's own precharge and none of the read before it.
+    """
     period, setup = 10e-9, 2e-9
     s = Stimulus(period)
     s.waves["mode"].set(period / 4, s.level)
@@ -392,15 +398,17 @@ def energy(column="rdcol", figure="e_read_pj",
         s.read(word, data, setup, low_energy=True)
     stop = s.end(setup)
 
-    changes = [s.edges[launch][0] - setup for launch, *rest in s.reads]
+    launches = [s.edges[launch][0] for launch, *rest in s.reads]
+    changes = [launch - setup for launch in launches]
     measures = [f"meas tran vsupply find v(vdd_array) at={ns(changes[0])}"]
     cases = []
     for r, (word, data, case) in enumerate(ENERGY_READS):
         if case is None:
             continue
         cases.append(case)
-        window = f"from={ns(changes[r])} to={ns(changes[r + 1])}"
         for pin in MACRO_SUPPLIES:
+            edges = launches if pin == "vdd_array" else changes
+            window = f"from={ns(edges[r])} to={ns(edges[r + 1])}"
             measures.append(f"meas tran charge_{pin}_{case} integ i(v{pin}) {window}")
             measures.append(f"let e_{pin}_{case} = -charge_{pin}_{case}*vsupply*1e12")
         measures.append(f"let e_{case}_pj = " + " + ".join(f"e_{pin}_{case}" for pin in MACRO_SUPPLIES))
@@ -421,7 +429,8 @@ def energy(column="rdcol", figure="e_read_pj",
     measures.append("print " + " ".join(f"e_{pin}_pj" for pin in MACRO_SUPPLIES))
     save = [f"i(v{pin})" for pin in MACRO_SUPPLIES] + ["v(vdd_array)"]
     contents = {"": lambda bit, word: 1}
-    return "\n".join(circuit(title, s, contents, column) + run(stop, save, measures)) + "\n"
+    note = ("A 0.2 ns step limit keeps the time step from collapsing in the writes, as in func.",)
+    return "\n".join(circuit(title, s, contents, column) + run(stop, save, measures, limit="0.2n", note=note)) + "\n"
 
 
 def standby():

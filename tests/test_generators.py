@@ -161,20 +161,35 @@ def test_energy_reads_cover_every_transition_from_new_addresses():
     assert all(data in (0x0000, 0xFFFF) for word, data, case in reads)
 
 
+def energy_windows(text, pin):
+    return re.findall(rf"(?m)^meas tran charge_{pin}_(\w+) integ i\(v{pin}\) from=([\d.]+)n to=([\d.]+)n", text)
+
+
 def test_energy_windows_run_from_address_change_to_address_change():
     text = (ROOT / "benches" / "energy.sp").read_text()
-    windows = re.findall(r"(?m)^meas tran charge_vdd_array_(\w+) integ i\(vvdd_array\) from=([\d.]+)n to=([\d.]+)n", text)
-    assert [case for case, start, stop in windows] == ["0_after_1", "0_after_0", "1_after_0", "1_after_1"]
-    for (case, start, stop), (_, next_start, _) in zip(windows, windows[1:]):
-        assert float(stop) == float(next_start)
     changes = set()
     for pin in range(4):
         address = re.search(rf"(?m)^vsa{pin} sa{pin} 0 pwl\((.*)\)", text).group(1).split()
         changes |= {float(time.rstrip("n")) for time in address[0::2][1:]}
-    for case, start, stop in windows:
-        assert float(start) in changes and float(stop) - float(start) == pytest.approx(20.0)
-        # two nanoseconds of set-up before a launching edge
-        assert (float(start) + 2.0) % 10.0 == pytest.approx(0.0)
+    for pin in ("vdd_row", "vdd_write", "vdd_out", "vdd_line"):
+        windows = energy_windows(text, pin)
+        assert [case for case, start, stop in windows] == ["0_after_1", "0_after_0", "1_after_0", "1_after_1"]
+        for (case, start, stop), (_, next_start, _) in zip(windows, windows[1:]):
+            assert float(stop) == float(next_start)
+        for case, start, stop in windows:
+            assert float(start) in changes and float(stop) - float(start) == pytest.approx(20.0)
+            # two nanoseconds of set-up before a launching edge
+            assert (float(start) + 2.0) % 10.0 == pytest.approx(0.0)
+
+
+def test_array_energy_windows_run_from_launch_to_launch():
+    text = (ROOT / "benches" / "energy.sp").read_text()
+    array = energy_windows(text, "vdd_array")
+    row = dict((case, (start, stop)) for case, start, stop in energy_windows(text, "vdd_row"))
+    assert [case for case, start, stop in array] == ["0_after_1", "0_after_0", "1_after_0", "1_after_1"]
+    for case, start, stop in array:
+        assert float(start) - float(row[case][0]) == pytest.approx(2.0)
+        assert float(stop) - float(row[case][1]) == pytest.approx(2.0)
 
 
 def test_plain_energy_bench_places_plain_columns():
