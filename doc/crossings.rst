@@ -89,7 +89,8 @@ fast supply and the second at the low-energy supply.
      - margin of the trip point over the clamp above 0, read-1 margin above 0
    * - technique
      - rdcol
-     - read-0 energy saving against the bypassed column above 0
+     - read-0 energy saving against the bypassed column above 0; the saving against the plain column is
+       printed, and its rows stand in signoff/pending
    * - tb_rowdec
      - rowdec
      - no decode error, never more than one wordline high
@@ -101,25 +102,28 @@ fast supply and the second at the low-energy supply.
      - no hold error
    * - tb_coltime
      - coltime
-     - no PG or DAL error
+     - no timing error (levels of PG, DAL, OPN_N and STB, PG after STB and OPN_N at each end of evaluation)
+   * - tb_replica
+     - replica
+     - no strobe error (Q of a read-0 and a read-1 right, fast RWL to STB within 4 ns, no
+       replica output in low-energy mode and no strobe there before the clock's fall)
 
 The sense bench places the read column, and the technique bench places it twice. In the bypassed copy VFT
 is tied to VSS by its flattened name (``xbyp.vft``), because VFT is not a port of rdcol. The technique
-bench prints the charge through that tie (``tie_fc``, 30 to 36 fC in these runs), which shows that the
+bench prints the charge through that tie (``tie_fc``, 31 to 38 fC in the runs below), which shows that the
 bypassed read runs through it.
 
 Runs
 ----
 
-The figures below come from ``make crossings CROSSING_JOBS=3`` on commit e961b07, with the sense stage
-at its present width. It runs
-``signoff sim crossings/crossings.toml BENCH --corner CROSSING --samples 0`` for every pair, two at a
-time, and lists the figures from each run's log. A run that leaves no figure counts as failed. The hnm
-and wm benches run at 0.855 V at every crossing. Every run is nominal, with no mismatch samples. The
-sense and technique benches simulate the read column extracted from its drawn layout (capacitance only),
-and every other bench simulates the schematic. The 56 runs took about 9 minutes of wall time. Against
-the run on commit ebd1493, before the sense stage was widened, only the sense and technique figures
-changed.
+The figures below come from ``make crossings CROSSING_JOBS=4`` on commit 3816ba8, with the limiter at
+2.70/0.50 um, the output latch that changes Q at most once a read and the present precharge gate. It
+runs ``signoff sim crossings/crossings.toml BENCH --corner CROSSING --samples 0`` for every pair and
+lists the figures from each run's log (``scripts/crossings.py``). A run that leaves no figure counts as
+failed. The hnm and wm benches run at 0.855 V at every crossing. Every run is nominal, with no mismatch
+samples. The sense and technique benches simulate the read column extracted from its drawn layout
+(capacitance only), and every other bench simulates the schematic. The 63 runs took 19 minutes of wall
+time, four at a time beside two func runs.
 
 .. list-table::
    :header-rows: 1
@@ -186,83 +190,83 @@ changed.
      - none
    * - sense
      - ss_hot
-     - margin 286 mV, read-1 margin 369 mV
+     - margin 310 mV, read-1 margin 368 mV
      - none
    * - sense
      - ff_cold
-     - margin 305 mV, read-1 margin 429 mV
+     - margin 319 mV, read-1 margin 431 mV
      - none
    * - sense
      - sf_hot
-     - margin 326 mV, read-1 margin 352 mV
+     - margin 348 mV, read-1 margin 353 mV
      - none
    * - sense
      - fs_cold
-     - margin 208 mV, read-1 margin 413 mV
+     - margin 225 mV, read-1 margin 413 mV
      - none
    * - sense
      - ff_hot_low
-     - margin 362 mV, read-1 margin 386 mV
+     - margin 383 mV, read-1 margin 386 mV
      - none
    * - sense
      - ff_wcs
-     - margin 408 mV, read-1 margin 430 mV
+     - margin 429 mV, read-1 margin 430 mV
      - listed: repeats ff_hot
    * - sense
      - ss_bcs
-     - margin 180 mV, read-1 margin 376 mV
+     - margin 188 mV, read-1 margin 389 mV
      - listed: repeats ss_cold
    * - technique
      - ss_hot
-     - saving 14.5 %, overhead 27.7 %
-     - none
+     - saving 11.6 % and overhead 17.8 % against the bypassed column, -21.1 % and 66.0 % against the plain column
+     - listed: plain saving missed, as technique_plain_saving_all
    * - technique
      - ff_cold
-     - saving 12.8 %, overhead 20.6 %
-     - none
+     - saving 10.7 % and overhead 13.2 % against the bypassed column, -34.3 % and 78.2 % against the plain column
+     - listed: plain saving missed, as technique_plain_saving_all
    * - technique
      - sf_hot
-     - saving 11.9 %, overhead 22.4 %
-     - none
+     - saving 9.4 % and overhead 14.4 % against the bypassed column, -28.5 % and 67.9 % against the plain column
+     - listed: plain saving missed, as technique_plain_saving_all
    * - technique
      - fs_cold
-     - saving 16.9 %, overhead 36.4 %
-     - none
+     - saving 14.1 % and overhead 23.7 % against the bypassed column, -23.6 % and 85.0 % against the plain column
+     - listed: plain saving missed, as technique_plain_saving_all
    * - technique
      - ff_hot_low
-     - saving 5.0 %, overhead 22.7 %
-     - none
+     - saving 3.6 % and overhead 14.8 % against the bypassed column, -45.6 % and 77.0 % against the plain column
+     - listed: plain saving missed, as technique_plain_saving_all
    * - technique
      - ff_wcs
-     - saving 3.7 %, overhead 22.7 %
-     - listed: repeats ff_hot
+     - saving 2.8 % and overhead 14.8 % against the bypassed column, -38.3 % and 65.1 % against the plain column
+     - listed: the column repeats ff_hot; plain saving missed, as technique_plain_saving_all
    * - technique
      - ss_bcs
-     - saving 21.5 %, overhead 69.8 %
-     - listed: repeats ss_cold
+     - saving 18.4 % and overhead 42.8 % against the bypassed column, -18.8 % and 117.2 % against the plain column
+     - listed: the column repeats ss_cold; plain saving missed, as technique_plain_saving_all; plain overhead above 100 %
    * - tb_rowdec
      - ss_hot
-     - decode errors 0 / 0, most lines high 1 / 1, WWL to WWLD 0.141 / 0.295 ns
+     - decode errors 0 / 0, most lines high 1 / 1, WWL to WWLD 0.140 / 0.293 ns
      - none
    * - tb_rowdec
      - ff_cold
-     - decode errors 0 / 0, most lines high 1 / 1, WWL to WWLD 0.050 / 0.100 ns
+     - decode errors 0 / 0, most lines high 1 / 1, WWL to WWLD 0.050 / 0.099 ns
      - none
    * - tb_rowdec
      - sf_hot
-     - decode errors 0 / 0, most lines high 1 / 1, WWL to WWLD 0.110 / 0.205 ns
+     - decode errors 0 / 0, most lines high 1 / 1, WWL to WWLD 0.109 / 0.202 ns
      - none
    * - tb_rowdec
      - fs_cold
-     - decode errors 0 / 0, most lines high 1 / 1, WWL to WWLD 0.092 / 0.200 ns
+     - decode errors 0 / 0, most lines high 1 / 1, WWL to WWLD 0.091 / 0.199 ns
      - none
    * - tb_rowdec
      - ff_hot_low
-     - decode errors 0 / 0, most lines high 1 / 1, WWL to WWLD 0.076 / 0.122 ns
+     - decode errors 0 / 0, most lines high 1 / 1, WWL to WWLD 0.075 / 0.120 ns
      - none
    * - tb_rowdec
      - ff_wcs
-     - decode errors 0 / 0, most lines high 1 / 1, WWL to WWLD 0.060 / 0.101 ns
+     - decode errors 0 / 0, most lines high 1 / 1, WWL to WWLD 0.059 / 0.100 ns
      - none
    * - tb_rowdec
      - ss_bcs
@@ -270,104 +274,145 @@ changed.
      - none
    * - tb_wrdrv
      - ss_hot
-     - write errors 0 / 0, WWL fall to bitline release 0.663 / 1.040 ns
+     - write errors 0 / 0, WWL to release 0.663 / 1.040 ns
      - none
    * - tb_wrdrv
      - ff_cold
-     - write errors 0 / 0, WWL fall to bitline release 0.434 / 0.571 ns
+     - write errors 0 / 0, WWL to release 0.434 / 0.571 ns
      - none
    * - tb_wrdrv
      - sf_hot
-     - write errors 0 / 0, WWL fall to bitline release 0.547 / 0.733 ns
+     - write errors 0 / 0, WWL to release 0.547 / 0.733 ns
      - none
    * - tb_wrdrv
      - fs_cold
-     - write errors 0 / 0, WWL fall to bitline release 0.590 / 0.931 ns
+     - write errors 0 / 0, WWL to release 0.590 / 0.931 ns
      - none
    * - tb_wrdrv
      - ff_hot_low
-     - write errors 0 / 0, WWL fall to bitline release 0.502 / 0.624 ns
+     - write errors 0 / 0, WWL to release 0.502 / 0.624 ns
      - none
    * - tb_wrdrv
      - ff_wcs
-     - write errors 0 / 0, WWL fall to bitline release 0.452 / 0.570 ns
+     - write errors 0 / 0, WWL to release 0.452 / 0.570 ns
      - none
    * - tb_wrdrv
      - ss_bcs
-     - write errors 0 / 0, WWL fall to bitline release 0.645 / 1.165 ns
+     - write errors 0 / 0, WWL to release 0.645 / 1.165 ns
      - none
    * - tb_outlat
      - ss_hot
-     - hold errors 0 / 0, SO to Q 0.228 / 0.463 ns
+     - hold errors 0 / 0, SO to Q 0.356 / 0.702 ns
      - none
    * - tb_outlat
      - ff_cold
-     - hold errors 0 / 0, SO to Q 0.081 / 0.172 ns
+     - hold errors 0 / 0, SO to Q 0.135 / 0.271 ns
      - none
    * - tb_outlat
      - sf_hot
-     - hold errors 0 / 0, SO to Q 0.179 / 0.332 ns
+     - hold errors 0 / 0, SO to Q 0.272 / 0.483 ns
      - none
    * - tb_outlat
      - fs_cold
-     - hold errors 0 / 0, SO to Q 0.158 / 0.338 ns
+     - hold errors 0 / 0, SO to Q 0.267 / 0.595 ns
      - none
    * - tb_outlat
      - ff_hot_low
-     - hold errors 0 / 0, SO to Q 0.125 / 0.208 ns
+     - hold errors 0 / 0, SO to Q 0.200 / 0.323 ns
      - none
    * - tb_outlat
      - ff_wcs
-     - hold errors 0 / 0, SO to Q 0.098 / 0.179 ns
+     - hold errors 0 / 0, SO to Q 0.155 / 0.274 ns
      - none
    * - tb_outlat
      - ss_bcs
-     - hold errors 0 / 0, SO to Q 0.209 / 0.524 ns
+     - hold errors 0 / 0, SO to Q 0.339 / 0.843 ns
      - none
    * - tb_coltime
      - ss_hot
-     - PG errors 0 / 0, DAL errors 0 / 0, CLK to PG 0.203 / 0.400 ns, QLF to PG 0.487 / 0.956 ns
+     - timing errors 0 / 0, CLK to PG 0.297 / 0.589 ns, STB width 0.554 / 0.953 ns, STB to PG 0.329 / 0.650 ns
      - none
    * - tb_coltime
      - ff_cold
-     - PG errors 0 / 0, DAL errors 0 / 0, CLK to PG 0.087 / 0.183 ns, QLF to PG 0.198 / 0.377 ns
+     - timing errors 0 / 0, CLK to PG 0.128 / 0.272 ns, STB width 0.226 / 0.361 ns, STB to PG 0.132 / 0.282 ns
      - none
    * - tb_coltime
      - sf_hot
-     - PG errors 0 / 0, DAL errors 0 / 0, CLK to PG 0.166 / 0.306 ns, QLF to PG 0.371 / 0.642 ns
+     - timing errors 0 / 0, CLK to PG 0.251 / 0.473 ns, STB width 0.449 / 0.688 ns, STB to PG 0.247 / 0.438 ns
      - none
    * - tb_coltime
      - fs_cold
-     - PG errors 0 / 0, DAL errors 0 / 0, CLK to PG 0.159 / 0.323 ns, QLF to PG 0.366 / 0.744 ns
+     - timing errors 0 / 0, CLK to PG 0.227 / 0.461 ns, STB width 0.347 / 0.552 ns, STB to PG 0.271 / 0.583 ns
      - none
    * - tb_coltime
      - ff_hot_low
-     - PG errors 0 / 0, DAL errors 0 / 0, CLK to PG 0.133 / 0.221 ns, QLF to PG 0.290 / 0.457 ns
+     - timing errors 0 / 0, CLK to PG 0.198 / 0.330 ns, STB width 0.363 / 0.514 ns, STB to PG 0.197 / 0.325 ns
      - none
    * - tb_coltime
      - ff_wcs
-     - PG errors 0 / 0, DAL errors 0 / 0, CLK to PG 0.097 / 0.178 ns, QLF to PG 0.218 / 0.376 ns
+     - timing errors 0 / 0, CLK to PG 0.143 / 0.265 ns, STB width 0.279 / 0.433 ns, STB to PG 0.143 / 0.264 ns
      - none
    * - tb_coltime
      - ss_bcs
-     - PG errors 0 / 0, DAL errors 0 / 0, CLK to PG 0.194 / 0.463 ns, QLF to PG 0.464 / 1.093 ns
+     - timing errors 0 / 0, CLK to PG 0.285 / 0.682 ns, STB width 0.446 / 0.763 ns, STB to PG 0.330 / 0.793 ns
+     - none
+   * - tb_replica
+     - ss_hot
+     - strobe errors 0 / 0, RWL to STB 2.403 ns (2.03 times the read-0), CLK to read-1 Q 3.559 / 16.59 ns
+     - none
+   * - tb_replica
+     - ff_cold
+     - strobe errors 0 / 0, RWL to STB 0.955 ns (2.10 times the read-0), CLK to read-1 Q 1.423 / 15.69 ns
+     - none
+   * - tb_replica
+     - sf_hot
+     - strobe errors 0 / 0, RWL to STB 1.953 ns (2.05 times the read-0), CLK to read-1 Q 2.824 / 16.09 ns
+     - none
+   * - tb_replica
+     - fs_cold
+     - strobe errors 0 / 0, RWL to STB 1.852 ns (2.08 times the read-0), CLK to read-1 Q 2.791 / 16.40 ns
+     - none
+   * - tb_replica
+     - ff_hot_low
+     - strobe errors 0 / 0, RWL to STB 1.543 ns (2.10 times the read-0), CLK to read-1 Q 2.247 / 15.82 ns
+     - none
+   * - tb_replica
+     - ff_wcs
+     - strobe errors 0 / 0, RWL to STB 1.131 ns (2.15 times the read-0), CLK to read-1 Q 1.650 / 15.68 ns
+     - none
+   * - tb_replica
+     - ss_bcs
+     - strobe errors 0 / 0, RWL to STB 2.583 ns (2.11 times the read-0), CLK to read-1 Q 3.701 / 16.92 ns
      - none
 
-Every block works at every crossing. Every ``tb_*`` bench counts zero errors, and every margin and saving
-lies above its bound, so no block was mended and no case was added as a row.
+Every block works at every crossing. Every ``tb_*`` bench counts zero errors, and every margin lies above
+its bound, so no block was mended in this run and no case was added as a row.
 
 - The lowest nominal hold margin is 322 mV (ff, 85 C) and the lowest nominal write margin is 225 mV
   (ss_bcs). The targets apply to the worst of 100 mismatch samples, which the locked rows run at the
   locked corners.
-- The smallest sense margin is 180 mV at ss_bcs, followed by 208 mV at fs_cold.
-- The limiter saves least at fast and hot: 5.0 % at ff_hot_low and 3.7 % at ff_wcs. It still draws less
-  read-0 energy than the bypassed column at every crossing. Its delay overhead is largest at ss_bcs
-  (69.8 %), within the 100 % that the technique_overhead row allows at ss_cold.
+- The smallest sense margin is 188 mV at ss_bcs, followed by 225 mV at fs_cold.
+- Against the bypassed column the limiter saves least at fast and hot, 3.6 % at ff_hot_low and 2.8 % at
+  ff_wcs, and 9.4 % at sf_hot. It draws less read-0 energy than the bypassed column at every crossing.
+- Against the plain column it costs energy at every crossing (-18.8 % at ss_bcs to -45.6 % at
+  ff_hot_low), as at the locked corners.
+- The strobe reaches STB's fall before PG's at every crossing, by 0.13 ns (ff_cold) or more in fast mode
+  and 0.26 ns (ff_wcs) or more in low-energy mode. The fast-mode strobe comes 2.03 to 2.16 times the
+  replica's read-0 after RWL.
 - The hnm and wm benches place no wire, so ff_wcs gives the same figures as ff_hot_low at 0.855 V.
+
+An earlier run of the same benches, before the precharge gate was last changed, found tb_coltime's one
+timing error in fast mode at ff_cold and ff_wcs (PG 0.22 to 0.26 ns ahead of STB's fall), which the
+design notes record with its fix.
 
 Listed cases
 ------------
 
+- **Delay against the plain column at ss_bcs.** The technique bench gives 117.2 % more RWL-to-SO delay
+  than the plain column at ss_bcs, above the 100 % that technique_plain_overhead allows at the locked
+  ss_cold (99.6 %). The plain column's RBL wiring is a kit capacitor, which follows the wire corner,
+  while the extracted column's capacitance does not (next case), so at ss_bcs only the reference gets
+  its lighter wires. ss_bcs is outside the locked corners, and the case stays listed here.
 - **No wire crossing for the read column.** The extracted column's capacitance does not follow the wire
   corner, and the sense and technique benches place no other wire. Their runs at ff_wcs and ss_bcs
   therefore repeat ff_hot and ss_cold. ``signoff sim signoff/tusvel.toml technique --corner ff_hot`` and

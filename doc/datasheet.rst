@@ -173,12 +173,12 @@ strobe of its mode, so the read-1 sets the access time.
      - Source
    * - Read access, CLK to last Q (read-1 / read-0)
      - fast mode, ss, 1.08 V, -40 C
-     - 3.91 / 3.07 ns
+     - 3.91 / 3.05 ns
      - 5 ns
      - extracted
    * - Read access, CLK to last Q (read-1 / read-0)
      - low-energy mode, 100 MHz, ss, 0.855 V, -40 C
-     - 17.36 / 8.69 ns
+     - 17.40 / 8.61 ns
      - 30 ns
      - extracted
    * - Fast-mode strobe, RWL to STB / STB to Q
@@ -188,22 +188,22 @@ strobe of its mode, so the read-1 sets the access time.
      - schematic (tb_replica)
    * - Energy of a 16-bit read, worst of the four transitions of every bit (0 after 1)
      - low-energy mode, 100 MHz, tt, 0.9 V, 27 C
-     - 1.140 pJ
+     - 1.136 pJ
      - 1.2 pJ (stretch 0.8 pJ)
      - extracted
    * - Same, 0 after 0 / 1 after 0 / 1 after 1
      - same
-     - 1.061 / 0.734 / 0.476 pJ
+     - 1.071 / 0.750 / 0.491 pJ
      - 
      - extracted
    * - Same macro with plain 8T columns, worst word
      - same
-     - 0.975 pJ
+     - 0.988 pJ
      - 
      - schematic (plain column with the drawn wiring)
    * - Standby current, CE low, CLK low
      - ff, 1.32 V, 85 C, worst of all-zero and all-one contents
-     - 1.08 uA (array 0.47, periphery 0.61)
+     - 1.09 uA (array 0.47, periphery 0.61)
      - 2 uA
      - extracted
    * - Hold noise margin, worst of 100 samples a corner
@@ -511,8 +511,8 @@ Open items
   -10.5% at ss_cold, -47.9% at ff_hot), so technique_plain_saving and technique_plain_saving_all are
   missed and stand in signoff/pending. The read-path sweep, with the limiter, the detector and the sense
   stage as its axes, is their record of attempts.
-- Energy of a read: 1.140 pJ on the worst word against the stretch 0.8 pJ. The same macro with plain
-  columns reads its worst word for 0.975 pJ.
+- Energy of a read: 1.136 pJ on the worst word against the stretch 0.8 pJ. The same macro with plain
+  columns reads its worst word for 0.988 pJ.
 - Mean RBL swing: 80.0% against the stretch 55%. A clamp high enough for 55% lies above what a plain
   skewed inverter trips at in slow, cold silicon, so it needs a sense reference that tracks the
   limiter's threshold.

@@ -327,6 +327,29 @@ Output latch and read-1 strobe
   without them lost the low-energy strobe at ss_cold, 0.855 V). tb_coltime then passed at the five
   locked corners and at ff_cold and ff_wcs, with the strobe down 0.29 to 0.68 ns before PG falls in fast
   mode and 0.58 to 1.52 ns in low-energy mode.
+- **Too little precharge before a low-energy launch at ss_cold.** With that interlock, CI's func at
+  ss_cold counted 15 order errors, all in low-energy mode. After each read-0 of column 0, RBL stood at
+  0.67 V of 0.855 V at the next launch, because PG fell 0.72 ns before it, against 1.64 ns before the
+  change. The low-trip pair and a fourth PMOS in the gate's stack had added 0.92 ns between the strobe's
+  fall and PG's. A probe of one column on tb_coltime's low-energy half at ss_cold needs 1.05 ns from PG's
+  fall to 98 % of the supply on RBL. The gate now takes the STB line again, with its PMOS next to pchb and
+  its NMOS widened from 0.30 to 1.0 um, so the stack cannot pull pchb up while the line is high. The
+  low-energy clock fall to PG's fall went from 3.06 to 2.35 ns in that probe. tb_coltime then passed at
+  the five locked corners and at ff_cold and ff_wcs with the line at 0.6 to 7.0 mV when PG crosses half
+  the supply, and a strobe-to-PG gap of 0.13 to 0.34 ns in fast mode and 0.26 to 0.81 ns in low-energy
+  mode. func at ss_cold then gave no order error, with RBL at 99.1 % of the supply or more at every
+  low-energy launch and PG falling 1.0 ns after RWL, and func at the other four corners passed too
+  (signoff sim, all five with 0 bit errors and 0 Q glitches).
+- **Time step collapsed in the energy bench.** After the interlock change the energy bench stopped at tt
+  with "timestep too small" at 62.4 ns (node a1), in the writes that set up the words. It now takes the
+  0.2 ns step limit of func. Its array pin is now integrated from each read's launch to the next launch,
+  while the other pins keep the address-change windows. A read-0's precharge runs past the next address
+  change, so with address-change windows part of it was counted in the next read (a read-1 after a read-0
+  carried it). With the new window each read holds its own precharge, and the worst word went from
+  1.052 pJ (read-0 after read-0) to 1.096 pJ (read-0 after read-1) on the same circuit. With the
+  precharge gate of the note above it reads 1.136 pJ, read-0 after read-1 (signoff sim energy at tt,
+  0.9 V). The STB line now carries the gate's wider NMOS, and the output latches' supply drew 0.126 pJ
+  in that read against 0.100 pJ before.
 
 Read column model
 -----------------
@@ -416,8 +439,8 @@ was not kept.
   line and output pins) draws about 0.46 pJ, and 16 RBL swings of 31 fF from 0.9 V to a clamp near
   0.2 V another 0.3 pJ, so 0.8 pJ needs a smaller swing than a limiter that keeps the ss_cold delay can
   give. The figures above read one cheap transition. Since the energy bench takes the worst of the four
-  transitions of every bit over back-to-back words, the row reads 1.140 pJ (0 after 1, limiter
-  2.70/0.50 um), and the same macro with plain columns reads its worst word for about 0.98 pJ, so the
+  transitions of every bit over back-to-back words, the row reads 1.136 pJ (0 after 1, limiter
+  2.70/0.50 um), and the same macro with plain columns reads its worst word for about 0.99 pJ, so the
   stretch row is out of reach of the limiter as built (read-path sweep below).
 - **rbl_swing_stretch (55 %).** The attempts on record are the limiter sizing of the first cut (RBAL
   0.3/0.5 um clamped at the trip point and never read), and the four limiters above, of which the
@@ -588,7 +611,8 @@ scratch copies, each column redrawn and extracted):
 The delay is flat within 0.7 % over these widths, so the extracted point is at its least. We drew
 2.70/0.50 um, which meets technique_plain_overhead (99.6 %) and is added to the sweep's table as the
 drawn point (the schematic gives 108 % and -27.2 %). It costs read energy: the worst word rose from
-1.079 pJ with the first limiter to 1.140 pJ (energy bench, tt, 0.9 V), under the 1.2 pJ limit. On the
+1.079 pJ with the first limiter to 1.140 pJ (energy bench, tt, 0.9 V; 1.136 pJ after the later change to
+the precharge gate and the energy windows), under the 1.2 pJ limit. On the
 drawn column technique_plain_saving is -27.7 % at tt and -47.9 % at ff_hot, so both saving rows stay
 pending. Its sense_margin is 200.6 mV at ss_cold (signoff/rdcol.toml), sense_margin_mc 173.2 mV (worst of
 30 at ss_cold), read1_hold 430.5 mV at ff_hot, model_failure 9.95e-15 (the floor, two samples at

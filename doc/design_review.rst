@@ -207,7 +207,8 @@ corner unless the column says otherwise, and name the bench that printed them.
        transition from the launch, so the worst word sat within 2% of the 1.2 pJ limit.
      - Q changes at most once a read: outlat takes a read-0 while OPN is open and a read-1 only at the
        strobe. The energy bench reads back-to-back words at 100 MHz over the four transitions of every
-       bit, each from its address change to the next, and reports the worst.
+       bit, each from its address change to the next (the array pin from launch to launch), and reports
+       the worst.
      - read_energy on the worst transition; q_glitches (own row) at every corner from func's Q waveforms.
    * - R12
      - serious

@@ -60,12 +60,12 @@ Icarus and "flow" the controller through OpenROAD.
 |---|---|---|---|---|
 | function_tt, function: bit errors, both patterns, both modes | 0 | 0 of 1024 | every corner | extracted |
 | function_bits: bits compared | at least 1024 | 1024 | every corner | extracted |
-| access_fast: CLK to last Q, fast mode, worst of read-0 and read-1 | at most 5 ns | 3.91 ns (read-1; read-0 3.07 ns) | ss_cold | extracted |
-| access_le: CLK to last Q, low-energy mode, 100 MHz | at most 30 ns | 17.36 ns (read-1; read-0 8.69 ns) | ss_cold, 0.855 V | extracted |
-| read_energy: 16-bit low-energy read, worst of the four transitions | at most 1.2 pJ | 1.140 pJ (0 after 1) | tt, 0.9 V | extracted |
-| read_energy_stretch | at most 0.8 pJ | 1.140 pJ, missed (stretch) | tt, 0.9 V | extracted |
-| read_energy_plain (own row): the same macro with plain 8T columns | at most 1.2 pJ | 0.975 pJ (0 after 1) | tt, 0.9 V | schematic columns |
-| standby_leakage | at most 2 uA | 1.081 uA (array 0.475, periphery 0.607) | ff_hot | extracted |
+| access_fast: CLK to last Q, fast mode, worst of read-0 and read-1 | at most 5 ns | 3.91 ns (read-1; read-0 3.05 ns) | ss_cold | extracted |
+| access_le: CLK to last Q, low-energy mode, 100 MHz | at most 30 ns | 17.40 ns (read-1; read-0 8.61 ns) | ss_cold, 0.855 V | extracted |
+| read_energy: 16-bit low-energy read, worst of the four transitions | at most 1.2 pJ | 1.136 pJ (0 after 1) | tt, 0.9 V | extracted |
+| read_energy_stretch | at most 0.8 pJ | 1.136 pJ, missed (stretch) | tt, 0.9 V | extracted |
+| read_energy_plain (own row): the same macro with plain 8T columns | at most 1.2 pJ | 0.988 pJ (0 after 1) | tt, 0.9 V | schematic columns |
+| standby_leakage | at most 2 uA | 1.086 uA (array 0.475, periphery 0.611) | ff_hot | extracted |
 | hold_margin, worst of 100 mismatch samples | at least 120 mV | 281.2 mV | worst at ff_hot, 0.855 V | schematic (bitcell) |
 | write_margin, worst of 100 mismatch samples | at least 100 mV | 186.7 mV | worst at ss_cold, 0.855 V | schematic (bitcell) |
 | sense_margin: trip point above the clamp, both modes | at least 0 | 188.2 mV (200.6 mV in signoff/rdcol.toml) | worst at ss_cold | extracted |
@@ -74,8 +74,8 @@ Icarus and "flow" the controller through OpenROAD.
 | ctrl_bench, ctrl_bench_checks, ctrl_reset | 0, at least 64, 0 | 0, 510, 0 of 14 | one run | RTL |
 | flow_route, flow_period | 0, at most 10 ns | 0, 5 ns | one run | flow |
 | flow slack, slow and fast library, 5% derate | at least 0 | see the CI run | one run | flow |
-| q_glitches (own row): Q transitions beyond the first in a read | 0 | 0 | tt, ss_cold, fs_hot | extracted |
-| edge_order, wordline_overlap (own rows) | 0, 0 ns | 0, 0 ns | tt, ss_cold, fs_hot | extracted |
+| q_glitches (own row): Q transitions beyond the first in a read | 0 | 0 | every corner | extracted |
+| edge_order, wordline_overlap (own rows) | 0, 0 ns | 0, 0 ns | every corner | extracted |
 | read1_hold (own row): RBL above the trip in a 5 MHz read-1 | at least 0 | 430.5 mV | ff_hot | extracted |
 | sense_margin_mc (own row), worst of 30 samples | at least 0 | 173.2 mV | ss_cold | extracted |
 | sense_slack (own row): end of the evaluation less SO's rise, both modes | at least 0 | 3.35 ns | ss_cold | extracted |
@@ -101,9 +101,11 @@ rows pending with the sweep as their record.
 
 The energy bench reads back-to-back low-energy words at 100 MHz, each with a new address at the set-up
 time, over the four transitions of every bit, and integrates each read from its address change to the
-next. The worst is 0 after 1 (1.140 pJ); 0 after 0 gives 1.061 pJ, 1 after 0 0.734 pJ and 1 after 1
-0.476 pJ. The bench before read one transition from the launch only and printed 0.948 pJ, while a read
-of 0x0000 after 0x0000, whose every Q rose and fell again, cost about 1.19 pJ.
+next, except the array pin, which runs from its launch to the next launch because a read-0's precharge
+lasts past the next address change. The worst is 0 after 1 (1.136 pJ); 0 after 0 gives 1.071 pJ, 1
+after 0 0.750 pJ and 1 after 1 0.491 pJ. The bench before read one transition from the launch only and
+printed 0.948 pJ, while a read of 0x0000 after 0x0000, whose every Q rose and fell again, cost about
+1.19 pJ.
 
 The two stretch rows are printed and gate nothing. They stand in signoff/pending with their best figures,
 and the design notes record the attempts on them.
@@ -233,7 +235,7 @@ from the window's start (GCLK and QLE, or RWLH) until STB rises or the window cl
 Either strobe lasts until three long-channel stages after GCLK's fall. At the end of every evaluation
 OPN closes, then RWL falls, and the precharge turns on only once STB is down again.
 A low-energy read-1 is therefore valid one and a half periods and the strobe-to-Q delay after the
-launch (17.36 ns at 100 MHz, ss_cold, 0.855 V in access_le), and a fast read-1 CLK-to-RWL, RWL-to-STB and
+launch (17.40 ns at 100 MHz, ss_cold, 0.855 V in access_le), and a fast read-1 CLK-to-RWL, RWL-to-STB and
 STB-to-Q after it (3.91 ns at ss_cold in access_fast).
 
 | Parameter | Value |
