@@ -123,6 +123,41 @@ def q_glitches(times, supply, outputs, windows):
     return count
 
 
+def mode_figures(folder, bench, mode, status=0):
+    """One mode's figures from its log, deck and Q waves; a run that failed or left a figure out raises."""
+    try:
+        found, failures = figures(folder / f"{bench}_{mode}.log")
+        text = (folder / f"{bench}_{mode}.sp").read_text()
+    except OSError as problem:
+        raise ValueError(f"{mode} mode failed: {problem}") from None
+    missing = [name for name in SUMMED if name not in found]
+    if status or failures or missing:
+        lines = [f"{mode} mode failed: exit {status}, missing {' '.join(missing) or 'nothing'}"]
+        lines += [f"  {line}" for line in failures[:5]]
+        raise ValueError("\n".join(lines))
+    try:
+        found["q_glitches"] = q_glitches(*load_waves(folder / waves_file(text)), read_windows(text))
+    except (OSError, ValueError) as problem:
+        raise ValueError(f"{mode} mode failed: Q transitions not counted: {problem}") from None
+    return {name: found[name] for name in (*SUMMED, "q_glitches")}
+
+
+def summed(folder, bench, status):
+    """Each mode's figures with its suffix, then their sums. status maps each mode to its exit code."""
+    per_mode, problems = {}, []
+    for mode in MODES:
+        try:
+            per_mode[mode] = mode_figures(folder, bench, mode, status[mode])
+        except ValueError as problem:
+            problems.append(str(problem))
+    if problems:
+        raise ValueError("\n".join(problems))
+    totals = {f"{name}_{mode}": value for mode in MODES for name, value in per_mode[mode].items()}
+    for name in per_mode[MODES[0]]:
+        totals[name] = sum(per_mode[mode][name] for mode in MODES)
+    return totals
+
+
 def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=("func", "walk"))
@@ -148,31 +183,13 @@ def main():
     status = {mode: run.wait() for mode, run in runs.items()}
 
     # FIGURES
-    failed = False
-    totals = dict.fromkeys((*SUMMED, "q_glitches"), 0.0)
-    for mode in MODES:
-        found, failures = figures(folder / f"{args.bench}_{mode}.log")
-        missing = [name for name in SUMMED if name not in found]
-        if status[mode] or failures or missing:
-            failed = True
-            print(f"{mode} mode failed: exit {status[mode]}, missing {' '.join(missing) or 'nothing'}")
-            for line in failures[:5]:
-                print(f"  {line}")
-            continue
-        text = (folder / f"{args.bench}_{mode}.sp").read_text()
-        try:
-            found["q_glitches"] = q_glitches(*load_waves(folder / waves_file(text)), read_windows(text))
-        except (OSError, ValueError) as problem:
-            failed = True
-            print(f"{mode} mode failed: Q transitions not counted: {problem}")
-            continue
-        for name in totals:
-            totals[name] += found[name]
-            print(f"{name}_{mode} = {found[name]:g}")
-    if failed:
+    try:
+        totals = summed(folder, args.bench, status)
+    except ValueError as problem:
+        print(problem)
         return 1
-    for name in totals:
-        print(f"{name} = {totals[name]:g}")
+    for name, value in totals.items():
+        print(f"{name} = {value:g}")
     return 0
 
 

@@ -120,3 +120,73 @@ def test_committed_decks_carry_their_windows_and_waves():
             text = (ROOT / "benches" / f"{bench}_{mode}.sp").read_text()
             assert len(func.read_windows(text)) == 32
             assert func.waves_file(text) == f"{bench}_{mode}_q.txt"
+
+
+# FIGURES OF BOTH MODES
+FIGURES = {"errors": 0, "bits_read": 512, "order_errors": 0, "wl_overlap_ns": 0}
+DECK = "\n".join(["* window 0 0.0000n 10.0000n", "* window 1 10.0000n 20.0000n",
+                  "meas tran vq_0 find v(vdd_array) at=10n", "meas tran vq_1 find v(vdd_array) at=20n",
+                  "wrdata {waves} v(vdd_array)"])
+
+
+def write_mode(folder, mode, figures=FIGURES, extra=(), bit0=steps((3e-9, 1.2), (13e-9, 0.0))):
+    """A log, deck and Q waves of one mode as ngspice and func's deck leave them."""
+    lines = ["No. of Data Rows : 211", *extra, *(f"{name} = {value:.10e}" for name, value in figures.items())]
+    (folder / f"func_{mode}.log").write_text("\n".join(lines) + "\n")
+    (folder / f"func_{mode}.sp").write_text(DECK.format(waves=f"func_{mode}_q.txt") + "\n")
+    write_waves(folder / f"func_{mode}_q.txt", waves(TIMES, 1.2, bit0))
+
+
+def test_512_bits_in_each_mode_sum_to_1024(tmp_path):
+    write_mode(tmp_path, "fast")
+    write_mode(tmp_path, "low", {**FIGURES, "errors": 3, "order_errors": 1},
+               bit0=steps((2e-9, 1.2), (4e-9, 0.0)))
+    totals = func.summed(tmp_path, "func", {"fast": 0, "low": 0})
+    assert totals["bits_read"] == 1024
+    assert (totals["bits_read_fast"], totals["bits_read_low"]) == (512, 512)
+    assert (totals["errors"], totals["errors_fast"], totals["errors_low"]) == (3, 0, 3)
+    assert (totals["order_errors"], totals["q_glitches"], totals["q_glitches_low"]) == (1, 1, 1)
+
+
+def test_a_log_without_bits_read_fails(tmp_path):
+    write_mode(tmp_path, "fast")
+    write_mode(tmp_path, "low", {name: value for name, value in FIGURES.items() if name != "bits_read"})
+    with pytest.raises(ValueError, match="low mode failed: exit 0, missing bits_read"):
+        func.summed(tmp_path, "func", {"fast": 0, "low": 0})
+
+
+def test_a_log_with_a_measure_error_fails(tmp_path):
+    write_mode(tmp_path, "fast", extra=["Error: measure  tq_0  when(WHEN) : out of interval",
+                                        " meas tran tq_0 when v(opn_n)=0.6 rise=1 failed!"])
+    write_mode(tmp_path, "low")
+    with pytest.raises(ValueError, match="fast mode failed") as failure:
+        func.summed(tmp_path, "func", {"fast": 0, "low": 0})
+    assert "out of interval" in str(failure.value)
+    assert "low mode" not in str(failure.value)
+
+
+def test_a_garbled_figure_line_fails(tmp_path):
+    write_mode(tmp_path, "fast")
+    write_mode(tmp_path, "low")
+    log = tmp_path / "func_low.log"
+    log.write_text(log.read_text().replace("bits_read = 5.12", "bits_read = 5x12"))
+    with pytest.raises(ValueError, match="missing bits_read"):
+        func.summed(tmp_path, "func", {"fast": 0, "low": 0})
+
+
+def test_a_failed_process_or_missing_log_fails(tmp_path):
+    write_mode(tmp_path, "fast")
+    write_mode(tmp_path, "low")
+    with pytest.raises(ValueError, match="fast mode failed: exit 1"):
+        func.summed(tmp_path, "func", {"fast": 1, "low": 0})
+    (tmp_path / "func_low.log").unlink()
+    with pytest.raises(ValueError, match="low mode failed: .*func_low.log"):
+        func.summed(tmp_path, "func", {"fast": 0, "low": 0})
+
+
+def test_missing_waves_fail(tmp_path):
+    write_mode(tmp_path, "fast")
+    write_mode(tmp_path, "low")
+    (tmp_path / "func_fast_q.txt").unlink()
+    with pytest.raises(ValueError, match="fast mode failed: Q transitions not counted"):
+        func.summed(tmp_path, "func", {"fast": 0, "low": 0})
