@@ -23,7 +23,8 @@ $(CONTROLLER): rtl/tusvel_ctrl.sv
 
 build: setup $(CONTROLLER)
 
-# Regenerates the typed-out netlist and benches; they are committed, and the tests compare them.
+# Regenerates the typed-out netlists and benches; they are committed, and the tests compare them. The func
+# and walk decks are made at run time by benches/func.py.
 generate: setup
 	$(PYTHON) scripts/gen_tusvel.py
 	$(PYTHON) scripts/gen_benches.py

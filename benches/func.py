@@ -14,6 +14,9 @@ import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "scripts"))
+import gen_benches  # noqa: E402
+
 MODES = ("fast", "low")
 SUMMED = ("errors", "bits_read", "order_errors", "wl_overlap_ns")
 BITS = 16
@@ -26,11 +29,11 @@ READ = re.compile(r"^meas tran vq_\d+ ")
 
 
 def deck(bench, mode, header, netlist, flat):
-    """The committed deck with the configured header and netlist in place of its own includes.
+    """The generated deck with the configured header and netlist in place of its own includes.
 
     flat says that the netlist holds the extracted column, whose cells' nodes are named xcell3_q.
     """
-    text = (ROOT / "benches" / f"{bench}_{mode}.sp").read_text()
+    text = gen_benches.mode_deck(bench, mode)
     title, body = text.split("\n", 1)
     body = "\n".join(line for line in body.split("\n") if not line.startswith(".include ../cells/"))
     body = body.replace("$ROOT", str(ROOT))

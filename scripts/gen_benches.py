@@ -1,11 +1,13 @@
 #!/usr/bin/env python3
-"""Types out the whole-macro benches (func and walk by mode, access_fast, access_le, energy, standby) from one stimulus model.
+"""Types out the whole-macro benches (access_fast, access_le, energy, standby) from one stimulus model, and
+makes the decks of func and walk by mode, which benches/func.py writes into its run folder.
 
 Each bench instantiates the analog top, the co-simulated controller behind kit buffers, kit buffers on every
 input and a kit buffer with 10 fF on every Q. The macro's five supply pins, the controller's buffers and the
 bench's drivers each have sources of their own.
 """
 
+import csv
 from pathlib import Path
 
 import gen_tusvel
@@ -18,6 +20,7 @@ MACRO_SUPPLIES = tuple(pin for pin in gen_tusvel.SUPPLIES if pin != "vss")
 CONTROL = gen_tusvel.CONTROL
 PLAIN = ("plainpath", "plaincol")
 ROOT = Path(__file__).resolve().parent.parent
+CASES = ROOT / "tests" / "cases"
 
 
 def ns(seconds):
@@ -129,14 +132,52 @@ class Stimulus:
         return self.time
 
 
-def pattern(word, inverse=False):
-    data = CHECKERBOARD if word % 2 == 0 else CHECKERBOARD ^ 0xFFFF
-    return data ^ 0xFFFF if inverse else data
+def read_words(path):
+    """Each word's data and the address that a low-energy read moves to after its launch, from a table
+    with one row a word."""
+    words = {}
+    with open(path, newline="") as table:
+        rows = csv.DictReader(table)
+        if rows.fieldnames != ["word", "data", "moved_to"]:
+            raise ValueError(f"{path}: columns {rows.fieldnames}")
+        for number, row in enumerate(rows, start=2):
+            try:
+                word, data, moved = int(row["word"]), int(row["data"], 16), int(row["moved_to"])
+            except (TypeError, ValueError):
+                raise ValueError(f"{path}, line {number}: not a word, hex data and word") from None
+            if not (0 <= word < WORDS and 0 <= data < 1 << BITS and 0 <= moved < WORDS) or word in words:
+                raise ValueError(f"{path}, line {number}: word {word} out of range or repeated")
+            words[word] = (data, moved)
+    if len(words) != WORDS:
+        raise ValueError(f"{path}: {len(words)} words")
+    return words
 
 
-def walking(word, inverse=False):
-    data = 1 << word
-    return data ^ 0xFFFF if inverse else data
+def read_order(path):
+    """The passes of a pattern bench in order: mode, write or read, ascending or descending words, and
+    the table's data (true) or its inverse."""
+    with open(path, newline="") as table:
+        rows = csv.DictReader(table)
+        if rows.fieldnames != ["mode", "operation", "order", "data"]:
+            raise ValueError(f"{path}: columns {rows.fieldnames}")
+        passes = [(row["mode"], row["operation"], row["order"], row["data"]) for row in rows]
+    allowed = (("fast", "low"), ("write", "read"), ("ascending", "descending"), ("true", "inverse"))
+    for number, values in enumerate(passes, start=2):
+        if any(value not in choices for value, choices in zip(values, allowed)):
+            raise ValueError(f"{path}, line {number}: {','.join(str(value) for value in values)}")
+    if not passes:
+        raise ValueError(f"{path}: no pass")
+    return passes
+
+
+def accesses(words, order, mode):
+    """(operation, word, data, moved_to) of every access of one mode, in order."""
+    for pass_mode, operation, direction, data in order:
+        if pass_mode != mode:
+            continue
+        for word in range(WORDS) if direction == "ascending" else reversed(range(WORDS)):
+            value, moved = words[word]
+            yield operation, word, value ^ 0xFFFF if data == "inverse" else value, moved
 
 
 def power_up(content, suffix=""):
@@ -240,27 +281,30 @@ def running_max(name, terms):
     return lines
 
 
-def func(pattern=pattern, title="Checkerboard and inverse through the whole macro, fast mode then low-energy mode",
+def func(bench="func", title="Checkerboard and inverse through the whole macro, fast mode then low-energy mode",
          modes=("fast", "low"), waves="q_waves.txt"):
-    """Both patterns written to every word and read back in each of modes. The low-energy part always
-    starts in fast mode at vdd and changes mode and supply with CE low.
+    """The words of tests/cases/BENCH_words.csv written and read back in each of modes, in the order of
+    tests/cases/access_order.csv. The low-energy part always starts in fast mode at vdd and changes mode
+    and supply with CE low. The reads run from the top word down, so the first read follows the write of
+    the same word.
 
     The deck writes the supply and every Q into the file waves, and lists each read's window, from its
     launching edge to the edge that launches the next access, in comment lines that benches/func.py reads
     to count the Q transitions.
     """
+    words = read_words(CASES / f"{bench}_words.csv")
+    order = read_order(CASES / "access_order.csv")
     period, setup_fast, setup_low = 10e-9, 1e-9, 2e-9
     s = Stimulus(period)
     s.reset()
 
     # FAST MODE
     if "fast" in modes:
-        for inverse in (False, True):
-            for word in range(WORDS):
-                s.write(word, pattern(word, inverse), setup_fast)
-            # Reading back from the top makes the first read follow the write of the same word.
-            for word in reversed(range(WORDS)):
-                s.read(word, pattern(word, inverse), setup_fast)
+        for operation, word, data, moved in accesses(words, order, "fast"):
+            if operation == "write":
+                s.write(word, data, setup_fast)
+            else:
+                s.read(word, data, setup_fast)
 
     if "low" in modes:
         # MODE AND SUPPLY CHANGE
@@ -269,11 +313,11 @@ def func(pattern=pattern, title="Checkerboard and inverse through the whole macr
         s.change_supply("{vdd_le}", 3, setup_fast)
 
         # LOW-ENERGY MODE
-        for inverse in (False, True):
-            for word in range(WORDS):
-                s.write(word, pattern(word, inverse), setup_low)
-            for word in reversed(range(WORDS)):
-                s.read(word, pattern(word, inverse), setup_low, low_energy=True, moved_to=word ^ 0xF)
+        for operation, word, data, moved in accesses(words, order, "low"):
+            if operation == "write":
+                s.write(word, data, setup_low)
+            else:
+                s.read(word, data, setup_low, low_energy=True, moved_to=moved)
     stop = s.end(setup_low if "low" in modes else setup_fast)
 
     save = [f"v(q{b})" for b in range(BITS)] + ["v(vdd_array)"]
@@ -339,7 +383,7 @@ def func(pattern=pattern, title="Checkerboard and inverse through the whole macr
         f"wrdata {waves} v(vdd_array) " + " ".join(f"v(q{b})" for b in range(BITS)),
     ]
     # Every cell flips on the first write.
-    contents = {"": lambda bit, word: not pattern(word) >> bit & 1}
+    contents = {"": lambda bit, word: not words[word][0] >> bit & 1}
     windows = ["", "* READ WINDOWS"]
     for r, (launch, compare, word, expected, level) in enumerate(s.reads):
         windows.append(f"* window {r} {ns(s.edges[launch][0])} {ns(s.edges[compare][0] if compare < len(s.edges) else stop)}")
@@ -458,16 +502,15 @@ def standby():
     return "\n".join(lines + run(stop, save, measures, step="100p", limit="2n")) + "\n"
 
 
+def mode_deck(bench, mode):
+    """The deck of one mode of func or walk, as benches/func.py runs it."""
+    name = {"fast": "fast mode", "low": "low-energy mode after the change from fast mode"}[mode]
+    title = {"func": "Checkerboard and inverse", "walk": "Walking one and walking zero"}[bench]
+    return func(bench, f"{title} through the whole macro, {name}", modes=(mode,), waves=f"{bench}_{mode}_q.txt")
+
+
 def main():
     benches = ROOT / "benches"
-    # func and walk run their two modes as two ngspice processes (benches/func.py).
-    for mode, name in (("fast", "fast mode"), ("low", "low-energy mode after the change from fast mode")):
-        (benches / f"func_{mode}.sp").write_text(
-            func(title=f"Checkerboard and inverse through the whole macro, {name}", modes=(mode,),
-                 waves=f"func_{mode}_q.txt"))
-        (benches / f"walk_{mode}.sp").write_text(
-            func(walking, f"Walking one and walking zero through the whole macro, {name}", modes=(mode,),
-                 waves=f"walk_{mode}_q.txt"))
     (benches / "access_fast.sp").write_text(access(low_energy=False))
     (benches / "access_le.sp").write_text(access(low_energy=True))
     (benches / "energy.sp").write_text(energy())

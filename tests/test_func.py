@@ -114,10 +114,10 @@ def test_missing_or_disordered_read_window_fails():
     assert [time for window in windows for time in window] == pytest.approx([10e-9, 20e-9, 20e-9, 30e-9])
 
 
-def test_committed_decks_carry_their_windows_and_waves():
+def test_generated_decks_carry_their_windows_and_waves():
     for bench in ("func", "walk"):
         for mode in ("fast", "low"):
-            text = (ROOT / "benches" / f"{bench}_{mode}.sp").read_text()
+            text = func.gen_benches.mode_deck(bench, mode)
             assert len(func.read_windows(text)) == 32
             assert func.waves_file(text) == f"{bench}_{mode}_q.txt"
 

@@ -14,8 +14,7 @@ def test_top_netlist_is_current():
     assert (ROOT / "cells" / "tusvel.sp").read_text() == gen_tusvel.netlist()
 
 
-@pytest.mark.parametrize("name", ["func_fast", "func_low", "walk_fast", "walk_low", "access_fast", "access_le",
-                                  "energy", "energy_plain", "standby"])
+@pytest.mark.parametrize("name", ["access_fast", "access_le", "energy", "energy_plain", "standby"])
 def test_bench_is_current(name, tmp_path, monkeypatch):
     monkeypatch.setattr(gen_benches, "ROOT", tmp_path)
     (tmp_path / "benches").mkdir()
@@ -45,28 +44,78 @@ def test_wave_refuses_to_step_back():
 
 
 # PATTERNS
-def test_checkerboard_alternates_by_bit_and_word():
-    assert gen_benches.pattern(0) == 0x5555
-    assert gen_benches.pattern(1) == 0xAAAA
-    assert gen_benches.pattern(0, inverse=True) == 0xAAAA
+def test_committed_tables_hold_the_checkerboard_and_the_walking_one():
+    func_words = gen_benches.read_words(gen_benches.CASES / "func_words.csv")
+    walk_words = gen_benches.read_words(gen_benches.CASES / "walk_words.csv")
+    assert [func_words[word][0] for word in (0, 1, 14, 15)] == [0x5555, 0xAAAA, 0x5555, 0xAAAA]
+    assert [walk_words[word][0] for word in (0, 3, 15)] == [0x0001, 0x0008, 0x8000]
+    assert func_words[3][1] == 12 and walk_words[0][1] == 15
 
 
-def test_walking_one_and_zero():
-    assert gen_benches.walking(3) == 0x0008
-    assert gen_benches.walking(3, inverse=True) == 0xFFF7
+def test_passes_give_data_and_its_inverse_in_order(tmp_path):
+    words = {word: (1 << word, 15 - word) for word in range(16)}
+    order = [("fast", "write", "ascending", "true"), ("fast", "read", "descending", "inverse"),
+             ("low", "read", "ascending", "true")]
+    fast = list(gen_benches.accesses(words, order, "fast"))
+    assert fast[0] == ("write", 0, 0x0001, 15) and fast[15] == ("write", 15, 0x8000, 0)
+    assert fast[16] == ("read", 15, 0x7FFF, 0) and fast[31] == ("read", 0, 0xFFFE, 15)
+    assert len(fast) == 32
+    assert [access[1] for access in gen_benches.accesses(words, order, "low")] == list(range(16))
+
+
+def write_table(path, lines):
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+WORD_ROWS = ["word,data,moved_to", *(f"{word},0x{word:04X},{15 - word}" for word in range(16))]
+
+
+def test_word_table_reads_hex_data(tmp_path):
+    words = gen_benches.read_words(write_table(tmp_path / "words.csv", WORD_ROWS))
+    assert words[10] == (0x000A, 5)
+
+
+@pytest.mark.parametrize("change, message", [
+    (lambda rows: ["word,value,moved_to", *rows[1:]], "columns"),
+    (lambda rows: rows[:-1], "15 words"),
+    (lambda rows: [*rows[:3], "1,0x0001,14", *rows[4:]], "repeated"),
+    (lambda rows: [*rows[:3], "2,0x1G02,13", *rows[4:]], "line 4"),
+    (lambda rows: [*rows[:3], "2,0x10002,13", *rows[4:]], "out of range"),
+    (lambda rows: [*rows[:3], "2,0x0002", *rows[4:]], "line 4"),
+])
+def test_garbled_word_table_fails(tmp_path, change, message):
+    with pytest.raises(ValueError, match=message):
+        gen_benches.read_words(write_table(tmp_path / "words.csv", change(WORD_ROWS)))
+
+
+@pytest.mark.parametrize("lines, message", [
+    (["mode,operation,order,data", "fast,write,ascending,true", "fast,wirte,ascending,true"], "line 3"),
+    (["mode,operation,order"], "columns"),
+    (["mode,operation,order,data"], "no pass"),
+    (["mode,operation,order,data", "slow,read,ascending,true"], "line 2"),
+])
+def test_garbled_order_table_fails(tmp_path, lines, message):
+    with pytest.raises(ValueError, match=message):
+        gen_benches.read_order(write_table(tmp_path / "order.csv", lines))
+
+
+def test_missing_table_fails(tmp_path):
+    with pytest.raises(OSError):
+        gen_benches.read_words(tmp_path / "absent.csv")
 
 
 # FUNC STIMULUS
 @pytest.mark.parametrize("bench", ["func", "walk"])
 def test_func_reads_every_bit_of_both_patterns_in_both_modes(bench):
     for mode in ("fast", "low"):
-        text = (ROOT / "benches" / f"{bench}_{mode}.sp").read_text()
+        text = gen_benches.mode_deck(bench, mode)
         assert text.count("let bits_read = bits_read + 1") == 512
         assert len(re.findall(r"(?m)^meas tran q_\d+_\d+ ", text)) == 512
 
 
 def test_low_energy_part_changes_mode_and_supply_first():
-    text = (ROOT / "benches" / "func_low.sp").read_text()
+    text = gen_benches.mode_deck("func", "low")
     mode = re.search(r"(?m)^vsmode smode 0 pwl\((.*)\)", text).group(1).split()
     supply = re.search(r"(?m)^vctrl vdd_ctrl 0 pwl\((.*)\)", text).group(1).split()
     assert mode[5] == "{vdd}" and supply[-1] == "{vdd_le}"

@@ -299,7 +299,11 @@ make test    # draws the column, runs the unit tests and make rules, then signof
 
 `make walk` runs walking-one and walking-zero over every word in both modes at typical and records the
 result in doc/walk.log. `make model` runs the model benches and plots doc/failure.png, `make ctrl` the
-controller's two Icarus benches, and `make flow` the OpenROAD flow. `make generate` types out the generated netlists and benches again.
+controller's two Icarus benches, and `make flow` the OpenROAD flow. `make generate` types out the
+generated netlists and benches again. The func and walk decks are not committed: benches/func.py makes
+them in its run folder from the words of tests/cases/func_words.csv or tests/cases/walk_words.csv (data,
+and the address that a low-energy read moves to after its launch) and the passes of
+tests/cases/access_order.csv (mode, write or read, word order, data or its inverse).
 `make crossings` runs each block's shortest bench once at the corners between the locked ones, outside
 CI and two runs at a time, and lists the figures of every run. `make sweep` runs the read-path candidates
 of scripts/sweep_points.csv against the plain column, two runs at a time, and writes its table to
