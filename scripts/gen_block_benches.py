@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""Types out the periphery block benches tb_rowdec, tb_wrdrv, tb_outlat, tb_coltime and tb_replica, each run at {vdd} and {vdd_le}."""
+"""Types out the periphery block benches tb_rowdec, tb_wrdrv, tb_outlat, tb_coltime, tb_replica and tb_handover."""
 
 from pathlib import Path
 
@@ -433,9 +433,119 @@ def replica():
     return "\n".join(lines) + "\n"
 
 
+def handover():
+    # Two low-energy reads at 100 MHz (row 5, then row 10), launched at 5 and 25 ns, in two copies of the
+    # row decoder, column timing, replica, line buffers and two columns with their output latches. In the
+    # early copy RWLH comes from a kit flip-flop, in the late copy from a slow controller.
+    words = (5, 10)
+    launches = (5, 25)
+    supply = "vdd_le"
+    rwl = [f"rwl{row}" for row in range(16)]
+    wwl = [f"wwl{row}" for row in range(16)]
+    address = {f"a{bit}": (words[0] >> bit & 1, [(launches[1] - 2, words[1] >> bit & 1)] if (words[0] ^ words[1]) >> bit & 1 else [])
+               for bit in range(4)}
+    common = {**address, "ce": (1, []), "we": (0, []), "rwle": (1, []), "wwle": (1, []), "pche": (1, []), "mode": (1, []),
+              "clk": (0, clock(5)),
+              "dae": (0, [(5.3, 1), (20.3, 0), (25.3, 1), (40.3, 0)]),
+              "qle": (0, [(5.3, 1), (20.3, 0), (25.3, 1), (40.3, 0)])}
+    # D of the RWLH flip-flop, set up 2 ns ahead of each rise, and its reset
+    early = {"d": (0, [(3, 1), (13, 0), (23, 1), (33, 0)]), "reset_b": (0, [(1, 1)])}
+    late = {"rwlh": (0, [(7, 1), (17, 0), (27, 1), (37, 0)])}
+    copies = (("e", early), ("l", late))
+    lines = ["Low-energy hand-over from RWLH to the delayed clock at the second rising edge, RWLH early and late", HEADER,
+             *(f".include ../cells/{name}.sp" for name in ("bitcell", "rdpath", "rdcol", "replica", "coltime", "rowdec",
+                                                            "outlat", "linebuf")), ""]
+    ics = []
+    for suffix, own in copies:
+        n = lambda net: f"{net}_{suffix}"
+        lines.append(f"* {'EARLY' if suffix == 'e' else 'LATE'} STIMULUS")
+        lines.append(f"vsup_{suffix} vdd_{suffix} 0 {{{supply}}}")
+        lines += drivers({**common, **own}, suffix, supply, strong=("clk", "rwlh"))
+        if suffix == "e":
+            lines += ["* RWLH falls at the earliest time the controller allows. Synthesis maps every register of the",
+                      "* controller to sg13g2_dfrbpq_1, the fastest of the kit's four flip-flops with reset at light",
+                      "* load, and RWLH is one of them. Here it is clocked straight from CLK with no clock tree, its",
+                      "* only load is the controller's output buffer, and D is set up 2 ns ahead, so its clock-to-Q is",
+                      "* the kit's own at the corner. The line buffer inside the macro follows."]
+            lines.append(f"xff_{suffix} {n('rwlh_q')} {n('clk')} {n('d')} {n('reset_b')} vdd_{suffix} 0 sg13g2_dfrbpq_1")
+            lines.append(f"xcbrwlh_{suffix} {n('rwlh')} {n('rwlh_q')} vdd_{suffix} 0 sg13g2_buf_2")
+        else:
+            lines += ["* A slow controller: RWLH through the same output buffer, 2 ns after each rise."]
+        lines += ["", f"* {'EARLY' if suffix == 'e' else 'LATE'} MACRO"]
+        lines.append(f"vmacro_{suffix} macro_{suffix} 0 {{{supply}}}")
+        for pin in ("clk", "rwlh", "dae", "qle", "pche"):
+            lines.append(f"xb{pin}_{suffix} {n(pin)} {n(pin + 'l')} macro_{suffix} 0 linebuf")
+        ports = ["gclk", "pchel", "dael", "qlel", "rwlhl", "mode", "rso", "pg", "dal", "opn_n", "stb"]
+        lines.append(f"xtime_{suffix} " + " ".join(map(n, ports)) + f" macro_{suffix} 0 coltime")
+        lines.append(f"xrep_{suffix} {n('rrwl')} {n('pg')} {n('dal')} {n('rso')} macro_{suffix} 0 replica")
+        ports = ["a0", "a1", "a2", "a3", "ce", "we", "mode", "clkl", "rwle", "rwlhl", "wwle", *rwl, *wwl, "wwld", "gclk",
+                 "wclk", "rrwl"]
+        lines.append(f"xrow_{suffix} " + " ".join(map(n, ports)) + f" macro_{suffix} 0 rowdec")
+        for bit in range(2):
+            lines.append(f"xcol{bit}_{suffix} macro_{suffix} macro_{suffix} " + " ".join(map(n, wwl + rwl))
+                         + f" {n('pg')} {n('dal')} {n(f'so{bit}')} macro_{suffix} 0 rdcol")
+            lines.append(f"xol{bit}_{suffix} {n(f'so{bit}')} {n('opn_n')} {n('stb')} {n(f'q{bit}')} macro_{suffix} 0 outlat")
+            lines.append(f"xql{bit}_{suffix} {n(f'ql{bit}')} {n(f'q{bit}')} vdd_{suffix} 0 sg13g2_buf_1")
+            lines.append(f"xcq{bit}_{suffix} {n(f'q{bit}')} 0 cparasitic c=10f")
+            for row in range(16):
+                one = bit == 1 or row not in words
+                ics += [f"v(xcol{bit}_{suffix}.xcell{row}.q)={{{supply}}}" if one else f"v(xcol{bit}_{suffix}.xcell{row}.q)=0",
+                        f"v(xcol{bit}_{suffix}.xcell{row}.qb)=0" if one else f"v(xcol{bit}_{suffix}.xcell{row}.qb)={{{supply}}}"]
+            ics.append(f"v(xol{bit}_{suffix}.mem)={{{supply}}}" if bit else f"v(xol{bit}_{suffix}.mem)=0")
+        lines += ["", f"* {'EARLY' if suffix == 'e' else 'LATE'} LOADS OF THE OTHER 14 COLUMNS AND THE WIRES"]
+        for row in range(16):
+            lines.append(f"xgr{row}_{suffix} 0 {n(f'rwl{row}')} 0 0 sg13_lv_nmos w=4.2u l=0.13u")
+        lines.append(f"xgpg_{suffix} macro_{suffix} {n('pg')} macro_{suffix} macro_{suffix} sg13_lv_pmos w=11.2u l=0.13u")
+        lines.append(f"xgdal_{suffix} 0 {n('dal')} 0 0 sg13_lv_nmos w=4.2u l=0.13u")
+        lines.append(f"xgopn_{suffix} macro_{suffix} {n('opn_n')} macro_{suffix} macro_{suffix} sg13_lv_pmos w=14.0u l=0.13u")
+        lines.append(f"xgstb_{suffix} 0 {n('stb')} 0 0 sg13_lv_nmos w=8.4u l=0.13u")
+        for net in (*rwl, *wwl, "rrwl", "gclk", "wclk", "rwlhl", "dael", "qlel", "pchel", "pg", "dal", "opn_n", "stb"):
+            lines.append(f"xw{net}_{suffix} {n(net)} 0 cparasitic c=12f")
+        lines.append("")
+    lines += ["* POWER-UP STATE", *(".ic " + " ".join(ics[k:k + 6]) for k in range(0, len(ics), 6)), ""]
+    held = [f"rwl{word}" for word in words]
+    lines += ["* MEASURES",
+              "* The default solver finds no operating point at ss, -40 C; KLU does.",
+              ".options klu", ".tran 5p 50n",
+              ".save " + " ".join(f"v({net}_{suffix})" for suffix, own in copies
+                                  for net in ("clk", "rwlh", "rwlhl", *held, "pg", "stb", "opn_n", "q0", "q1"))
+              + " " + " ".join(f"v(xrow_{suffix}.clkd)" for suffix, own in copies)]
+    half = f"{{{supply}/2}}"
+    for suffix, own in copies:
+        name = "early" if suffix == "e" else "late"
+        lines.append(f"* {name.upper()}")
+        for k, (launch, row) in enumerate(zip(launches, held)):
+            # From the second rise to the second fall of the bench's clock
+            start, stop = launch + 10, launch + 15
+            lines.append(f".meas tran rwl_min{k}_{suffix} min v({row}_{suffix}) from={start}n to={stop}n")
+            lines.append(f".meas tran pg_min{k}_{suffix} min v(pg_{suffix}) from={start}n to={stop}n")
+            lines.append(f".meas tran stb_max{k}_{suffix} max v(stb_{suffix}) from={start}n to={stop}n")
+            # Positive when RWLH's line falls ahead of the delayed clock's rise
+            lines.append(f".meas tran clkd_rise{k}_{suffix} when v(xrow_{suffix}.clkd)={half} rise={2 * k + 2}")
+            lines.append(f".meas tran rwlh_fall{k}_{suffix} when v(rwlhl_{suffix})={half} fall={k + 1}")
+            lines.append(f".meas tran lead{k}_{suffix} param='clkd_rise{k}_{suffix} - rwlh_fall{k}_{suffix}'")
+            lines.append(f".meas tran q0_{k}_{suffix} find v(q0_{suffix}) at={launch + 20}n")
+            lines.append(f".meas tran q1_{k}_{suffix} find v(q1_{suffix}) at={launch + 20}n")
+        lines.append(f".meas tran rwl_min_{name}_pct param='100*min(rwl_min0_{suffix}, rwl_min1_{suffix})/{supply}'")
+        lines.append(f".meas tran pg_min_{name}_pct param='100*min(pg_min0_{suffix}, pg_min1_{suffix})/{supply}'")
+        lines.append(f".meas tran stb_max_{name}_pct param='100*max(stb_max0_{suffix}, stb_max1_{suffix})/{supply}'")
+        lines.append(f".meas tran rwlh_lead_{name}_ns param='1e9*max(lead0_{suffix}, lead1_{suffix})'")
+    lines.append(".meas tran rwl_min_pct param='min(rwl_min_early_pct, rwl_min_late_pct)'")
+    lines.append(".meas tran pg_min_pct param='min(pg_min_early_pct, pg_min_late_pct)'")
+    # Both reads of both copies give Q0 = 0 and Q1 = 1 by the next launch, and the late copy's RWLH must
+    # really fall after the delayed clock.
+    terms = [f"(q0_{k}_{suffix} > 0.1*{supply}) + (q1_{k}_{suffix} < 0.9*{supply})"
+             for suffix, own in copies for k in range(len(launches))]
+    terms.append("(rwlh_lead_late_ns >= 0)")
+    lines.append(".meas tran handover_errors param='" + " + ".join(terms) + "'")
+    lines.append(".end")
+    return "\n".join(lines) + "\n"
+
+
 def main():
     for name, text in (("tb_rowdec", rowdec()), ("tb_wrdrv", wrdrv()), ("tb_outlat", outlat()),
-                       ("tb_coltime", coltime()), ("tb_replica", replica())):
+                       ("tb_coltime", coltime()), ("tb_replica", replica()),
+                       ("tb_handover", handover())):
         (BENCHES / f"{name}.sp").write_text(text)
 
 
