@@ -117,7 +117,7 @@ def test_row_decoder_is_current():
     assert (ROOT / "cells" / "rowdec.sp").read_text() == gen_rowdec.netlist()
 
 
-@pytest.mark.parametrize("name", ["tb_rowdec", "tb_wrdrv", "tb_outlat", "tb_coltime", "tb_replica"])
+@pytest.mark.parametrize("name", ["tb_rowdec", "tb_wrdrv", "tb_outlat", "tb_coltime", "tb_replica", "tb_handover"])
 def test_block_bench_is_current(name):
     import gen_block_benches
     assert (ROOT / "benches" / f"{name}.sp").read_text() == getattr(gen_block_benches, name[3:])()
