@@ -76,6 +76,7 @@ Icarus and "flow" the controller through OpenROAD.
 | flow slack, slow and fast library, 5% derate | at least 0 | see the CI run | one run | flow |
 | q_glitches (own row): Q transitions beyond the first in a read | 0 | 0 | every corner | extracted |
 | edge_order, wordline_overlap (own rows) | 0, 0 ns | 0, 0 ns | every corner | extracted |
+| handover_rwl, handover_pg (own rows): lowest held RWL and PG from the second rise to the second fall of a low-energy read | at least 90% | 99.95%, 99.95% | worst at ff_hot | tb_handover, extracted columns |
 | read1_hold (own row): RBL above the trip in a 5 MHz read-1 | at least 0 | 430.5 mV | ff_hot | extracted |
 | sense_margin_mc (own row), worst of 30 samples | at least 0 | 173.2 mV | ss_cold | extracted |
 | sense_slack (own row): end of the evaluation less SO's rise, both modes | at least 0 | 3.35 ns | ss_cold | extracted |
@@ -237,6 +238,18 @@ OPN closes, then RWL falls, and the precharge turns on only once STB is down aga
 A low-energy read-1 is therefore valid one and a half periods and the strobe-to-Q delay after the
 launch (17.40 ns at 100 MHz, ss_cold, 0.855 V in access_le), and a fast read-1 CLK-to-RWL, RWL-to-STB and
 STB-to-Q after it (3.91 ns at ss_cold in access_fast).
+
+At the second rising edge of a low-energy read the row passes from RWLH to the delayed clock, six stages
+behind CLK. If RWLH's line fell first, RWL would dip and PG would pulse while the output latch is open.
+tb_handover takes RWLH from the kit flip-flop that the controller's registers map to (sg13g2_dfrbpq_1),
+clocked straight from CLK and loaded only by the controller's output buffer, which is the earliest fall
+that the controller allows. It repeats the reads with RWLH falling 2 ns after the edge, as from a slow
+controller. At all five corners RWLH's line falls after the delayed clock has risen, by 77 ps at ff_hot
+to 211 ps at ss_cold, and the held RWL and PG stay above 99.9% of the supply in both cases, so RWLH's
+fall is not stretched. These figures come from `signoff sim` at each corner and have not been through a CI
+run yet. A scratch copy of the bench with the slow controller's RWLH falling 0.5 ns ahead of the edge
+takes the held RWL to ground at tt and ff_hot and PG down to 83.8% at ff_hot, so the bench does see the
+race when it happens.
 
 | Parameter | Value |
 |---|---|
