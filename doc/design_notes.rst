@@ -350,6 +350,11 @@ Output latch and read-1 strobe
   precharge gate of the note above it reads 1.136 pJ, read-0 after read-1 (signoff sim energy at tt,
   0.9 V). The STB line now carries the gate's wider NMOS, and the output latches' supply drew 0.126 pJ
   in that read against 0.100 pJ before.
+- **Standby timed out in CI.** A CI run on a clean clone stopped standby at ff_hot after 30 minutes, still
+  in the operating point's gmin stepping, while func's ten runs and other work shared the machine. The
+  same deck in the same clone finished in 3.4 minutes alone (signoff sim standby at ff_hot, 1.085 uA),
+  and in the next CI run it took 20 minutes beside func. The bench now has 60 minutes. Why the operating
+  point slows so much more than the load would explain was not found.
 
 Read column model
 -----------------
