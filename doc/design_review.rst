@@ -214,10 +214,12 @@ corner unless the column says otherwise, and name the bench that printed them.
      - serious
      - At the second rising edge of a low-energy read RWLH may fall before the delayed clock rises, so RWL
        dips and PG pulses with the latch open. Nothing measures RWL or PG in that half cycle.
-     - Not built yet: a hand-over bench with RWLH at its earliest fall, and RWLH's fall stretched inside
-       the macro where it shows the race. coltime's low-energy strobe already needs GCLK high within
-       three stages, so RWLH falling first cannot fire it (tb_coltime).
-     - handover_rwl and handover_pg, listed in signoff/pending as not built.
+     - tb_handover takes RWLH from the kit flip-flop that the controller's registers map to, clocked
+       straight from CLK, and from a slow controller. RWLH's line falls after the delayed clock has risen
+       at all five corners (77 ps at ff_hot to 211 ps at ss_cold), so its fall is not stretched. coltime's
+       low-energy strobe needs GCLK high within three stages, so RWLH falling first cannot fire it.
+     - handover_rwl and handover_pg at every corner (held RWL and PG at least 99.9% of the supply in
+       signoff sim); a scratch copy with RWLH 0.5 ns ahead of the edge takes RWL to ground.
    * - R13
      - serious
      - The model's failure figure moves 5000 times within the statistical error of its 48 copies, its
@@ -233,8 +235,9 @@ corner unless the column says otherwise, and name the bench that printed them.
        of the evaluation, wm does not drive through the write driver, and the data latches follow D in
        reads.
      - The sense bench prints the read-0's slack against the end of the evaluation in both modes, and a
-       read whose SO never rises gives -1 ns. func.py's Q-transition count has tests. The reader's tests,
-       the write margin through wrdrv and the data latch gated by CE and WE are not built yet.
+       read whose SO never rises gives -1 ns. func.py's Q-transition count and its reader have tests (a
+       missing figure, a measure error, a garbled line and a failed run fail, 512 bits a mode sum to
+       1024). The write margin through wrdrv and the data latch gated by CE and WE are not built yet.
      - sense_slack at every corner and sense_slack_mc over 30 samples at ss_cold; tests/test_func.py;
        write_margin_driver listed in signoff/pending as not built.
    * - R15
@@ -284,9 +287,9 @@ corner unless the column says otherwise, and name the bench that printed them.
      - minor
      - A data latch qualified by the latched WE alone stays open in idle cycles with WE high, and a
        hand-over bench on PG's highest level cannot fail.
-     - Not built yet: the data latches open only with the latched CE and WE both high, and the hand-over
-       bench takes PG's lowest level.
-     - tb_wrdrv and handover_pg, listed in signoff/pending as not built.
+     - The hand-over bench takes PG's lowest level. Not built yet: the data latches open only with the
+       latched CE and WE both high.
+     - handover_pg; tb_wrdrv, with write_margin_driver listed in signoff/pending as not built.
 
 Status of the covering runs
 ---------------------------
