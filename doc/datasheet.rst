@@ -492,13 +492,19 @@ first in each read, from the read's launching edge to the edge that launches the
      - Order errors
      - Wordline overlap
      - Extra Q transitions
-   * - ``signoff sim`` of func at tt, ss_cold and fs_hot
+   * - ``signoff sim`` of func at each of the five corners
      - extracted
      - 0
      - 1024
      - 0
      - 0 ns
      - 0
+
+At the second rising edge of a low-energy read the row passes from RWLH to the delayed clock. tb_handover
+takes RWLH from the kit flip-flop that the controller's registers map to, at its earliest fall, and from
+a slow controller. At all five corners RWLH's line falls 77 ps (ff_hot) to 211 ps (ss_cold) after the
+delayed clock has risen, and the held RWL and the precharge gate PG stay above 99.9% of the supply in
+that half cycle (``signoff sim`` of tb_handover, rows handover_rwl and handover_pg, at least 90%).
 
 ``make walk`` runs walking one and walking zero over every word in both modes at tt. With the extracted
 column it gave 0 bit errors in 1024 bits, 0 order errors, 0 ns of wordline overlap and 0 extra Q
@@ -516,8 +522,8 @@ Open items
 - Mean RBL swing: 80.0% against the stretch 55%. A clamp high enough for 55% lies above what a plain
   skewed inverter trips at in slow, cold silicon, so it needs a sense reference that tracks the
   limiter's threshold.
-- Not built yet: a bench of the low-energy hand-over at the second rising edge (RWL and PG in that half
-  cycle), the write margin through the write driver, the data latches gated by CE as well as WE, the
-  model's energy row and its read-1 at ff_hot. They stand in signoff/pending.
+- Not built yet: the write margin through the write driver, the data latches gated by CE as well as WE,
+  the model's energy row, its read-1 at ff_hot, its fitted spreads at their confidence bounds and its
+  limiter-width sweep. They stand in signoff/pending.
 - The crossing of wire corners against transistor corners is not covered for the drawn column, because
   its extraction does not follow the wire corner (Crossing runs, Listed cases).
