@@ -111,6 +111,14 @@ printed 0.948 pJ, while a read of 0x0000 after 0x0000, whose every Q rose and fe
 The two stretch rows are printed and gate nothing. They stand in signoff/pending with their best figures,
 and the design notes record the attempts on them.
 
+The run of .ci/run on a clean clone of commit 10d75ed, with an empty HOME, passed in 42.8 minutes.
+signoff/rdcol.toml ended SIGNOFF PASS, and signoff/tusvel.toml ended SIGNOFF OPEN with only
+technique_plain_saving and technique_plain_saving_all open, as signoff/pending lists them. It gave the
+figures in the table above for access (3.907 and 17.399 ns), read energy (1.1359 pJ), the plain macro
+(0.98838 pJ), standby (1.0855 uA), func at all five corners (0 errors in 1024 bits, 0 order errors, 0 Q
+glitches) and the hand-over rows (99.946% at ff_hot for both), and caught both planted faults of each
+configuration. model_failure stayed at the model's floor in every sample.
+
 func runs its fast-mode and low-energy halves as two ngspice processes side by side, about 20 minutes of
 wall time at a corner. `make walk` gives 0 errors in 1024 bits and 0 extra Q transitions at tt in both
 modes (doc/walk.log).
@@ -246,8 +254,8 @@ clocked straight from CLK and loaded only by the controller's output buffer, whi
 that the controller allows. It repeats the reads with RWLH falling 2 ns after the edge, as from a slow
 controller. At all five corners RWLH's line falls after the delayed clock has risen, by 77 ps at ff_hot
 to 211 ps at ss_cold, and the held RWL and PG stay above 99.9% of the supply in both cases, so RWLH's
-fall is not stretched. These figures come from `signoff sim` at each corner and have not been through a CI
-run yet. A scratch copy of the bench with the slow controller's RWLH falling 0.5 ns ahead of the edge
+fall is not stretched. These figures come from `signoff sim` at each corner, and the CI run named under
+Results gave the same worst level (99.946% at ff_hot). A scratch copy of the bench with the slow controller's RWLH falling 0.5 ns ahead of the edge
 takes the held RWL to ground at tt and ff_hot and PG down to 83.8% at ff_hot, so the bench does see the
 race when it happens.
 
