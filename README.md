@@ -255,9 +255,9 @@ that the controller allows. It repeats the reads with RWLH falling 2 ns after th
 controller. At all five corners RWLH's line falls after the delayed clock has risen, by 77 ps at ff_hot
 to 211 ps at ss_cold, and the held RWL and PG stay above 99.9% of the supply in both cases, so RWLH's
 fall is not stretched. These figures come from `signoff sim` at each corner, and the CI run named under
-Results gave the same worst level (99.946% at ff_hot). A scratch copy of the bench with the slow controller's RWLH falling 0.5 ns ahead of the edge
-takes the held RWL to ground at tt and ff_hot and PG down to 83.8% at ff_hot, so the bench does see the
-race when it happens.
+Results gave the same worst level (99.946% at ff_hot). A scratch copy of the bench with the slow
+controller's RWLH falling 0.5 ns ahead of the edge takes the held RWL to ground at tt and ff_hot and PG
+down to 83.8% at ff_hot, so the bench does see the race when it happens.
 
 | Parameter | Value |
 |---|---|
