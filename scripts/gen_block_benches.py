@@ -342,6 +342,25 @@ def coltime():
     return "\n".join(lines) + "\n"
 
 
+def columns(suffix, supply, power, zeros, wordlines):
+    """Two columns on the timing lines with their output latches and Q loads, column 0 holding 0 in the rows
+    of zeros and column 1 holding 1 everywhere. Returns the lines and the .ic terms of their cells and latches."""
+    n = lambda net: f"{net}_{suffix}"
+    lines, ics = [], []
+    for bit in range(2):
+        lines.append(f"xcol{bit}_{suffix} {power} {power} " + " ".join(map(n, wordlines))
+                     + f" {n('pg')} {n('dal')} {n(f'so{bit}')} {power} 0 rdcol")
+        lines.append(f"xol{bit}_{suffix} {n(f'so{bit}')} {n('opn_n')} {n('stb')} {n(f'q{bit}')} {power} 0 outlat")
+        lines.append(f"xql{bit}_{suffix} {n(f'ql{bit}')} {n(f'q{bit}')} vdd_{suffix} 0 sg13g2_buf_1")
+        lines.append(f"xcq{bit}_{suffix} {n(f'q{bit}')} 0 cparasitic c=10f")
+        for row in range(16):
+            one = bit == 1 or row not in zeros
+            ics += [f"v(xcol{bit}_{suffix}.xcell{row}.q)={{{supply}}}" if one else f"v(xcol{bit}_{suffix}.xcell{row}.q)=0",
+                    f"v(xcol{bit}_{suffix}.xcell{row}.qb)=0" if one else f"v(xcol{bit}_{suffix}.xcell{row}.qb)={{{supply}}}"]
+        ics.append(f"v(xol{bit}_{suffix}.mem)={{{supply}}}" if bit else f"v(xol{bit}_{suffix}.mem)=0")
+    return lines, ics
+
+
 def replica():
     # Row 5 read every cycle by two columns, one holding 0 and one holding 1, with the row decoder, the
     # replica column, the column timing driver and two output latches. Fast mode at {vdd}, low-energy mode
@@ -375,17 +394,9 @@ def replica():
         lines.append(f"xtime_{suffix} " + " ".join(map(n, ports)) + f" vdd_{suffix} 0 coltime")
         lines.append(f"xrep_{suffix} {n('rrwl')} {n('pg')} {n('dal')} {n('rso')} vdd_{suffix} 0 replica")
         lines += ["", f"* {supply.upper()} COLUMNS AND LATCHES"]
-        for bit in range(2):
-            lines.append(f"xcol{bit}_{suffix} vdd_{suffix} vdd_{suffix} " + " ".join(map(n, wwl + rwl))
-                         + f" {n('pg')} {n('dal')} {n(f'so{bit}')} vdd_{suffix} 0 rdcol")
-            lines.append(f"xol{bit}_{suffix} {n(f'so{bit}')} {n('opn_n')} {n('stb')} {n(f'q{bit}')} vdd_{suffix} 0 outlat")
-            lines.append(f"xql{bit}_{suffix} {n(f'ql{bit}')} {n(f'q{bit}')} vdd_{suffix} 0 sg13g2_buf_1")
-            lines.append(f"xcq{bit}_{suffix} {n(f'q{bit}')} 0 cparasitic c=10f")
-            for row in range(16):
-                one = bit == 1 or row != word
-                ics += [f"v(xcol{bit}_{suffix}.xcell{row}.q)={{{supply}}}" if one else f"v(xcol{bit}_{suffix}.xcell{row}.q)=0",
-                        f"v(xcol{bit}_{suffix}.xcell{row}.qb)=0" if one else f"v(xcol{bit}_{suffix}.xcell{row}.qb)={{{supply}}}"]
-            ics.append(f"v(xol{bit}_{suffix}.mem)={{{supply}}}" if bit else f"v(xol{bit}_{suffix}.mem)=0")
+        placed, states = columns(suffix, supply, f"vdd_{suffix}", (word,), wwl + rwl)
+        lines += placed
+        ics += states
         lines += ["", f"* {supply.upper()} LOADS OF THE OTHER 14 COLUMNS AND THE WIRES"]
         lines.append(f"xgrow_{suffix} 0 {n(f'rwl{word}')} 0 0 sg13_lv_nmos w=4.2u l=0.13u")
         lines.append(f"xgpg_{suffix} vdd_{suffix} {n('pg')} vdd_{suffix} vdd_{suffix} sg13_lv_pmos w=11.2u l=0.13u")
@@ -481,17 +492,9 @@ def handover():
         ports = ["a0", "a1", "a2", "a3", "ce", "we", "mode", "clkl", "rwle", "rwlhl", "wwle", *rwl, *wwl, "wwld", "gclk",
                  "wclk", "rrwl"]
         lines.append(f"xrow_{suffix} " + " ".join(map(n, ports)) + f" macro_{suffix} 0 rowdec")
-        for bit in range(2):
-            lines.append(f"xcol{bit}_{suffix} macro_{suffix} macro_{suffix} " + " ".join(map(n, wwl + rwl))
-                         + f" {n('pg')} {n('dal')} {n(f'so{bit}')} macro_{suffix} 0 rdcol")
-            lines.append(f"xol{bit}_{suffix} {n(f'so{bit}')} {n('opn_n')} {n('stb')} {n(f'q{bit}')} macro_{suffix} 0 outlat")
-            lines.append(f"xql{bit}_{suffix} {n(f'ql{bit}')} {n(f'q{bit}')} vdd_{suffix} 0 sg13g2_buf_1")
-            lines.append(f"xcq{bit}_{suffix} {n(f'q{bit}')} 0 cparasitic c=10f")
-            for row in range(16):
-                one = bit == 1 or row not in words
-                ics += [f"v(xcol{bit}_{suffix}.xcell{row}.q)={{{supply}}}" if one else f"v(xcol{bit}_{suffix}.xcell{row}.q)=0",
-                        f"v(xcol{bit}_{suffix}.xcell{row}.qb)=0" if one else f"v(xcol{bit}_{suffix}.xcell{row}.qb)={{{supply}}}"]
-            ics.append(f"v(xol{bit}_{suffix}.mem)={{{supply}}}" if bit else f"v(xol{bit}_{suffix}.mem)=0")
+        placed, states = columns(suffix, supply, f"macro_{suffix}", words, wwl + rwl)
+        lines += placed
+        ics += states
         lines += ["", f"* {'EARLY' if suffix == 'e' else 'LATE'} LOADS OF THE OTHER 14 COLUMNS AND THE WIRES"]
         for row in range(16):
             lines.append(f"xgr{row}_{suffix} 0 {n(f'rwl{row}')} 0 0 sg13_lv_nmos w=4.2u l=0.13u")
