@@ -355,6 +355,9 @@ Output latch and read-1 strobe
   same deck in the same clone finished in 3.4 minutes alone (signoff sim standby at ff_hot, 1.085 uA),
   and in the next CI run it took 20 minutes beside func. The bench now has 60 minutes. Why the operating
   point slows so much more than the load would explain was not found.
+- **Hand-over rows without a reason.** The first CI run with tb_handover stopped both hand-over rows with
+  "the deck of bench tb_handover never uses {vdd}": the bench reads in low-energy mode alone, at each
+  corner's vdd_le. Each row now says so in its reason, and the next CI run met both (99.946% at ff_hot).
 
 Read column model
 -----------------
