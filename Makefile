@@ -85,13 +85,23 @@ plots: build layout
 	$(PYTHON) scripts/plot.py
 
 # READ COLUMN MODEL
-# The model against the extracted column, then its failure curves at slow-cold and typical from two mismatch
-# samples each (signoff sim takes two or more), of which doc/failure.png draws the first.
+# The model against the extracted column at slow-cold in each mode's supply, then its failure curves at
+# slow-cold and typical from two mismatch samples each (signoff sim takes two or more), of which
+# doc/failure.png draws the first. The limiter width sweep takes the two measured columns and the first
+# slow-cold sample's copies, and simulates nothing more. A low-energy read-0 is due at the end of the 15 ns
+# evaluation less the clock-to-RWL delay, taken as 12.7 ns after RWL.
+MODEL_COLUMN = spec/model/ss_cold_vdd_$(1)/nominal/column.json
 model: build layout
-	signoff sim signoff/tusvel.toml model --corner ss_cold --at vdd=0.855
+	signoff sim signoff/tusvel.toml model --corner ss_cold --at vdd=0.855 --out build/model/le
+	signoff sim signoff/tusvel.toml model --corner ss_cold --at vdd=1.08 --out build/model/fast
 	signoff sim signoff/tusvel.toml model_fail --corner ss_cold --samples 2 --out build/model/ss_cold
 	signoff sim signoff/tusvel.toml model_fail --corner tt --samples 2 --out build/model/tt
 	$(PYTHON) scripts/plot.py failure
+	$(PYTHON) benches/model.py sweep --column le=build/model/le/$(call MODEL_COLUMN,0.855) \
+		--column fast=build/model/fast/$(call MODEL_COLUMN,1.08) \
+		--copies build/model/ss_cold/spec/model_fail/ss_cold_sample_1 \
+		--fast-strobe-ns 2.6 --le-strobe-ns 12.7 --out build/model/sweep.csv
+	$(PYTHON) scripts/plot.py sweep
 
 # READ-PATH SWEEP
 # The read-path candidates of scripts/sweep_points.csv against the plain column, on the column's schematic with

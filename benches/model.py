@@ -10,8 +10,10 @@ Both simulate through $SIGNOFF_HEADER and $SIGNOFF_NETLIST in $SIGNOFF_DIR, and 
 """
 
 import argparse
+import dataclasses
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -229,12 +231,261 @@ def column_deck(header, netlist, vdd, trip, flat):
         f"meas tran rbl_delay trig v(rwl) val={half:.6g} rise=1 targ v(xcol.rbl) val={trip:.6g} fall=1",
         "meas tran charge integ i(vcol) from=2n to=20n",
         "meas tran rbl_end find v(xcol.rbl) at=17.4n",
+        "meas tran rbl_final find v(xcol.rbl) at=20n",
+        "meas tran so_final find v(so) at=20n",
         f"let energy = -charge*{vdd}",
-        "print delay rbl_delay energy rbl_end",
+        "print delay rbl_delay energy rbl_end rbl_final so_final",
         ".endc",
         ".end",
     ]
     return "\n".join(lines) + "\n"
+
+
+def supply_deck(header, netlist, vdd):
+    """One read path on a supply of its own, with RBL, SO and the detector output forced. The first sweep
+    holds the detector output low, the second holds SO at VDD, where the sense stage and keeper draw
+    nothing, so it gives the detector's own supply current.
+    """
+    lines = [
+        "Supply current of the read path over RBL, SO and the detector output",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        f"vsup vdd 0 {vdd}",
+        f"vpath pvdd 0 {vdd}",
+        f"vrbl rbl 0 {vdd}",
+        "vvft vft 0 0",
+        "vso so 0 0",
+        "vdet det 0 0",
+        "xread rbl vft vdd vdd so pvdd 0 rdpath",
+    ]
+    if GATE == "det":
+        lines.append("vdetect det xread.det 0")
+    lines += [
+        "",
+        ".control",
+        f"dc {sweep('vrbl', vdd, RBL_STEPS)} {sweep('vso', vdd, OUT_STEPS)}",
+        "wrdata supply.txt i(vpath)",
+    ]
+    if GATE == "det":
+        lines += [
+            f"alter vso dc={vdd}",
+            f"dc {sweep('vrbl', vdd, RBL_STEPS)} {sweep('vdet', vdd, OUT_STEPS)}",
+            "wrdata supply_det.txt i(vpath)",
+        ]
+    lines += ["echo supply = 1", ".endc", ".end"]
+    return "\n".join(lines) + "\n"
+
+
+def supply_tables(folder, vdd):
+    """VDD current of the sense stage and keeper [v_rbl, v_so], and of the detector [v_rbl, v_det]."""
+    rbl_points, out_points = RBL_STEPS + 1, OUT_STEPS + 1
+
+    def shaped(name):
+        values = read_columns(folder / name, 1, rbl_points * out_points)
+        return -values.reshape(out_points, rbl_points).T
+
+    both = shaped("supply.txt")
+    if GATE != "det":
+        return both, np.zeros_like(both)
+    detector = shaped("supply_det.txt")
+    return both - detector[:, :1], detector
+
+
+def ramps(start, end, at):
+    """A ramp over 1 ns and the same ramp over 2 ns, each back to `start`, from `at` ns for 8 ns. The second
+    draws the same DC current for twice as long, so twice the first charge less the second is the
+    capacitance's alone.
+    """
+    return (f"{at:g}n {start:.6g} {at + 1:g}n {end:.6g} {at + 2:g}n {end:.6g} {at + 3:g}n {start:.6g} "
+            f"{at + 4:g}n {start:.6g} {at + 6:g}n {end:.6g} {at + 7:g}n {end:.6g} {at + 8:g}n {start:.6g}")
+
+
+def held(levels, node, nodes, slot, ramp=True):
+    """PWL points of one source over the bands: held at each band's level, and ramped in the slot of `node`
+    among `nodes` where `ramp` is set. Each band lasts one slot a node.
+    """
+    points = []
+    for band, level in enumerate(levels):
+        start = band * len(nodes) * slot
+        points.append(f"{start + 0.2:g}n {level['held'][node]:.6g}")
+        if ramp:
+            low, high = level["span"][node]
+            at = start + nodes.index(node) * slot + 1
+            points += [f"{at - 0.6:g}n {level['held'][node]:.6g}", f"{at - 0.4:g}n {low:.6g}", ramps(low, high, at),
+                       f"{at + 8.5:g}n {level['held'][node]:.6g}"]
+        points.append(f"{start + len(nodes) * slot - 0.1:g}n {level['held'][node]:.6g}")
+    return f"pwl(0 {levels[0]['held'][node]:.6g} {' '.join(points)})"
+
+
+def matrix_measures(levels, sources, nodes, slot):
+    """Measures of the charge that each source gives its node while each node in turn is ramped, and the
+    matrix entries from them, named m<band><row><column>.
+    """
+    lines, names = [], []
+    for band, level in enumerate(levels):
+        for column, node in enumerate(nodes):
+            at = band * len(nodes) * slot + column * slot + 1
+            low, high = level["span"][node]
+            for row, source in enumerate(sources):
+                tag = f"{band}{row}{column}"
+                lines += [
+                    f"meas tran q{tag}a integ i({source}) from={at:g}n to={at + 1:g}n",
+                    f"meas tran q{tag}b integ i({source}) from={at + 4:g}n to={at + 6:g}n",
+                    f"let m{tag} = -(2*q{tag}a - q{tag}b)/{high - low:.6g}",
+                ]
+                names.append(f"m{tag}")
+    return lines, names
+
+
+MATRIX_SLOT = 10             # ns for each node's two ramps
+PART_NAMES = {"xrbal": "limiter", "xdp": "detector_p", "xdn": "detector_n", "xsp": "sense_p",
+              "xsn": "sense_n", "xpre": "precharge", "xkeep": "keeper", "xda1": "accelerator"}
+
+
+def matrix_deck(header, netlist, vdd, levels, flat):
+    """The column's RBL, VFT, SO and detector output, each held at its level in each band of RBL and ramped
+    in turn, with RWL low, the precharge off and the accelerator enabled. With RBL held high the limiter
+    is on while VFT moves.
+    """
+    det = "xcol.xread_det" if flat else "xcol.xread.det"
+    nodes = ["rbl", "vft", "so", "det"] if GATE == "det" else ["rbl", "vft", "so"]
+    names = {"rbl": "xcol.rbl", "vft": "xcol.vft", "so": "so", "det": det}
+    sources = [f"v{node}" for node in nodes]
+    end = len(levels) * len(nodes) * MATRIX_SLOT
+    lines = [
+        "Capacitance matrix of RBL, VFT, SO and the detector output of the read column, by band of RBL",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        f"vcol col 0 {vdd}",
+        f"vdrv vdd 0 {vdd}",
+    ]
+    lines += [f"v{node} {names[node]} 0 {held(levels, node, nodes, MATRIX_SLOT)}" for node in nodes]
+    lines += [
+        f"xcol {column_ports('0', 'vdd', 'vdd', 'so')}",
+        "xlatch qb so vdd 0 sg13g2_inv_1",
+        stored(flat, vdd),
+        "",
+        ".control",
+        f"save {' '.join(f'i({source})' for source in sources)}",
+        f"tran 5p {end}n",
+    ]
+    measures, printed = matrix_measures(levels, sources, nodes, MATRIX_SLOT)
+    lines += measures + [f"print {' '.join(printed)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", printed
+
+
+def rdpath_devices(netlist):
+    """The read path's devices from the netlist, as (name, drain, gate, source, bulk, rest of the line)."""
+    text = netlist.read_text()
+    match = re.search(r"(?ms)^\.subckt\s+rdpath\b.*?^\.ends", text)
+    if not match:
+        raise ValueError(f"{netlist}: no .subckt rdpath")
+    devices = []
+    for line in match.group(0).splitlines()[1:-1]:
+        words = line.split()
+        if words and words[0].lower().startswith("x"):
+            devices.append((words[0].lower(), *[word.lower() for word in words[1:5]], " ".join(words[5:])))
+    return devices
+
+
+def parts_deck(header, netlist, vdd, levels):
+    """RBL's parts from the schematic blocks: the 16 cells on one RBL source, with cell 3 holding 0 and RWL
+    low, and a copy of each read-path device that touches RBL with its RBL terminal on a source of its own.
+    The other nets are held at the band's levels, the precharge off and the accelerator enabled. The
+    limiter's drain has a source of its own too, ramped after RBL, for its share of VFT.
+    """
+    nodes = ["rbl", "vft"]
+    still = lambda node: held(levels, node, nodes, MATRIX_SLOT, ramp=False)
+    ramped = lambda node: held(levels, node, nodes, MATRIX_SLOT)
+    lines = [
+        "Capacitance of each part of RBL: cells, gates and drains of the read path",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        f"vsup vdd 0 {vdd}",
+        f"vvft vft 0 {still('vft')}",
+        f"vso so 0 {still('so')}",
+        f"vdet det 0 {still('det')}",
+        "",
+        "* CELLS",
+        f"vcells rcells 0 {ramped('rbl')}",
+    ]
+    for k in range(16):
+        q = 0.0 if k == 3 else vdd
+        lines += [f"xcell{k} vdd vdd rcells 0 0 vft vdd 0 bitcell",
+                  f"vq{k} xcell{k}.q 0 {q}", f"vqb{k} xcell{k}.qb 0 {vdd - q}"]
+    nets = {"vdd": "vdd", "vss": "0", "pg": "vdd", "dal": "vdd", "so": "so", "det": "det", "vft": "vft",
+            "nk": "vdd", "nda": "vft"}
+    sources = {"cells": "vcells"}
+    lines += ["", "* READ PATH DEVICES"]
+    for name, *terminals, rest in rdpath_devices(netlist):
+        if "rbl" not in terminals[:3]:
+            continue
+        part = PART_NAMES.get(name, name)
+        wired = []
+        for terminal in terminals:
+            if terminal == "rbl":
+                wired.append(f"r_{part}")
+            elif terminal == "vft" and part == "limiter":
+                wired.append("f_limiter")
+            elif terminal in nets:
+                wired.append(nets[terminal])
+            else:
+                raise ValueError(f"rdpath device {name} has a net {terminal} with no level")
+        lines += [f"x{part} {' '.join(wired)} {rest}", f"v{part} r_{part} 0 {ramped('rbl')}"]
+        sources[part] = f"v{part}"
+        if part == "limiter":
+            lines.append(f"vlimiter_vft f_limiter 0 {ramped('vft')}")
+    if "limiter" not in sources:
+        raise ValueError("rdpath has no limiter xrbal on RBL")
+
+    # RBL's ramp: every part's own charge and the limiter drain's; the limiter drain's ramp: both of its
+    watched = {"rbl": [(part, source) for part, source in sources.items()] + [("limiter_vr", "vlimiter_vft")],
+               "vft": [("limiter_vv", "vlimiter_vft"), ("limiter_rv", "vlimiter")]}
+    end = len(levels) * len(nodes) * MATRIX_SLOT
+    saved = " ".join(f"i({source})" for source in list(sources.values()) + ["vlimiter_vft"])
+    lines += ["", ".control", f"save {saved}", f"tran 5p {end}n"]
+    printed = []
+    for band, level in enumerate(levels):
+        for column, node in enumerate(nodes):
+            at = band * len(nodes) * MATRIX_SLOT + column * MATRIX_SLOT + 1
+            low, high = level["span"][node]
+            for part, source in watched[node]:
+                tag = f"{part}_{band}"
+                lines += [
+                    f"meas tran {tag}_a integ i({source}) from={at:g}n to={at + 1:g}n",
+                    f"meas tran {tag}_b integ i({source}) from={at + 4:g}n to={at + 6:g}n",
+                    f"let c_{tag} = -(2*{tag}_a - {tag}_b)/{high - low:.6g}",
+                ]
+                printed.append(f"c_{tag}")
+    lines += [f"print {' '.join(printed)}", ".endc", ".end"]
+    return "\n".join(lines) + "\n", list(sources)
+
+
+def spice_number(word):
+    match = re.fullmatch(r"([-+0-9.eE]+)(meg|[afpnumk])?", word.lower())
+    if not match:
+        raise ValueError(f"not a number: {word}")
+    scale = {"a": 1e-18, "f": 1e-15, "p": 1e-12, "n": 1e-9, "u": 1e-6, "m": 1e-3, "k": 1e3, "meg": 1e6}
+    return float(match.group(1)) * scale.get(match.group(2), 1.0)
+
+
+def wiring(netlist):
+    """RBL's wiring capacitance in the extracted column: every capacitor of the rdcol subcircuit on RBL."""
+    match = re.search(r"(?ms)^\.subckt\s+rdcol\b.*?^\.ends", netlist.read_text())
+    if not match:
+        raise ValueError(f"{netlist}: no .subckt rdcol")
+    total, count = 0.0, 0
+    for line in match.group(0).splitlines():
+        words = line.split()
+        if len(words) >= 4 and words[0].lower().startswith("c") and "rbl" in (words[1].lower(), words[2].lower()):
+            total += spice_number(words[3])
+            count += 1
+    if not count:
+        raise ValueError(f"{netlist}: no wiring capacitance on rbl")
+    return total
 
 
 # RUNS
@@ -250,7 +501,8 @@ def run(folder, name, text):
 
 
 WANTED = {"tables": ["tables"], "accel": ["accel"], "capacitance": ["c_rbl", "c_vft", "c_so", "c_det"],
-          "column": ["delay", "rbl_delay", "energy", "rbl_end"]}
+          "column": ["delay", "rbl_delay", "energy", "rbl_end", "rbl_final", "so_final"], "supply": ["supply"]}
+READ_PULSE = 14.9e-9         # RWL's high time in the column deck
 
 
 def collect(folder, runs):
@@ -361,18 +613,93 @@ def characterise(folder, header, netlist, flat, supplies, copies):
 
 # BENCHES
 
+def band_levels(base):
+    """Two bands of RBL level, VDD to the trip point and the trip point to where SO latches (at least a tenth
+    of the supply below the trip point). In each, the nodes are held where the nominal read without
+    coupling has them as RBL passes the band's middle, and ramped over the spans given.
+    """
+    vdd = base.vdd
+    trip = model.sense_trip(base)
+    read = model.read(base)
+    if not math.isfinite(read.delay_s):
+        raise ValueError("the nominal read does not latch, so the bands cannot be placed")
+    _, states = model.trajectory(base, read.delay_s)
+    low = min(states[0, -1], trip - vdd / 10)
+    levels = []
+    for top, bottom in ((vdd, trip), (trip, low)):
+        middle = (top + bottom) / 2
+        below = np.nonzero(states[0] <= middle)[0]
+        state = states[:, below[0] if below.size else -1]
+        levels.append(dict(held=dict(rbl=middle, vft=state[1], so=state[2], det=state[3]),
+                           span=dict(rbl=(top, bottom), vft=(0.0, vdd / 4), so=(0.0, vdd / 2), det=(0.0, vdd / 2))))
+    return levels
+
+
+def measured_column(base, levels, parts, matrix, supply, netlist):
+    """The base column with its capacitance matrix by band, the limiter's share of it, RBL's parts (band
+    one) and the supply tables.
+    """
+    nodes = 4 if GATE == "det" else 3
+    bands = len(levels)
+    matrices = np.zeros((bands, 4, 4))
+    share = np.zeros((bands, 4, 4))
+    for band in range(bands):
+        for row in range(nodes):
+            for column in range(nodes):
+                matrices[band, row, column] = matrix[f"m{band}{row}{column}"]
+        if nodes == 3:
+            matrices[band, 3, 3] = base.c_det
+        share[band, 0, 0] = parts[f"c_limiter_{band}"]
+        share[band, 0, 1] = parts[f"c_limiter_rv_{band}"]
+        share[band, 1, 0] = parts[f"c_limiter_vr_{band}"]
+        share[band, 1, 1] = parts[f"c_limiter_vv_{band}"]
+    names = ["cells"] + [name for name in PART_NAMES.values() if f"c_{name}_0" in parts]
+    split = {"wiring": wiring(netlist), **{name: parts[f"c_{name}_0"] for name in names}}
+    own, own_det = supply
+    return dataclasses.replace(base, bands=[level["held"]["rbl"] for level in levels], matrix=matrices,
+                               limiter_share=share, parts=split, supply=own, supply_det=own_det)
+
+
 def delay_bench():
     header, netlist, folder, flat = environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
     base, _ = characterise(folder, header, netlist, flat, {"nominal": vdd}, 1)["nominal"]
     trip = model.sense_trip(base)
-    runs = {("nominal", "column"): run(folder / "nominal", "column", column_deck(header, netlist, vdd, trip, flat))}
-    measured = collect(folder, runs)["nominal", "column"]
+    levels = band_levels(base)
+    here = folder / "nominal"
+    matrix_text, WANTED["matrix"] = matrix_deck(header, netlist, vdd, levels, flat)
+    parts_text, names = parts_deck(header, netlist, vdd, levels)
+    WANTED["parts"] = [f"c_{name}_{band}" for band in range(len(levels))
+                       for name in names + ["limiter_vr", "limiter_vv", "limiter_rv"]]
+    runs = {("nominal", "column"): run(here, "column", column_deck(header, netlist, vdd, trip, flat)),
+            ("nominal", "matrix"): run(here, "matrix", matrix_text),
+            ("nominal", "parts"): run(here, "parts", parts_text),
+            ("nominal", "supply"): run(here, "supply", supply_deck(header, netlist, vdd))}
+    found = collect(folder, runs)
+    measured = found["nominal", "column"]
+    column = measured_column(base, levels, found["nominal", "parts"], found["nominal", "matrix"],
+                             supply_tables(here, vdd), netlist)
+    model.save(column, here / "column.json")
 
-    predicted = model.read(base)
-    energy = model.read_energy(base, 15e-9)
+    predicted = model.read(column)
+    alone = model.read(model.uncoupled(column))
+    plain = model.read(base)
+    energy = model.energy_parts(column, READ_PULSE)
     error = 100 * abs(predicted.delay_s - measured["delay"]) / measured["delay"]
+    energy_error = 100 * abs(energy["total"] - measured["energy"]) / measured["energy"]
     level = model.reference_level(base)
+    split = model.split_rbl(column.parts, column.matrix[-1, 0, 0])
+
+    # RBL's parts from VDD to the trip point
+    for name, value in split.items():
+        print(f"c_{name}_ff = {value * 1e15:.3f}")
+    for band, matrix in enumerate(column.matrix):
+        print(f"band{band}_rbl_mv = {column.bands[band] * 1e3:.1f}")
+        for row, node in enumerate(model.NODES):
+            print(f"c_{node}_{band}_ff = {matrix[row, row] * 1e15:.3f}")
+        for row, column_index in ((1, 0), (2, 0), (3, 0), (2, 1), (0, 1), (0, 2)):
+            print(f"c_{model.NODES[row]}_{model.NODES[column_index]}_{band}_ff = "
+                  f"{-matrix[row, column_index] * 1e15:.3f}")
     print(f"c_rbl_ff = {base.c_rbl * 1e15:.3f}")
     print(f"c_vft_ff = {base.c_vft * 1e15:.3f}")
     print(f"c_so_ff = {base.c_so * 1e15:.3f}")
@@ -384,10 +711,17 @@ def delay_bench():
     print(f"model_rbl_ns = {predicted.rbl_s * 1e9:.3f}")
     print(f"model_so_ns = {predicted.so_s * 1e9:.3f}")
     print(f"model_delay_ns = {predicted.delay_s * 1e9:.3f}")
+    print(f"model_delay_uncoupled_ns = {alone.delay_s * 1e9:.3f}")
+    print(f"model_delay_scalar_ns = {plain.delay_s * 1e9:.3f}")
     print(f"column_rbl_ns = {measured['rbl_delay'] * 1e9:.3f}")
     print(f"column_delay_ns = {measured['delay'] * 1e9:.3f}")
-    print(f"model_energy_fj = {energy * 1e15:.2f}")
+    print(f"column_rbl_final_mv = {measured['rbl_final'] * 1e3:.1f}")
+    print(f"column_so_final_mv = {measured['so_final'] * 1e3:.1f}")
+    for name in ("recharge", "so", "det", "crowbar"):
+        print(f"model_energy_{name}_fj = {energy[name] * 1e15:.2f}")
+    print(f"model_energy_fj = {energy['total'] * 1e15:.2f}")
     print(f"column_energy_fj = {measured['energy'] * 1e15:.2f}")
+    print(f"energy_error_pct = {energy_error:.2f}")
     print(f"delay_error_pct = {error:.2f}")
     return 0
 
@@ -461,19 +795,71 @@ def fail_bench(strobes):
     return 0
 
 
+WIDTHS = np.array([0.9, 1.35, 1.8, 2.7, 3.6, 4.5, 5.4]) * 1e-6
+
+
+def sweep_bench(columns, copies, strobes, output):
+    """The limiter's width against delay, energy and read-0 failure in each mode, from the model bench's
+    measured column of that mode's supply and the mismatch copies of a model_fail run at the drawn size.
+    Both come from earlier runs, so nothing is simulated here.
+    """
+    bases, spreads = {}, {}
+    for mode, path in columns.items():
+        bases[mode] = model.load(path)
+        if not bases[mode].bands.size:
+            raise ValueError(f"{path}: the column has no capacitance matrix")
+        folder = Path(copies) / mode
+        fail_base = model.load(folder / "column.json")
+        if abs(fail_base.vdd - bases[mode].vdd) > 1e-6:
+            raise ValueError(f"{mode}: the copies were run at {fail_base.vdd} V, the column at {bases[mode].vdd} V")
+        own, accel = tables(folder, COPIES, min(COPIES, ACCEL_COPIES))
+        spreads[mode], _ = spread_of(fail_base, [dict(copy, accel=accel) for copy in own], PERIOD_FAST / 2)
+    pulses = {"fast": PERIOD_FAST / 2, "le": 3 * PERIOD_FAST / 2}
+    rows = model.sweep_limiter(bases, WIDTHS, spreads, strobes, {mode: pulses[mode] for mode in bases})
+
+    drawn = next(iter(bases.values())).limiter_width
+    names = ["width"] + [f"{mode}_{figure}" for mode in bases for figure in ("delay", "energy", "failure")]
+    lines = [",".join(names)] + [",".join(f"{row[name]:.6g}" for name in names) for row in rows]
+    Path(output).parent.mkdir(parents=True, exist_ok=True)
+    Path(output).write_text("\n".join(lines) + "\n")
+    for row in rows:
+        tag = f"w{row['width'] * 1e8:.0f}"
+        for mode in bases:
+            print(f"{tag}_{mode}_delay_ns = {row[f'{mode}_delay'] * 1e9:.3f}")
+            print(f"{tag}_{mode}_energy_fj = {row[f'{mode}_energy'] * 1e15:.2f}")
+            print(f"{tag}_{mode}_failure = {row[f'{mode}_failure']:.3g}")
+    print(f"drawn_width_um = {drawn * 1e6:.2f}")
+    for mode, deadline in strobes.items():
+        print(f"{mode}_strobe_ns = {deadline * 1e9:g}")
+    return 0
+
+
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=("delay", "fail"))
+    parser.add_argument("bench", choices=("delay", "fail", "sweep"))
     parser.add_argument("--fast-strobe-ns", type=float,
-                        help="fail: a fast-mode read-0 must latch this long after RWL rises (a replica strobe)")
+                        help="fail, sweep: a fast-mode read-0 must latch this long after RWL rises (a replica strobe)")
+    parser.add_argument("--le-strobe-ns", type=float,
+                        help="sweep: a low-energy read-0 must latch this long after RWL rises")
     parser.add_argument("--jobs", type=int, default=0, help="ngspice runs at once (default: a whole phase)")
     parser.add_argument("--accel-gate", choices=("det", "so"), default="det",
                         help="so: the read path has no early detector and SO gates the accelerator")
+    parser.add_argument("--column", action="append", default=[], metavar="MODE=PATH",
+                        help="sweep: a mode's column.json from the model bench at that mode's supply")
+    parser.add_argument("--copies", help="sweep: a model_fail run's folder, with a folder of copies for each mode")
+    parser.add_argument("--out", default="build/model/sweep.csv", help="sweep: the table written")
     args = parser.parse_args()
     global JOBS, GATE
     JOBS, GATE = args.jobs, args.accel_gate
     strobes = {} if args.fast_strobe_ns is None else {"fast": args.fast_strobe_ns * 1e-9}
     try:
+        if args.bench == "sweep":
+            columns = dict(entry.split("=", 1) for entry in args.column)
+            if args.le_strobe_ns is not None:
+                strobes["le"] = args.le_strobe_ns * 1e-9
+            if not columns or not args.copies or set(columns) != set(strobes):
+                raise ValueError("sweep needs --copies, and a --column and a strobe for each mode")
+            return sweep_bench(columns, args.copies, strobes, args.out)
         return delay_bench() if args.bench == "delay" else fail_bench(strobes)
     except (RuntimeError, ValueError, OSError) as error:
         print(f"model bench failed: {error}")

@@ -12,11 +12,15 @@ drains VFT and turns itself off as RBL falls. I_da is the accelerator, I_keep th
 I_detect the sense stage and its early copy. s scales the read port (mismatch of one cell) and d moves the
 sense stage's trip point against the clamp (mismatch of one read path). A read starts at RWL's rise with RBL
 precharged and VFT, SO and the detector low.
+
+A column measured in bands of RBL level replaces the four capacitances by a capacitance matrix M of the
+four nodes, taken at RBL's present level, and solves M dV/dt = I for the four slopes.
 """
 
+import dataclasses
 import json
 import math
-from dataclasses import dataclass
+from dataclasses import dataclass, field
 from pathlib import Path
 
 import numpy as np
@@ -28,6 +32,9 @@ from scipy.stats import norm
 SCALARS = ("vdd", "c_rbl", "c_vft", "c_so", "c_det")
 GRIDS = ("v_rbl", "v_out", "v_accel")
 TABLES = ("port", "limit", "keep", "sense", "detect", "accel", "leak")
+OPTIONAL = ("bands", "matrix", "limiter_share", "limiter_width", "limiter_length", "parts", "supply",
+            "supply_det")
+NODES = ("rbl", "vft", "so", "det")
 LEAKERS = 15                 # unselected cells of a column on a read-1
 CELLS = 16                   # cells that a read-0 may select
 SIGMAS = np.linspace(-8.0, 8.0, 33)
@@ -79,6 +86,14 @@ class Column:
     detect: np.ndarray       # detector into its output [v_rbl, v_det] (A)
     accel: np.ndarray        # accelerator, RBL into VFT, enabled [v_rbl, v_det, v_accel] (A)
     leak: np.ndarray         # one unselected cell holding the discharging value, out of RBL, VFT low [v_rbl] (A)
+    bands: np.ndarray = field(default_factory=lambda: np.zeros(0))          # RBL levels of the matrices (V)
+    matrix: np.ndarray = field(default_factory=lambda: np.zeros((0, 4, 4)))  # RBL, VFT, SO, det (F)
+    limiter_share: np.ndarray = field(default_factory=lambda: np.zeros((0, 4, 4)))  # limiter's part of matrix
+    limiter_width: float = 2.70e-6
+    limiter_length: float = 0.50e-6
+    parts: dict = field(default_factory=dict)                # RBL capacitance by source (F)
+    supply: np.ndarray = None    # VDD into the sense stage and keeper [v_rbl, v_so] (A)
+    supply_det: np.ndarray = None    # VDD into the detector [v_rbl, v_det] (A)
 
     def __post_init__(self):
         for name in SCALARS:
@@ -106,6 +121,36 @@ class Column:
                 raise ValueError(f"table {name} must hold {shape} finite currents, not {table.shape}")
             setattr(self, name, table)
             self.tables[name] = Table(table, *(getattr(self, axis) for axis in axes))
+        for name in ("supply", "supply_det"):
+            if getattr(self, name) is None:
+                continue
+            table = np.asarray(getattr(self, name), dtype=float)
+            shape = (self.v_rbl.size, self.v_out.size)
+            if table.shape != shape or not np.all(np.isfinite(table)):
+                raise ValueError(f"table {name} must hold {shape} finite currents, not {table.shape}")
+            setattr(self, name, table)
+            self.tables[name] = Table(table, self.v_rbl, self.v_out)
+        self._check_matrix()
+
+    def _check_matrix(self):
+        bands = np.asarray(self.bands, dtype=float).reshape(-1)
+        matrix = np.asarray(self.matrix, dtype=float).reshape(-1, 4, 4)
+        share = np.asarray(self.limiter_share, dtype=float).reshape(-1, 4, 4)
+        if matrix.shape[0] != bands.size or share.shape[0] not in (0, bands.size):
+            raise ValueError(f"matrix and limiter_share need one 4 by 4 matrix for each of {bands.size} bands")
+        if not (np.all(np.isfinite(matrix)) and np.all(np.isfinite(share)) and np.all(np.isfinite(bands))):
+            raise ValueError("matrix, limiter_share and bands must be finite")
+        if bands.size and np.any(np.diagonal(matrix, axis1=1, axis2=2) <= 0):
+            raise ValueError("matrix must have a positive diagonal in every band")
+        for name in ("limiter_width", "limiter_length"):
+            value = getattr(self, name)
+            if not isinstance(value, (int, float)) or isinstance(value, bool) or not value > 0:
+                raise ValueError(f"parameter {name} must be a positive number, not {value!r}")
+        order = np.argsort(bands)
+        self.bands = bands[order]
+        self.matrix = matrix[order]
+        self.limiter_share = share[order] if share.shape[0] else share
+        self.parts = {name: float(value) for name, value in dict(self.parts).items()}
 
     @property
     def v_latch(self):
@@ -120,14 +165,87 @@ def load(path):
     missing = [name for name in names if name not in data]
     if missing:
         raise ValueError(f"{path}: missing parameters {' '.join(missing)}")
-    return Column(**{name: data[name] for name in names})
+    optional = {name: data[name] for name in OPTIONAL if name in data and data[name] is not None}
+    return Column(**{name: data[name] for name in names}, **optional)
 
 
 def save(column, path):
     data = {name: getattr(column, name) for name in SCALARS}
     for name in GRIDS + TABLES:
         data[name] = np.asarray(getattr(column, name)).tolist()
+    for name in OPTIONAL:
+        value = getattr(column, name)
+        data[name] = np.asarray(value).tolist() if isinstance(value, np.ndarray) else value
     Path(path).write_text(json.dumps(data))
+
+
+# CAPACITANCE
+
+def split_rbl(parts, total):
+    """RBL's parts by source, with the rest of the measured total (coupling to held nets, overlaps counted
+    twice) as one more part, so the parts add up to the total.
+    """
+    split = dict(parts)
+    split["rest"] = total - sum(parts.values())
+    return split
+
+
+def gate_scale(capacitance, width, length, drawn_width, drawn_length):
+    """A gate's capacitance at another size: in proportion to its area."""
+    return capacitance * (width * length) / (drawn_width * drawn_length)
+
+
+def maxwell(charges, steps):
+    """The capacitance matrix from the charge into each held node's source (rows) while one node at a time is
+    ramped by its step (columns).
+    """
+    return np.asarray(charges, dtype=float) / np.asarray(steps, dtype=float)[None, :]
+
+
+def matrix_at(column, rbl):
+    """Capacitance matrix of RBL, VFT, SO and the detector output at an RBL level: linear between the bands'
+    levels and held beyond them. A column measured without bands has its four capacitances and no coupling.
+    """
+    bands = column.bands
+    if not bands.size:
+        return np.diag([column.c_rbl, column.c_vft, column.c_so, column.c_det])
+    if rbl <= bands[0]:
+        return column.matrix[0]
+    if rbl >= bands[-1]:
+        return column.matrix[-1]
+    upper = int(np.searchsorted(bands, rbl))
+    fraction = (rbl - bands[upper - 1]) / (bands[upper] - bands[upper - 1])
+    return (1 - fraction) * column.matrix[upper - 1] + fraction * column.matrix[upper]
+
+
+def uncoupled(column):
+    """The same column with only the diagonal of its matrix: each node's own capacitance, band by band."""
+    diagonal = np.zeros_like(column.matrix)
+    for band, matrix in enumerate(column.matrix):
+        diagonal[band] = np.diag(np.diag(matrix))
+    return dataclasses.replace(column, matrix=diagonal)
+
+
+def resize_limiter(column, width):
+    """The column with a limiter of another width at the drawn length. Its current scales with the width, its
+    share of RBL's capacitance and of the RBL-VFT coupling with the gate area, and its share of VFT's own
+    capacitance (drain junction) with the width.
+    """
+    if not column.limiter_share.shape[0]:
+        raise ValueError("the column has no measured limiter share to resize")
+    ratio = width / column.limiter_width
+    gate = gate_scale(1.0, width, column.limiter_length, column.limiter_width, column.limiter_length)
+    scale = np.full((4, 4), ratio)
+    scale[0, :] = gate
+    scale[:, 0] = gate
+    share = column.limiter_share * scale
+    parts = dict(column.parts)
+    if "limiter" in parts:
+        parts["limiter"] = gate_scale(parts["limiter"], width, column.limiter_length, column.limiter_width,
+                                      column.limiter_length)
+    c_rbl = column.c_rbl + (gate - 1) * float(np.mean(column.limiter_share[:, 0, 0]))
+    return dataclasses.replace(column, limit=column.limit * ratio, matrix=column.matrix - column.limiter_share + share,
+                               limiter_share=share, limiter_width=width, parts=parts, c_rbl=c_rbl)
 
 
 # TRIP POINTS
@@ -172,17 +290,40 @@ class Read:
         return self.rbl_s + self.so_s
 
 
+def _below_ground(table, step):
+    """A table on [v_rbl, v_out] carried on straight below an output level of 0. Coupling from a falling RBL
+    can push VFT, SO or the detector output under ground, where the device holding the node conducts back,
+    while the table itself would hold its edge value.
+    """
+    def current(rbl, out):
+        if out >= 0:
+            return table(rbl, out)
+        edge = table(rbl, 0.0)
+        return edge + (table(rbl, step) - edge) * out / step
+
+    return current
+
+
 def _slope(column, strength, shift):
-    port, limit, accel = column.tables["port"], column.tables["limit"], column.tables["accel"]
-    keep, sense, detect = column.tables["keep"], column.tables["sense"], column.tables["detect"]
+    step = float(column.v_out[1] - column.v_out[0])
+    port, limit, accel = (_below_ground(column.tables["port"], step), _below_ground(column.tables["limit"], step),
+                          column.tables["accel"])
+    keep, sense, detect = (_below_ground(column.tables[name], step) for name in ("keep", "sense", "detect"))
+
+    def currents(rbl, vft, so, det):
+        into_vft = strength * port(rbl, vft) + accel(rbl, det, vft)
+        return [keep(rbl, so) - into_vft, into_vft - limit(rbl, vft), sense(rbl - shift, so), detect(rbl, det)]
+
+    if not column.bands.size:
+        def slope(_, state):
+            rbl, vft, so, det = state[:4]
+            into = currents(rbl, vft, so, det)
+            return [into[0] / column.c_rbl, into[1] / column.c_vft, into[2] / column.c_so, into[3] / column.c_det]
+        return slope
 
     def slope(_, state):
-        rbl, vft, so, det = state
-        into_vft = strength * port(rbl, vft) + accel(rbl, det, vft)
-        return [(keep(rbl, so) - into_vft) / column.c_rbl,
-                (into_vft - limit(rbl, vft)) / column.c_vft,
-                sense(rbl - shift, so) / column.c_so,
-                detect(rbl, det) / column.c_det]
+        rbl, vft, so, det = state[:4]
+        return list(np.linalg.solve(matrix_at(column, rbl), currents(rbl, vft, so, det)))
 
     return slope
 
@@ -222,13 +363,63 @@ def levels(column, pulse, strength=1.0, shift=0.0):
     return tuple(float(v) for v in solution.y[:, -1])
 
 
+def trajectory(column, end, points=400):
+    """Times and the four node levels of a nominal read-0 from RWL's rise to `end`."""
+    times = np.linspace(0.0, end, points)
+    solution = solve_ivp(_slope(column, 1.0, 0.0), (0.0, end), [column.vdd, 0.0, 0.0, 0.0], method="LSODA",
+                         t_eval=times, rtol=1e-5, atol=1e-6)
+    if solution.status < 0:
+        raise RuntimeError(f"integration failed: {solution.message}")
+    return solution.t, solution.y
+
+
 def read_energy(column, pulse):
-    """Energy drawn from VDD by one column's read-0 of length `pulse`: RBL recharged from where the pulse left
-    it, and SO and the detector charged. VFT is charged from RBL, and the sense stage's crowbar current is not
-    counted.
+    """Energy drawn from VDD by one column's read-0 of length `pulse` and the precharge after it (J)."""
+    return energy_parts(column, pulse)["total"]
+
+
+def energy_parts(column, pulse):
+    """The read energy by part (J): RBL's recharge, SO's and the detector's charge, the crowbar current of
+    the sense stage, detector and keeper, and their total.
+
+    During the read the sense stage, keeper and detector draw their supply current from the tables, which
+    holds SO's and the detector's charge and their crowbar current while RBL passes the trip points. The
+    precharge then restores RBL through the matrix's RBL row, while VFT, SO and the detector return to VSS.
+    Crowbar current during the precharge's own rise is not counted.
     """
-    rbl, _, so, det = levels(column, pulse)
-    return column.vdd * (column.c_rbl * (column.vdd - rbl) + column.c_so * so + column.c_det * det)
+    if column.supply is None or column.supply_det is None:
+        raise ValueError("the column has no supply current tables")
+    slope = _slope(column, 1.0, 0.0)
+    supply, supply_det = column.tables["supply"], column.tables["supply_det"]
+
+    def with_charge(time, state):
+        rbl, _, so, det = state[:4]
+        return slope(time, state) + [supply(rbl, so), supply_det(rbl, det)]
+
+    solution = solve_ivp(with_charge, (0.0, pulse), [column.vdd, 0.0, 0.0, 0.0, 0.0, 0.0], method="LSODA",
+                         rtol=1e-5, atol=1e-6)
+    if solution.status < 0:
+        raise RuntimeError(f"integration failed: {solution.message}")
+    end = solution.y[:4, -1]
+    sense_charge, detect_charge = solution.y[4, -1], solution.y[5, -1]
+    rest = np.array([column.vdd, 0.0, 0.0, 0.0])
+
+    # the charge into RBL along a straight path from the read's end to rest, band by band
+    recharge = 0.0
+    steps = 32
+    for fraction in (np.arange(steps) + 0.5) / steps:
+        point = end + fraction * (rest - end)
+        recharge += matrix_at(column, point[0])[0] @ ((rest - end) / steps)
+    own = matrix_at(column, end[0])
+    so_charge, det_charge = own[2, 2] * end[2], own[3, 3] * end[3]
+    parts = {
+        "recharge": column.vdd * recharge,
+        "so": column.vdd * so_charge,
+        "det": column.vdd * det_charge,
+        "crowbar": column.vdd * (sense_charge + detect_charge - so_charge - det_charge),
+    }
+    parts["total"] = column.vdd * (recharge + sense_charge + detect_charge)
+    return parts
 
 
 # READ-1
@@ -362,3 +553,25 @@ def read1_failure(column, spread, pulse):
             critical = brentq(excess, low, high, xtol=1e-4)
         total += weight * norm.sf((critical - mu_sum) / sigma_sum)
     return total
+
+
+# LIMITER SWEEP
+
+def sweep_limiter(columns, widths, spreads, deadlines, pulses):
+    """Delay, read energy and read-0 failure at each limiter width, a mode at a time. `columns`, `spreads` and
+    `deadlines` give each mode its measured column at the drawn size, its spread fitted there and the time
+    after RWL's rise by which its read-0 must have latched, and `pulses` its RWL pulse for the energy. Rows
+    hold the width (m), and the delay (s), energy (J) and failure probability of each mode.
+    """
+    rows = []
+    for width in widths:
+        row = {"width": float(width)}
+        for mode, base in columns.items():
+            column = resize_limiter(base, width)
+            deadline = deadlines[mode]
+            row[f"{mode}_delay"] = read(column, until=4 * deadline).delay_s
+            row[f"{mode}_energy"] = read_energy(column, pulses[mode])
+            delays = read0_delays(column, spreads[mode], 2 * deadline)
+            row[f"{mode}_failure"] = read0_failure(delays, deadline)
+        rows.append(row)
+    return rows

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
-"""Draws doc/read0_le.png and doc/energy.png from the runs of `make plots`, and doc/failure.png from those of
-`make model` (with the argument failure)."""
+"""Draws doc/read0_le.png and doc/energy.png from the runs of `make plots`, and doc/failure.png and
+doc/model_sweep.png from those of `make model` (with the argument failure or sweep)."""
 
 import re
 import sys
@@ -97,9 +97,54 @@ def failure_curves(runs, output):
     figure.savefig(output)
 
 
+def limiter_sweep(table, points, output, drawn_um):
+    """The model's limiter width sweep at ss_cold, each mode, beside the transistor points of the read-path
+    sweep at L 0.50 um (open markers: the earlier 0.30/1.00 um detector PMOS). The drawn size is the
+    dashed line. Failure under the model's floor is drawn at the floor.
+    """
+    model = np.genfromtxt(table, delimiter=",", names=True)
+    runs = np.genfromtxt(points, delimiter=",", names=True, dtype=None, encoding="utf-8")
+    width = model["width"] * 1e6
+    floor = column.CELLS * norm.cdf(column.SIGMAS[0])
+    small = runs["detector"] == "0.15/0.50"
+    figure, axes = plt.subplots(1, 3, figsize=(9.6, 3.2), dpi=90)
+    delay, energy, failure = axes
+    for mode, style, label in (("fast", "-", "fast, 1.08 V"), ("le", "--", "low energy, 0.855 V")):
+        delay.plot(width, model[f"{mode}_delay"] * 1e9, style, color="C0", label=f"model, {label}")
+        energy.plot(width, model[f"{mode}_energy"] * 1e15, style, color="C0", label=f"model, {label}")
+        failure.semilogy(width, np.maximum(model[f"{mode}_failure"], floor), style, color="C0", label=label)
+    for chosen, fill in ((small, "C1"), (~small, "none")):
+        delay.plot(runs["width_um"][chosen], runs["le_delay_ns"][chosen], "o", mfc=fill, color="C1")
+        delay.plot(runs["width_um"][chosen], runs["fast_delay_ns"][chosen], "s", mfc=fill, color="C1")
+    saving = energy.twinx()
+    saving.plot(runs["width_um"][small], runs["saving_pct"][small], "o", color="C1")
+    saving.plot(runs["width_um"][~small], runs["saving_pct"][~small], "o", mfc="none", color="C1")
+    saving.set_ylabel("saving against plain column, tt (%)", color="C1", fontsize=8)
+    failed = np.isfinite(runs["failure"])
+    failure.semilogy(runs["width_um"][failed], np.maximum(runs["failure"][failed], floor), "o", color="C1",
+                     label="transistor points")
+    for axis in axes:
+        axis.axvline(drawn_um, color="grey", ls="--", lw=0.8)
+        axis.set_xlabel("limiter width at L 0.50 um (um)")
+        axis.grid(alpha=0.3)
+    delay.set_ylabel("RWL to SO (ns), points o LE, s fast")
+    energy.set_ylabel("model read-0 energy (fJ)")
+    failure.set_ylabel("read-0 failure at the strobe")
+    failure.axhline(1e-9, color="red", lw=0.8)
+    delay.legend(fontsize=7)
+    failure.legend(fontsize=7)
+    figure.suptitle("Limiter width, model at ss_cold against the read-path sweep's transistor points", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 if __name__ == "__main__":
     if sys.argv[1:] == ["failure"]:
         failure_curves(ROOT / "build" / "model", ROOT / "doc" / "failure.png")
+        sys.exit(0)
+    if sys.argv[1:2] == ["sweep"]:
+        limiter_sweep(ROOT / "build" / "model" / "sweep.csv", ROOT / "scripts" / "sweep_figures.csv",
+                      ROOT / "doc" / "model_sweep.png", float(sys.argv[2]) if len(sys.argv) > 2 else 2.70)
         sys.exit(0)
     read_waveforms(RUNS / "tusvel.sim.swing" / "spec" / "swing" / "tt_vdd_0.9" / "read0.raw", ROOT / "doc" / "read0_le.png")
     energy_breakdown(RUNS / "tusvel.sim.energy" / "spec" / "energy" / "tt_vdd_0.9" / "run.log", ROOT / "doc" / "energy.png")

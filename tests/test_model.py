@@ -76,11 +76,26 @@ def test_trip_point_of_a_linear_inverter():
 
 
 def test_energy_is_the_charge_restored():
-    column = synthetic()
+    column = synthetic(supply=np.zeros((91, 37)), supply_det=np.zeros((91, 37)))
     rbl, _, so, det = model.levels(column, 0.5e-9)
     assert rbl == pytest.approx(VDD - CURRENT * 0.5e-9 / C_RBL, abs=1e-3)
     expected = VDD * (C_RBL * (VDD - rbl) + C_SO * so + 1e-15 * det)
     assert model.read_energy(column, 0.5e-9) == pytest.approx(expected, rel=1e-3)
+
+
+def test_energy_counts_the_crowbar_current():
+    # RBL stays above the trip point, so SO stays low and the supply current is all crowbar
+    crowbar, detector = 3e-6, 1e-6
+    column = synthetic(supply=np.full((91, 37), crowbar), supply_det=np.full((91, 37), detector))
+    parts = model.energy_parts(column, 0.5e-9)
+    rbl = model.levels(column, 0.5e-9)[0]
+    assert parts["crowbar"] == pytest.approx(VDD * (crowbar + detector) * 0.5e-9, rel=1e-3)
+    assert parts["total"] == pytest.approx(VDD * (C_RBL * (VDD - rbl) + (crowbar + detector) * 0.5e-9), rel=1e-3)
+
+
+def test_energy_needs_the_supply_tables():
+    with pytest.raises(ValueError, match="supply"):
+        model.read_energy(synthetic(), 0.5e-9)
 
 
 def test_droop_is_charge_over_leakage():
@@ -245,3 +260,122 @@ def test_decks_without_a_detector(monkeypatch):
     monkeypatch.setattr(bench, "GATE", "det")
     assert "xread0.det" in bench.tables_deck("h", "n", 0.9, 2, "tables")
     assert "idle" not in bench.tables_deck("h", "n", 0.9, 2, "accel")
+
+
+# CAPACITANCE SPLIT AND MATRIX
+
+def banded(matrix, share=None, **changes):
+    """The synthetic column with one capacitance matrix in two bands, and a limiter share."""
+    share = np.zeros((4, 4)) if share is None else share
+    return synthetic(bands=[0.3, 0.7], matrix=[matrix, matrix], limiter_share=[share, share], **changes)
+
+
+def test_rbl_split_adds_up_to_the_total():
+    parts = {"wiring": 12e-15, "cells": 6e-15, "limiter": 11e-15, "sense_p": 2e-15}
+    split = model.split_rbl(parts, 35e-15)
+    assert sum(split.values()) == pytest.approx(35e-15)
+    assert split["rest"] == pytest.approx(4e-15)
+    assert {name: split[name] for name in parts} == parts
+
+
+def test_maxwell_matrix_from_charges():
+    # ramping RBL by -0.4 V draws 8 fC out of RBL's source and pushes 0.4 fC into the held SO's
+    charges = np.array([[-8e-15, 0.1e-15], [0.4e-15, 2e-15]])
+    matrix = model.maxwell(charges, [-0.4, 0.4])
+    assert matrix[0, 0] == pytest.approx(20e-15)
+    assert matrix[1, 0] == pytest.approx(-1e-15)
+
+
+def test_without_coupling_the_matrix_is_the_four_capacitances():
+    column = synthetic()
+    plain = model.read(column)
+    diagonal = np.diag([C_RBL, 10e-15, C_SO, 1e-15])
+    assert model.read(banded(diagonal)).rbl_s == pytest.approx(plain.rbl_s, rel=1e-3)
+    assert model.read(banded(diagonal)).so_s == pytest.approx(plain.so_s, rel=1e-3)
+
+
+def test_coupling_moves_a_held_node_by_its_charge_share():
+    # SO draws no current, so RBL's fall pulls it down by C_c over C_so, and RBL sees C_rbl less the share
+    coupling = 2e-15
+    matrix = np.diag([C_RBL, 10e-15, C_SO, 1e-15])
+    matrix[0, 2] = matrix[2, 0] = -coupling
+    column = banded(matrix, sense=np.zeros((91, 37)))
+    pulse = 0.5e-9
+    rbl, _, so, _ = model.levels(column, pulse)
+    effective = C_RBL - coupling**2 / C_SO
+    assert VDD - rbl == pytest.approx(CURRENT * pulse / effective, rel=1e-3)
+    assert so == pytest.approx(-(coupling / C_SO) * (VDD - rbl), rel=1e-3)
+
+
+def test_band_follows_rbl():
+    low, high = np.diag([30e-15, 1, 1, 1]), np.diag([10e-15, 1, 1, 1])
+    column = synthetic(bands=[0.7, 0.3], matrix=[high, low])
+    assert model.matrix_at(column, 0.9)[0, 0] == pytest.approx(10e-15)
+    assert model.matrix_at(column, 0.5)[0, 0] == pytest.approx(20e-15)
+    assert model.matrix_at(column, 0.1)[0, 0] == pytest.approx(30e-15)
+
+
+def test_gate_capacitance_scales_with_area():
+    assert model.gate_scale(10e-15, 5.4e-6, 0.5e-6, 2.7e-6, 0.5e-6) == pytest.approx(20e-15)
+    assert model.gate_scale(10e-15, 2.7e-6, 1.0e-6, 2.7e-6, 0.5e-6) == pytest.approx(20e-15)
+    assert model.gate_scale(10e-15, 0.9e-6, 0.25e-6, 2.7e-6, 0.5e-6) == pytest.approx(10e-15 / 6)
+
+
+def test_limiter_resized():
+    share = np.zeros((4, 4))
+    share[0, 0], share[0, 1], share[1, 0], share[1, 1] = 9e-15, -3e-15, -3e-15, 2e-15
+    matrix = np.diag([C_RBL, 10e-15, C_SO, 1e-15]) + share
+    column = banded(matrix, share, limiter_width=2.7e-6, limiter_length=0.5e-6, parts={"limiter": 9e-15})
+    wide = model.resize_limiter(column, 5.4e-6)
+    assert wide.matrix[0, 0, 0] == pytest.approx(matrix[0, 0] + 9e-15)
+    assert wide.matrix[1, 0, 1] == pytest.approx(matrix[0, 1] - 3e-15)
+    assert wide.matrix[1, 1, 1] == pytest.approx(matrix[1, 1] + 2e-15)
+    assert wide.matrix[0, 2, 2] == pytest.approx(C_SO)
+    assert wide.parts["limiter"] == pytest.approx(18e-15)
+    assert np.allclose(wide.limit, 2 * column.limit)
+    assert model.resize_limiter(wide, 2.7e-6).matrix == pytest.approx(column.matrix)
+
+
+def test_new_fields_round_trip(tmp_path):
+    share = np.zeros((4, 4))
+    share[0, 0] = 9e-15
+    column = banded(np.diag([C_RBL, 10e-15, C_SO, 1e-15]) + share, share, parts={"wiring": 12e-15},
+                    supply=np.full((91, 37), 1e-6), supply_det=np.zeros((91, 37)))
+    path = tmp_path / "column.json"
+    model.save(column, path)
+    again = model.load(path)
+    assert again.matrix == pytest.approx(column.matrix)
+    assert again.limiter_share == pytest.approx(column.limiter_share)
+    assert again.parts == column.parts and again.limiter_width == column.limiter_width
+    assert model.read_energy(again, 1e-9) == pytest.approx(model.read_energy(column, 1e-9))
+
+
+def test_garbled_matrix_fails():
+    with pytest.raises(ValueError, match="matrix"):
+        synthetic(bands=[0.3, 0.7], matrix=[np.eye(4) * 1e-15])
+    with pytest.raises(ValueError, match="matrix"):
+        synthetic(bands=[0.5], matrix=[np.diag([1e-15, 1e-15, 0, 1e-15])])
+
+
+def test_sweep_trends_on_a_synthetic_column(monkeypatch):
+    # a port current that dies out near ground, and a limiter whose gate is all of its share: a wider
+    # limiter loads RBL, so the read is slower, costs more and fails more often at a deadline near its delay.
+    # A coarse grid of sigmas keeps the test short.
+    monkeypatch.setattr(model, "SIGMAS", np.linspace(-8.0, 8.0, 9))
+    v_rbl = np.linspace(0, VDD, 91)
+    port = np.repeat((CURRENT * np.clip(v_rbl / 0.2, 0, 1))[:, None], 37, axis=1)
+    share = np.zeros((4, 4))
+    share[0, 0] = 8e-15
+    matrix = np.diag([C_RBL, 10e-15, C_SO, 1e-15])
+    column = banded(matrix, share, port=port, supply=np.zeros((91, 37)), supply_det=np.zeros((91, 37)))
+    spread = model.Spread(strength=(0.0, 0.05), leakage=(math.log(1e-12), 0.1), margin=(0.1, 0.005),
+                          upset=(0.5, 0.01), reference=0.0)
+    deadline = 1.2 * model.read(column).delay_s
+    rows = model.sweep_limiter({"le": column}, [1.35e-6, 2.7e-6, 5.4e-6], {"le": spread}, {"le": deadline},
+                               {"le": 5e-9})
+    delays = [row["le_delay"] for row in rows]
+    energies = [row["le_energy"] for row in rows]
+    failures = [row["le_failure"] for row in rows]
+    assert delays[0] < delays[1] < delays[2]
+    assert energies[0] < energies[1] < energies[2]
+    assert failures[0] <= failures[1] <= failures[2] and failures[0] < failures[2]
