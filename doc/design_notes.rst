@@ -403,6 +403,51 @@ Read column model
   read-0 failure summed whole rows of a delay grid in steps of half a sigma of the margin. The read rate
   (one over the delay) is now interpolated onto a grid twenty times finer before the failing edge is
   found.
+- **One RBL capacitance hid two errors.** The model took RBL's capacitance from VDD to the trip point,
+  VFT's with RBL at 0 V, and no coupling, and matched the column to 0.01%. RBL is now split by source,
+  each part from a short run of the schematic block at the bench's corner, and RBL, VFT, SO and the
+  detector output are coupled through a matrix of the extracted column, measured with the limiter on
+  in two bands of RBL level: VDD to the trip point, and the trip point to where SO latches. The model
+  solves the matrix for the four slopes, with the band of RBL's present level. At ss_cold, 0.855 V
+  (``signoff sim signoff/tusvel.toml model``, schematic blocks and extracted column):
+
+  .. list-table::
+     :header-rows: 1
+
+     * - RBL part, VDD to the trip point
+       - fF
+     * - Wiring (extracted RBL net)
+       - 11.49
+     * - 16 cells, RWL low
+       - 4.55
+     * - Limiter gate, 2.70/0.50 um
+       - 16.10
+     * - Sense stage gates, PMOS and NMOS
+       - 3.04, 0.53
+     * - Detector gates, PMOS and NMOS
+       - 0.26, 0.27
+     * - Drains of precharge, keeper and accelerator
+       - 0.67, 0.16, 0.28
+     * - Rest
+       - -2.10
+     * - RBL in the matrix, VDD to the trip point and below it
+       - 35.23, 29.25
+
+  The rest is negative because each part is measured with the others' nets held, so the wiring's
+  coupling to VFT and SO is counted again in the devices. Below the trip point the limiter's gate
+  falls to 8.7 fF. The coupling to RBL is 9.0 and 5.0 fF for VFT, 1.2 and 1.7 fF for SO in the two
+  bands. The model reads 3.69 ns against the column's 3.74 ns (1.28%), 3.39 ns with the matrix's
+  diagonal alone. A first run gave 16.8%, because each ramp source slid between two held levels
+  instead of holding, so the limiter's DC current differed between the two ramps and VFT's coupling
+  came out at 28 fF. The planted read-port fault still gives 23.25%.
+- **Read energy with the crowbar current.** The read path's supply current is a DC table over RBL and
+  SO with the detector output low, and over RBL and the detector output with SO at VDD, where the sense
+  stage and keeper draw nothing. The model's read-0 energy is that supply charge over the read plus
+  RBL's recharge through the matrix's RBL row: 25.67 fJ (recharge 18.62, SO 3.74, detector 1.17,
+  crowbar and keeper 2.15) against the extracted column's 27.15 fJ, 5.46% (model_energy). The crowbar
+  current during the precharge's own rise is not counted. The column deck integrates the column's
+  supply from 2 to 20 ns. At 20 ns RBL is at 854.9 mV and SO at 0.0 mV, so the window holds the read and
+  the whole precharge at ss_cold.
 
 Stretch rows
 ------------

@@ -70,7 +70,8 @@ Icarus and "flow" the controller through OpenROAD.
 | write_margin, worst of 100 mismatch samples | at least 100 mV | 186.7 mV | worst at ss_cold, 0.855 V | schematic (bitcell) |
 | sense_margin: trip point above the clamp, both modes | at least 0 | 188.2 mV (200.6 mV in signoff/rdcol.toml) | worst at ss_cold | extracted |
 | rbl_swing_stretch, mean of 30 samples | at most 55% | 80.0%, missed (stretch) | tt, 0.9 V | extracted |
-| model_agreement: RWL-to-SO delay, model against column | at most 15% | 0.01% (model and column 3.74 ns) | ss_cold, 0.855 V | model and extracted |
+| model_agreement: RWL-to-SO delay, model against column | at most 15% | 1.28% (model 3.69 ns, column 3.74 ns) | ss_cold, 0.855 V | model and extracted |
+| model_energy (own row): read-0 energy, model against column | at most 15% | 5.46% (model 25.67 fJ, column 27.15 fJ) | ss_cold, 0.855 V | model and extracted |
 | ctrl_bench, ctrl_bench_checks, ctrl_reset | 0, at least 64, 0 | 0, 510, 0 of 14 | one run | RTL |
 | flow_route, flow_period | 0, at most 10 ns | 0, 5 ns | one run | flow |
 | flow slack, slow and fast library, 5% derate | at least 0 | see the CI run | one run | flow |
@@ -278,7 +279,11 @@ charge drawn over two ramps of different length. Two command benches use it:
 
 - **model** (nominal devices): the model's RWL-to-SO delay in two stages (RBL to the trip point, SO to
   half the supply) and its read energy, against the extracted column's own read-0 at the same corner.
-  model_agreement holds the delay error at ss_cold, 0.855 V.
+  The four nodes are coupled through a capacitance matrix of the extracted column, measured in two
+  bands of RBL level with the limiter on, and RBL's capacitance is split into wiring, cells and each
+  read-path device on RBL. The energy adds the supply current of the sense stage, detector and keeper
+  (their crowbar current included, from a DC table) to RBL's recharge. model_agreement holds the delay
+  error and model_energy the energy error at ss_cold, 0.855 V.
 - **model_fail**: 48 read ports, limiters and sense stages in one run, each with the kit's mismatch
   draw, at each mode's supply. Normal fits of the read port's strength, the leakage, the trip point less
   the clamp and the upset level give the failure probability of a column against the RWL pulse width,
@@ -289,8 +294,9 @@ charge drawn over two ramps of different length. Two command benches use it:
 
 tests/test_model.py checks the equations against closed forms (a constant current into a known
 capacitance, a ramp into a transconductor, a Gaussian tail at 3 and 4 sigma), the worst-case picks in
-both orders, and that a missing or garbled parameter fails. `make model` runs both benches and plots the
-failure curves at ss_cold and tt into doc/failure.png.
+both orders, and that a missing or garbled parameter fails, and pins each capacitance and energy term
+with a known answer. `make model` runs both benches and plots the failure curves at ss_cold and tt into
+doc/failure.png, then sweeps the limiter's width in the model into doc/model_sweep.png.
 
 ## Timing controller
 
