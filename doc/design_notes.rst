@@ -448,6 +448,73 @@ Read column model
   current during the precharge's own rise is not counted. The column deck integrates the column's
   supply from 2 to 20 ns. At 20 ns RBL is at 854.9 mV and SO at 0.0 mV, so the window holds the read and
   the whole precharge at ss_cold.
+- **Limiter width in the model.** ``make model`` sweeps the limiter's width at L 0.50 um in the model
+  (``benches/model.py sweep``) from the model bench's columns at ss_cold in each mode's supply and the
+  first slow-cold sample of model_fail, so it simulates nothing of its own. The limiter's current table
+  scales with the width, its gate's share of RBL and of the RBL-VFT coupling with the gate area, and its
+  share of VFT with the width. The read-0 failure uses the spread fitted at the drawn size, with the
+  read-0 due at the read-1 strobe: 2.6 ns after RWL in fast mode, and 12.7 ns in low-energy mode, the
+  end of the 15 ns evaluation less an assumed 2.3 ns from CLK to RWL that no run here measured. The
+  energy is over a 5 ns RWL pulse in fast mode and 15 ns in low-energy mode. doc/model_sweep.png draws
+  it beside the transistor points of the read-path sweep at L 0.50 um (scripts/sweep_figures.csv, taken
+  from the table under "Read path against the plain column").
+
+  .. list-table::
+     :header-rows: 1
+
+     * - Width (um)
+       - LE delay (ns)
+       - LE energy (fJ)
+       - LE failure
+       - Fast delay (ns)
+       - Fast energy (fJ)
+     * - 0.90
+       - 4.60
+       - 20.2
+       - 2.3e-6
+       - 1.05
+       - 33.5
+     * - 1.35
+       - 3.98
+       - 21.6
+       - 3.4e-9
+       - 1.01
+       - 36.1
+     * - 1.80
+       - 3.77
+       - 23.0
+       - 2.7e-11
+       - 1.02
+       - 38.7
+     * - 2.70 (drawn)
+       - 3.69
+       - 25.7
+       - 3.9e-14
+       - 1.08
+       - 43.9
+     * - 3.60
+       - 3.79
+       - 28.4
+       - under 1e-14
+       - 1.16
+       - 48.9
+     * - 4.50
+       - 3.96
+       - 31.0
+       - under 1e-14
+       - 1.25
+       - 54.0
+     * - 5.40
+       - 4.15
+       - 33.7
+       - under 1e-14
+       - 1.34
+       - 59.1
+
+  The fast-mode failure stays under the model's floor of 1e-14 at every width. The drawn width is the
+  model's fastest low-energy read, as the transistor sweep found between 2.4 and 3.0 um. Each 0.9 um
+  of width costs about 2.7 fJ in low-energy mode, and below 1.35 um the low-energy read-0 fails more
+  often than 1e-9 a column. The sweep took 8.4 minutes of one core.
 
 Stretch rows
 ------------
