@@ -2,11 +2,12 @@
 """The read column's model against the transistors, as two signoff command benches.
 
     model.py delay   block tables and capacitances at nominal devices, the model's read delay and energy, and
-                     the extracted column's own delay; prints delay_error_pct
+                     the extracted column's own delay and energy; prints delay_error_pct and energy_error_pct
     model.py fail    block tables of many copies under the run's mismatch draw, fitted spreads, and the
                      model's failure probability against the read wordline pulse width in each mode
 
 Both simulate through $SIGNOFF_HEADER and $SIGNOFF_NETLIST in $SIGNOFF_DIR, and exit non-zero when a run fails.
+`model.py sweep` is a plain script on the results of both, which sweeps the limiter's width in the model.
 """
 
 import argparse
@@ -308,13 +309,14 @@ def held(levels, node, nodes, slot, ramp=True):
     points = []
     for band, level in enumerate(levels):
         start = band * len(nodes) * slot
-        points.append(f"{start + 0.2:g}n {level['held'][node]:.6g}")
+        value = level["held"][node]
+        points.append(f"{start + 0.2:g}n {value:.6g}")
         if ramp:
             low, high = level["span"][node]
             at = start + nodes.index(node) * slot + 1
-            points += [f"{at - 0.6:g}n {level['held'][node]:.6g}", f"{at - 0.4:g}n {low:.6g}", ramps(low, high, at),
-                       f"{at + 8.5:g}n {level['held'][node]:.6g}"]
-        points.append(f"{start + len(nodes) * slot - 0.1:g}n {level['held'][node]:.6g}")
+            points += [f"{at - 0.6:g}n {value:.6g}", f"{at - 0.4:g}n {low:.6g}", ramps(low, high, at),
+                       f"{at + 8.5:g}n {value:.6g}"]
+        points.append(f"{start + len(nodes) * slot - 0.1:g}n {value:.6g}")
     return f"pwl(0 {levels[0]['held'][node]:.6g} {' '.join(points)})"
 
 
@@ -630,8 +632,8 @@ def band_levels(base):
         middle = (top + bottom) / 2
         below = np.nonzero(states[0] <= middle)[0]
         state = states[:, below[0] if below.size else -1]
-        levels.append(dict(held=dict(rbl=middle, vft=state[1], so=state[2], det=state[3]),
-                           span=dict(rbl=(top, bottom), vft=(0.0, vdd / 4), so=(0.0, vdd / 2), det=(0.0, vdd / 2))))
+        spans = dict(rbl=(top, bottom), vft=(0.0, vdd / 4), so=(0.0, vdd / 2), det=(0.0, vdd / 2))
+        levels.append(dict(held=dict(rbl=middle, vft=state[1], so=state[2], det=state[3]), span=spans))
     return levels
 
 
@@ -811,7 +813,7 @@ def sweep_bench(columns, copies, strobes, output):
         folder = Path(copies) / mode
         fail_base = model.load(folder / "column.json")
         if abs(fail_base.vdd - bases[mode].vdd) > 1e-6:
-            raise ValueError(f"{mode}: the copies were run at {fail_base.vdd} V, the column at {bases[mode].vdd} V")
+            raise ValueError(f"{mode}: copies at {fail_base.vdd} V, column at {bases[mode].vdd} V")
         own, accel = tables(folder, COPIES, min(COPIES, ACCEL_COPIES))
         spreads[mode], _ = spread_of(fail_base, [dict(copy, accel=accel) for copy in own], PERIOD_FAST / 2)
     pulses = {"fast": PERIOD_FAST / 2, "le": 3 * PERIOD_FAST / 2}
@@ -838,7 +840,7 @@ def main():
     parser = argparse.ArgumentParser()
     parser.add_argument("bench", choices=("delay", "fail", "sweep"))
     parser.add_argument("--fast-strobe-ns", type=float,
-                        help="fail, sweep: a fast-mode read-0 must latch this long after RWL rises (a replica strobe)")
+                        help="fail, sweep: a fast read-0 must latch this long after RWL rises (a replica strobe)")
     parser.add_argument("--le-strobe-ns", type=float,
                         help="sweep: a low-energy read-0 must latch this long after RWL rises")
     parser.add_argument("--jobs", type=int, default=0, help="ngspice runs at once (default: a whole phase)")

@@ -86,14 +86,14 @@ class Column:
     detect: np.ndarray       # detector into its output [v_rbl, v_det] (A)
     accel: np.ndarray        # accelerator, RBL into VFT, enabled [v_rbl, v_det, v_accel] (A)
     leak: np.ndarray         # one unselected cell holding the discharging value, out of RBL, VFT low [v_rbl] (A)
-    bands: np.ndarray = field(default_factory=lambda: np.zeros(0))          # RBL levels of the matrices (V)
-    matrix: np.ndarray = field(default_factory=lambda: np.zeros((0, 4, 4)))  # RBL, VFT, SO, det (F)
-    limiter_share: np.ndarray = field(default_factory=lambda: np.zeros((0, 4, 4)))  # limiter's part of matrix
+    bands: np.ndarray = field(default_factory=lambda: np.zeros(0))  # RBL level of each matrix (V)
+    matrix: np.ndarray = field(default_factory=lambda: np.zeros((0, 4, 4)))  # RBL, VFT, SO, det by band (F)
+    limiter_share: np.ndarray = field(default_factory=lambda: np.zeros((0, 4, 4)))  # the limiter's part (F)
     limiter_width: float = 2.70e-6
     limiter_length: float = 0.50e-6
-    parts: dict = field(default_factory=dict)                # RBL capacitance by source (F)
-    supply: np.ndarray = None    # VDD into the sense stage and keeper [v_rbl, v_so] (A)
-    supply_det: np.ndarray = None    # VDD into the detector [v_rbl, v_det] (A)
+    parts: dict = field(default_factory=dict)  # RBL capacitance by source, VDD to the trip point (F)
+    supply: np.ndarray = None                  # VDD into the sense stage and keeper [v_rbl, v_so] (A)
+    supply_det: np.ndarray = None              # VDD into the detector [v_rbl, v_det] (A)
 
     def __post_init__(self):
         for name in SCALARS:
@@ -195,13 +195,6 @@ def gate_scale(capacitance, width, length, drawn_width, drawn_length):
     return capacitance * (width * length) / (drawn_width * drawn_length)
 
 
-def maxwell(charges, steps):
-    """The capacitance matrix from the charge into each held node's source (rows) while one node at a time is
-    ramped by its step (columns).
-    """
-    return np.asarray(charges, dtype=float) / np.asarray(steps, dtype=float)[None, :]
-
-
 def matrix_at(column, rbl):
     """Capacitance matrix of RBL, VFT, SO and the detector output at an RBL level: linear between the bands'
     levels and held beyond them. A column measured without bands has its four capacitances and no coupling.
@@ -244,8 +237,9 @@ def resize_limiter(column, width):
         parts["limiter"] = gate_scale(parts["limiter"], width, column.limiter_length, column.limiter_width,
                                       column.limiter_length)
     c_rbl = column.c_rbl + (gate - 1) * float(np.mean(column.limiter_share[:, 0, 0]))
-    return dataclasses.replace(column, limit=column.limit * ratio, matrix=column.matrix - column.limiter_share + share,
-                               limiter_share=share, limiter_width=width, parts=parts, c_rbl=c_rbl)
+    matrix = column.matrix - column.limiter_share + share
+    return dataclasses.replace(column, limit=column.limit * ratio, matrix=matrix, limiter_share=share,
+                               limiter_width=width, parts=parts, c_rbl=c_rbl)
 
 
 # TRIP POINTS

@@ -278,14 +278,6 @@ def test_rbl_split_adds_up_to_the_total():
     assert {name: split[name] for name in parts} == parts
 
 
-def test_maxwell_matrix_from_charges():
-    # ramping RBL by -0.4 V draws 8 fC out of RBL's source and pushes 0.4 fC into the held SO's
-    charges = np.array([[-8e-15, 0.1e-15], [0.4e-15, 2e-15]])
-    matrix = model.maxwell(charges, [-0.4, 0.4])
-    assert matrix[0, 0] == pytest.approx(20e-15)
-    assert matrix[1, 0] == pytest.approx(-1e-15)
-
-
 def test_without_coupling_the_matrix_is_the_four_capacitances():
     column = synthetic()
     plain = model.read(column)
