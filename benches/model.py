@@ -10,8 +10,10 @@ Both simulate through $SIGNOFF_HEADER and $SIGNOFF_NETLIST in $SIGNOFF_DIR, and 
 """
 
 import argparse
+import dataclasses
 import math
 import os
+import re
 import subprocess
 import sys
 from pathlib import Path
@@ -134,6 +136,217 @@ def tables_deck(header, netlist, vdd, copies, part):
     return "\n".join(lines) + "\n"
 
 
+def read1_deck(header, netlist, vdd, copies):
+    """A read-1's currents out of RBL, each copy's own: a selected cell holding the value that leaves RBL high,
+    and a read path with the precharge off, DAL high, and SO and the detector free. VFT is held low.
+    """
+    lines = [
+        "Currents out of RBL on a read-1",
+        f".include {header}",
+        f".include {netlist}",
+        "",
+        "* SUPPLIES AND FORCED NODES",
+        f"vsup vdd 0 {vdd}",
+        f"vrbl rbl 0 {vdd}",
+        "vvft vft 0 0",
+        f"vdal dal 0 {vdd}",
+        f"vrwl rwl 0 {vdd}",
+        "",
+        "* COPIES",
+    ]
+    for k in range(copies):
+        lines += [
+            f"xcell{k} vdd vdd cell{k} 0 rwl vft vdd 0 bitcell",
+            f"vq{k} xcell{k}.q 0 {vdd}",
+            f"vqb{k} xcell{k}.qb 0 0",
+            f"vselect{k} rbl cell{k} 0",
+            f"xread{k} path{k} vft vdd dal so{k} vdd 0 rdpath",
+            f"vpath{k} rbl path{k} 0",
+        ]
+    vectors = lambda name: " ".join(f"i(v{name}{k})" for k in range(copies))
+    lines += [
+        "",
+        ".control",
+        f"dc {sweep('vrbl', vdd, RBL_STEPS)}",
+        f"wrdata select.txt {vectors('select')}",
+        f"wrdata path.txt {vectors('path')}",
+        "echo read1 = 1",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+# KIT MISMATCH
+
+KIT_VARIABLES = ("delvto", "factuo", "dw", "dl")
+
+
+def kit_mismatch(header):
+    """The kit's per-device mismatch constants of sg13_lv_nmos, from the mismatch library beside the corner
+    library that the header loads.
+    """
+    match = re.search(r"(?m)^\.lib\s+(\S+)cornerMOSlv\.lib", Path(header).read_text())
+    if not match:
+        raise ValueError(f"{header}: no sg13g2 MOS corner library")
+    text = (Path(match.group(1)) / "sg13g2_moslv_mismatch.lib").read_text()
+    values = {}
+    for name in KIT_VARIABLES:
+        found = re.search(rf"\bsg13g2_lv_nmos_{name}_mm\s*=\s*(\S+)", text)
+        if not found:
+            raise ValueError(f"the kit's mismatch library has no sg13g2_lv_nmos_{name}_mm")
+        values[name] = float(found.group(1))
+    return values
+
+
+def port_devices(netlist):
+    """Width and length (m) of the bitcell's two read port devices, xra and xrb."""
+    text = Path(netlist).read_text()
+    block = re.search(r"(?ms)^\.subckt bitcell\b.*?^\.ends", text)
+    sizes = {}
+    for name in ("xra", "xrb"):
+        found = block and re.search(rf"(?mi)^{name}\s.*\bw=([\d.]+)u\s+l=([\d.]+)u", block.group(0))
+        if not found:
+            raise ValueError(f"{netlist}: no {name} with w and l in the bitcell")
+        sizes[name] = float(found.group(1)) * 1e-6, float(found.group(2)) * 1e-6
+    return sizes
+
+
+def kit_sigmas(header, netlist):
+    """Each read port device's sigma of delvto (V), factuo, w and l (m), as the kit draws them."""
+    kit = kit_mismatch(header)
+    result = {}
+    for name, (w, l) in port_devices(netlist).items():
+        area = math.sqrt(w * l * 1e12)
+        result[name] = dict(delvto=kit["delvto"] / area, factuo=kit["factuo"] / area, w=kit["dw"], l=kit["dl"])
+    return result
+
+
+NOMINAL = "\n".join(f".param sg13g2_lv_{kind}_{name}_mm=0" for kind in ("nmos", "pmos") for name in KIT_VARIABLES)
+
+
+def port_shifts(sigmas, sizes):
+    """The read port's copies for the device grid: (label, alterations) with the kit variables' values. The
+    grid's copies come first, xra's shift slowest, then one copy for each other kit variable at +1 sigma.
+    """
+    copies = []
+    for z_a in model.DEVICE:
+        for z_b in model.DEVICE:
+            copies.append(dict(xra=dict(delvto=z_a * sigmas["xra"]["delvto"]),
+                               xrb=dict(delvto=z_b * sigmas["xrb"]["delvto"])))
+    for device in ("xra", "xrb"):
+        w, l = sizes[device]
+        copies.append({device: dict(factuo=1 + sigmas[device]["factuo"])})
+        copies.append({device: dict(w=w + sigmas[device]["w"])})
+        copies.append({device: dict(l=l + sigmas[device]["l"])})
+    return copies
+
+
+def ports_deck(header, netlist, vdd, copies):
+    """Read ports of nominal devices, each copy's two devices set to known values of the kit's own mismatch
+    variables, their current from RBL into VFT swept over both.
+    """
+    lines = [
+        "Read port of the bitcell at known mismatch shifts of its devices",
+        f".include {header}",
+        f".include {netlist}",
+        "* every other device nominal",
+        NOMINAL,
+        "",
+        f"vsup vdd 0 {vdd}",
+        f"vrbl rbl 0 {vdd}",
+        "vvft vft 0 0",
+        f"vrwl rwl 0 {vdd}",
+        "",
+        "* COPIES",
+    ]
+    for k in range(len(copies)):
+        lines += [
+            f"xcell{k} vdd vdd cell{k} 0 rwl vft vdd 0 bitcell",
+            f"vq{k} xcell{k}.q 0 0",
+            f"vqb{k} xcell{k}.qb 0 {vdd}",
+            f"vport{k} rbl cell{k} 0",
+        ]
+    lines += ["", ".control"]
+    for k, copy in enumerate(copies):
+        for device, values in copy.items():
+            for name, value in values.items():
+                lines.append(f"alter @n.xcell{k}.{device}.nsg13_lv_nmos[{name}]={value:.6g}")
+    vectors = " ".join(f"i(vport{k})" for k in range(len(copies)))
+    lines += [
+        f"dc {sweep('vrbl', vdd, RBL_STEPS)} {sweep('vvft', vdd, OUT_STEPS)}",
+        f"wrdata ports.txt {vectors}",
+        "echo ports = 1",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
+def check_devices(netlist, flat):
+    """Instance paths inside xcol of cell 3's read port devices and the sense stage's NMOS and PMOS. The
+    extracted column names its devices by number, so they are found by their nets.
+    """
+    if not flat:
+        return dict(xra="xcell3.xra", xrb="xcell3.xrb", xsn="xread.xsn", xsp="xread.xsp")
+    text = Path(netlist).read_text()
+    block = re.search(r"(?ms)^\.subckt rdcol\b.*?^\.ends", text).group(0)
+    wanted = dict(xra=("rwl3", {"rbl", "xcell3_rn"}, "nmos"), xrb=("xcell3_qb", {"xcell3_rn", "vft"}, "nmos"),
+                  xsn=("rbl", {"so", "vss"}, "nmos"), xsp=("rbl", {"so", "vdd"}, "pmos"))
+    found = {}
+    for line in block.splitlines():
+        words = line.split()
+        if len(words) < 6 or not words[0].lower().startswith("x"):
+            continue
+        for role, (gate, ends, kind) in wanted.items():
+            if words[2] == gate and {words[1], words[3]} == ends and words[5] == f"sg13_lv_{kind}":
+                found.setdefault(role, []).append(words[0].lower())
+    if sorted(found) != sorted(wanted) or any(len(names) != 1 for names in found.values()):
+        raise ValueError(f"{netlist}: read port or sense stage devices not found once each: {found}")
+    return {role: names[0] for role, names in found.items()}
+
+
+def check_deck(header, netlist, vdd, flat, alterations, deadline):
+    """The column's own read-0 of cell 3 with every device nominal but the read port and the sense stage,
+    which are set to the model's most likely failing point; SO's level at the deadline after RWL's rise.
+    """
+    half = vdd / 2
+    lines = [
+        "Read-0 of the read column at the model's most likely failing point",
+        f".include {header}",
+        f".include {netlist}",
+        NOMINAL,
+        ".param t0=2n tr=50p tev=15n",
+        "",
+        f"vdrv vdd 0 {vdd}",
+        f"vcol col 0 {vdd}",
+        f"vpg pg_in 0 pwl(0 0 {{t0}} 0 {{t0+tr}} {vdd} {{t0+tev+0.6n}} {vdd} {{t0+tev+0.6n+tr}} 0)",
+        f"vdal dal_in 0 pwl(0 0 {{t0+0.3n}} 0 {{t0+0.3n+tr}} {vdd} {{t0+tev+0.1n}} {vdd} {{t0+tev+0.1n+tr}} 0)",
+        f"vrwl rwl_in 0 pwl(0 0 {{t0+0.4n}} 0 {{t0+0.4n+tr}} {vdd} {{t0+tev+0.3n}} {vdd} {{t0+tev+0.3n+tr}} 0)",
+        "xbpg pg pg_in vdd 0 sg13g2_buf_1",
+        "xbdal dal dal_in vdd 0 sg13g2_buf_1",
+        "xbrwl rwl rwl_in vdd 0 sg13g2_buf_4",
+        f"xcol {column_ports('rwl', 'pg', 'dal', 'so')}",
+        "xlatch qb so vdd 0 sg13g2_inv_1",
+        stored(flat, vdd),
+        "",
+        ".control",
+    ]
+    lines += [f"alter @n.xcol.{path}.nsg13_lv_{kind}[delvto]={value:.6g}" for path, kind, value in alterations]
+    lines += [
+        "save v(rwl) v(so)",
+        "tran 5p 20n",
+        f"meas tran rwl_up when v(rwl)={half:.6g} rise=1",
+        f"let strobe = rwl_up + {deadline:.6g}",
+        "meas tran so_end find v(so) at=$&strobe",
+        f"let so_pct = 100*so_end/{vdd}",
+        "print rwl_up so_pct",
+        ".endc",
+        ".end",
+    ]
+    return "\n".join(lines) + "\n"
+
+
 def column_ports(rwl, pg, dal, so):
     rows = ["0"] * 16
     rows[3] = rwl
@@ -250,7 +463,8 @@ def run(folder, name, text):
 
 
 WANTED = {"tables": ["tables"], "accel": ["accel"], "capacitance": ["c_rbl", "c_vft", "c_so", "c_det"],
-          "column": ["delay", "rbl_delay", "energy", "rbl_end"]}
+          "column": ["delay", "rbl_delay", "energy", "rbl_end"], "read1": ["read1"], "ports": ["ports"],
+          "check": ["rwl_up", "so_pct"]}
 
 
 def collect(folder, runs):
@@ -392,89 +606,222 @@ def delay_bench():
     return 0
 
 
-def spread_of(base, own, pulse):
-    """Fits the copies' mismatch. Each copy's clamp is where its own read-0 leaves RBL at the end of `pulse`."""
-    level = model.reference_level(base)
-    strength, leakage, margin, upset = [], [], [], []
-    for tables in own:
-        copy = model.Column(**{name: getattr(base, name) for name in model.SCALARS + model.GRIDS}, **tables)
-        trip, early = model.sense_trip(copy), model.early_trip(copy)
-        clamp = model.levels(copy, pulse)[0]
-        strength.append(math.log(model.port_current(copy, copy.port, level)))
-        leakage.append(math.log(copy.leak[-1]))
-        margin.append(trip - clamp)
-        upset.append(model.upset_level(trip, early))
-    trip = model.sense_trip(base)
-    return model.Spread(strength=model.fit(strength, "read port strength"),
-                        leakage=model.fit(leakage, "cell leakage"),
-                        margin=model.fit(margin, "trip point less clamp"),
-                        upset=model.fit(upset, "upset level"),
-                        reference=math.log(model.port_current(base, base.port, level))), trip
+def read1_tables(folder, copies):
+    """Each copy's read-1 currents out of RBL, selected cell and read path, as rows [copy, v_rbl]."""
+    points = RBL_STEPS + 1
+    return (read_columns(folder / "select.txt", copies, points).T,
+            read_columns(folder / "path.txt", copies, points).T)
 
 
-def fail_bench(strobes):
-    """`strobes` gives a mode the time after RWL's rise by which a read-0 must have latched, where it is taken
-    earlier than the end of the shortest evaluation. The clamp's spread is still taken at that end.
+def port_grid(folder, count):
+    """The device grid's port tables [xra, xrb, v_rbl, v_vft] and the other kit variables' copies."""
+    values = read_columns(folder / "ports.txt", count, (RBL_STEPS + 1) * (OUT_STEPS + 1))
+    tables = values.reshape(OUT_STEPS + 1, RBL_STEPS + 1, count).transpose(2, 1, 0)
+    size = model.DEVICE.size
+    return tables[:size * size].reshape(size, size, RBL_STEPS + 1, OUT_STEPS + 1), tables[size * size:]
+
+
+def port_spread(base, grid, others):
+    """Widening of the device grid for the port's other kit variables, and the log-current's gains (per kit
+    sigma) of each variable at the reference level. The current must fall as either device's threshold rises.
     """
-    header, netlist, folder, flat = environment()
-    modes = {
+    level = model.reference_level(base)
+    current = np.array([[model.port_current(base, table, level) for table in row] for row in grid])
+    if not (np.all(np.diff(current, axis=0) < 0) and np.all(np.diff(current, axis=1) < 0)):
+        raise ValueError("the read port's current does not fall with its devices' threshold shifts")
+    centre = int(np.argmin(np.abs(model.DEVICE)))
+    step = model.DEVICE[1] - model.DEVICE[0]
+    log = np.log(current)
+    gains = [(log[centre + 1, centre] - log[centre - 1, centre]) / (2 * step),
+             (log[centre, centre + 1] - log[centre, centre - 1]) / (2 * step)]
+    rest = [math.log(model.port_current(base, table, level)) - log[centre, centre] for table in others]
+    if any(gain == 0 for gain in rest):
+        raise ValueError("a kit variable of the read port left its current unchanged")
+    return model.widening(gains, rest), gains, rest
+
+
+def spread_of(base, own, select, path, pulse):
+    """Fits the copies' mismatch. Each copy's clamp is where its own read-0 leaves RBL at the end of `pulse`,
+    with the base's read port, so that the margin holds the read path's mismatch alone.
+    """
+    leakage, margin, upset, selected = [], [], [], []
+    for tables, current in zip(own, select):
+        copy = dataclasses.replace(base, **{name: value for name, value in tables.items() if name != "port"})
+        trip, early = model.sense_trip(copy), model.early_trip(copy)
+        margin.append(trip - model.levels(copy, pulse)[0])
+        upset.append(model.upset_level(trip, early))
+        leakage.append(math.log(copy.leak[-1]))
+        selected.append(math.log(current[-1]))
+    dof = len(own) - 1
+    path_sigma = np.array([model.upper_sigma(float(np.std(level, ddof=1)), dof) for level in path.T])
+    return model.Spread(margin=model.fit(margin, "trip point less clamp"),
+                        upset=model.fit(upset, "upset level"),
+                        leakage=model.fit(leakage, "cell leakage"),
+                        selected=model.fit(selected, "selected cell's read-1 current"),
+                        select=select.mean(axis=0), path=path.mean(axis=0), path_sigma=path_sigma)
+
+
+def read1_runs(folder, header, netlist, supplies, copies):
+    runs = {(label, "read1"): run(folder / label, "read1", read1_deck(header, netlist, vdd, copies))
+            for label, vdd in supplies.items()}
+    collect(folder, runs)
+    return {label: read1_tables(folder / label, copies) for label in supplies}
+
+
+def modes_of():
+    return {
         "fast": (float(os.environ["SIGNOFF_VDD"]), PERIOD_FAST / 2, PERIOD_SLOW / 2),
         "le": (float(os.environ["SIGNOFF_VDD_LE"]), 3 * PERIOD_FAST / 2, 3 * PERIOD_SLOW / 2),
     }
-    characterised = characterise(folder, header, netlist, flat, {mode: modes[mode][0] for mode in modes}, COPIES)
+
+
+def print_read1(mode, base, spread, long):
+    print(f"{mode}_leakage_sigma = {spread.leakage[1]:.4f}")
+    print(f"{mode}_i_leak_pa = {base.leak[-1] * 1e12:.3f}")
+    print(f"{mode}_i_select_pa = {spread.select[-1] * 1e12:.3f}")
+    print(f"{mode}_i_path_pa = {abs(spread.path[-1]) * 1e12:.3f}")
+    print(f"{mode}_path_sigma_pa = {spread.path_sigma[-1] * 1e12:.3f}")
+    print(f"{mode}_upset_mv = {spread.upset[0] * 1e3:.1f}")
+    print(f"{mode}_upset_sigma_mv = {spread.upset[1] * 1e3:.2f}")
+    print(f"{mode}_long_ns = {long * 1e9:g}")
+    # the read path's current at VDD flows into RBL when the keeper outweighs the accelerator's leakage
+    print(f"{mode}_path_into_rbl = {int(spread.path[-1] < 0)}")
+
+
+def read1_bench():
+    """A read-1 at its longest pulse in each mode, the currents out of RBL from each copy's own tables."""
+    header, netlist, folder, flat = environment()
+    modes = modes_of()
+    supplies = {mode: modes[mode][0] for mode in modes}
+    characterised = characterise(folder, header, netlist, flat, supplies, COPIES)
+    currents = read1_runs(folder, header, netlist, supplies, COPIES)
     worst = 0.0
     for mode, (vdd, short, long) in modes.items():
         base, own = characterised[mode]
-        spread, trip = spread_of(base, own, short)
-        deadline = strobes.get(mode, short)
+        spread = spread_of(base, own, *currents[mode], short)
+        failure = model.read1_failure(base, spread, long)
+        worst = max(worst, failure)
+        print_read1(mode, base, spread, long)
+        print(f"{mode}_read1_failure = {failure:.3g}")
+    floor = model.read1_floor()
+    print(f"read1_failure_floor = {floor:.3g}")
+    print(f"read1_at_floor = {int(worst < 2 * floor)}")
+    print(f"read1_failure = {worst:.3g}")
+    return 0
+
+
+def fail_bench(deadlines):
+    """`deadlines` gives each mode the time after RWL's rise by which a read-0 must have raised SO: its read-1
+    strobe less the time the output latch needs to pass SO. The clamp's spread is taken at the end of the
+    shortest evaluation.
+    """
+    header, netlist, folder, flat = environment()
+    modes = modes_of()
+    supplies = {mode: modes[mode][0] for mode in modes}
+    characterised = characterise(folder, header, netlist, flat, supplies, COPIES)
+    currents = read1_runs(folder, header, netlist, supplies, COPIES)
+    sigmas = kit_sigmas(header, netlist)
+    copies = port_shifts(sigmas, port_devices(netlist))
+    runs = {(mode, "ports"): run(folder / mode, "ports", ports_deck(header, netlist, vdd, copies))
+            for mode, vdd in supplies.items()}
+    collect(folder, runs)
+
+    worst, results = 0.0, {}
+    for mode, (vdd, short, long) in modes.items():
+        base, own = characterised[mode]
+        grid, others = port_grid(folder / mode, len(copies))
+        widening, gains, rest = port_spread(base, grid, others)
+        spread = dataclasses.replace(spread_of(base, own, *currents[mode], short), ports=grid, widening=widening)
+        deadline = deadlines[mode]
         delays = model.read0_delays(base, spread, PULSES[-1])
+        read1 = model.read1_failures(base, spread, PULSES)
         rows, shortest = ["pulse_s,read0,read1"], math.inf
-        for pulse in PULSES:
-            read0, read1 = model.read0_failure(delays, pulse), model.read1_failure(base, spread, pulse)
-            rows.append(f"{pulse:.6g},{read0:.6g},{read1:.6g}")
-            if read0 + read1 <= TARGET:
+        for pulse, late in zip(PULSES, read1):
+            read0 = model.read0_failure(delays, pulse)
+            rows.append(f"{pulse:.6g},{read0:.6g},{late:.6g}")
+            if read0 + late <= TARGET:
                 shortest = min(shortest, pulse)
         (folder / f"failure_{mode}.csv").write_text("\n".join(rows) + "\n")
 
-        # the shortest pulse is the read-0's worst case and the longest the read-1's
-        at_short = model.read0_failure(delays, deadline) + model.read1_failure(base, spread, short)
-        at_long = model.read0_failure(delays, long) + model.read1_failure(base, spread, long)
-        failure = model.worst_failure(at_short, at_long)
-        worst = model.worst_failure(worst, failure)
+        read0 = model.read0_failure(delays, deadline)
+        floor = model.failure_floor(delays)
+        at_long = model.read1_failure(base, spread, long)
+        failure = read0 + at_long
+        worst = max(worst, failure)
+        results[mode] = base, spread, delays, read0
+        level = model.reference_level(base)
+        strength = [math.log(model.port_current(base, tables["port"], level)) for tables in own]
         print(f"{mode}_delay_ns = {model.read(base).delay_s * 1e9:.3f}")
-        print(f"{mode}_strength_sigma = {spread.strength[1]:.4f}")
-        print(f"{mode}_leakage_sigma = {spread.leakage[1]:.4f}")
+        print(f"{mode}_port_sigma = {np.std(strength, ddof=1):.4f}")
+        print(f"{mode}_port_kit_sigma = {math.sqrt(sum(g**2 for g in gains + rest)):.4f}")
+        print(f"{mode}_port_gain_xra = {abs(gains[0]):.4f}")
+        print(f"{mode}_port_gain_xrb = {abs(gains[1]):.4f}")
+        print(f"{mode}_port_widening = {widening:.4f}")
         print(f"{mode}_margin_mv = {spread.margin[0] * 1e3:.1f}")
         print(f"{mode}_margin_sigma_mv = {spread.margin[1] * 1e3:.2f}")
-        print(f"{mode}_trip_mv = {trip * 1e3:.1f}")
-        print(f"{mode}_short_ns = {short * 1e9:g}")
-        if mode in strobes:
-            print(f"{mode}_strobe_ns = {deadline * 1e9:g}")
+        print(f"{mode}_trip_mv = {model.sense_trip(base) * 1e3:.1f}")
+        print(f"{mode}_deadline_ns = {deadline * 1e9:g}")
         # the shortest pulse of the curve's grid that keeps the column under the target
         if math.isfinite(shortest):
             print(f"{mode}_pulse_at_target_ns = {shortest * 1e9:.3g}")
-        print(f"{mode}_long_ns = {long * 1e9:g}")
-        print(f"{mode}_failure_short = {at_short:.3g}")
-        print(f"{mode}_failure_long = {at_long:.3g}")
+        print_read1(mode, base, spread, long)
+        print(f"{mode}_read0_failure = {read0:.3g}")
+        print(f"{mode}_read1_failure = {at_long:.3g}")
+        print(f"{mode}_failure_floor = {floor:.3g}")
+        print(f"{mode}_at_floor = {int(read0 < 2 * floor)}")
         print(f"{mode}_failure = {failure:.3g}")
     print(f"failure = {worst:.3g}")
+    return check(folder, header, netlist, flat, supplies, sigmas, deadlines, results)
+
+
+def check(folder, header, netlist, flat, supplies, sigmas, deadlines, results):
+    """One transistor run of the read-0 of the mode that fails most, at the model's most likely failing point."""
+    mode = max(results, key=lambda name: results[name][3])
+    base, spread, delays, _ = results[mode]
+    point = model.likeliest_failure(delays, deadlines[mode])
+    if point is None:
+        raise RuntimeError(f"{mode}: no read-0 fails on the grid, so there is no failing point to check")
+    z_m, z_a, z_b, a, b = point
+    shift = z_m * spread.margin[1]
+    names = check_devices(netlist, flat)
+    alterations = [(names["xra"], "nmos", z_a * sigmas["xra"]["delvto"]),
+                   (names["xrb"], "nmos", z_b * sigmas["xrb"]["delvto"]),
+                   # a trip point shift is the sense stage's input moved, both thresholds the other way
+                   (names["xsn"], "nmos", shift), (names["xsp"], "pmos", -shift)]
+    vdd = supplies[mode]
+    runs = {(mode, "check"): run(folder / mode, "check",
+                                 check_deck(header, netlist, vdd, flat, alterations, deadlines[mode]))}
+    measured = collect(folder, runs)[mode, "check"]
+    shifted = dataclasses.replace(base, port=spread.ports[a, b])
+    predicted = 100 * model.levels(shifted, deadlines[mode], 1.0, shift)[2] / vdd
+    print(f"check_mode_le = {int(mode == 'le')}")
+    print(f"check_margin_sigma = {z_m:.3f}")
+    print(f"check_xra_sigma = {z_a:g}")
+    print(f"check_xrb_sigma = {z_b:g}")
+    print(f"check_shift_mv = {abs(shift) * 1e3:.2f}")
+    print(f"model_so_at_deadline_pct = {predicted:.1f}")
+    print(f"so_at_deadline_pct = {measured['so_pct']:.1f}")
     return 0
 
 
 def main():
     parser = argparse.ArgumentParser()
-    parser.add_argument("bench", choices=("delay", "fail"))
-    parser.add_argument("--fast-strobe-ns", type=float,
-                        help="fail: a fast-mode read-0 must latch this long after RWL rises (a replica strobe)")
+    parser.add_argument("bench", choices=("delay", "fail", "read1"))
+    parser.add_argument("--fast-strobe-ns", type=float, default=2.6,
+                        help="fail: a fast-mode read-0 must raise SO this long after RWL rises (replica strobe)")
+    parser.add_argument("--le-strobe-ns", type=float,
+                        help="fail: the same for a low-energy read-0 (default: the end of the evaluation)")
     parser.add_argument("--jobs", type=int, default=0, help="ngspice runs at once (default: a whole phase)")
     parser.add_argument("--accel-gate", choices=("det", "so"), default="det",
                         help="so: the read path has no early detector and SO gates the accelerator")
     args = parser.parse_args()
     global JOBS, GATE
     JOBS, GATE = args.jobs, args.accel_gate
-    strobes = {} if args.fast_strobe_ns is None else {"fast": args.fast_strobe_ns * 1e-9}
+    deadlines = {"fast": args.fast_strobe_ns * 1e-9,
+                 "le": 3 * PERIOD_FAST / 2 if args.le_strobe_ns is None else args.le_strobe_ns * 1e-9}
+    benches = {"delay": delay_bench, "fail": lambda: fail_bench(deadlines), "read1": read1_bench}
     try:
-        return delay_bench() if args.bench == "delay" else fail_bench(strobes)
+        return benches[args.bench]()
     except (RuntimeError, ValueError, OSError) as error:
         print(f"model bench failed: {error}")
         return 1

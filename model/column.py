@@ -14,6 +14,7 @@ sense stage's trip point against the clamp (mismatch of one read path). A read s
 precharged and VFT, SO and the detector low.
 """
 
+import dataclasses
 import json
 import math
 from dataclasses import dataclass
@@ -23,7 +24,7 @@ import numpy as np
 from scipy.integrate import solve_ivp
 from scipy.interpolate import RegularGridInterpolator
 from scipy.optimize import brentq
-from scipy.stats import norm
+from scipy.stats import chi2, norm
 
 SCALARS = ("vdd", "c_rbl", "c_vft", "c_so", "c_det")
 GRIDS = ("v_rbl", "v_out", "v_accel")
@@ -32,6 +33,9 @@ LEAKERS = 15                 # unselected cells of a column on a read-1
 CELLS = 16                   # cells that a read-0 may select
 SIGMAS = np.linspace(-8.0, 8.0, 33)
 FINE = np.linspace(-8.0, 8.0, 321)      # the delay grid interpolated, so the failing edge is not quantised
+DEVICE = np.linspace(-2.0, 8.0, 11)     # read port devices' threshold shifts, in the kit's sigmas
+DEVICE_FINE = np.linspace(-2.0, 8.0, 101)
+CONFIDENCE = 0.95
 
 
 class Table:
@@ -233,16 +237,14 @@ def read_energy(column, pulse):
 
 # READ-1
 
-def droop_time(column, leakage, threshold):
-    """Time for `leakage` (A at VDD, following one cell's leak curve) less the keeper to take RBL from VDD down
-    to `threshold`: C_rbl times the integral of dV over the net current. Infinite where the keeper holds.
+def droop_time(column, current, threshold):
+    """Time for a net current out of RBL (A, one value a level of column.v_rbl) to take RBL from VDD down to
+    `threshold`: C_rbl times the integral of dV over the current. Infinite where the current turns inwards.
     """
     if threshold >= column.vdd:
         return 0.0
     rbl = np.linspace(threshold, column.vdd, 401)
-    shape = np.interp(rbl, column.v_rbl, column.leak / column.leak[-1])
-    keeper = np.interp(rbl, column.v_rbl, column.keep[:, 0])
-    net = leakage * shape - keeper
+    net = np.interp(rbl, column.v_rbl, current)
     if np.any(net <= 0):
         return math.inf
     return float(column.c_rbl * np.trapezoid(1.0 / net, rbl))
@@ -260,19 +262,37 @@ def sum_lognormal(count, mu, sigma):
 
 @dataclass
 class Spread:
-    """Mismatch of one column's parts, each fitted as a normal distribution (mean, sigma)."""
-    strength: tuple          # ln of a cell's read port current at the reference level
-    leakage: tuple           # ln of an unselected cell's current at VDD
+    """Mismatch of one column's parts. Normal fits are (mean, sigma) with sigma at its upper confidence bound.
+    The read port is not fitted: it is a grid of port tables over the kit's threshold shifts of its two devices.
+    """
     margin: tuple            # a read path's trip point less its clamp (V)
     upset: tuple             # a read path's higher trip point, sense stage or early detector (V)
-    reference: float         # ln of the base column's read port current at the reference level
+    leakage: tuple           # ln of an unselected cell's current at VDD
+    selected: tuple          # ln of the selected cell's current at VDD on a read-1
+    select: np.ndarray = None        # selected cell's mean current on a read-1 [v_rbl] (A)
+    path: np.ndarray = None          # read path's mean current out of RBL on a read-1 [v_rbl] (A)
+    path_sigma: np.ndarray = None    # its sigma at each level [v_rbl] (A)
+    ports: np.ndarray = None         # read port tables over DEVICE x DEVICE [xra, xrb, v_rbl, v_out] (A)
+    widening: float = 1.0            # the port's other kit variables, as a wider spread of the two shifts
 
 
-def fit(values, name):
-    values = np.asarray(values, dtype=float)
-    if values.size < 8 or not np.all(np.isfinite(values)):
-        raise ValueError(f"{name}: need at least 8 finite values to fit, got {values.size}")
-    return float(np.mean(values)), float(np.std(values, ddof=1))
+def upper_sigma(sigma, dof):
+    """Upper confidence bound of a sigma fitted on `dof` degrees of freedom (chi-square)."""
+    return sigma * math.sqrt(dof / chi2.ppf(1 - CONFIDENCE, dof))
+
+
+def fit(groups, name):
+    """Mean and upper-bound sigma of one term. `groups` is one sequence of values, or several whose spreads are
+    pooled, each about its own mean; the mean returned is the first group's.
+    """
+    if np.ndim(groups[0]) == 0:
+        groups = [groups]
+    groups = [np.asarray(group, dtype=float) for group in groups]
+    if any(group.size < 8 or not np.all(np.isfinite(group)) for group in groups):
+        raise ValueError(f"{name}: need at least 8 finite values a group to fit")
+    squares = sum(float(np.sum((group - group.mean()) ** 2)) for group in groups)
+    dof = sum(group.size - 1 for group in groups)
+    return float(groups[0].mean()), upper_sigma(math.sqrt(squares / dof), dof)
 
 
 def reference_level(column):
@@ -284,6 +304,14 @@ def port_current(column, port, level):
     return Table(port, column.v_rbl, column.v_out)(level, 0.0)
 
 
+def widening(gains, others):
+    """Spread of the two threshold shifts that also carries the port's other kit variables: the log-current's
+    variance from `others` (one gain a variable, per kit sigma) spread over the shifts' `gains` in proportion.
+    """
+    base = sum(gain**2 for gain in gains)
+    return math.sqrt(1.0 + sum(gain**2 for gain in others) / base)
+
+
 # FAILURE PROBABILITY
 
 def _weights(sigmas):
@@ -292,49 +320,128 @@ def _weights(sigmas):
     return weights / weights.sum()
 
 
-def read0_delays(column, spread, until):
-    """Read-0 delay over a grid of the margin (rows) and the cell's strength (columns), in sigmas of their fits."""
-    mu_s, sigma_s = spread.strength
-    mu_m, sigma_m = spread.margin
-    delays = np.empty((SIGMAS.size, SIGMAS.size))
-    for i, z_m in enumerate(SIGMAS):
-        for j, z_s in enumerate(SIGMAS):
-            strength = math.exp(mu_s + z_s * sigma_s - spread.reference)
-            delays[i, j] = read(column, strength, z_m * sigma_m, until).delay_s
-    return delays
-
-
-def slow_cells(rates, pulse):
-    """Share of cells too slow for `pulse` along one margin of the fine grid: the normal tail below the strength
-    at which the read rate (one over the delay) crosses one over the pulse. The rate rises with the strength.
+def _bins(grid, scale=1.0):
+    """Normal mass of each point of an even grid, the lowest reaching to minus infinity. The mass above the
+    top is left out, for the caller to count as failing.
     """
-    need = 1.0 / pulse
+    edges = np.concatenate([[-np.inf], (grid[1:] + grid[:-1]) / 2, [grid[-1]]])
+    return np.diff(norm.cdf(edges / scale))
+
+
+@dataclass
+class Delays:
+    times: np.ndarray        # read-0 delay [margin on SIGMAS, xra on DEVICE, xrb on DEVICE] (s)
+    widening: float
+    fine: np.ndarray = dataclasses.field(default=None, repr=False)   # log read rates on the fine grids, once
+
+    def log_rates(self):
+        """ln of the read rate (one over the delay), nearly linear in the shifts where the rate itself is
+        convex. A read that never latches is given a rate of one a thousand seconds.
+        """
+        return np.log(np.maximum(1.0 / np.asarray(self.times), 1e-3))
+
+    def rates(self):
+        if self.fine is None:
+            rates = RegularGridInterpolator((SIGMAS, DEVICE, DEVICE), self.log_rates())
+            self.fine = np.empty((FINE.size, DEVICE_FINE.size, DEVICE_FINE.size))
+            a, b = np.meshgrid(DEVICE_FINE, DEVICE_FINE, indexing="ij")
+            for i, z_m in enumerate(FINE):
+                self.fine[i] = rates(np.stack([np.full(a.shape, z_m), a, b], axis=-1))
+        return self.fine
+
+
+def read0_delays(column, spread, until):
+    """Read-0 delay over the margin (in sigmas of its fit) and the two read port devices' threshold shifts (in
+    the kit's sigmas), each port table from the device grid.
+    """
+    sigma_m = spread.margin[1]
+    times = np.empty((SIGMAS.size, DEVICE.size, DEVICE.size))
+    for a in range(DEVICE.size):
+        for b in range(DEVICE.size):
+            shifted = dataclasses.replace(column, port=spread.ports[a, b])
+            for i, z_m in enumerate(SIGMAS):
+                times[i, a, b] = read(shifted, 1.0, z_m * sigma_m, until).delay_s
+    return Delays(times, spread.widening)
+
+
+def _slow_share(rates, need, scale):
+    """Share of cells too slow along the last axis (xrb on DEVICE_FINE), for every row of the others, from ln
+    of the read rate against ln of the rate needed. The rate falls as the shift grows, so the slow cells are the tail above the crossing, and beyond the grid all are
+    slow.
+    """
     slow = rates < need
-    if not slow.any():
-        return float(norm.cdf(FINE[0]))
-    if slow.all():
-        return 1.0
-    last = int(np.nonzero(slow)[0].max())
-    if last + 1 == FINE.size:
-        return 1.0
-    below, above = rates[last], rates[last + 1]
-    z = FINE[last] + (FINE[last + 1] - FINE[last]) * (need - below) / (above - below)
-    return float(norm.cdf(z))
+    first = np.where(slow.any(axis=-1), slow.argmax(axis=-1), DEVICE_FINE.size)
+    share = np.empty(first.shape)
+    top = DEVICE_FINE[-1]
+    share[first == DEVICE_FINE.size] = norm.sf(top / scale)
+    share[first == 0] = 1.0
+    inside = (first > 0) & (first < DEVICE_FINE.size)
+    rows = np.nonzero(inside)
+    after = first[inside]
+    above, below = rates[rows + (after - 1,)], rates[rows + (after,)]
+    z = DEVICE_FINE[after - 1] + (DEVICE_FINE[after] - DEVICE_FINE[after - 1]) * (above - need) / (above - below)
+    share[inside] = norm.sf(z / scale)
+    return share
+
+
+def _cell_failure(delays, pulse, floor=False):
+    scale = delays.widening
+    if floor:
+        share = np.full((FINE.size, DEVICE_FINE.size), norm.sf(DEVICE_FINE[-1] / scale))
+    else:
+        share = _slow_share(delays.rates(), -math.log(pulse), scale)
+    return share @ _bins(DEVICE_FINE, scale) + norm.sf(DEVICE_FINE[-1] / scale)
+
+
+def _column_failure(cell):
+    """Over the read path's margin, the chance that at least one of 16 cells fails. A margin below the grid
+    counts as failing.
+    """
+    weights = _bins(-FINE[::-1])[::-1]
+    column = -np.expm1(CELLS * np.log1p(-np.minimum(cell, 1 - 1e-16)))
+    column[cell >= 1] = 1.0
+    return float(weights @ column + norm.cdf(FINE[0]))
 
 
 def read0_failure(delays, pulse):
-    """Probability that a column's read-0 has not latched by the end of `pulse`: over the read path's margin,
-    the chance that at least one of 16 cells is too slow. The read rate is interpolated from the delay grid
-    onto a finer one, and a read that never latches has rate zero.
+    """Probability that a column's read-0 has not latched by `pulse` after RWL's rise: over the read path's
+    margin, the chance that at least one of 16 cells is too slow, the cells' two threshold shifts integrated
+    over their normal spread. The read rate (one over the delay) is interpolated onto finer grids, and shifts
+    beyond the grid's top count as failing.
     """
-    rates = RegularGridInterpolator((SIGMAS, SIGMAS), 1.0 / np.asarray(delays))
-    margin, strength = np.meshgrid(FINE, FINE, indexing="ij")
-    fine = rates(np.stack([margin, strength], axis=-1))
-    total = 0.0
-    for weight, row in zip(_weights(FINE), fine):
-        cell = slow_cells(row, pulse)
-        total += weight * (1.0 if cell >= 1 else -math.expm1(CELLS * math.log1p(-cell)))
-    return total
+    return _column_failure(_cell_failure(delays, pulse))
+
+
+def failure_floor(delays):
+    """The part of read0_failure that the grid cannot resolve: every margin below it and every shift above it
+    counted as failing.
+    """
+    return _column_failure(_cell_failure(delays, math.inf, floor=True))
+
+
+def likeliest_failure(delays, pulse):
+    """The most likely failing point: the grid's shifts (xra, xrb, kit sigmas) and the margin (sigmas of its
+    fit) at which a read-0 just misses `pulse`, of the greatest normal density. None if nothing fails.
+    """
+    best = None
+    scale = delays.widening
+    need = -math.log(pulse)
+    log_rates = delays.log_rates()
+    for a, z_a in enumerate(DEVICE):
+        for b, z_b in enumerate(DEVICE):
+            rates = log_rates[:, a, b]
+            slow = rates < need
+            if not slow.any() or slow.all():
+                continue
+            last = int(np.nonzero(slow)[0].max())
+            if last + 1 == SIGMAS.size:
+                continue
+            below, above = rates[last], rates[last + 1]
+            z_m = SIGMAS[last] + (SIGMAS[last + 1] - SIGMAS[last]) * (need - below) / (above - below)
+            density = -(z_m**2 + (z_a**2 + z_b**2) / scale**2) / 2
+            if best is None or density > best[0]:
+                best = (density, float(z_m), float(z_a), float(z_b), a, b)
+    return None if best is None else best[1:]
 
 
 def worst_failure(*failures):
@@ -342,23 +449,55 @@ def worst_failure(*failures):
     return max(failures)
 
 
-def read1_failure(column, spread, pulse):
-    """Probability that 15 unselected cells' leakage takes RBL through the upset level within `pulse`."""
+def read1_failures(column, spread, pulses):
+    """Probability that RBL is taken through the upset level within each of `pulses` on a read-1. The current
+    out of RBL is the selected cell's, the 15 others' and the read path's own (keeper, accelerator, precharge,
+    sense and detector gates), each with its spread: lognormal cells, the 15 as one Fenton-Wilkinson sum, a
+    normal read path and a normal upset level. The droop time is tabled against the sum's log for every point
+    of the other three, and the sum's critical level read off for each pulse. Beyond the grids counts as
+    failing.
+    """
     mu_sum, sigma_sum = sum_lognormal(LEAKERS, *spread.leakage)
-    mu_u, sigma_u = spread.upset
-    total = 0.0
-    for weight, z in zip(_weights(SIGMAS), SIGMAS):
-        threshold = mu_u + z * sigma_u
+    mu_sel, sigma_sel = spread.selected
+    coarse = SIGMAS[::2]
+    z_u, z_p, z_s = (axis.ravel() for axis in np.meshgrid(SIGMAS, coarse, coarse, indexing="ij"))
+    weights = np.einsum("i,j,k->ijk", _weights(SIGMAS), _weights(coarse), _weights(coarse)).ravel()
+    threshold = np.minimum(spread.upset[0] + z_u * spread.upset[1], column.vdd)
+    rbl = threshold[:, None] + (column.vdd - threshold[:, None]) * np.linspace(0.0, 1.0, 201)
+    selected = np.interp(rbl, column.v_rbl, spread.select / spread.select[-1])
+    fixed = (np.interp(rbl, column.v_rbl, spread.path)
+             + z_p[:, None] * np.interp(rbl, column.v_rbl, spread.path_sigma)
+             + np.exp(mu_sel + z_s * sigma_sel)[:, None] * selected)
+    shape = np.interp(rbl, column.v_rbl, column.leak / column.leak[-1])
 
-        def excess(log_leakage):
-            return pulse - droop_time(column, math.exp(log_leakage), threshold)
+    sums = np.linspace(-12.0, 12.0, 241)    # the sum's log, in its sigmas
+    times = np.empty((threshold.size, sums.size))
+    for k, z in enumerate(sums):
+        net = math.exp(mu_sum + z * sigma_sum) * shape + fixed
+        held = np.any(net <= 0, axis=1)
+        times[:, k] = np.where(held, np.inf, column.c_rbl * np.trapezoid(1.0 / np.where(held[:, None], 1.0, net),
+                                                                         rbl, axis=1))
 
-        low, high = mu_sum - 40 * sigma_sum, mu_sum + 40 * sigma_sum
-        if excess(high) < 0:
-            critical = high
-        elif excess(low) >= 0:
-            critical = low
-        else:
-            critical = brentq(excess, low, high, xtol=1e-4)
-        total += weight * norm.sf((critical - mu_sum) / sigma_sum)
-    return total
+    floor = read1_floor()
+    result = []
+    for pulse in pulses:
+        fast = times <= pulse
+        first = np.where(fast.any(axis=1), fast.argmax(axis=1), sums.size)
+        tail = np.zeros(threshold.size)
+        tail[first == 0] = 1.0
+        inside = (first > 0) & (first < sums.size)
+        rows, after = np.nonzero(inside)[0], first[inside]
+        slow, quick = 1.0 / times[rows, after - 1], 1.0 / times[rows, after]
+        z = sums[after - 1] + (sums[after] - sums[after - 1]) * (1.0 / pulse - slow) / (quick - slow)
+        tail[inside] = norm.sf(z)
+        result.append(float(weights @ tail + floor))
+    return np.array(result)
+
+
+def read1_floor():
+    """The part of read1_failures that its grids cannot resolve, all of it counted as failing."""
+    return 1.0 - (1.0 - 2 * norm.sf(SIGMAS[-1])) ** 3 + norm.sf(12.0)
+
+
+def read1_failure(column, spread, pulse):
+    return float(read1_failures(column, spread, [pulse])[0])

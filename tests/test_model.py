@@ -1,3 +1,4 @@
+import dataclasses
 import importlib.util
 import json
 import math
@@ -83,40 +84,111 @@ def test_energy_is_the_charge_restored():
     assert model.read_energy(column, 0.5e-9) == pytest.approx(expected, rel=1e-3)
 
 
-def test_droop_is_charge_over_leakage():
+def test_droop_is_charge_over_current():
     column = synthetic()
-    leakage = 1e-9
-    assert model.droop_time(column, leakage, 0.5) == pytest.approx(C_RBL * (VDD - 0.5) / leakage, rel=0.01)
+    current = np.full(column.v_rbl.shape, 1e-9)
+    assert model.droop_time(column, current, 0.5) == pytest.approx(C_RBL * (VDD - 0.5) / 1e-9, rel=0.01)
 
 
-def test_keeper_that_outruns_the_leakage_holds_rbl():
-    column = synthetic(keep=np.full((91, 37), 2e-9))
-    assert math.isinf(model.droop_time(column, 1e-9, 0.5))
+def test_current_into_rbl_holds_it():
+    column = synthetic()
+    current = np.where(column.v_rbl > 0.7, -1e-9, 1e-9)
+    assert math.isinf(model.droop_time(column, current, 0.5))
 
 
-def test_gaussian_tail_at_three_sigma():
-    # the delay crosses the pulse exactly three sigmas below the mean strength, at every margin
-    delays = np.tile(10e-9 - model.SIGMAS * 1e-9, (model.SIGMAS.size, 1))
-    cell = norm.cdf(-3.0)
-    expected = 1 - (1 - cell) ** 16
-    assert model.read0_failure(delays, 13e-9) == pytest.approx(expected, rel=0.01)
-
-
-def test_read1_tail_at_a_known_sigma():
-    # with no spread of the upset level, the failing leakage sits at a chosen distance from the sum's mean
+def test_read1_sums_the_selected_cell_the_others_and_the_path():
+    # the 15 cells' sum fails exactly four of its sigmas above its mean, once the selected cell's and the
+    # read path's constant currents are taken from the critical current
     column = synthetic()
     mu, sigma = math.log(1e-12), 0.5
     mu_sum, sigma_sum = model.sum_lognormal(model.LEAKERS, mu, sigma)
-    pulse = C_RBL * (VDD - 0.5) / math.exp(mu_sum + 4 * sigma_sum)
-    spread = model.Spread(strength=(0, 0.1), leakage=(mu, sigma), margin=(0.1, 0.01), upset=(0.5, 1e-9),
-                          reference=0.0)
+    selected, path = 3e-12, 40e-12
+    critical = math.exp(mu_sum + 4 * sigma_sum) + selected + path
+    pulse = C_RBL * (VDD - 0.5) / critical
+    levels = column.v_rbl.shape
+    spread = model.Spread(margin=(0.1, 0.01), upset=(0.5, 1e-9), leakage=(mu, sigma),
+                          selected=(math.log(selected), 1e-6), select=np.full(levels, selected),
+                          path=np.full(levels, path), path_sigma=np.zeros(levels))
     assert model.read1_failure(column, spread, pulse) == pytest.approx(norm.sf(4.0), rel=0.02)
+    without_path = dataclasses.replace(spread, path=np.zeros(levels))
+    assert model.read1_failure(column, without_path, pulse) < 1e-6
 
 
-def test_sum_of_lognormals():
-    assert model.sum_lognormal(1, -2.0, 0.3) == pytest.approx((-2.0, 0.3))
-    mu, sigma = model.sum_lognormal(15, 0.0, 1e-6)
-    assert math.exp(mu) == pytest.approx(15, rel=1e-6)
+def test_upper_bound_of_sigma_is_the_chi_square_one():
+    # 47 degrees of freedom: chi-square's 5% point is 32.268
+    assert model.upper_sigma(1.0, 47) == pytest.approx(math.sqrt(47 / 32.268), rel=1e-4)
+    values = norm.ppf(np.linspace(0.01, 0.99, 48))
+    mean, sigma = model.fit(values, "test")
+    assert mean == pytest.approx(0.0, abs=1e-12)
+    assert sigma == pytest.approx(np.std(values, ddof=1) * 1.2069, rel=1e-3)
+
+
+def test_pooled_fit_takes_each_group_about_its_own_mean():
+    one = np.array([1.0, -1.0] * 5) + 3.0
+    two = np.array([2.0, -2.0] * 5) - 7.0
+    mean, sigma = model.fit([one, two], "test")
+    pooled = math.sqrt((10 * 1.0 + 10 * 4.0) / 18)
+    assert mean == pytest.approx(3.0)
+    assert sigma == pytest.approx(model.upper_sigma(pooled, 18), rel=1e-9)
+
+
+# READ-0 STATISTICS
+
+def grid_spread(port, margin_sigma=1e-9, widening=1.0):
+    """A spread whose port grid is port(z_a, z_b) times the synthetic port table."""
+    base = np.full((91, 37), CURRENT)
+    ports = np.array([[port(z_a, z_b) * base for z_b in model.DEVICE] for z_a in model.DEVICE])
+    return model.Spread(margin=(0.0, margin_sigma), upset=(0.5, 1e-9), leakage=(0.0, 0.1), selected=(0.0, 0.1),
+                        ports=ports, widening=widening)
+
+
+@pytest.fixture(scope="module")
+def flat_delays():
+    """One port for every cell, and a read path margin of 20 mV sigma."""
+    return model.read0_delays(synthetic(), grid_spread(lambda a, b: 1.0, 0.02), 1e-6)
+
+
+@pytest.fixture(scope="module")
+def falling_delays():
+    """A port current of exp(-0.15 (z_a + z_b)), and no spread of the margin."""
+    return model.read0_delays(synthetic(), grid_spread(lambda a, b: math.exp(-0.15 * (a + b))), 1e-6)
+
+
+def test_margin_shift_sets_the_tail(flat_delays):
+    # the read path's trip point moves RBL's swing by the shift, so the delay falls linearly with the margin
+    # and every column with a margin three sigmas down fails
+    nominal = model.read(synthetic()).delay_s
+    pulse = nominal + C_RBL * 3 * 0.02 / CURRENT
+    assert flat_delays.times[0, 2, 2] == pytest.approx(nominal + C_RBL * 8 * 0.02 / CURRENT, rel=0.01)
+    assert model.read0_failure(flat_delays, pulse) == pytest.approx(norm.cdf(-3.0), rel=0.1)
+
+
+def test_device_shifts_are_integrated_over_their_spread(falling_delays):
+    # a cell is slow beyond z_a + z_b = 5.5, a normal tail of sigma k sqrt(2) with the widening k
+    widening = 1.2
+    delays = dataclasses.replace(falling_delays, widening=widening, fine=None)
+    pulse = model.read(synthetic(), strength=math.exp(-0.15 * 5.5)).delay_s
+    cell = norm.sf(5.5 / (widening * math.sqrt(2)))
+    assert model.read0_failure(delays, pulse) == pytest.approx(1 - (1 - cell) ** 16, rel=0.03)
+
+
+def test_floor_of_the_grid(flat_delays):
+    # reads that always latch leave only what the grid cannot resolve: shifts above it for either device of
+    # each of 16 cells, and margins below it
+    widening = 1.5
+    delays = dataclasses.replace(flat_delays, widening=widening, fine=None)
+    edge = norm.sf(model.DEVICE[-1] / widening)
+    expected = 16 * 2 * edge + norm.cdf(model.SIGMAS[0])
+    assert model.failure_floor(delays) == pytest.approx(expected, rel=0.01)
+    assert model.read0_failure(delays, 1e-6) == pytest.approx(model.failure_floor(delays), rel=1e-6)
+
+
+def test_likeliest_failure_lies_on_the_failing_edge(flat_delays):
+    # with one port for every cell, the likeliest failure has unshifted devices and the margin three sigmas down
+    pulse = model.read(synthetic()).delay_s + C_RBL * 3 * 0.02 / CURRENT
+    z_m, z_a, z_b, _, _ = model.likeliest_failure(flat_delays, pulse)
+    assert (z_a, z_b) == (0.0, 0.0)
+    assert z_m == pytest.approx(-3.0, abs=0.02)
 
 
 # WORST CASES
@@ -132,13 +204,15 @@ def test_mode_failure_takes_the_worse_pulse_either_way():
 
 
 def test_slowest_cells_set_the_failure_either_way_round():
-    # a row that is slow only at low strength fails more than one that passes everywhere, in either order
-    slow = 10e-9 - model.SIGMAS * 1e-9
-    fast = np.full(model.SIGMAS.size, 1e-9)
-    one = model.read0_failure(np.array([slow if i % 2 else fast for i in range(model.SIGMAS.size)]), 13e-9)
-    two = model.read0_failure(np.array([fast if i % 2 else slow for i in range(model.SIGMAS.size)]), 13e-9)
+    # a margin row that is slow only at large shifts fails more than one that passes everywhere, in either order
+    shifts = np.add.outer(model.DEVICE, model.DEVICE)
+    slow = 10e-9 + shifts * 1e-9
+    fast = np.full(slow.shape, 1e-9)
+    rows = lambda odd, even: np.array([odd if i % 2 else even for i in range(model.SIGMAS.size)])
+    one = model.read0_failure(model.Delays(rows(slow, fast), 1.0), 13e-9)
+    two = model.read0_failure(model.Delays(rows(fast, slow), 1.0), 13e-9)
     assert one > 1e-3 and two > 1e-3
-    assert model.read0_failure(np.tile(fast, (model.SIGMAS.size, 1)), 13e-9) < 1e-10
+    assert model.read0_failure(model.Delays(rows(fast, fast), 1.0), 13e-9) < 1e-10
 
 
 # BAD PARAMETERS
