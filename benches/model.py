@@ -17,6 +17,7 @@ import re
 import subprocess
 import sys
 from pathlib import Path
+from types import SimpleNamespace
 
 import numpy as np
 
@@ -138,7 +139,8 @@ def tables_deck(header, netlist, vdd, copies, part):
 
 def read1_deck(header, netlist, vdd, copies):
     """A read-1's currents out of RBL, each copy's own: a selected cell holding the value that leaves RBL high,
-    and a read path with the precharge off, DAL high, and SO and the detector free. VFT is held low.
+    an unselected cell holding the other, and a read path with the precharge off, DAL high, and SO and the
+    detector free, whose levels give the copy's trip points. VFT is held low.
     """
     lines = [
         "Currents out of RBL on a read-1",
@@ -160,6 +162,10 @@ def read1_deck(header, netlist, vdd, copies):
             f"vq{k} xcell{k}.q 0 {vdd}",
             f"vqb{k} xcell{k}.qb 0 0",
             f"vselect{k} rbl cell{k} 0",
+            f"xother{k} vdd vdd other{k} 0 0 vft vdd 0 bitcell",
+            f"vp{k} xother{k}.q 0 0",
+            f"vpb{k} xother{k}.qb 0 {vdd}",
+            f"vother{k} rbl other{k} 0",
             f"xread{k} path{k} vft vdd dal so{k} vdd 0 rdpath",
             f"vpath{k} rbl path{k} 0",
         ]
@@ -169,7 +175,10 @@ def read1_deck(header, netlist, vdd, copies):
         ".control",
         f"dc {sweep('vrbl', vdd, RBL_STEPS)}",
         f"wrdata select.txt {vectors('select')}",
+        f"wrdata other.txt {vectors('other')}",
         f"wrdata path.txt {vectors('path')}",
+        f"wrdata so.txt {' '.join(f'v(so{k})' for k in range(copies))}",
+        f"wrdata det.txt {' '.join(f'v(xread{k}.det)' for k in range(copies))}",
         "echo read1 = 1",
         ".endc",
         ".end",
@@ -607,10 +616,21 @@ def delay_bench():
 
 
 def read1_tables(folder, copies):
-    """Each copy's read-1 currents out of RBL, selected cell and read path, as rows [copy, v_rbl]."""
-    points = RBL_STEPS + 1
-    return (read_columns(folder / "select.txt", copies, points).T,
-            read_columns(folder / "path.txt", copies, points).T)
+    """Each copy's read-1 currents out of RBL, [copy, v_rbl]: selected cell, unselected cell and read path,
+    and the copy's higher trip point from its free sense stage and detector.
+    """
+    return {name: read_columns(folder / f"{name}.txt", copies, RBL_STEPS + 1).T
+            for name in ("select", "other", "path", "so", "det")}
+
+
+def crossing(rbl, out):
+    """Input level at which a falling transfer curve meets the diagonal."""
+    above = out - rbl
+    falls = np.nonzero((above[:-1] > 0) & (above[1:] <= 0))[0]
+    if falls.size != 1:
+        raise ValueError("a transfer curve does not cross the diagonal exactly once")
+    i = int(falls[0])
+    return float(rbl[i] + (rbl[i + 1] - rbl[i]) * above[i] / (above[i] - above[i + 1]))
 
 
 def port_grid(folder, count):
@@ -640,30 +660,36 @@ def port_spread(base, grid, others):
     return model.widening(gains, rest), gains, rest
 
 
-def spread_of(base, own, select, path, pulse):
+def read1_terms(vdd, currents):
+    """Fits of a read-1's terms from the copies' own currents and free transfer curves."""
+    rbl = grids(vdd)[0]
+    upset = [model.upset_level(crossing(rbl, so), crossing(rbl, det))
+             for so, det in zip(currents["so"], currents["det"])]
+    path = currents["path"]
+    dof = path.shape[0] - 1
+    return dict(upset=model.fit(upset, "upset level"),
+                leakage=model.fit(np.log(currents["other"][:, -1]), "cell leakage"),
+                selected=model.fit(np.log(currents["select"][:, -1]), "selected cell's read-1 current"),
+                select=currents["select"].mean(axis=0), path=path.mean(axis=0),
+                path_sigma=np.array([model.upper_sigma(float(np.std(level, ddof=1)), dof) for level in path.T]))
+
+
+def spread_of(base, own, currents, pulse):
     """Fits the copies' mismatch. Each copy's clamp is where its own read-0 leaves RBL at the end of `pulse`,
     with the base's read port, so that the margin holds the read path's mismatch alone.
     """
-    leakage, margin, upset, selected = [], [], [], []
-    for tables, current in zip(own, select):
+    margin = []
+    for tables in own:
         copy = dataclasses.replace(base, **{name: value for name, value in tables.items() if name != "port"})
-        trip, early = model.sense_trip(copy), model.early_trip(copy)
-        margin.append(trip - model.levels(copy, pulse)[0])
-        upset.append(model.upset_level(trip, early))
-        leakage.append(math.log(copy.leak[-1]))
-        selected.append(math.log(current[-1]))
-    dof = len(own) - 1
-    path_sigma = np.array([model.upper_sigma(float(np.std(level, ddof=1)), dof) for level in path.T])
-    return model.Spread(margin=model.fit(margin, "trip point less clamp"),
-                        upset=model.fit(upset, "upset level"),
-                        leakage=model.fit(leakage, "cell leakage"),
-                        selected=model.fit(selected, "selected cell's read-1 current"),
-                        select=select.mean(axis=0), path=path.mean(axis=0), path_sigma=path_sigma)
+        margin.append(model.sense_trip(copy) - model.levels(copy, pulse)[0])
+    return model.Spread(margin=model.fit(margin, "trip point less clamp"), **read1_terms(base.vdd, currents))
 
 
 def read1_runs(folder, header, netlist, supplies, copies):
-    runs = {(label, "read1"): run(folder / label, "read1", read1_deck(header, netlist, vdd, copies))
-            for label, vdd in supplies.items()}
+    runs = {}
+    for label, vdd in supplies.items():
+        (folder / label).mkdir(exist_ok=True)
+        runs[label, "read1"] = run(folder / label, "read1", read1_deck(header, netlist, vdd, copies))
     collect(folder, runs)
     return {label: read1_tables(folder / label, copies) for label in supplies}
 
@@ -689,19 +715,29 @@ def print_read1(mode, base, spread, long):
 
 
 def read1_bench():
-    """A read-1 at its longest pulse in each mode, the currents out of RBL from each copy's own tables."""
+    """A read-1 at its longest pulse in each mode. Only RBL's capacitance is taken from the column, and the
+    rest from each copy's own read-1 currents.
+    """
     header, netlist, folder, flat = environment()
     modes = modes_of()
     supplies = {mode: modes[mode][0] for mode in modes}
-    characterised = characterise(folder, header, netlist, flat, supplies, COPIES)
     currents = read1_runs(folder, header, netlist, supplies, COPIES)
+    runs, terms = {}, {}
+    for mode, vdd in supplies.items():
+        terms[mode] = read1_terms(vdd, currents[mode])
+        trip = float(np.mean([crossing(grids(vdd)[0], so) for so in currents[mode]["so"]]))
+        deck = capacitance_deck(header, netlist, vdd, trip, flat)
+        runs[mode, "capacitance"] = run(folder / mode, "capacitance", deck)
+    capacitance = collect(folder, runs)
+
     worst = 0.0
-    for mode, (vdd, short, long) in modes.items():
-        base, own = characterised[mode]
-        spread = spread_of(base, own, *currents[mode], short)
-        failure = model.read1_failure(base, spread, long)
+    for mode, (vdd, _, long) in modes.items():
+        column = SimpleNamespace(vdd=vdd, v_rbl=grids(vdd)[0], c_rbl=capacitance[mode, "capacitance"]["c_rbl"],
+                                 leak=currents[mode]["other"].mean(axis=0))
+        spread = model.Spread(margin=None, **terms[mode])
+        failure = model.read1_failure(column, spread, long)
         worst = max(worst, failure)
-        print_read1(mode, base, spread, long)
+        print_read1(mode, column, spread, long)
         print(f"{mode}_read1_failure = {failure:.3g}")
     floor = model.read1_floor()
     print(f"read1_failure_floor = {floor:.3g}")
@@ -731,7 +767,7 @@ def fail_bench(deadlines):
         base, own = characterised[mode]
         grid, others = port_grid(folder / mode, len(copies))
         widening, gains, rest = port_spread(base, grid, others)
-        spread = dataclasses.replace(spread_of(base, own, *currents[mode], short), ports=grid, widening=widening)
+        spread = dataclasses.replace(spread_of(base, own, currents[mode], short), ports=grid, widening=widening)
         deadline = deadlines[mode]
         delays = model.read0_delays(base, spread, PULSES[-1])
         read1 = model.read1_failures(base, spread, PULSES)
@@ -767,6 +803,7 @@ def fail_bench(deadlines):
         print_read1(mode, base, spread, long)
         print(f"{mode}_read0_failure = {read0:.3g}")
         print(f"{mode}_read1_failure = {at_long:.3g}")
+        print(f"{mode}_read1_at_floor = {int(at_long < 2 * model.read1_floor())}")
         print(f"{mode}_failure_floor = {floor:.3g}")
         print(f"{mode}_at_floor = {int(read0 < 2 * floor)}")
         print(f"{mode}_failure = {failure:.3g}")

@@ -32,9 +32,10 @@ TABLES = ("port", "limit", "keep", "sense", "detect", "accel", "leak")
 LEAKERS = 15                 # unselected cells of a column on a read-1
 CELLS = 16                   # cells that a read-0 may select
 SIGMAS = np.linspace(-8.0, 8.0, 33)
-FINE = np.linspace(-8.0, 8.0, 321)      # the delay grid interpolated, so the failing edge is not quantised
-DEVICE = np.linspace(-2.0, 8.0, 11)     # read port devices' threshold shifts, in the kit's sigmas
-DEVICE_FINE = np.linspace(-2.0, 8.0, 101)
+MARGINS = np.linspace(-20.0, 8.0, 29)   # read path's margin in sigmas of its fit, down to where RBL stalls
+MARGINS_FINE = np.linspace(-20.0, 8.0, 561)   # interpolated, so the failing edge is not quantised
+DEVICE = np.linspace(-2.0, 14.0, 9)     # read port devices' threshold shifts, in the kit's sigmas
+DEVICE_FINE = np.linspace(-2.0, 14.0, 81)
 CONFIDENCE = 0.95
 
 
@@ -330,7 +331,7 @@ def _bins(grid, scale=1.0):
 
 @dataclass
 class Delays:
-    times: np.ndarray        # read-0 delay [margin on SIGMAS, xra on DEVICE, xrb on DEVICE] (s)
+    times: np.ndarray        # read-0 delay [margin on MARGINS, xra on DEVICE, xrb on DEVICE] (s)
     widening: float
     fine: np.ndarray = dataclasses.field(default=None, repr=False)   # log read rates on the fine grids, once
 
@@ -342,10 +343,10 @@ class Delays:
 
     def rates(self):
         if self.fine is None:
-            rates = RegularGridInterpolator((SIGMAS, DEVICE, DEVICE), self.log_rates())
-            self.fine = np.empty((FINE.size, DEVICE_FINE.size, DEVICE_FINE.size))
+            rates = RegularGridInterpolator((MARGINS, DEVICE, DEVICE), self.log_rates())
+            self.fine = np.empty((MARGINS_FINE.size, DEVICE_FINE.size, DEVICE_FINE.size))
             a, b = np.meshgrid(DEVICE_FINE, DEVICE_FINE, indexing="ij")
-            for i, z_m in enumerate(FINE):
+            for i, z_m in enumerate(MARGINS_FINE):
                 self.fine[i] = rates(np.stack([np.full(a.shape, z_m), a, b], axis=-1))
         return self.fine
 
@@ -355,19 +356,19 @@ def read0_delays(column, spread, until):
     the kit's sigmas), each port table from the device grid.
     """
     sigma_m = spread.margin[1]
-    times = np.empty((SIGMAS.size, DEVICE.size, DEVICE.size))
+    times = np.empty((MARGINS.size, DEVICE.size, DEVICE.size))
     for a in range(DEVICE.size):
         for b in range(DEVICE.size):
             shifted = dataclasses.replace(column, port=spread.ports[a, b])
-            for i, z_m in enumerate(SIGMAS):
+            for i, z_m in enumerate(MARGINS):
                 times[i, a, b] = read(shifted, 1.0, z_m * sigma_m, until).delay_s
     return Delays(times, spread.widening)
 
 
 def _slow_share(rates, need, scale):
     """Share of cells too slow along the last axis (xrb on DEVICE_FINE), for every row of the others, from ln
-    of the read rate against ln of the rate needed. The rate falls as the shift grows, so the slow cells are the tail above the crossing, and beyond the grid all are
-    slow.
+    of the read rate against ln of the rate needed. The rate falls as the shift grows, so the slow cells are
+    the tail above the crossing, and beyond the grid all are slow.
     """
     slow = rates < need
     first = np.where(slow.any(axis=-1), slow.argmax(axis=-1), DEVICE_FINE.size)
@@ -387,7 +388,7 @@ def _slow_share(rates, need, scale):
 def _cell_failure(delays, pulse, floor=False):
     scale = delays.widening
     if floor:
-        share = np.full((FINE.size, DEVICE_FINE.size), norm.sf(DEVICE_FINE[-1] / scale))
+        share = np.full((MARGINS_FINE.size, DEVICE_FINE.size), norm.sf(DEVICE_FINE[-1] / scale))
     else:
         share = _slow_share(delays.rates(), -math.log(pulse), scale)
     return share @ _bins(DEVICE_FINE, scale) + norm.sf(DEVICE_FINE[-1] / scale)
@@ -397,10 +398,10 @@ def _column_failure(cell):
     """Over the read path's margin, the chance that at least one of 16 cells fails. A margin below the grid
     counts as failing.
     """
-    weights = _bins(-FINE[::-1])[::-1]
+    weights = _bins(-MARGINS_FINE[::-1])[::-1]
     column = -np.expm1(CELLS * np.log1p(-np.minimum(cell, 1 - 1e-16)))
     column[cell >= 1] = 1.0
-    return float(weights @ column + norm.cdf(FINE[0]))
+    return float(weights @ column + norm.cdf(MARGINS_FINE[0]))
 
 
 def read0_failure(delays, pulse):
@@ -434,10 +435,10 @@ def likeliest_failure(delays, pulse):
             if not slow.any() or slow.all():
                 continue
             last = int(np.nonzero(slow)[0].max())
-            if last + 1 == SIGMAS.size:
+            if last + 1 == MARGINS.size:
                 continue
             below, above = rates[last], rates[last + 1]
-            z_m = SIGMAS[last] + (SIGMAS[last + 1] - SIGMAS[last]) * (need - below) / (above - below)
+            z_m = MARGINS[last] + (MARGINS[last + 1] - MARGINS[last]) * (need - below) / (above - below)
             density = -(z_m**2 + (z_a**2 + z_b**2) / scale**2) / 2
             if best is None or density > best[0]:
                 best = (density, float(z_m), float(z_a), float(z_b), a, b)

@@ -159,7 +159,7 @@ def test_margin_shift_sets_the_tail(flat_delays):
     # and every column with a margin three sigmas down fails
     nominal = model.read(synthetic()).delay_s
     pulse = nominal + C_RBL * 3 * 0.02 / CURRENT
-    assert flat_delays.times[0, 2, 2] == pytest.approx(nominal + C_RBL * 8 * 0.02 / CURRENT, rel=0.01)
+    assert flat_delays.times[-1, 1, 1] == pytest.approx(nominal - C_RBL * 8 * 0.02 / CURRENT, rel=0.01)
     assert model.read0_failure(flat_delays, pulse) == pytest.approx(norm.cdf(-3.0), rel=0.1)
 
 
@@ -178,7 +178,7 @@ def test_floor_of_the_grid(flat_delays):
     widening = 1.5
     delays = dataclasses.replace(flat_delays, widening=widening, fine=None)
     edge = norm.sf(model.DEVICE[-1] / widening)
-    expected = 16 * 2 * edge + norm.cdf(model.SIGMAS[0])
+    expected = 16 * 2 * edge + norm.cdf(model.MARGINS[0])
     assert model.failure_floor(delays) == pytest.approx(expected, rel=0.01)
     assert model.read0_failure(delays, 1e-6) == pytest.approx(model.failure_floor(delays), rel=1e-6)
 
@@ -208,7 +208,7 @@ def test_slowest_cells_set_the_failure_either_way_round():
     shifts = np.add.outer(model.DEVICE, model.DEVICE)
     slow = 10e-9 + shifts * 1e-9
     fast = np.full(slow.shape, 1e-9)
-    rows = lambda odd, even: np.array([odd if i % 2 else even for i in range(model.SIGMAS.size)])
+    rows = lambda odd, even: np.array([odd if i % 2 else even for i in range(model.MARGINS.size)])
     one = model.read0_failure(model.Delays(rows(slow, fast), 1.0), 13e-9)
     two = model.read0_failure(model.Delays(rows(fast, slow), 1.0), 13e-9)
     assert one > 1e-3 and two > 1e-3
@@ -319,3 +319,10 @@ def test_decks_without_a_detector(monkeypatch):
     monkeypatch.setattr(bench, "GATE", "det")
     assert "xread0.det" in bench.tables_deck("h", "n", 0.9, 2, "tables")
     assert "idle" not in bench.tables_deck("h", "n", 0.9, 2, "accel")
+
+
+def test_trip_point_of_a_free_transfer_curve():
+    rbl = np.linspace(0, VDD, 91)
+    assert bench.crossing(rbl, np.clip(2 * (0.6 - rbl), 0, VDD)) == pytest.approx(0.4)
+    with pytest.raises(ValueError):
+        bench.crossing(rbl, rbl + 0.05)
