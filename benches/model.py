@@ -1135,7 +1135,7 @@ def fail_bench(deadlines):
         print(f"{mode}_port_kit_sigma = {math.sqrt(sum(g**2 for g in gains + rest)):.4f}")
         print(f"{mode}_port_gain_xra = {abs(gains[0]):.4f}")
         print(f"{mode}_port_gain_xrb = {abs(gains[1]):.4f}")
-        print(f"{mode}_port_widening = {widening:.4f}")
+        print(f"{mode}_port_widening = {spread.widening:.4f}")
         print(f"{mode}_margin_mv = {spread.margin[0] * 1e3:.1f}")
         print(f"{mode}_margin_sigma_mv = {spread.margin[1] * 1e3:.2f}")
         print(f"{mode}_trip_mv = {model.sense_trip(base) * 1e3:.1f}")
