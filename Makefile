@@ -89,7 +89,7 @@ plots: build layout
 # slow-cold and typical from two mismatch samples each (signoff sim takes two or more), of which
 # doc/failure.png draws the first. The limiter width sweep takes the two measured columns and the first
 # slow-cold sample's copies, and simulates nothing more. A low-energy read-0 is due at the end of the 15 ns
-# evaluation less the clock-to-RWL delay, taken as 12.7 ns after RWL.
+# evaluation less the clock-to-RWL delay and the output latch's SO-to-Q time, 12.5 ns after RWL as in model_fail.
 MODEL_COLUMN = spec/model/ss_cold_vdd_$(1)/nominal/column.json
 model: build layout
 	signoff sim signoff/tusvel.toml model --corner ss_cold --at vdd=0.855 --out build/model/le
@@ -100,7 +100,7 @@ model: build layout
 	$(PYTHON) benches/model.py sweep --column le=build/model/le/$(call MODEL_COLUMN,0.855) \
 		--column fast=build/model/fast/$(call MODEL_COLUMN,1.08) \
 		--copies build/model/ss_cold/spec/model_fail/ss_cold_sample_1 \
-		--fast-strobe-ns 2.6 --le-strobe-ns 12.7 --out build/model/sweep.csv
+		--fast-strobe-ns 2.6 --le-strobe-ns 12.5 --out build/model/sweep.csv
 	$(PYTHON) scripts/plot.py sweep
 
 # READ-PATH SWEEP

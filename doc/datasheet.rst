@@ -344,12 +344,16 @@ Read column model
 
 model/column.py writes the read column as four charged nodes: RBL, VFT, SO and the early detector's
 output. Their currents come from DC tables of the schematic bitcell and rdpath (the read port with VFT
-forced, the limiter, the accelerator, the keeper, the sense stage and the detector), and their
-capacitances from the extracted column, each by the charge drawn over two ramps of different length.
+forced, the limiter, the accelerator, the keeper, the sense stage, the detector and the read path's supply
+current), and their capacitances from the extracted column. The four nodes are coupled through a
+capacitance matrix measured with the limiter on in two bands of RBL level, one from VDD to the trip point
+and one from the trip point to the clamp, and RBL's capacitance is split into wiring, cell junctions and
+each gate and drain of the read path on RBL, so that the limiter's share scales with its width and length.
 The read from RWL to SO falls into two stages: RBL down to the sense stage's trip point, and SO up to
-half the supply.
+half the supply. The read energy is RBL's recharge plus the read path's supply charge (SO, the detector,
+and the crowbar current of the sense stage and detector).
 
-At ss, -40 C, 0.855 V the model bench (``model``, nominal devices) gives:
+At ss, -40 C the model bench (``model``, nominal devices, ``signoff sim`` on commit edae693) gives:
 
 .. list-table::
    :header-rows: 1
@@ -357,57 +361,86 @@ At ss, -40 C, 0.855 V the model bench (``model``, nominal devices) gives:
    * - Quantity
      - Model
      - Extracted column
-   * - RWL to RBL at the trip point (stage 1)
-     - 1.75 ns
+   * - RWL to RBL at the trip point (stage 1), 0.855 V
+     - 1.66 ns
      - 1.81 ns
-   * - RWL to SO at half the supply
+   * - RWL to SO at half the supply, 0.855 V (model_agreement)
+     - 3.69 ns
      - 3.74 ns
-     - 3.74 ns
-   * - Read-0 energy of one column, 15 ns pulse
-     - 22.7 fJ, crowbar not counted
+   * - Read-0 energy of one column, 0.855 V (model_energy)
+     - 25.7 fJ
      - 27.2 fJ
+   * - RWL to SO, 1.08 V
+     - 1.08 ns
+     - 1.12 ns
+   * - Read-0 energy of one column, 1.08 V
+     - 44.6 fJ
+     - 46.6 fJ
 
-The model's parameters in that run: the read port carries 9.27 uA with VFT low, an unselected cell
-leaks 0.013 pA, the sense stage trips at 476 mV and the early detector at 438 mV, and RBL, VFT, SO and
-the detector output carry 35.3, 17.5, 5.14 and 1.57 fF. The error of 0.01% is the row model_agreement
-(limit 15%). The same bench gave 2.81% on the column with the 1.80/0.50 um limiter, so this run's small
-error says no more than that the model is within the row.
+At 0.855 V RBL carries 35.2 fF above the trip point and 29.3 fF below it, of which the wiring is 11.5 fF,
+the 16 cells 4.5 fF and the limiter's gate 16.1 fF. VFT couples 9.0 fF and 5.0 fF to RBL in the two bands.
+Without the coupling terms the model's delay is 3.39 ns. The read port carries 9.27 uA with VFT low, the
+sense stage trips at 476 mV and the early detector at 438 mV. The delay error of 1.28% is the row
+model_agreement (limit 15%) and the energy error of 5.46% is model_energy (limit 15%).
 
 The failure probability of one column comes from ``model_fail``, which holds 48 read ports, limiters
-and sense stages in each run under the kit's mismatch. It fits normal distributions to the read port's
-strength (log of its current), an unselected cell's leakage (log), the sense stage's trip point less the
-clamp, and the higher of the two trip points. A read-0 fails when the slowest of 16 cells has not brought
-SO to half the supply by its mode's strobe: 2.6 ns after RWL in fast mode (the replica fires 2.71 ns after
-RWL at ss, -40 C), and the end of the evaluation in low-energy mode (15 ns at 100 MHz). A read-1 fails when
-the leakage of the 15 other cells (a Fenton-Wilkinson sum) takes RBL below the higher trip point within
-the evaluation at 5 MHz. The figures are extrapolated from those fits. The model's grid ends at 8 sigma,
-so 1e-14 (16 cells beyond 8 sigma) is its floor, and a value there means "below 1e-14".
+and sense stages in each run under the kit's mismatch, at each mode's supply. A read-0 fails when the
+slowest of 16 cells has not brought SO to half the supply by its mode's read-1 strobe, less the time the
+output latch needs to pass SO:
+
+- fast mode, 2.6 ns after RWL (the replica fires 2.71 ns after RWL at ss, -40 C),
+- low-energy mode, 12.5 ns after RWL (the gated clock's fall 15 ns after CLK's rise, less 1.53 ns from
+  CLK to RWL in tb_rowdec and 0.89 ns from SO to Q in tb_outlat, both at ss, -40 C, 0.855 V).
+
+The read port is not fitted. Its tables are simulated on a grid of the kit's own threshold variables of its
+two devices (-2 to +14 kit sigmas), and the normal variables are integrated, with the port's other kit
+variables (mobility, width and length) folded in as a slightly wider spread (1.05 fast, 1.02 low energy).
+The sense stage's trip point less the clamp is fitted over the 48 copies, and its sigma is taken at the
+upper 95% confidence bound (chi-square on 47 degrees of freedom), 10.5 to 11.3 mV at ss, -40 C. A read-1
+fails when the selected cell, the 15 other cells (a Fenton-Wilkinson sum of lognormals) and the read
+path's own current take RBL below the higher of the two trip points within the 5 MHz evaluation (100 ns
+fast, 300 ns low energy). The row adds the two halves in each mode and prints the worse mode.
 
 .. list-table::
    :header-rows: 1
 
    * - Mode
      - Read-0 due
-     - Failure, ss, -40 C
+     - Read-0 failure, ss, -40 C
      - Shortest RWL pulse under 1e-9
    * - fast, 1.08 V
      - 2.6 ns after RWL
-     - under 1e-14
+     - 5.8e-36 to 8.4e-36
      - 1.58 ns
    * - low energy, 0.855 V
-     - 15 ns after RWL
-     - under 1e-14
-     - 7.1 to 7.9 ns
+     - 12.5 ns after RWL
+     - 2.9e-15 to 1.1e-14
+     - 8.91 ns
 
-These figures come from two samples of model_fail at ss, -40 C on the present read path (``signoff sim``,
-the CI row model_failure takes three). At ss, -40 C the spreads fitted to the 48 copies are 0.060 to
-0.119 (log) for the read port's strength and 8.9 to 9.9 mV for the trip point less the clamp. No read-1
-fails at this corner within 1 us, because the unselected cells leak only femtoamperes at -40 C; the
-read-1 is held by the lowest clock and the read1_hold row at ff_hot. The curves below come from
-``make model`` on commit e961b07, on the read path of that time (limiter 1.80/0.50 um), and were not
-drawn again.
+The grid of the read-0 ends at -20 sigma of the margin and +14 kit sigmas of each device, so its floor
+is 1.8e-41 (low energy) and 3.5e-39 (fast), and neither figure sits at it. The read-1's grid floor is
+3.7e-15, and every read-1 figure at ss, -40 C and at ff, 85 C sits at it, so a read-1 reads "below
+3.7e-15". At ff, 85 C the read path draws 7.2 nA (fast) and 1.5 nA (low energy) from RBL against 8.6 and
+7.0 nA for the 15 cells, and the keeper's 150 nA near VDD holds RBL (model_failure_read1, two samples
+of ``model_read1``). model_failure's worst sample reads 1.44e-14, set by the low-energy read-0.
+
+``model_fail`` checks its most likely failing point with one transistor run of the extracted column, the
+read port's devices and the sense stage shifted to that point and every other device nominal. The point
+lies in low-energy mode at -7.8 sigma of the margin (88 mV) with xra at +2 kit sigmas. There the model
+puts SO at 50.7% and 50.2% of the supply at the deadline in the two samples, and the transistors at
+38.3% and 35.2%. The model is therefore optimistic at its failing point. A hand sweep of the shift on the
+same deck put the failing edge at about 84 mV against the model's 88 mV, which would raise the figure by
+roughly 15 times, to about 2e-13. That estimate was not simulated as a failure probability.
+
+These figures come from two samples of model_fail at ss, -40 C and two of model_read1 at ff, 85 C
+(``signoff sim`` on commit edae693). The CI rows model_failure and model_failure_read1 take three. The
+curves below come from ``make model`` on commit e961b07, on the read path and statistics of that time,
+and were not drawn again.
 
 .. image:: failure.png
+
+The limiter's width sweep in the model (``make model``, doc/model_sweep.png) is described in the design
+notes, section Read column model.
 
 Read column
 -----------

@@ -7,8 +7,7 @@ reading of the plan added cases S1 and S2. The first working macro and the plan 
 and model were then reviewed, with short runs of the sense bench and of a bench comparing the column with
 itself with the limiter bypassed, which gave cases R1 to R9. The built macro was then compared with a
 plain 8T column and read back-to-back with mixed words, and its plan's new sections were worked through by
-hand, which gave cases R10 to R21. R12, R13, R21 and parts of R14 and R17 are not built yet and stand in
-signoff/pending. This table keeps, for each finding, what we
+hand, which gave cases R10 to R21. This table keeps, for each finding, what we
 changed and the test or run that covers it. Figures quoted in the last column come from the schematic at the typical
 corner unless the column says otherwise, and name the bench that printed them.
 
@@ -225,10 +224,19 @@ corner unless the column says otherwise, and name the bench that printed them.
      - The model's failure figure moves 5000 times within the statistical error of its 48 copies, its
        capacitances come from the wrong bias, its read-1 leaves out the read path's own current, its
        energy is 20% low, and its tests pass with the sense stage's mismatch shift halved.
-     - Not built yet: capacitance by source with coupling, pooled samples at the upper bound of each
-       spread, the missing currents, and known-answer tests of each term.
-     - model_energy and model_failure_read1, listed in signoff/pending as not built; model_agreement and
-       model_failure stay met.
+     - RBL's capacitance is split into wiring, cells and each read-path device, and RBL, VFT, SO and the
+       detector are coupled through a matrix measured with the limiter on in two bands of RBL. The energy
+       counts the read path's supply current with its crowbar. The read port is simulated on a grid of
+       its two devices' own threshold variables instead of fitted, the margin's sigma is taken at its
+       upper 95% bound, the read-1 counts the selected cell, the 15 others and the read path, each grid
+       prints its floor, and one transistor run checks the most likely failing point. ``make model``
+       sweeps the limiter's width in the model.
+     - model_agreement 1.28% and model_energy 5.46% at ss_cold, 0.855 V; model_failure 1.44e-14 (two
+       samples at ss_cold) and model_failure_read1 at its 3.7e-15 floor (two samples at ff_hot), signoff
+       sim on commit edae693. The transistor check puts SO at 35% to 38% of the supply where the model
+       puts it at 50%, so the model is optimistic at its failing point (datasheet). tests/test_model.py
+       pins each term, and tests/test_model_faults.py applies a halved and a dropped shift to a copy,
+       where two of the model's tests fail.
    * - R14
      - moderate
      - benches/func.py has no tests, the sense margin cannot see a read-0 whose SO is still low at the end
@@ -237,9 +245,10 @@ corner unless the column says otherwise, and name the bench that printed them.
      - The sense bench prints the read-0's slack against the end of the evaluation in both modes, and a
        read whose SO never rises gives -1 ns. func.py's Q-transition count and its reader have tests (a
        missing figure, a measure error, a garbled line and a failed run fail, 512 bits a mode sum to
-       1024). The write margin through wrdrv and the data latch gated by CE and WE are not built yet.
+       1024). WCLK stays high outside writes, so the data latches open only in a write, and wm_driver
+       writes a cell through wrdrv's own latch and series stack with its WDE timing.
      - sense_slack at every corner and sense_slack_mc over 30 samples at ss_cold; tests/test_func.py;
-       write_margin_driver listed in signoff/pending as not built.
+       write_margin_driver at every corner (design notes, Periphery).
    * - R15
      - serious
      - rdpath was 9.14 um wide, so the column was 10.01 um. RBL and VFT passed single cuts, one poly
@@ -261,9 +270,10 @@ corner unless the column says otherwise, and name the bench that printed them.
      - moderate
      - With the new latch a read-0 whose SO rises after the strobe makes a wrong Q, while the model judged
        a read-0 at the end of the RWL pulse.
-     - model_fail takes a fast read-0 as due at the replica's strobe (2.6 ns after RWL) and a low-energy
-       one at the end of the 100 MHz evaluation. The rest of the model's failure work is under R13.
-     - model_failure at ss_cold.
+     - model_fail takes a read-0 as due at its mode's read-1 strobe less the latch's SO-to-Q time: 2.6 ns
+       after RWL in fast mode (the replica) and 12.5 ns in low-energy mode (15 ns less CLK to RWL and SO
+       to Q at ss_cold).
+     - model_failure at ss_cold; the deadlines' runs are named beside the bench in signoff/tusvel.toml.
    * - R18
      - serious
      - No recorded size met the plain-column rows, and re-measuring the met technique rows against the
@@ -287,9 +297,10 @@ corner unless the column says otherwise, and name the bench that printed them.
      - minor
      - A data latch qualified by the latched WE alone stays open in idle cycles with WE high, and a
        hand-over bench on PG's highest level cannot fail.
-     - The hand-over bench takes PG's lowest level. Not built yet: the data latches open only with the
-       latched CE and WE both high.
-     - handover_pg; tb_wrdrv, with write_margin_driver listed in signoff/pending as not built.
+     - The hand-over bench takes PG's lowest level. The write clock gate holds WCLK high unless the latched
+       CE and WE are both high, so the data latches open only ahead of a write, and the bitline drivers
+       take WWLD and WDE alone.
+     - handover_pg; tb_wrdrv and tb_rowdec; func at tt; write_margin_driver.
 
 Status of the covering runs
 ---------------------------
