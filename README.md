@@ -87,7 +87,8 @@ Icarus and "flow" the controller through OpenROAD.
 | technique_plain_saving (own row): read-0 energy below the plain column | at least 10% | -27.7%, missed (pending) | tt, 0.9 V | extracted against schematic |
 | technique_plain_saving_all (own row) | at least 0 at every corner | -10.5% (ss_cold) to -47.9% (ff_hot), missed (pending) | every corner | extracted against schematic |
 | technique_plain_overhead (own row): RWL-to-SO delay beyond the plain column | at most 100% | 99.6% | ss_cold, 0.855 V | extracted against schematic |
-| model_failure (own row): column failure probability, both modes, read-0 at its strobe | at most 1e-9 | under 1e-14 (the model's floor) | ss_cold | model |
+| model_failure (own row): column failure probability, both modes, read-0 at its strobe | at most 1e-9 | 1.44e-14 (low-energy read-0; the transistor check suggests about 2e-13, see the datasheet) | ss_cold | model |
+| model_failure_read1 (own row): read-1 failure at 5 MHz, both modes | at most 1e-9 | under 3.7e-15 (the grid's floor) | ff_hot | model |
 
 The technique rows compare one low-energy read-0 of one column at 100 MHz with two references. The
 plain column (cells/plaincol.sp) is what a designer would build without the technique: the same 16
@@ -285,12 +286,15 @@ charge drawn over two ramps of different length. Two command benches use it:
   (their crowbar current included, from a DC table) to RBL's recharge. model_agreement holds the delay
   error and model_energy the energy error at ss_cold, 0.855 V.
 - **model_fail**: 48 read ports, limiters and sense stages in one run, each with the kit's mismatch
-  draw, at each mode's supply. Normal fits of the read port's strength, the leakage, the trip point less
-  the clamp and the upset level give the failure probability of a column against the RWL pulse width,
-  extrapolated to 8 sigma. A read-0 is due at its mode's strobe (2.6 ns after RWL in fast mode, for the
-  replica's 2.71 ns at ss_cold; the end of the 100 MHz evaluation in low-energy mode), and a read-1 is
-  held over the 5 MHz evaluation. The row model_failure (three samples at ss_cold) holds the worst of
-  both modes under 1e-9.
+  draw, at each mode's supply. The read port is simulated on a grid of its two devices' own threshold
+  variables (to 14 kit sigmas) and integrated over them, and the trip point less the clamp is fitted with
+  its sigma at the upper 95% confidence bound. A read-0 is due at its mode's read-1 strobe less the
+  latch's SO-to-Q time (2.6 ns after RWL in fast mode, 12.5 ns in low-energy mode), and a read-1 counts
+  the selected cell, the 15 others and the read path's own current over the 5 MHz evaluation. Every grid
+  prints its floor, and one transistor run of the extracted column at the most likely failing point
+  prints SO's level at the deadline beside the model's. The row model_failure (three samples at ss_cold)
+  holds the worst of both modes under 1e-9.
+- **model_read1**: the read-1 half alone, for model_failure_read1 (three samples at ff_hot).
 
 tests/test_model.py checks the equations against closed forms (a constant current into a known
 capacitance, a ramp into a transconductor, a Gaussian tail at 3 and 4 sigma), the worst-case picks in
