@@ -46,8 +46,8 @@ xcbl wbl 0 cparasitic c=10f
 xcblb wblb 0 cparasitic c=10f
 
 * CELLS START
-* The operating point leaves every cell at its metastable point at cold corners, where it stays until
-* the written cell's flip moves the bitlines, and 16 cells resolving at once collapse the time step.
+* Every cell starts from a stored 0, since the operating point leaves them at their metastable points
+* at cold corners.
 .ic v(xcell0.q)=0 v(xcell0.qb)={vdd} v(xcell1.q)=0 v(xcell1.qb)={vdd} v(xcell2.q)=0 v(xcell2.qb)={vdd} v(xcell3.q)=0 v(xcell3.qb)={vdd}
 .ic v(xcell4.q)=0 v(xcell4.qb)={vdd} v(xcell5.q)=0 v(xcell5.qb)={vdd} v(xcell6.q)=0 v(xcell6.qb)={vdd} v(xcell7.q)=0 v(xcell7.qb)={vdd}
 .ic v(xcell8.q)=0 v(xcell8.qb)={vdd} v(xcell9.q)=0 v(xcell9.qb)={vdd} v(xcell10.q)=0 v(xcell10.qb)={vdd} v(xcell11.q)=0 v(xcell11.qb)={vdd}

@@ -156,6 +156,38 @@ Periphery
   standby, so they carry no drain bias there.
 - **Energy window with two decodes.** The first rowdec energy window held two address changes and read
   0.43 pJ at 1.2 V. The bench now ends with a low-energy read whose window has no input change.
+- **A bitline driven in the cycle after a write.** Once WCLK stays high outside writes, a driver whose
+  pull-down stack takes the clock with WDE drives the latch's contents onto the bitlines from WCLK's rise
+  until WDE falls, one controller clock-to-output and a line buffer after the next rising edge. The
+  stack and the release pull-up now take WWLD alone with WDE, and WCLK only closes the data latch.
+  tb_wrdrv now keeps WCLK high after its last write, holds WDE up past the next rising edge and moves D
+  there. With the driver as it was, that bench pulls WBLB to ground in the read (write_errors 1 at each
+  supply, tt), and with the new stack both bitlines stay within 1.2% of the supply. The drive now starts
+  at WWLD's rise instead of CLK's, so a write takes 0.44 ns from WWL's rise at 1.2 V against 0.16 ns
+  before (0.78 against 0.49 ns at 0.9 V) in that bench.
+- **Data latch opened late ahead of a write.** With WCLK held high until the latched CE and WE mark a
+  write, the data latch opens only after they have passed the input latch, the write-enable NAND, the
+  clock gate and the 63 fF WCLK line. In tb_rowdec's low-energy half, whose inputs then moved 1 ns ahead
+  of the edge, WCLK fell 53 ps after CLK's rise at tt and 0.9 V, and at ss_cold it did not fall before
+  the edge at all. We widened the NAND's NMOS to 0.6 um, the gate's series PMOS to 1.0 um and the WCLK
+  driver's NMOS to 1.2 um, and tb_rowdec's low-energy half now moves its inputs the datasheet's 2 ns
+  ahead. At ss_cold WCLK then falls 0.30 ns (1.08 V) and 0.31 ns (0.855 V) ahead of CLK's rise and
+  rises again 0.31 and 0.64 ns after it, with no decode error. Closing the latch two stages of the
+  delayed clock later widened the window, but it put WCLK's rise 1.17 ns after CLK at ss_cold and
+  0.855 V, past the 1 ns hold of D, and slowed RWL by 23 ps at tt, so it was dropped. Whether every data
+  latch settles within that window at ss_cold is shown only by func there, which has not been run on
+  this change.
+- **Time step collapsed in write-margin samples.** The wm_driver bench stops with "timestep too small"
+  in one to three of 20 samples at ss_cold, sf_cold and ff_hot, always at the moment the written cell
+  flips, with the WWL buffer's inner node or WWL named. Without .ic, 20 samples each at ss_cold,
+  sf_cold, fs_hot and ff_hot lost three, and at sf_cold the operating point had left all 16 cells at
+  their metastable points. Setting every cell with .ic did not cure it (ss_cold, sample 4 of 10). Nor
+  did a 1 Tohm shunt on every node, the cells' RBL tied low, or the row decoder's own wordline stage in
+  place of the kit buffer, each of which still stopped at one corner. With kit buffers driving the
+  bitlines in place of wrdrv, and with wrdrv driving the written cell alone, 20 samples at ff_hot each
+  ran through, where wrdrv with the column (RBL tied low) stopped three times in 20. In these runs the
+  stop needs the write driver and the column together, and its cause is not found. The bench keeps its
+  .ic, and write_margin_driver stays pending.
 
 Whole macro
 -----------
