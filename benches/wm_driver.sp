@@ -55,7 +55,9 @@ xcblb wblb 0 cparasitic c=10f
 
 * MEASURES
 .save v(wwl) v(xcell0.q)
-.tran 1n 4050n
+* The 0.2 ns step limit is needed because with 1 ns steps about one sample in 20 stopped with "timestep
+* too small" as the written cell flipped.
+.tran 1n 4050n 0 0.2n
 .meas tran start_one find v(xcell0.q) at=29n
 .meas tran start_zero find v(xcell0.q) at=2049n
 .meas tran wwl_zero find v(wwl) when v(xcell0.q)={vdd/2} fall=1 td=30n

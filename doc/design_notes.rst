@@ -177,17 +177,21 @@ Periphery
   0.855 V, past the 1 ns hold of D, and slowed RWL by 23 ps at tt, so it was dropped. Whether every data
   latch settles within that window at ss_cold is shown only by func there, which has not been run on
   this change.
-- **Time step collapsed in write-margin samples.** The wm_driver bench stops with "timestep too small"
-  in one to three of 20 samples at ss_cold, sf_cold and ff_hot, always at the moment the written cell
-  flips, with the WWL buffer's inner node or WWL named. Without .ic, 20 samples each at ss_cold,
-  sf_cold, fs_hot and ff_hot lost three, and at sf_cold the operating point had left all 16 cells at
-  their metastable points. Setting every cell with .ic did not cure it (ss_cold, sample 4 of 10). Nor
-  did a 1 Tohm shunt on every node, the cells' RBL tied low, or the row decoder's own wordline stage in
-  place of the kit buffer, each of which still stopped at one corner. With kit buffers driving the
-  bitlines in place of wrdrv, and with wrdrv driving the written cell alone, 20 samples at ff_hot each
-  ran through, where wrdrv with the column (RBL tied low) stopped three times in 20. In these runs the
-  stop needs the write driver and the column together, and its cause is not found. The bench keeps its
-  .ic, and write_margin_driver stays pending.
+- **Time step collapsed in write-margin samples.** The wm_driver bench stopped with "timestep too small"
+  in up to three of 20 samples at ss_cold, sf_cold, fs_hot or ff_hot, always as the written cell
+  flipped, with the WWL buffer's inner node or WWL named. In a stopped sample the simulator had taken
+  1 ns steps up to the flip's onset, and no step then converged. Without .ic the operating point left
+  all 16 cells at their metastable points at sf_cold, but setting every cell with .ic did not cure the
+  stop (ss_cold, sample 4 of 10). Nor did a 1 Tohm shunt on every node, the cells' RBL tied low, the row
+  decoder's own wordline stage in place of the kit buffer, or the driver's data PMOS widened from 0.3 to
+  1.0 um, each of which still stopped at one corner. With kit buffers driving the bitlines in place of
+  wrdrv, and with wrdrv driving the written cell alone, 20 samples at ff_hot each ran through, where wrdrv
+  with the column (RBL tied low) stopped three times in 20. So the stop needs the write driver and the
+  column together, and which device makes it was not isolated. A 0.2 ns step limit, which func and
+  the energy bench take for the stops in their writes, let ten samples each at ss_cold and fs_hot run
+  through, among them the ss_cold sample that had stopped, at about 31 s of CPU a sample against 9 s.
+  The bench keeps its .ic and takes the limit, and write_margin_driver runs three samples a corner to
+  stay within about 8 CPU minutes.
 
 Whole macro
 -----------
