@@ -126,8 +126,9 @@ the strobe-to-Q delay after the launch at any clock.
    Q         ==============================X= valid===========================   (held until the next read)
                          |<---t_access---->|
 
-Write. The write drivers release the bitlines, and the data latch reopens, only after the dummy wordline
-at the far end of the rows has fallen.
+Write. The write drivers drive the bitlines while the dummy wordline at the far end of the rows and WDE
+are both high, and release them, with the data latch reopening, only after the dummy wordline has fallen.
+The data latch is open only while CLK is low ahead of a write, with the latched CE and WE both high.
 
 .. code-block:: text
 
@@ -214,6 +215,11 @@ strobe of its mode, so the read-1 sets the access time.
    * - Write margin, worst of 100 samples a corner
      - 0.855 V, five corners
      - 187 mV
+     - 100 mV
+     - schematic
+   * - Write margin through the write driver's latch and series stack, worst of 3 samples a corner
+     - 0.855 V, five corners
+     - 197 mV (sf_cold) to 361 mV (fs_hot)
      - 100 mV
      - schematic
    * - Sense margin, trip point above the clamp
@@ -555,8 +561,8 @@ Open items
 - Mean RBL swing: 80.0% against the stretch 55%. A clamp high enough for 55% lies above what a plain
   skewed inverter trips at in slow, cold silicon, so it needs a sense reference that tracks the
   limiter's threshold.
-- Not built yet: the write margin through the write driver, the data latches gated by CE as well as WE,
-  the model's energy row, its read-1 at ff_hot, its fitted spreads at their confidence bounds and its
-  limiter-width sweep. They stand in signoff/pending.
+- The model's most likely failing point, run on transistors, puts SO at 35% to 38% of the supply at the
+  deadline where the model puts it at 50%, so model_failure (1.44e-14) is optimistic there (Read column
+  model).
 - The crossing of wire corners against transistor corners is not covered for the drawn column, because
   its extraction does not follow the wire corner (Crossing runs, Listed cases).
