@@ -484,16 +484,40 @@ Read column model
   current during the precharge's own rise is not counted. The column deck integrates the column's
   supply from 2 to 20 ns. At 20 ns RBL is at 854.9 mV and SO at 0.0 mV, so the window holds the read and
   the whole precharge at ss_cold.
+- **Failure statistics that held up to their error.** model_fail fitted a lognormal to the read port's
+  current over 48 copies, and the read port's weakest copy sat at -4.1 fitted sigma, so the fit's tail
+  set the figure. The port is now simulated on a 9 by 9 grid of its two devices' own threshold variables
+  (delvto of xra and xrb, -2 to +14 kit sigmas, from the kit's mismatch library and the cell's sizes),
+  and the normal variables are integrated. The port's other kit variables widen that spread by 1.05 in
+  fast mode and 1.02 in low-energy mode. The copies' own log-current sigma (0.060 to 0.119) agrees with
+  the kit's variables (0.059 and 0.104). The trip point less the clamp keeps its normal fit, with its
+  sigma at the upper 95% bound (10.5 to 11.3 mV at ss_cold). The first run with a grid to 8 kit sigmas
+  found no failing read-0 in either mode and stopped with "no read-0 fails on the grid", so the device
+  grid now reaches 14 sigmas and the margin -20 sigmas, and each grid prints its floor.
+- **Read-1 with the read path's own current.** The read-1 half counted only the 15 unselected cells. A
+  read-1 deck now gives the selected cell (RWL high, holding 1), an unselected cell and the read path with
+  the precharge off and DAL high, over RBL. At ff_hot the path draws 7.2 nA (fast) and 1.5 nA (low
+  energy) from RBL at VDD, against 8.6 and 7.0 nA for the 15 cells, and the keeper's 150 nA just below
+  VDD holds RBL, so model_failure_read1 sits at its grid floor of 3.7e-15 (model_read1, two samples).
+- **The model is optimistic at its failing point.** One transistor run of the extracted column with the
+  read port and the sense stage shifted to the most likely failing point (low-energy mode, -7.8 sigma of
+  the margin or 88 mV, xra at +2 kit sigmas) put SO at 38.3% and 35.2% of the supply at the 12.5 ns
+  deadline, where the model puts it at 50.7% and 50.2% (two samples at ss_cold). A DC run showed the
+  pair of threshold shifts moves the trip point by 86.4 of the 88 mV meant, and a hand sweep of the shift
+  on the same deck put the failing edge near 84 mV, which would raise the figure about 15 times. The
+  cause in the model was not found, and the row stays met with that margin.
 - **Limiter width in the model.** ``make model`` sweeps the limiter's width at L 0.50 um in the model
-  (``benches/model.py sweep``) from the model bench's columns at ss_cold in each mode's supply and the
-  first slow-cold sample of model_fail, so it simulates nothing of its own. The limiter's current table
+  (``benches/model.py sweep``) from the model bench's coupled columns at ss_cold in each mode's supply and
+  the first slow-cold sample of model_fail, so it simulates nothing of its own. The limiter's current table
   scales with the width, its gate's share of RBL and of the RBL-VFT coupling with the gate area, and its
-  share of VFT with the width. The read-0 failure uses the spread fitted at the drawn size, with the
-  read-0 due at the read-1 strobe: 2.6 ns after RWL in fast mode, and 12.7 ns in low-energy mode, the
-  end of the 15 ns evaluation less an assumed 2.3 ns from CLK to RWL that no run here measured. The
-  energy is over a 5 ns RWL pulse in fast mode and 15 ns in low-energy mode. doc/model_sweep.png draws
-  it beside the transistor points of the read-path sweep at L 0.50 um (scripts/sweep_figures.csv, taken
-  from the table under "Read path against the plain column").
+  share of VFT with the width. The read-0 failure uses the spread fitted at the drawn size and the read
+  port's device grid, with the read-0 due at the read-1 strobe less the latch's SO-to-Q time: 2.6 ns after
+  RWL in fast mode and 12.5 ns in low-energy mode, as in model_fail. The energy is over a 5 ns RWL pulse
+  in fast mode and 15 ns in low-energy mode. doc/model_sweep.png draws it beside the transistor points of
+  the read-path sweep at L 0.50 um (scripts/sweep_figures.csv, taken from the table under "Read path
+  against the plain column"). The figures below come from the sweep step of ``make model`` run by hand on
+  commit 8b00678, with the copies of a model_fail run made before model_fail took the capacitance matrix
+  (only the fit of the margin comes from those copies).
 
   .. list-table::
      :header-rows: 1
@@ -507,50 +531,52 @@ Read column model
      * - 0.90
        - 4.60
        - 20.2
-       - 2.3e-6
+       - 1.3e-5
        - 1.05
        - 33.5
      * - 1.35
        - 3.98
        - 21.6
-       - 3.4e-9
+       - 3.4e-8
        - 1.01
        - 36.1
      * - 1.80
        - 3.77
        - 23.0
-       - 2.7e-11
+       - 3.9e-10
        - 1.02
        - 38.7
      * - 2.70 (drawn)
        - 3.69
        - 25.7
-       - 3.9e-14
+       - 7.3e-13
        - 1.08
-       - 43.9
+       - 43.8
      * - 3.60
        - 3.79
        - 28.4
-       - under 1e-14
+       - 1.1e-14
        - 1.16
        - 48.9
      * - 4.50
        - 3.96
        - 31.0
-       - under 1e-14
+       - 6.2e-16
        - 1.25
        - 54.0
      * - 5.40
        - 4.15
        - 33.7
-       - under 1e-14
+       - 6.4e-16
        - 1.34
        - 59.1
 
-  The fast-mode failure stays under the model's floor of 1e-14 at every width. The drawn width is the
-  model's fastest low-energy read, as the transistor sweep found between 2.4 and 3.0 um. Each 0.9 um
-  of width costs about 2.7 fJ in low-energy mode, and below 1.35 um the low-energy read-0 fails more
-  often than 1e-9 a column. The sweep took 8.4 minutes of one core.
+  The fast-mode read-0 stays under 5e-36 at every width. The drawn width is the model's fastest
+  low-energy read, as the transistor sweep found between 2.4 and 3.0 um. Each 0.9 um of width costs
+  about 2.7 fJ in low-energy mode, and below about 1.5 um the low-energy read-0 fails more often than 1e-9
+  a column. At the drawn width the coupled column gives 7.3e-13, where model_fail on the uncoupled column
+  of the same copies gave 1.1e-14, so model_fail now takes the same matrix. The sweep took 26 minutes of
+  one core.
 
 Stretch rows
 ------------
