@@ -883,6 +883,34 @@ def measured_column(base, levels, parts, matrix, supply, netlist):
                                limiter_share=share, parts=split, supply=own, supply_det=own_det)
 
 
+def coupled(characterised, header, netlist, flat):
+    """Each mode's base column with the extracted column's capacitance matrix, as the model bench takes it, so
+    that the failure figures rest on the same coupled read as model_agreement.
+    """
+    runs, levels = {}, {}
+    for label, (base, _) in characterised.items():
+        levels[label] = band_levels(base)
+        text, WANTED["matrix"] = matrix_deck(header, netlist, base.vdd, levels[label], flat)
+        runs[label, "matrix"] = run(Path(os.environ["SIGNOFF_DIR"]) / label, "matrix", text)
+    found = collect(Path(os.environ["SIGNOFF_DIR"]), runs)
+
+    result = {}
+    nodes = 4 if GATE == "det" else 3
+    for label, (base, own) in characterised.items():
+        bands = len(levels[label])
+        matrices = np.zeros((bands, 4, 4))
+        for band in range(bands):
+            for row in range(nodes):
+                for column in range(nodes):
+                    matrices[band, row, column] = found[label, "matrix"][f"m{band}{row}{column}"]
+            if nodes == 3:
+                matrices[band, 3, 3] = base.c_det
+        base = dataclasses.replace(base, bands=[level["held"]["rbl"] for level in levels[label]], matrix=matrices)
+        model.save(base, Path(os.environ["SIGNOFF_DIR"]) / label / "column.json")
+        result[label] = base, own
+    return result
+
+
 def delay_bench():
     header, netlist, folder, flat = environment()
     vdd = float(os.environ["SIGNOFF_VDD"])
@@ -1099,7 +1127,7 @@ def fail_bench(deadlines):
     header, netlist, folder, flat = environment()
     modes = modes_of()
     supplies = {mode: modes[mode][0] for mode in modes}
-    characterised = characterise(folder, header, netlist, flat, supplies, COPIES)
+    characterised = coupled(characterise(folder, header, netlist, flat, supplies, COPIES), header, netlist, flat)
     currents = read1_runs(folder, header, netlist, supplies, COPIES)
     sigmas = kit_sigmas(header, netlist)
     copies = port_shifts(sigmas, port_devices(netlist))
