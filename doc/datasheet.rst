@@ -398,11 +398,12 @@ output latch needs to pass SO:
 - low-energy mode, 12.5 ns after RWL (the gated clock's fall 15 ns after CLK's rise, less 1.53 ns from
   CLK to RWL in tb_rowdec and 0.89 ns from SO to Q in tb_outlat, both at ss, -40 C, 0.855 V).
 
-The read port is not fitted. Its tables are simulated on a grid of the kit's own threshold variables of its
+``model_fail`` takes each mode's column with the extracted column's capacitance matrix, as the model
+bench does. The read port is not fitted. Its tables are simulated on a grid of the kit's own threshold variables of its
 two devices (-2 to +14 kit sigmas), and the normal variables are integrated, with the port's other kit
 variables (mobility, width and length) folded in as a slightly wider spread (1.05 fast, 1.02 low energy).
 The sense stage's trip point less the clamp is fitted over the 48 copies, and its sigma is taken at the
-upper 95% confidence bound (chi-square on 47 degrees of freedom), 10.5 to 11.3 mV at ss, -40 C. A read-1
+upper 95% confidence bound (chi-square on 47 degrees of freedom), 10.5 to 11.5 mV at ss, -40 C. A read-1
 fails when the selected cell, the 15 other cells (a Fenton-Wilkinson sum of lognormals) and the read
 path's own current take RBL below the higher of the two trip points within the 5 MHz evaluation (100 ns
 fast, 300 ns low energy). The row adds the two halves in each mode and prints the worse mode.
@@ -416,30 +417,32 @@ fast, 300 ns low energy). The row adds the two halves in each mode and prints th
      - Shortest RWL pulse under 1e-9
    * - fast, 1.08 V
      - 2.6 ns after RWL
-     - 5.8e-36 to 8.4e-36
+     - 2.6e-36 to 4.2e-36
      - 1.58 ns
    * - low energy, 0.855 V
      - 12.5 ns after RWL
-     - 2.9e-15 to 1.1e-14
-     - 8.91 ns
+     - 7.0e-13 to 8.7e-13
+     - 10 ns
 
 The grid of the read-0 ends at -20 sigma of the margin and +14 kit sigmas of each device, so its floor
 is 1.8e-41 (low energy) and 3.5e-39 (fast), and neither figure sits at it. The read-1's grid floor is
 3.7e-15, and every read-1 figure at ss, -40 C and at ff, 85 C sits at it, so a read-1 reads "below
 3.7e-15". At ff, 85 C the read path draws 7.2 nA (fast) and 1.5 nA (low energy) from RBL against 8.6 and
 7.0 nA for the 15 cells, and the keeper's 150 nA near VDD holds RBL (model_failure_read1, two samples
-of ``model_read1``). model_failure's worst sample reads 1.44e-14, set by the low-energy read-0.
+of ``model_read1``). model_failure's worst sample reads 8.77e-13, set by the low-energy read-0.
 
 ``model_fail`` checks its most likely failing point with one transistor run of the extracted column, the
 read port's devices and the sense stage shifted to that point and every other device nominal. The point
-lies in low-energy mode at -7.8 sigma of the margin (88 mV) with xra at +2 kit sigmas. There the model
-puts SO at 50.7% and 50.2% of the supply at the deadline in the two samples, and the transistors at
-38.3% and 35.2%. The model is therefore optimistic at its failing point. A hand sweep of the shift on the
-same deck put the failing edge at about 84 mV against the model's 88 mV, which would raise the figure by
-roughly 15 times, to about 2e-13. That estimate was not simulated as a failure probability.
+lies in low-energy mode at -7.1 to -7.2 sigma of the margin (81 to 83 mV) with xra at +2 kit sigmas.
+There the model puts SO at 50.1% and 50.2% of the supply at the deadline in the two samples, and the
+transistors at 59.8% and 57.4%, so the model is pessimistic at its failing point. Without the capacitance
+matrix the same statistics gave 1.44e-14 at a point 88 mV down, where the transistors reached only 35% to
+38%, and a hand sweep of that deck put the failing edge near 84 mV. The coupled model's figure is
+therefore taken as an upper estimate.
 
 These figures come from two samples of model_fail at ss, -40 C and two of model_read1 at ff, 85 C
-(``signoff sim`` on commit edae693). The CI rows model_failure and model_failure_read1 take three. The
+(``signoff sim``, model_fail on the commit that gave it the capacitance matrix, model_read1 on
+commit edae693). The CI rows model_failure and model_failure_read1 take three. The
 curves below come from ``make model`` on commit e961b07, on the read path and statistics of that time,
 and were not drawn again.
 
@@ -561,8 +564,8 @@ Open items
 - Mean RBL swing: 80.0% against the stretch 55%. A clamp high enough for 55% lies above what a plain
   skewed inverter trips at in slow, cold silicon, so it needs a sense reference that tracks the
   limiter's threshold.
-- The model's most likely failing point, run on transistors, puts SO at 35% to 38% of the supply at the
-  deadline where the model puts it at 50%, so model_failure (1.44e-14) is optimistic there (Read column
-  model).
+- The model's most likely failing point, run on transistors, puts SO at 57% to 60% of the supply at the
+  deadline where the model puts it at 50%, so model_failure (8.8e-13) is an upper estimate, and the model
+  without its capacitance matrix was optimistic there (Read column model).
 - The crossing of wire corners against transistor corners is not covered for the drawn column, because
   its extraction does not follow the wire corner (Crossing runs, Listed cases).

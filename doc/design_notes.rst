@@ -504,8 +504,12 @@ Read column model
   the margin or 88 mV, xra at +2 kit sigmas) put SO at 38.3% and 35.2% of the supply at the 12.5 ns
   deadline, where the model puts it at 50.7% and 50.2% (two samples at ss_cold). A DC run showed the
   pair of threshold shifts moves the trip point by 86.4 of the 88 mV meant, and a hand sweep of the shift
-  on the same deck put the failing edge near 84 mV, which would raise the figure about 15 times. The
-  cause in the model was not found, and the row stays met with that margin.
+  on the same deck put the failing edge near 84 mV, which would raise the figure about 15 times.
+  model_fail took the scalar capacitances of the old model, while the model bench already coupled its
+  nodes through the extracted column's matrix, which slows the read by 0.3 ns at ss_cold. With the matrix
+  in model_fail too, the figure rose to 7.0e-13 and 8.8e-13 (two samples at ss_cold), the failing point
+  moved to 81 to 83 mV, and the transistor run there puts SO at 59.8% and 57.4% against the model's 50%,
+  so the coupled model errs on the safe side. A sample costs about 12 CPU minutes against 10 before.
 - **Limiter width in the model.** ``make model`` sweeps the limiter's width at L 0.50 um in the model
   (``benches/model.py sweep``) from the model bench's coupled columns at ss_cold in each mode's supply and
   the first slow-cold sample of model_fail, so it simulates nothing of its own. The limiter's current table
