@@ -328,17 +328,7 @@ def check_deck(header, netlist, vdd, flat, alterations, deadline):
         NOMINAL,
         ".param t0=2n tr=50p tev=15n",
         "",
-        f"vdrv vdd 0 {vdd}",
-        f"vcol col 0 {vdd}",
-        f"vpg pg_in 0 pwl(0 0 {{t0}} 0 {{t0+tr}} {vdd} {{t0+tev+0.6n}} {vdd} {{t0+tev+0.6n+tr}} 0)",
-        f"vdal dal_in 0 pwl(0 0 {{t0+0.3n}} 0 {{t0+0.3n+tr}} {vdd} {{t0+tev+0.1n}} {vdd} {{t0+tev+0.1n+tr}} 0)",
-        f"vrwl rwl_in 0 pwl(0 0 {{t0+0.4n}} 0 {{t0+0.4n+tr}} {vdd} {{t0+tev+0.3n}} {vdd} {{t0+tev+0.3n+tr}} 0)",
-        "xbpg pg pg_in vdd 0 sg13g2_buf_1",
-        "xbdal dal dal_in vdd 0 sg13g2_buf_1",
-        "xbrwl rwl rwl_in vdd 0 sg13g2_buf_4",
-        f"xcol {column_ports('rwl', 'pg', 'dal', 'so')}",
-        "xlatch qb so vdd 0 sg13g2_inv_1",
-        stored(flat, vdd),
+        *read0_drive(vdd, flat),
         "",
         ".control",
     ]
@@ -424,15 +414,9 @@ def capacitance_deck(header, netlist, vdd, trip, flat):
     return "\n".join(lines) + "\n"
 
 
-def column_deck(header, netlist, vdd, trip, flat):
-    """The column's own low-energy read-0 of cell 3, driven as in the technique bench."""
-    half = vdd / 2
-    lines = [
-        "Read-0 of the read column, RWL to SO",
-        f".include {header}",
-        f".include {netlist}",
-        ".param t0=2n tr=50p tev=15n",
-        "",
+def read0_drive(vdd, flat):
+    """Supplies, kit buffers on PG, DAL and RWL, and the column reading cell 3, with a latch input on SO."""
+    return [
         f"vdrv vdd 0 {vdd}",
         f"vcol col 0 {vdd}",
         f"vpg pg_in 0 pwl(0 0 {{t0}} 0 {{t0+tr}} {vdd} {{t0+tev+0.6n}} {vdd} {{t0+tev+0.6n+tr}} 0)",
@@ -444,6 +428,19 @@ def column_deck(header, netlist, vdd, trip, flat):
         f"xcol {column_ports('rwl', 'pg', 'dal', 'so')}",
         "xlatch qb so vdd 0 sg13g2_inv_1",
         stored(flat, vdd),
+    ]
+
+
+def column_deck(header, netlist, vdd, trip, flat):
+    """The column's own low-energy read-0 of cell 3, driven as in the technique bench."""
+    half = vdd / 2
+    lines = [
+        "Read-0 of the read column, RWL to SO",
+        f".include {header}",
+        f".include {netlist}",
+        ".param t0=2n tr=50p tev=15n",
+        "",
+        *read0_drive(vdd, flat),
         "",
         ".control",
         "save v(rwl) v(so) v(xcol.rbl) i(vcol)",
@@ -858,20 +855,27 @@ def band_levels(base):
     return levels
 
 
+def band_matrices(printed, bands, c_det):
+    """The matrix deck's printed terms as one 4 by 4 matrix a band. Without a detector its node keeps c_det."""
+    nodes = 4 if GATE == "det" else 3
+    matrices = np.zeros((bands, 4, 4))
+    for band in range(bands):
+        for row in range(nodes):
+            for column in range(nodes):
+                matrices[band, row, column] = printed[f"m{band}{row}{column}"]
+        if nodes == 3:
+            matrices[band, 3, 3] = c_det
+    return matrices
+
+
 def measured_column(base, levels, parts, matrix, supply, netlist):
     """The base column with its capacitance matrix by band, the limiter's share of it, RBL's parts (band
     one) and the supply tables.
     """
-    nodes = 4 if GATE == "det" else 3
     bands = len(levels)
-    matrices = np.zeros((bands, 4, 4))
+    matrices = band_matrices(matrix, bands, base.c_det)
     share = np.zeros((bands, 4, 4))
     for band in range(bands):
-        for row in range(nodes):
-            for column in range(nodes):
-                matrices[band, row, column] = matrix[f"m{band}{row}{column}"]
-        if nodes == 3:
-            matrices[band, 3, 3] = base.c_det
         share[band, 0, 0] = parts[f"c_limiter_{band}"]
         share[band, 0, 1] = parts[f"c_limiter_rv_{band}"]
         share[band, 1, 0] = parts[f"c_limiter_vr_{band}"]
@@ -895,16 +899,8 @@ def coupled(characterised, header, netlist, flat):
     found = collect(Path(os.environ["SIGNOFF_DIR"]), runs)
 
     result = {}
-    nodes = 4 if GATE == "det" else 3
     for label, (base, own) in characterised.items():
-        bands = len(levels[label])
-        matrices = np.zeros((bands, 4, 4))
-        for band in range(bands):
-            for row in range(nodes):
-                for column in range(nodes):
-                    matrices[band, row, column] = found[label, "matrix"][f"m{band}{row}{column}"]
-            if nodes == 3:
-                matrices[band, 3, 3] = base.c_det
+        matrices = band_matrices(found[label, "matrix"], len(levels[label]), base.c_det)
         base = dataclasses.replace(base, bands=[level["held"]["rbl"] for level in levels[label]], matrix=matrices)
         model.save(base, Path(os.environ["SIGNOFF_DIR"]) / label / "column.json")
         result[label] = base, own
