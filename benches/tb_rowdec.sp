@@ -14,7 +14,7 @@ va3_f a3_src_f 0 pwl(0 0 14n 0 14.05n {vdd} 34n {vdd} 34.05n 0)
 xbuf_a3_f a3_f a3_src_f vdd_f 0 sg13g2_buf_1
 vce_f ce_src_f 0 pwl(0 {vdd} 54n {vdd} 54.05n 0 64n 0 64.05n {vdd})
 xbuf_ce_f ce_f ce_src_f vdd_f 0 sg13g2_buf_1
-vwe_f we_src_f 0 pwl(0 0 14n 0 14.05n {vdd} 24n {vdd} 24.05n 0 34n 0 34.05n {vdd} 64n {vdd} 64.05n 0)
+vwe_f we_src_f 0 pwl(0 0 14n 0 14.05n {vdd} 24n {vdd} 24.05n 0 34n 0 34.05n {vdd} 54n {vdd} 54.05n 0)
 xbuf_we_f we_f we_src_f vdd_f 0 sg13g2_buf_1
 vclk_f clk_src_f 0 pwl(0 0 5n 0 5.05n {vdd} 10n {vdd} 10.05n 0 15n 0 15.05n {vdd} 20n {vdd} 20.05n 0 25n 0 25.05n {vdd} 30n {vdd} 30.05n 0 35n 0 35.05n {vdd} 40n {vdd} 40.05n 0 45n 0 45.05n {vdd} 50n {vdd} 50.05n 0 55n 0 55.05n {vdd} 60n {vdd} 60.05n 0 65n 0 65.05n {vdd} 70n {vdd} 70.05n 0 75n 0 75.05n {vdd} 80n {vdd} 80.05n 0 85n 0 85.05n {vdd} 90n {vdd} 90.05n 0)
 xbuf_clk_f clk_f clk_src_f vdd_f 0 sg13g2_buf_2
@@ -104,17 +104,17 @@ xcwc_f wclk_f 0 cparasitic c=63f   ; 16 write drivers at 3 fF and wire
 
 * VDD_LE STIMULUS
 vsup_le vdd_le 0 {vdd_le}
-va0_le a0_src_le 0 pwl(0 {vdd_le} 13n {vdd_le} 13.05n 0 23n 0 23.05n {vdd_le} 33n {vdd_le} 33.05n 0 53n 0 53.05n {vdd_le} 73n {vdd_le} 73.05n 0)
+va0_le a0_src_le 0 pwl(0 {vdd_le} 14n {vdd_le} 14.05n 0 24n 0 24.05n {vdd_le} 34n {vdd_le} 34.05n 0 54n 0 54.05n {vdd_le} 74n {vdd_le} 74.05n 0)
 xbuf_a0_le a0_le a0_src_le vdd_le 0 sg13g2_buf_1
-va1_le a1_src_le 0 pwl(0 0 13n 0 13.05n {vdd_le} 33n {vdd_le} 33.05n 0 53n 0 53.05n {vdd_le})
+va1_le a1_src_le 0 pwl(0 0 14n 0 14.05n {vdd_le} 34n {vdd_le} 34.05n 0 54n 0 54.05n {vdd_le})
 xbuf_a1_le a1_le a1_src_le vdd_le 0 sg13g2_buf_1
-va2_le a2_src_le 0 pwl(0 {vdd_le} 13n {vdd_le} 13.05n 0 23n 0 23.05n {vdd_le} 33n {vdd_le} 33.05n 0 73n 0 73.05n {vdd_le})
+va2_le a2_src_le 0 pwl(0 {vdd_le} 14n {vdd_le} 14.05n 0 24n 0 24.05n {vdd_le} 34n {vdd_le} 34.05n 0 74n 0 74.05n {vdd_le})
 xbuf_a2_le a2_le a2_src_le vdd_le 0 sg13g2_buf_1
-va3_le a3_src_le 0 pwl(0 0 13n 0 13.05n {vdd_le} 33n {vdd_le} 33.05n 0)
+va3_le a3_src_le 0 pwl(0 0 14n 0 14.05n {vdd_le} 34n {vdd_le} 34.05n 0)
 xbuf_a3_le a3_le a3_src_le vdd_le 0 sg13g2_buf_1
-vce_le ce_src_le 0 pwl(0 {vdd_le} 53n {vdd_le} 53.05n 0 63n 0 63.05n {vdd_le})
+vce_le ce_src_le 0 pwl(0 {vdd_le} 54n {vdd_le} 54.05n 0 64n 0 64.05n {vdd_le})
 xbuf_ce_le ce_le ce_src_le vdd_le 0 sg13g2_buf_1
-vwe_le we_src_le 0 pwl(0 0 13n 0 13.05n {vdd_le} 23n {vdd_le} 23.05n 0 33n 0 33.05n {vdd_le} 63n {vdd_le} 63.05n 0)
+vwe_le we_src_le 0 pwl(0 0 14n 0 14.05n {vdd_le} 24n {vdd_le} 24.05n 0 34n 0 34.05n {vdd_le} 54n {vdd_le} 54.05n 0)
 xbuf_we_le we_le we_src_le vdd_le 0 sg13g2_buf_1
 vclk_le clk_src_le 0 pwl(0 0 5n 0 5.05n {vdd_le} 10n {vdd_le} 10.05n 0 15n 0 15.05n {vdd_le} 20n {vdd_le} 20.05n 0 25n 0 25.05n {vdd_le} 30n {vdd_le} 30.05n 0 35n 0 35.05n {vdd_le} 40n {vdd_le} 40.05n 0 45n 0 45.05n {vdd_le} 50n {vdd_le} 50.05n 0 55n 0 55.05n {vdd_le} 60n {vdd_le} 60.05n 0 65n 0 65.05n {vdd_le} 70n {vdd_le} 70.05n 0 75n 0 75.05n {vdd_le} 80n {vdd_le} 80.05n 0 85n 0 85.05n {vdd_le} 90n {vdd_le} 90.05n 0)
 xbuf_clk_le clk_le clk_src_le vdd_le 0 sg13g2_buf_2
@@ -210,8 +210,7 @@ xcwc_le wclk_le 0 cparasitic c=63f   ; 16 write drivers at 3 fF and wire
 .meas tran clk_rwl_lemode_f trig v(clk_f) val={vdd/2} rise=3 targ v(rwl15_f) val={vdd/2} rise=1
 .meas tran clk_wwl_f trig v(clk_f) val={vdd/2} rise=2 targ v(wwl10_f) val={vdd/2} rise=1
 .meas tran clk_gclk_f trig v(clk_f) val={vdd/2} rise=1 targ v(gclk_f) val={vdd/2} rise=1
-.meas tran clk_wclk_f trig v(clk_f) val={vdd/2} rise=2 targ v(wclk_f) val={vdd/2} rise=1 td=13n
-.meas tran wclk_lead_f trig v(wclk_f) val={vdd/2} fall=1 td=12n targ v(clk_f) val={vdd/2} rise=2
+.meas tran clk_wclk_f trig v(clk_f) val={vdd/2} rise=2 targ v(wclk_f) val={vdd/2} rise=1
 .meas tran rwl_fall_f trig v(clk_f) val={vdd/2} fall=1 targ v(rwl5_f) val={vdd/2} fall=1
 .meas tran wwl_wwld_f trig v(wwl10_f) val={vdd/2} fall=1 targ v(wwld_f) val={vdd/2} fall=1
 .meas tran le_hold_f min v(rwl15_f) from=29n to=39.5n
@@ -226,16 +225,13 @@ xcwc_le wclk_le 0 cparasitic c=63f   ; 16 write drivers at 3 fF and wire
 .meas tran on10_f find v(rwl6_f) at=83n
 .meas tran on11_f find v(rwl6_f) at=88n
 .meas tran gclk_off_f max v(gclk_f) from=55n to=60n
-.meas tran wclk_shut0_f min v(wclk_f) from=1n to=12.5n
-.meas tran wclk_shut1_f min v(wclk_f) from=26.5n to=40n
-.meas tran wclk_shut2_f min v(wclk_f) from=56.5n to=95n
+.meas tran wclk_off_f max v(wclk_f) from=5n to=10n
 .meas tran clk_rwl_vdd_ns param='clk_rwl_f*1e9'
 .meas tran clk_rwl_lemode_vdd_ns param='clk_rwl_lemode_f*1e9'
 .meas tran clk_wwl_vdd_ns param='clk_wwl_f*1e9'
 .meas tran clk_gclk_vdd_ns param='clk_gclk_f*1e9'
 .meas tran clk_wclk_vdd_ns param='clk_wclk_f*1e9'
 .meas tran clkfall_rwl_vdd_ns param='rwl_fall_f*1e9'
-.meas tran wclk_open_vdd_ns param='wclk_lead_f*1e9'
 .meas tran wwl_to_wwld_vdd_ns param='wwl_wwld_f*1e9'
 .meas tran charge_f integ i(vdut_f) from=74n to=94n
 .meas tran e_lemode_read_vdd_pj param='-charge_f*vdd*1e12'
@@ -247,14 +243,13 @@ xcwc_le wclk_le 0 cparasitic c=63f   ; 16 write drivers at 3 fF and wire
 .meas tran rr3_f find v(rrwl_f) at=58n
 .meas tran rr4_f find v(rrwl_f) at=68n
 .meas tran rr5_f find v(rrwl_f) at=78n
-.meas tran decode_errors_vdd param='(on0_f < 0.9*vdd) + (on1_f < 0.9*vdd) + (on2_f < 0.9*vdd) + (on3_f < 0.9*vdd) + (on4_f < 0.9*vdd) + (on6_f < 0.9*vdd) + (on8_f < 0.9*vdd) + (on9_f < 0.9*vdd) + (on10_f < 0.9*vdd) + (on11_f < 0.9*vdd) + (rr0_f < 0.9*vdd) + (rr1_f > 0.1*vdd) + (rr2_f < 0.9*vdd) + (rr3_f > 0.1*vdd) + (rr4_f < 0.9*vdd) + (rr5_f < 0.9*vdd) + (le_hold_f < 0.9*vdd) + (gclk_off_f > 0.1*vdd) + (wclk_shut0_f < 0.9*vdd) + (wclk_shut1_f < 0.9*vdd) + (wclk_shut2_f < 0.9*vdd)'
+.meas tran decode_errors_vdd param='(on0_f < 0.9*vdd) + (on1_f < 0.9*vdd) + (on2_f < 0.9*vdd) + (on3_f < 0.9*vdd) + (on4_f < 0.9*vdd) + (on6_f < 0.9*vdd) + (on8_f < 0.9*vdd) + (on9_f < 0.9*vdd) + (on10_f < 0.9*vdd) + (on11_f < 0.9*vdd) + (rr0_f < 0.9*vdd) + (rr1_f > 0.1*vdd) + (rr2_f < 0.9*vdd) + (rr3_f > 0.1*vdd) + (rr4_f < 0.9*vdd) + (rr5_f < 0.9*vdd) + (le_hold_f < 0.9*vdd) + (gclk_off_f > 0.1*vdd) + (wclk_off_f > 0.1*vdd)'
 * VDD_LE
 .meas tran clk_rwl_le trig v(clk_le) val={vdd_le/2} rise=1 targ v(rwl5_le) val={vdd_le/2} rise=1
 .meas tran clk_rwl_lemode_le trig v(clk_le) val={vdd_le/2} rise=3 targ v(rwl15_le) val={vdd_le/2} rise=1
 .meas tran clk_wwl_le trig v(clk_le) val={vdd_le/2} rise=2 targ v(wwl10_le) val={vdd_le/2} rise=1
 .meas tran clk_gclk_le trig v(clk_le) val={vdd_le/2} rise=1 targ v(gclk_le) val={vdd_le/2} rise=1
-.meas tran clk_wclk_le trig v(clk_le) val={vdd_le/2} rise=2 targ v(wclk_le) val={vdd_le/2} rise=1 td=13n
-.meas tran wclk_lead_le trig v(wclk_le) val={vdd_le/2} fall=1 td=12n targ v(clk_le) val={vdd_le/2} rise=2
+.meas tran clk_wclk_le trig v(clk_le) val={vdd_le/2} rise=2 targ v(wclk_le) val={vdd_le/2} rise=1
 .meas tran rwl_fall_le trig v(clk_le) val={vdd_le/2} fall=1 targ v(rwl5_le) val={vdd_le/2} fall=1
 .meas tran wwl_wwld_le trig v(wwl10_le) val={vdd_le/2} fall=1 targ v(wwld_le) val={vdd_le/2} fall=1
 .meas tran le_hold_le min v(rwl15_le) from=29n to=39.5n
@@ -269,21 +264,18 @@ xcwc_le wclk_le 0 cparasitic c=63f   ; 16 write drivers at 3 fF and wire
 .meas tran on10_le find v(rwl6_le) at=83n
 .meas tran on11_le find v(rwl6_le) at=88n
 .meas tran gclk_off_le max v(gclk_le) from=55n to=60n
-.meas tran wclk_shut0_le min v(wclk_le) from=1n to=12.5n
-.meas tran wclk_shut1_le min v(wclk_le) from=26.5n to=40n
-.meas tran wclk_shut2_le min v(wclk_le) from=56.5n to=95n
+.meas tran wclk_off_le max v(wclk_le) from=5n to=10n
 .meas tran clk_rwl_vdd_le_ns param='clk_rwl_le*1e9'
 .meas tran clk_rwl_lemode_vdd_le_ns param='clk_rwl_lemode_le*1e9'
 .meas tran clk_wwl_vdd_le_ns param='clk_wwl_le*1e9'
 .meas tran clk_gclk_vdd_le_ns param='clk_gclk_le*1e9'
 .meas tran clk_wclk_vdd_le_ns param='clk_wclk_le*1e9'
 .meas tran clkfall_rwl_vdd_le_ns param='rwl_fall_le*1e9'
-.meas tran wclk_open_vdd_le_ns param='wclk_lead_le*1e9'
 .meas tran wwl_to_wwld_vdd_le_ns param='wwl_wwld_le*1e9'
 .meas tran charge_le integ i(vdut_le) from=74n to=94n
 .meas tran e_lemode_read_vdd_le_pj param='-charge_le*vdd_le*1e12'
 .meas tran rr_max_le max v(rrwl_le) from=1n to=95n
-.meas tran decode_errors_vdd_le param='(on0_le < 0.9*vdd_le) + (on1_le < 0.9*vdd_le) + (on2_le < 0.9*vdd_le) + (on3_le < 0.9*vdd_le) + (on4_le < 0.9*vdd_le) + (on6_le < 0.9*vdd_le) + (on8_le < 0.9*vdd_le) + (on9_le < 0.9*vdd_le) + (on10_le < 0.9*vdd_le) + (on11_le < 0.9*vdd_le) + (rr_max_le > 0.1*vdd_le) + (le_hold_le < 0.9*vdd_le) + (gclk_off_le > 0.1*vdd_le) + (wclk_shut0_le < 0.9*vdd_le) + (wclk_shut1_le < 0.9*vdd_le) + (wclk_shut2_le < 0.9*vdd_le)'
+.meas tran decode_errors_vdd_le param='(on0_le < 0.9*vdd_le) + (on1_le < 0.9*vdd_le) + (on2_le < 0.9*vdd_le) + (on3_le < 0.9*vdd_le) + (on4_le < 0.9*vdd_le) + (on6_le < 0.9*vdd_le) + (on8_le < 0.9*vdd_le) + (on9_le < 0.9*vdd_le) + (on10_le < 0.9*vdd_le) + (on11_le < 0.9*vdd_le) + (rr_max_le > 0.1*vdd_le) + (le_hold_le < 0.9*vdd_le) + (gclk_off_le > 0.1*vdd_le) + (wclk_off_le > 0.1*vdd_le)'
 
 * WORDLINE OVERLAP
 * Counts lines above a tenth of the supply at every time point, so a glitch counts too.

@@ -385,8 +385,8 @@ xmnrxw rrwl rrtime_n vss vss sg13_lv_nmos w=1.0u l=0.13u
 * WRITE ENABLE
 xmpwe1 wen_n ce_t vdd vdd sg13_lv_pmos w=0.3u l=0.13u
 xmpwe2 wen_n we_t vdd vdd sg13_lv_pmos w=0.3u l=0.13u
-xmnwe1 wen_n ce_t we_s vss sg13_lv_nmos w=0.6u l=0.13u
-xmnwe2 we_s we_t vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmnwe1 wen_n ce_t we_s vss sg13_lv_nmos w=0.3u l=0.13u
+xmnwe2 we_s we_t vss vss sg13_lv_nmos w=0.3u l=0.13u
 xmpwe3 wen wen_n vdd vdd sg13_lv_pmos w=0.6u l=0.13u
 xmnwe3 wen wen_n vss vss sg13_lv_nmos w=0.3u l=0.13u
 
@@ -418,12 +418,10 @@ xmpgc3 gclk gc_n vdd vdd sg13_lv_pmos w=3.0u l=0.13u   ; 16 column loads and the
 xmngc3 gclk gc_n vss vss sg13_lv_nmos w=1.5u l=0.13u
 
 * WRITE CLOCK GATE
-* WCLK follows CLK in a write and stays high in reads and idle cycles, which keeps the data
-* latches shut unless the latched CE and WE are both high.
-xmpwc1 wc_p wen_n vdd vdd sg13_lv_pmos w=1.0u l=0.13u   ; opens the data latches a set-up time ahead of a write
-xmpwc2 wc_n clk wc_p vdd sg13_lv_pmos w=1.0u l=0.13u
-xmnwc1 wc_n wen_n vss vss sg13_lv_nmos w=0.3u l=0.13u
-xmnwc2 wc_n clk vss vss sg13_lv_nmos w=0.6u l=0.13u
+xmpwc1 wc_n clk vdd vdd sg13_lv_pmos w=0.6u l=0.13u
+xmpwc2 wc_n wen vdd vdd sg13_lv_pmos w=0.3u l=0.13u
+xmnwc1 wc_n clk wc_s vss sg13_lv_nmos w=1.0u l=0.13u
+xmnwc2 wc_s wen vss vss sg13_lv_nmos w=1.0u l=0.13u
 xmpwc3 wclk wc_n vdd vdd sg13_lv_pmos w=1.5u l=0.13u
-xmnwc3 wclk wc_n vss vss sg13_lv_nmos w=1.2u l=0.13u
+xmnwc3 wclk wc_n vss vss sg13_lv_nmos w=0.8u l=0.13u
 .ends

@@ -126,9 +126,8 @@ the strobe-to-Q delay after the launch at any clock.
    Q         ==============================X= valid===========================   (held until the next read)
                          |<---t_access---->|
 
-Write. The write drivers drive the bitlines while the dummy wordline at the far end of the rows and WDE
-are both high, and release them, with the data latch reopening, only after the dummy wordline has fallen.
-The data latch is open only while CLK is low ahead of a write, with the latched CE and WE both high.
+Write. The write drivers release the bitlines, and the data latch reopens, only after the dummy wordline
+at the far end of the rows has fallen.
 
 .. code-block:: text
 
@@ -219,7 +218,7 @@ strobe of its mode, so the read-1 sets the access time.
      - schematic
    * - Write margin through the write driver's latch and series stack, worst of 3 samples a corner
      - 0.855 V, five corners
-     - 197 mV (sf_cold) to 361 mV (fs_hot)
+     - 200.5 mV (sf_cold) to 361.4 mV (fs_hot)
      - 100 mV
      - schematic
    * - Sense margin, trip point above the clamp
@@ -564,6 +563,9 @@ Open items
 - Mean RBL swing: 80.0% against the stretch 55%. A clamp high enough for 55% lies above what a plain
   skewed inverter trips at in slow, cold silicon, so it needs a sense reference that tracks the
   limiter's threshold.
+- The data latches of the write drivers follow D in every read and idle cycle, because WCLK is CLK
+  gated low outside writes. A gate that holds WCLK high outside writes passed func at tt and ss_cold and
+  stopped with "timestep too small" at sf_cold, so it was not kept (design notes, Periphery).
 - The model's most likely failing point, run on transistors, puts SO at 57% to 60% of the supply at the
   deadline where the model puts it at 50%, so model_failure (8.8e-13) is an upper estimate, and the model
   without its capacitance matrix was optimistic there (Read column model).

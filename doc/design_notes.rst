@@ -156,45 +156,34 @@ Periphery
   standby, so they carry no drain bias there.
 - **Energy window with two decodes.** The first rowdec energy window held two address changes and read
   0.43 pJ at 1.2 V. The bench now ends with a low-energy read whose window has no input change.
-- **A bitline driven in the cycle after a write.** Once WCLK stays high outside writes, a driver whose
-  pull-down stack takes the clock with WDE drives the latch's contents onto the bitlines from WCLK's rise
-  until WDE falls, one controller clock-to-output and a line buffer after the next rising edge. The
-  stack and the release pull-up now take WWLD alone with WDE, and WCLK only closes the data latch.
-  tb_wrdrv now keeps WCLK high after its last write, holds WDE up past the next rising edge and moves D
-  there. With the driver as it was, that bench pulls WBLB to ground in the read (write_errors 1 at each
-  supply, tt), and with the new stack both bitlines stay within 1.2% of the supply. The drive now starts
-  at WWLD's rise instead of CLK's, so a write takes 0.44 ns from WWL's rise at 1.2 V against 0.16 ns
-  before (0.78 against 0.49 ns at 0.9 V) in that bench.
-- **Data latch opened late ahead of a write.** With WCLK held high until the latched CE and WE mark a
-  write, the data latch opens only after they have passed the input latch, the write-enable NAND, the
-  clock gate and the 63 fF WCLK line. In tb_rowdec's low-energy half, whose inputs then moved 1 ns ahead
-  of the edge, WCLK fell 53 ps after CLK's rise at tt and 0.9 V, and at ss_cold it did not fall before
-  the edge at all. We widened the NAND's NMOS to 0.6 um, the gate's series PMOS to 1.0 um and the WCLK
-  driver's NMOS to 1.2 um, and tb_rowdec's low-energy half now moves its inputs the datasheet's 2 ns
-  ahead. At ss_cold WCLK then falls 0.30 ns (1.08 V) and 0.31 ns (0.855 V) ahead of CLK's rise and
-  rises again 0.31 and 0.64 ns after it, with no decode error. Closing the latch two stages of the
-  delayed clock later widened the window, but it put WCLK's rise 1.17 ns after CLK at ss_cold and
-  0.855 V, past the 1 ns hold of D, and slowed RWL by 23 ps at tt, so it was dropped. Whether every data
-  latch settles within that window at ss_cold is shown only by func there, which has not been run on
-  this change.
+- **Write clock gate held high outside writes, not kept.** To keep the data latches shut in reads and
+  idle cycles, WCLK was made CLK or not (latched CE and WE), so it stays high outside writes. A driver
+  whose pull-down stack took the clock with WDE then drove the latch's contents onto the bitlines from
+  WCLK's rise until WDE fell, one controller clock-to-output and a line buffer after the next rising edge
+  (tb_wrdrv pulled WBLB to ground in the read after a write, at tt). The stack and the release pull-up
+  were changed to take WWLD alone with WDE, which started the drive at WWLD's rise (a write took 0.44 ns
+  from WWL's rise at 1.2 V against 0.16 ns). The data latch then opened late ahead of a write, since the
+  latched CE and WE had to pass the write-enable NAND, the gate and the 63 fF WCLK line, and at ss_cold
+  WCLK did not fall before the edge at all until the NAND's NMOS, the gate's series PMOS and the WCLK
+  driver's NMOS were widened (then 0.30 ns ahead of CLK's rise at ss_cold). func passed at tt and
+  ss_cold with all of this, but at sf_cold its low-energy half stopped with "timestep too small" at
+  986.5 ns, at the end of the last read of the inverse pattern (signoff sim func at sf_cold), where no
+  write is under way. The cause was not found in time, so the gate and the driver stay as they were, and
+  the latch gating stands in signoff/pending.
 - **Time step collapsed in write-margin samples.** The wm_driver bench stopped with "timestep too small"
   in up to three of 20 samples at ss_cold, sf_cold, fs_hot or ff_hot, always as the written cell
-  flipped, with the WWL buffer's inner node or WWL named. In a stopped sample the simulator had taken
-  1 ns steps up to the flip's onset, and no step then converged. Without .ic the operating point left
-  all 16 cells at their metastable points at sf_cold, but setting every cell with .ic did not cure the
-  stop (ss_cold, sample 4 of 10). Nor did a 1 Tohm shunt on every node, the cells' RBL tied low, the row
-  decoder's own wordline stage in place of the kit buffer, or the driver's data PMOS widened from 0.3 to
-  1.0 um, each of which still stopped at one corner. With kit buffers driving the bitlines in place of
-  wrdrv, and with wrdrv driving the written cell alone, 20 samples at ff_hot each ran through, where wrdrv
-  with the column (RBL tied low) stopped three times in 20. So the stop needs the write driver and the
-  column together, and which device makes it was not isolated. A 0.2 ns step limit, which func and
-  the energy bench take for the stops in their writes, let ten samples each at ss_cold and fs_hot run
-  through, among them the ss_cold sample that had stopped, at about 31 s of CPU a sample against 9 s.
-  The bench keeps its .ic and takes the limit, and write_margin_driver runs three samples a corner to
-  stay within about 8 CPU minutes.
-
-Whole macro
------------
+  flipped. In a stopped sample the simulator had taken 1 ns steps up to the flip's onset, and no step
+  then converged. Setting every cell with .ic did not cure the stop, nor did a 1 Tohm shunt on every
+  node, the cells' RBL tied low, the row decoder's own wordline stage in place of the kit buffer, or a
+  wider data PMOS in the driver. With kit buffers driving the bitlines in place of wrdrv, and with wrdrv
+  driving the written cell alone, 20 samples at ff_hot each ran through, so the stop needs the write
+  driver and the column together, and which device makes it was not isolated. A 0.2 ns step limit, which
+  func and the energy bench take for the stops in their writes, let ten samples each at ss_cold and
+  fs_hot run through, at about 31 s of CPU a sample against 9 s. The bench keeps its .ic and takes the
+  limit, and write_margin_driver runs three samples a corner. These runs used the driver of the gate
+  that was not kept. The driver as kept gives 204.0 mV (ss_cold), 200.5 mV (sf_cold), 283.7 mV (tt),
+  357.2 mV (ff_hot) and 361.4 mV (fs_hot), worst of three samples at 0.855 V (signoff sim wm_driver at
+  each corner), with no stop.
 
 - **Read wordline fell before the output latch closed.** The first whole-macro func run at tt had no bit
   error but 64 order errors, one in every read: RWL fell 0.14 ns (1.2 V) to 0.28 ns (0.9 V) before QLF.

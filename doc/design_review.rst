@@ -245,10 +245,11 @@ corner unless the column says otherwise, and name the bench that printed them.
      - The sense bench prints the read-0's slack against the end of the evaluation in both modes, and a
        read whose SO never rises gives -1 ns. func.py's Q-transition count and its reader have tests (a
        missing figure, a measure error, a garbled line and a failed run fail, 512 bits a mode sum to
-       1024). WCLK stays high outside writes, so the data latches open only in a write, and wm_driver
-       writes a cell through wrdrv's own latch and series stack with its WDE timing.
+       1024). wm_driver writes a cell through wrdrv's own latch and series stack with its WDE timing. The
+       data latches still follow D in reads (R21).
      - sense_slack at every corner and sense_slack_mc over 30 samples at ss_cold; tests/test_func.py;
-       write_margin_driver at every corner (design notes, Periphery).
+       write_margin_driver at every corner, worst 200.5 mV at sf_cold (signoff sim, three samples a
+       corner).
    * - R15
      - serious
      - rdpath was 9.14 um wide, so the column was 10.01 um. RBL and VFT passed single cuts, one poly
@@ -297,10 +298,10 @@ corner unless the column says otherwise, and name the bench that printed them.
      - minor
      - A data latch qualified by the latched WE alone stays open in idle cycles with WE high, and a
        hand-over bench on PG's highest level cannot fail.
-     - The hand-over bench takes PG's lowest level. The write clock gate holds WCLK high unless the latched
-       CE and WE are both high, so the data latches open only ahead of a write, and the bitline drivers
-       take WWLD and WDE alone.
-     - handover_pg; tb_wrdrv and tb_rowdec; func at tt; write_margin_driver.
+     - The hand-over bench takes PG's lowest level. A write clock gate that holds WCLK high unless the
+       latched CE and WE are both high was built and passed func at tt and ss_cold, but func stopped with
+       "timestep too small" at sf_cold, so it was not kept (design notes, Periphery).
+     - handover_pg; write_latch_gating listed in signoff/pending as not built.
 
 Status of the covering runs
 ---------------------------

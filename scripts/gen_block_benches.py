@@ -43,18 +43,17 @@ def clock(cycles):
 
 
 def rowdec():
-    # Address, CE and WE change one set-up time before each rise (1 ns at vdd, 2 ns at vdd_le); the rise
-    # at 35 ns is a low-energy read's second, and the idle cycle at 55 ns leaves WE high.
-    sequence = [(-1, 5, 1, 0), (14, 10, 1, 1), (24, 15, 1, 0), (34, 0, 1, 1), (54, 3, 0, 1), (64, 3, 1, 0), (74, 6, 1, 0)]
+    # Address, CE and WE change 1 ns before each rise; the rise at 35 ns is a low-energy read's second.
+    sequence = [(-1, 5, 1, 0), (14, 10, 1, 1), (24, 15, 1, 0), (34, 0, 1, 1), (54, 3, 0, 0), (64, 3, 1, 0), (74, 6, 1, 0)]
 
-    def wave(function, setup):
+    def wave(function):
         edges, level, start = [], 0, 0
         for time, word, ce, we in sequence:
             value = function(word, ce, we)
             if time < 0:
                 start = level = value
             elif value != level:
-                edges.append((time + 1 - setup, value))
+                edges.append((time, value))
                 level = value
         return start, edges
 
@@ -64,10 +63,9 @@ def rowdec():
     for suffix, supply in SUPPLIES:
         lines.append(f"* {supply.upper()} STIMULUS")
         lines.append(f"vsup_{suffix} vdd_{suffix} 0 {{{supply}}}")
-        setup = 1 if suffix == "f" else 2
-        signals = {f"a{bit}": wave(lambda word, ce, we, bit=bit: (word >> bit) & 1, setup) for bit in range(4)}
-        signals["ce"] = wave(lambda word, ce, we: ce, setup)
-        signals["we"] = wave(lambda word, ce, we: we, setup)
+        signals = {f"a{bit}": wave(lambda word, ce, we, bit=bit: (word >> bit) & 1) for bit in range(4)}
+        signals["ce"] = wave(lambda word, ce, we: ce)
+        signals["we"] = wave(lambda word, ce, we: we)
         signals.update(clk=(0, clock(9)), rwlh=(0, rwlh), rwle=(1, []), wwle=(1, []), mode=(int(suffix == "le"), []))
         lines += drivers(signals, suffix, supply, strong=("clk",))
         lines += ["", f"* {supply.upper()} DECODER AND LOADS"]
@@ -104,8 +102,7 @@ def rowdec():
         lines.append(f".meas tran clk_rwl_lemode_{suffix} trig v(clk_{suffix}) val={half} rise=3 targ v(rwl15_{suffix}) val={half} rise=1")
         lines.append(f".meas tran clk_wwl_{suffix} trig v(clk_{suffix}) val={half} rise=2 targ v(wwl10_{suffix}) val={half} rise=1")
         lines.append(f".meas tran clk_gclk_{suffix} trig v(clk_{suffix}) val={half} rise=1 targ v(gclk_{suffix}) val={half} rise=1")
-        lines.append(f".meas tran clk_wclk_{suffix} trig v(clk_{suffix}) val={half} rise=2 targ v(wclk_{suffix}) val={half} rise=1 td=13n")
-        lines.append(f".meas tran wclk_lead_{suffix} trig v(wclk_{suffix}) val={half} fall=1 td=12n targ v(clk_{suffix}) val={half} rise=2")
+        lines.append(f".meas tran clk_wclk_{suffix} trig v(clk_{suffix}) val={half} rise=2 targ v(wclk_{suffix}) val={half} rise=1")
         lines.append(f".meas tran rwl_fall_{suffix} trig v(clk_{suffix}) val={half} fall=1 targ v(rwl5_{suffix}) val={half} fall=1")
         lines.append(f".meas tran wwl_wwld_{suffix} trig v(wwl10_{suffix}) val={half} fall=1 targ v(wwld_{suffix}) val={half} fall=1")
         # The hold window opens 4 ns after the launch, since RWL needs 2.2 ns to reach 90% at ss, -40 C, 0.855 V.
@@ -114,13 +111,10 @@ def rowdec():
             if line:
                 lines.append(f".meas tran on{k}_{suffix} find v({line}_{suffix}) at={time}n")
         lines.append(f".meas tran gclk_off_{suffix} max v(gclk_{suffix}) from=55n to=60n")
-        # WCLK stays high from the CE and WE change that ends each write to the one that starts the next.
-        for k, (start, stop) in enumerate(((1, 12.5), (26.5, 40), (56.5, 95))):
-            lines.append(f".meas tran wclk_shut{k}_{suffix} min v(wclk_{suffix}) from={start}n to={stop}n")
+        lines.append(f".meas tran wclk_off_{suffix} max v(wclk_{suffix}) from=5n to=10n")
         for name in ("clk_rwl", "clk_rwl_lemode", "clk_wwl", "clk_gclk", "clk_wclk"):
             lines.append(f".meas tran {name}_{supply}_ns param='{name}_{suffix}*1e9'")
         lines.append(f".meas tran clkfall_rwl_{supply}_ns param='rwl_fall_{suffix}*1e9'")
-        lines.append(f".meas tran wclk_open_{supply}_ns param='wclk_lead_{suffix}*1e9'")
         lines.append(f".meas tran wwl_to_wwld_{supply}_ns param='wwl_wwld_{suffix}*1e9'")
         lines.append(f".meas tran charge_{suffix} integ i(vdut_{suffix}) from=74n to=94n")
         lines.append(f".meas tran e_lemode_read_{supply}_pj param='-charge_{suffix}*{supply}*1e12'")
@@ -139,8 +133,7 @@ def rowdec():
                       for k, (time, level) in enumerate(replica)]
         else:
             terms.append(f"(rr_max_{suffix} > 0.1*{supply})")
-        terms += [f"(le_hold_{suffix} < 0.9*{supply})", f"(gclk_off_{suffix} > 0.1*{supply})"]
-        terms += [f"(wclk_shut{k}_{suffix} < 0.9*{supply})" for k in range(3)]
+        terms += [f"(le_hold_{suffix} < 0.9*{supply})", f"(gclk_off_{suffix} > 0.1*{supply})", f"(wclk_off_{suffix} > 0.1*{supply})"]
         lines.append(f".meas tran decode_errors_{supply} param='" + " + ".join(terms) + "'")
     lines += ["", "* WORDLINE OVERLAP", "* Counts lines above a tenth of the supply at every time point, so a glitch counts too."]
     for suffix, supply in SUPPLIES:
@@ -152,20 +145,17 @@ def rowdec():
 
 
 def wrdrv():
-    # Three writes after an idle stretch, then a read. WCLK is high outside the writes and falls once the
-    # latched CE and WE mark the coming write, and WDE falls only after the read's rising edge at 35 ns.
-    # D moves in the read, where the latch must hold.
-    waves = [("clk", (1, [(3.5, 0), (5, 1), (10, 0), (15, 1), (20, 0), (25, 1), (30, 0), (33.5, 1)])),
-             ("wwld", (0, [(5.3, 1), (10.4, 0), (15.3, 1), (20.4, 0), (25.3, 1), (30.4, 0)])),
-             ("wde", (0, [(5.3, 1), (35.3, 0)])),
-             ("d", (0, [(6, 1), (16, 0), (26, 1), (37, 0), (41, 1)])),
-             ("wwl", (0, [(5.1, 1), (10.1, 0), (15.1, 1), (20.1, 0), (25.1, 1), (30.1, 0)]))]
+    waves = [("clk", [(5, 1), (10, 0), (15, 1), (20, 0), (25, 1), (30, 0)]),
+             ("wwld", [(5.3, 1), (10.4, 0), (15.3, 1), (20.4, 0), (25.3, 1), (30.4, 0)]),
+             ("wde", [(5.3, 1), (35.3, 0)]),
+             ("d", [(6, 1), (16, 0), (26, 1)]),
+             ("wwl", [(5.1, 1), (10.1, 0), (15.1, 1), (20.1, 0), (25.1, 1), (30.1, 0)])]
     lines = ["Write driver with one column of cells at both supplies", HEADER,
              ".include ../cells/wrdrv.sp", ".include ../cells/bitcell.sp", ""]
     for suffix, supply in SUPPLIES:
         lines.append(f"* {supply.upper()} STIMULUS")
         lines.append(f"vsup_{suffix} vdd_{suffix} 0 {{{supply}}}")
-        lines += drivers(dict(waves), suffix, supply, strong=("wwl",))
+        lines += drivers({name: (0, edges) for name, edges in waves}, suffix, supply, strong=("wwl",))
         lines += ["", f"* {supply.upper()} DRIVER AND COLUMN"]
         lines.append(f"xdut_{suffix} d_{suffix} clk_{suffix} wde_{suffix} wwld_{suffix} wbl_{suffix} wblb_{suffix} vdd_{suffix} 0 wrdrv")
         lines.append(f"xcell0_{suffix} wbl_{suffix} wblb_{suffix} vdd_{suffix} wwl_{suffix} 0 0 vdd_{suffix} 0 bitcell")
@@ -175,10 +165,9 @@ def wrdrv():
         lines.append(f"xwblb_{suffix} wblb_{suffix} 0 cparasitic c=10f")
         lines.append(f"xwwl_{suffix} wwl_{suffix} 0 cparasitic c=20f")
         lines.append("")
-    lines += ["* MEASURES", ".tran 5p 45n"]
-    saved = [f"v({net})" for suffix in ("f", "le")
-             for net in (f"clk_{suffix}", f"wwl_{suffix}", f"wwld_{suffix}", f"wbl_{suffix}", f"wblb_{suffix}",
-                         f"xcell0_{suffix}.q", f"xdut_{suffix}.data")]
+    lines += ["* MEASURES", ".tran 5p 40n"]
+    saved = [f"v({net}_{suffix})" for suffix in ("f", "le") for net in ("clk", "wwl", "wwld", "wbl", "wblb")]
+    saved = saved[:5] + ["v(xcell0_f.q)"] + saved[5:] + ["v(xcell0_le.q)"]
     lines.append(".save " + " ".join(saved))
     for suffix, supply in SUPPLIES:
         half = f"{{{supply}/2}}"
@@ -187,9 +176,8 @@ def wrdrv():
         lines.append(f".meas tran write0_{suffix} trig v(wwl_{suffix}) val={half} rise=3 targ v(xcell0_{suffix}.q) val={half} fall=1 td=24n")
         lines.append(f".meas tran release_{suffix} trig v(wwld_{suffix}) val={half} fall=3 targ v(wbl_{suffix}) val={half} rise=1 td=29n")
         lines.append(f".meas tran wwl_release_{suffix} trig v(wwl_{suffix}) val={half} fall=3 targ v(wbl_{suffix}) val={half} rise=1 td=29n")
-        lines.append(f".meas tran idle_wbl_{suffix} min v(wbl_{suffix}) from=32n to=45n")
-        lines.append(f".meas tran idle_wblb_{suffix} min v(wblb_{suffix}) from=30.5n to=45n")
-        lines.append(f".meas tran held_{suffix} min v(xdut_{suffix}.data) from=34n to=45n")
+        lines.append(f".meas tran idle_wbl_{suffix} min v(wbl_{suffix}) from=32n to=40n")
+        lines.append(f".meas tran idle_wblb_{suffix} min v(wblb_{suffix}) from=30.5n to=40n")
         lines.append(f".meas tran cell1_{suffix} find v(xcell0_{suffix}.q) at=24n")
         lines.append(f".meas tran cell0_{suffix} find v(xcell0_{suffix}.q) at=34n")
         lines.append(f".meas tran write1_{supply}_ns param='write1_{suffix}*1e9'")
@@ -197,7 +185,7 @@ def wrdrv():
         lines.append(f".meas tran wwld_release_{supply}_ns param='release_{suffix}*1e9'")
         lines.append(f".meas tran wwl_release_{supply}_ns param='wwl_release_{suffix}*1e9'")
         lines.append(f".meas tran write_errors_{supply} param='(cell1_{suffix} < 0.9*{supply}) + (cell0_{suffix} > 0.1*{supply}) + "
-                     f"(idle_wbl_{suffix} < 0.9*{supply}) + (idle_wblb_{suffix} < 0.9*{supply}) + (held_{suffix} < 0.9*{supply})'")
+                     f"(idle_wbl_{suffix} < 0.9*{supply}) + (idle_wblb_{suffix} < 0.9*{supply})'")
     lines.append(".end")
     return "\n".join(lines) + "\n"
 

@@ -153,8 +153,8 @@ def netlist():
     section("WRITE ENABLE")
     mos("mpwe1", "wen_n", "ce_t", "vdd", PMOS, 0.3)
     mos("mpwe2", "wen_n", "we_t", "vdd", PMOS, 0.3)
-    mos("mnwe1", "wen_n", "ce_t", "we_s", NMOS, 0.6)
-    mos("mnwe2", "we_s", "we_t", "vss", NMOS, 0.6)
+    mos("mnwe1", "wen_n", "ce_t", "we_s", NMOS, 0.3)
+    mos("mnwe2", "we_s", "we_t", "vss", NMOS, 0.3)
     mos("mpwe3", "wen", "wen_n", "vdd", PMOS, 0.6)
     mos("mnwe3", "wen", "wen_n", "vss", NMOS, 0.3)
     section("DUMMY WRITE WORDLINE", "Four extra stages hold WWLD high until every WWL has fallen.")
@@ -178,15 +178,13 @@ def netlist():
     mos("mngc2", "gc_s", "ce_t", "vss", NMOS, 1.0)
     mos("mpgc3", "gclk", "gc_n", "vdd", PMOS, 3.0, "16 column loads and the spine wire")
     mos("mngc3", "gclk", "gc_n", "vss", NMOS, 1.5)
-    section("WRITE CLOCK GATE",
-            "WCLK follows CLK in a write and stays high in reads and idle cycles, which keeps the data",
-            "latches shut unless the latched CE and WE are both high.")
-    mos("mpwc1", "wc_p", "wen_n", "vdd", PMOS, 1.0, "opens the data latches a set-up time ahead of a write")
-    mos("mpwc2", "wc_n", "clk", "wc_p", PMOS, 1.0)
-    mos("mnwc1", "wc_n", "wen_n", "vss", NMOS, 0.3)
-    mos("mnwc2", "wc_n", "clk", "vss", NMOS, 0.6)
+    section("WRITE CLOCK GATE")
+    mos("mpwc1", "wc_n", "clk", "vdd", PMOS, 0.6)
+    mos("mpwc2", "wc_n", "wen", "vdd", PMOS, 0.3)
+    mos("mnwc1", "wc_n", "clk", "wc_s", NMOS, 1.0)
+    mos("mnwc2", "wc_s", "wen", "vss", NMOS, 1.0)
     mos("mpwc3", "wclk", "wc_n", "vdd", PMOS, 1.5)
-    mos("mnwc3", "wclk", "wc_n", "vss", NMOS, 1.2)
+    mos("mnwc3", "wclk", "wc_n", "vss", NMOS, 0.8)
     lines.append(".ends")
     return "\n".join(lines) + "\n"
 

@@ -68,7 +68,7 @@ Icarus and "flow" the controller through OpenROAD.
 | standby_leakage | at most 2 uA | 1.086 uA (array 0.475, periphery 0.611) | ff_hot | extracted |
 | hold_margin, worst of 100 mismatch samples | at least 120 mV | 281.2 mV | worst at ff_hot, 0.855 V | schematic (bitcell) |
 | write_margin, worst of 100 mismatch samples | at least 100 mV | 186.7 mV | worst at ss_cold, 0.855 V | schematic (bitcell) |
-| write_margin_driver (own row): the cell written through wrdrv's latch and series stack, worst of 3 samples | at least 100 mV | 196.7 mV | worst at sf_cold, 0.855 V | schematic (wrdrv and 16 cells) |
+| write_margin_driver (own row): the cell written through wrdrv's latch and series stack, worst of 3 samples | at least 100 mV | 200.5 mV | worst at sf_cold, 0.855 V | schematic (wrdrv and 16 cells) |
 | sense_margin: trip point above the clamp, both modes | at least 0 | 188.2 mV (200.6 mV in signoff/rdcol.toml) | worst at ss_cold | extracted |
 | rbl_swing_stretch, mean of 30 samples | at most 55% | 80.0%, missed (stretch) | tt, 0.9 V | extracted |
 | model_agreement: RWL-to-SO delay, model against column | at most 15% | 1.28% (model 3.69 ns, column 3.74 ns) | ss_cold, 0.855 V | model and extracted |
@@ -144,9 +144,8 @@ modes (doc/walk.log).
 | rtl/tusvel_ctrl.sv | timing controller | clk rst_n mode ce we rwle rwlh wwle pche dae qle wde |
 
 Ports added to the plan's:
-- rowdec drives GCLK (CLK gated by the latched CE, the clock of coltime) and WCLK (the clock of wrdrv,
-  which follows CLK when the latched CE and WE are both high and stays high otherwise, so the data latches
-  open only ahead of a write). The gates sit beside the latches that they use.
+- rowdec drives GCLK (CLK gated by the latched CE, the clock of coltime) and WCLK (CLK gated by the
+  latched CE and WE, the clock of wrdrv). The gate sits beside the latches that it uses.
 - The analog top has five supply pins (array, rows, write drivers, output latches, lines), all tied to
   VDD in use, so that the energy and standby benches can split the macro's current by block.
 - linebuf is a leaf block of its own, so that every long control line is driven inside the macro.
