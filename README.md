@@ -298,9 +298,13 @@ charge drawn over two ramps of different length. Two command benches use it:
 - **model_read1**: the read-1 half alone, for model_failure_read1 (three samples at ff_hot).
 
 tests/test_model.py checks the equations against closed forms (a constant current into a known
-capacitance, a ramp into a transconductor, a Gaussian tail at 3 and 4 sigma), the worst-case picks in
-both orders, and that a missing or garbled parameter fails, and pins each capacitance and energy term
-with a known answer. `make model` runs both benches and plots the failure curves at ss_cold and tt into
+capacitance, a ramp into a transconductor), pins each capacitance, coupling and energy term and each
+statistical term (the margin's tail, the integration over the read port's device grid, the chi-square
+bound, the pooled fit, the read-1 sum with a known selected cell and read path, the floors) with a known
+answer, and checks that a missing or garbled parameter fails. tests/test_model_faults.py applies two
+planted patches to a copy of the model, the sense stage's mismatch shift halved in the delay grid and
+dropped from the node equations, and requires two of those tests to fail on each. `make model` runs the
+model bench at both supplies and model_fail at ss_cold and tt, plots the failure curves into
 doc/failure.png, then sweeps the limiter's width in the model into doc/model_sweep.png.
 
 ## Timing controller
