@@ -428,7 +428,10 @@ is 1.8e-41 (low energy) and 3.5e-39 (fast), and neither figure sits at it. The r
 3.7e-15, and every read-1 figure at ss, -40 C and at ff, 85 C sits at it, so a read-1 reads "below
 3.7e-15". At ff, 85 C the read path draws 7.2 nA (fast) and 1.5 nA (low energy) from RBL against 8.6 and
 7.0 nA for the 15 cells, and the keeper's 150 nA near VDD holds RBL (model_failure_read1, two samples
-of ``model_read1``). model_failure's worst sample reads 8.77e-13, set by the low-energy read-0.
+of ``model_read1``). model_failure's worst sample reads 8.77e-13 in these runs, set by the low-energy
+read-0. In the CI run of .ci/run on commit 4be3d7b a third sample fitted the margin's sigma at 13.96 mV
+(its upper bound) and gave 1.69e-9, over the 1e-9 of the row, which stands in signoff/pending as
+missed. Its transistor check put SO at 56.5% of the supply where the model puts 50.6%.
 
 ``model_fail`` checks its most likely failing point with one transistor run of the extracted column, the
 read port's devices and the sense stage shifted to that point and every other device nominal. The point

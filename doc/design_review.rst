@@ -231,8 +231,9 @@ corner unless the column says otherwise, and name the bench that printed them.
        upper 95% bound, the read-1 counts the selected cell, the 15 others and the read path, each grid
        prints its floor, and one transistor run checks the most likely failing point. ``make model``
        sweeps the limiter's width in the model.
-     - model_agreement 1.28% and model_energy 5.46% at ss_cold, 0.855 V; model_failure 8.77e-13 (two
-       samples at ss_cold, on the coupled column) and model_failure_read1 at its 3.7e-15 floor (two
+     - model_agreement 1.28% and model_energy 5.46% at ss_cold, 0.855 V; model_failure 7.0e-13 and
+       8.7e-13 in two samples at ss_cold on the coupled column, and 1.69e-9 in the third sample of the CI
+       run of commit 4be3d7b, missed and pending and model_failure_read1 at its 3.7e-15 floor (two
        samples at ff_hot), signoff sim. The transistor check puts SO at 57% to 60% of the supply where
        the model puts it at 50%, so the figure is an upper estimate (datasheet). tests/test_model.py
        pins each term, and tests/test_model_faults.py applies a halved and a dropped shift to a copy,

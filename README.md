@@ -88,7 +88,7 @@ Icarus and "flow" the controller through OpenROAD.
 | technique_plain_saving (own row): read-0 energy below the plain column | at least 10% | -27.7%, missed (pending) | tt, 0.9 V | extracted against schematic |
 | technique_plain_saving_all (own row) | at least 0 at every corner | -10.5% (ss_cold) to -47.9% (ff_hot), missed (pending) | every corner | extracted against schematic |
 | technique_plain_overhead (own row): RWL-to-SO delay beyond the plain column | at most 100% | 99.6% | ss_cold, 0.855 V | extracted against schematic |
-| model_failure (own row): column failure probability, both modes, read-0 at its strobe | at most 1e-9 | 8.77e-13 (low-energy read-0; pessimistic at its failing point by the transistor check) | ss_cold | model |
+| model_failure (own row): column failure probability, both modes, read-0 at its strobe | at most 1e-9 | 1.69e-9 in one sample of three, missed (pending); 7.0e-13 and 8.7e-13 in the others (low-energy read-0; pessimistic at its failing point by the transistor check) | ss_cold | model |
 | model_failure_read1 (own row): read-1 failure at 5 MHz, both modes | at most 1e-9 | under 3.7e-15 (the grid's floor) | ff_hot | model |
 
 The technique rows compare one low-energy read-0 of one column at 100 MHz with two references. The
