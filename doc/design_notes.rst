@@ -499,6 +499,14 @@ Read column model
   in model_fail too, the figure rose to 7.0e-13 and 8.8e-13 (two samples at ss_cold), the failing point
   moved to 81 to 83 mV, and the transistor run there puts SO at 59.8% and 57.4% against the model's 50%,
   so the coupled model errs on the safe side. A sample costs about 12 CPU minutes against 10 before.
+- **model_failure missed in one sample of three.** In the CI run of .ci/run on commit 4be3d7b the third
+  sample of model_fail at ss_cold fitted the trip point less the clamp at 13.96 mV (its upper 95% bound
+  over 48 copies), against 11.4 mV in the first two, and gave 1.69e-9 against the row's 1e-9, from the
+  low-energy read-0 due 12.5 ns after RWL. The two others gave 7.0e-13 and 8.7e-13. The transistor run at
+  that sample's most likely failing point (86.8 mV of shift) put SO at 56.5% of the supply where the
+  model puts 50.6%. The row stands in signoff/pending as missed. More copies a sample would tighten the
+  bound, and a sense stage with a smaller trip-point spread would move the figure itself, and neither has
+  been tried yet.
 - **Limiter width in the model.** ``make model`` sweeps the limiter's width at L 0.50 um in the model
   (``benches/model.py sweep``) from the model bench's coupled columns at ss_cold in each mode's supply and
   the first slow-cold sample of model_fail, so it simulates nothing of its own. The limiter's current table
