@@ -127,7 +127,8 @@ the strobe-to-Q delay after the launch at any clock.
                          |<---t_access---->|
 
 Write. The write drivers release the bitlines, and the data latch reopens, only after the dummy wordline
-at the far end of the rows has fallen.
+at the far end of the rows has fallen. The data latch closes on the write clock, not on CLK itself, so
+in low-energy mode D must be held longer than A, CE and WE (table below).
 
 .. code-block:: text
 
@@ -145,16 +146,21 @@ at the far end of the rows has fallen.
    * - Set-up of A, D, CE, WE to the rising edge (ts)
      - 1 ns
      - 2 ns
-   * - Hold after the rising edge (th)
+   * - Hold of A, CE, WE after the rising edge (th)
      - 1 ns
      - 1 ns
+   * - Hold of D after the rising edge
+     - 1 ns
+     - until the set-up time of the next access (a 1 ns hold of D fails at ss, 0.855 V, -40 C)
    * - RST_N release, CE low, before the first access
      - one cycle
      - one cycle
 
-The set-up and hold times are those that func applies: every input changes at the latest time that they
-allow, and func reads back every bit (extracted, all five corners). They are not characterised by a
-sweep.
+func applies the set-up times and changes each input at the set-up time of the next access, so it holds
+inputs for the rest of the cycle, except the address of a low-energy read, which moves 1 ns after the
+launch. It reads back every bit (extracted, all five corners). The hold of D was moved in one whole-macro
+run, which the design notes record under Periphery. The times are not characterised by a sweep at every
+corner.
 
 Characteristics
 ---------------
@@ -202,7 +208,8 @@ strobe of its mode, so the read-1 sets the access time.
      - 
      - schematic (plain column with the drawn wiring)
    * - Standby current, CE low, CLK low
-     - ff, 1.32 V, 85 C, worst of all-zero and all-one contents
+     - ff, 1.32 V, 85 C, worst of all-zero and all-one contents, timing controller excluded (simulated as
+       RTL, so it draws no current)
      - 1.09 uA (array 0.47, periphery 0.61)
      - 2 uA
      - extracted

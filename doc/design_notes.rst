@@ -184,6 +184,21 @@ Periphery
   that was not kept. The driver as kept gives 204.0 mV (ss_cold), 200.5 mV (sf_cold), 283.7 mV (tt),
   357.2 mV (ff_hot) and 361.4 mV (fs_hot), worst of three samples at 0.855 V (signoff sim wm_driver at
   each corner), with no stop.
+- **Hold of D in low-energy mode given as 1 ns.** The timing tables gave every input a 1 ns hold in both
+  modes, but func holds D for the rest of the cycle, so nothing tested it. A scratch whole-macro bench,
+  not kept in the repository, co-simulated the controller, took CLK from sg13g2_buf_4 with 20 fF of wire
+  and every input from sg13g2_buf_1, and wrote the checkerboard and its inverse to words 0, 5, 10 and 15
+  with 2 ns of set-up, moving every input to its complement after the hold. Read back in low-energy mode
+  at ss, 0.855 V, -40 C, holds of D of 1.00, 1.09, 1.21 and 1.27 ns at the pins gave 64, 56, 24 and 0
+  of 64 bits written wrong, and a 2 ns hold none, while the reads returned what the cells held. Fast
+  mode at ss, 1.08 V, -40 C and low-energy mode at tt, ff_hot, sf_cold and fs_hot wrote right with a
+  1 ns hold. The cause is wrdrv's data latch, open while WCLK and WWLD are low. WCLK is CLK through its
+  line buffer and rowdec's write clock gate and driver into all 16 write drivers, where the driver's NOR
+  makes the latch enable, so at ss, 0.855 V, -40 C the enable falls about 1.64 ns after CLK's rise at
+  the pin. A, CE and WE are latched on CLK itself. The circuit is unchanged. The timing tables now give
+  D's hold in low-energy mode as lasting until the set-up time of the next access, which func applies,
+  and a shorter figure needs a run that moves D at that time at all five corners. The figures above are
+  from that one run, which was not repeated.
 
 - **Read wordline fell before the output latch closed.** The first whole-macro func run at tt had no bit
   error but 64 order errors, one in every read: RWL fell 0.14 ns (1.2 V) to 0.28 ns (0.9 V) before QLF.
@@ -193,8 +208,8 @@ Periphery
   four inverters late, while GCLK and WCLK stay on CLK, and the precharge in rdpath is released six
   stages after QLF falls. A shortened func at tt then showed QLF 100 ps ahead of RWL's fall and RWL
   44 ps ahead of the precharge at 1.2 V (212 and 112 ps at 0.9 V) with four release stages, which
-  we widened to six. The input hold time grows with the delay, so it is 1 ns, and func moves the address
-  1 ns after each low-energy launch.
+  we widened to six. The hold of A, CE and WE grows with the delay, so it is 1 ns, and func moves the
+  address 1 ns after each low-energy launch.
 - **Moved address latched at ss_cold.** In CI, func at ss_cold found no fall of the addressed RWL in the
   last eight low-energy reads. A bench of eight low-energy reads at ss_cold, 0.855 V, showed the cause:
   the input latches closed on the four-inverter delayed clock, which had not yet risen 1 ns after the

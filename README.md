@@ -65,7 +65,7 @@ Icarus and "flow" the controller through OpenROAD.
 | read_energy: 16-bit low-energy read, worst of the four transitions | at most 1.2 pJ | 1.136 pJ (0 after 1) | tt, 0.9 V | extracted |
 | read_energy_stretch | at most 0.8 pJ | 1.136 pJ, missed (stretch) | tt, 0.9 V | extracted |
 | read_energy_plain (own row): the same macro with plain 8T columns | at most 1.2 pJ | 0.988 pJ (0 after 1) | tt, 0.9 V | schematic columns |
-| standby_leakage | at most 2 uA | 1.086 uA (array 0.475, periphery 0.611) | ff_hot | extracted |
+| standby_leakage | at most 2 uA | 1.086 uA (array 0.475, periphery 0.611) | ff_hot, timing controller excluded | extracted |
 | hold_margin, worst of 100 mismatch samples | at least 120 mV | 281.2 mV | worst at ff_hot, 0.855 V | schematic (bitcell) |
 | write_margin, worst of 100 mismatch samples | at least 100 mV | 186.7 mV | worst at ss_cold, 0.855 V | schematic (bitcell) |
 | write_margin_driver (own row): the cell written through wrdrv's latch and series stack, worst of 3 samples | at least 100 mV | 200.5 mV | worst at sf_cold, 0.855 V | schematic (wrdrv and 16 cells) |
@@ -268,7 +268,8 @@ down to 83.8% at ff_hot, so the bench does see the race when it happens.
 |---|---|
 | Clock | 5 to 100 MHz |
 | Set-up of A, D, CE, WE to the launching rise | 1 ns fast, 2 ns low energy |
-| Hold after the rise | 1 ns |
+| Hold of A, CE, WE after the rise | 1 ns |
+| Hold of D after the rise | 1 ns fast, and in low energy until the set-up time of the next access (a 1 ns hold of D fails at ss, 0.855 V, -40 C) |
 | RST_N | released with CE low, at least one cycle before the first access |
 | MODE | changed only after two cycles with CE low; the supply moves only with CE low |
 | Q | valid t_access after the rise, held until the next read |
