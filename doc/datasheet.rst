@@ -127,8 +127,8 @@ the strobe-to-Q delay after the launch at any clock.
                          |<---t_access---->|
 
 Write. The write drivers release the bitlines, and the data latch reopens, only after the dummy wordline
-at the far end of the rows has fallen. The data latch closes on the write clock, not on CLK itself, so
-in low-energy mode D must be held longer than A, CE and WE (table below).
+at the far end of the rows has fallen. The data latch closes on the write clock, not on CLK itself,
+which sets the hold of D (table below).
 
 .. code-block:: text
 
