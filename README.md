@@ -114,15 +114,18 @@ printed 0.948 pJ, while a read of 0x0000 after 0x0000, whose every Q rose and fe
 The two stretch rows are printed and gate nothing. They stand in signoff/pending with their best figures,
 and the design notes record the attempts on them.
 
-The run of .ci/run on a clean clone of commit aa41f01, with an empty HOME, passed in 49.6 minutes of
-wall time and 354 CPU minutes on 8 cores. signoff/rdcol.toml ended SIGNOFF PASS, and signoff/tusvel.toml
-ended SIGNOFF OPEN with technique_plain_saving, technique_plain_saving_all and model_failure open, as
-signoff/pending lists them. It gave the figures in the table above for access (3.907 and 17.399 ns),
-read energy (1.1359 pJ), the plain macro (0.98838 pJ), standby (1.0855 uA), func at all five corners (0
-errors in 1024 bits, 0 order errors, 0 Q glitches), the hand-over rows (99.946% at ff_hot for both),
-write_margin_driver (200.5 mV at sf_cold, 15 samples over five corners), model_agreement (1.28%),
-model_energy (5.46%), model_failure (7.04e-13 to 1.69e-9 over three samples, the last missed) and
-model_failure_read1 (at its 3.66e-15 floor), and caught both planted faults of each configuration.
+The run of .ci/run on a clean clone of commit d0317f0, with an empty HOME and the locked files beside it,
+passed in 72.9 minutes of wall time and 521 CPU minutes on 8 cores, with the lock check passed.
+signoff/rdcol.toml ended SIGNOFF PASS, and signoff/tusvel.toml ended SIGNOFF OPEN with
+technique_plain_saving, technique_plain_saving_all and model_failure open, as signoff/pending lists them.
+It gave the figures in the table above for access (3.907 and 17.399 ns), read energy (1.1359 pJ), the
+plain macro (0.98838 pJ), standby (1.0855 uA), func at all five corners (0 errors in 1024 bits, 0 order
+errors, 0 Q glitches), the hand-over rows (99.946% at ff_hot for both), write_margin_driver (200.5 mV at
+sf_cold, 15 samples over five corners), model_agreement (1.28%), model_energy (5.46%), model_failure
+(7.04e-13 to 1.69e-9 over three samples, the last missed), model_failure_read1 (at its 3.66e-15 floor)
+and the flow (a 5 ns period with no routing violation, setup and hold slack 0.379 and 0.461 ns at the
+slow library and 0.753 and 0.192 ns at the fast one), and caught both planted faults of each
+configuration.
 
 func runs its fast-mode and low-energy halves as two ngspice processes side by side, about 20 minutes of
 wall time at a corner. `make walk` gives 0 errors in 1024 bits and 0 extra Q transitions at tt in both
